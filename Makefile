@@ -1,0 +1,34 @@
+# mace-driver build
+
+BUILD := build
+IVERILOG := iverilog
+VVP := vvp
+IVERILOG_FLAGS := -g2012 -Wall
+
+.PHONY: all rtl logic clean-logic
+
+all: rtl
+
+# Calibration logic
+# The d_cosim model loads the .vvp into ngspice's libvvp.so, which is Icarus
+# 13, so the iverilog 13 on PATH must compile it.
+CAL_SAR_RTL := rtl/cal_sar.sv
+CAL_SAR_COSIM := $(BUILD)/cal_sar_cosim.vvp
+CAL_SAR_TB := $(BUILD)/cal_sar_tb.vvp
+
+rtl: $(CAL_SAR_COSIM)
+
+$(CAL_SAR_COSIM): tb/cal_sar_cosim.sv $(CAL_SAR_RTL) | $(BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s cal_sar_cosim -o $@ $^
+
+$(CAL_SAR_TB): tb/cal_sar_tb.sv $(CAL_SAR_RTL) | $(BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s cal_sar_tb -o $@ $^
+
+logic: $(CAL_SAR_TB)
+	$(VVP) -n $<
+
+clean-logic:
+	rm -f $(CAL_SAR_COSIM) $(CAL_SAR_TB)
+
+$(BUILD):
+	mkdir -p $@

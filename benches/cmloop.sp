@@ -1,0 +1,42 @@
+mace-driver CMFB loop gain, cut at cmc
+.include spice/mace_driver.spice
+.include benches/fixture.inc
+.param ripple=0 u=1
+
+* input at vocm through 50 ohm
+rsp vcm_src inp 50
+rsn vcm_src inn 50
+
+* driver with the OTA and CMFB placed apart
+xperiph inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl 0
++ gate_p gate_n trimp trimn eq_h eqb_h vbp vbpc vbn driver_periphery
+xota gate_p gate_n outp outn cmc trimp trimn eq_h eqb_h vbp vbpc vbn vdd 0 ota
+xcmfb outp outn vocm ret vbp vbpc vdd 0 cmfb
+ccmc cmc 0 30f
+
+* Tian probe: voltage run u=1, current run u=0
+vz cmc ret dc 0 ac {u}
+iz 0 cmc dc 0 ac {1-u}
+
+.control
+set num_threads=1
+ac dec 40 1k 1g
+alterparam u=0
+reset
+ac dec 40 1k 1g
+
+* loop gain from the two runs
+let tv = -ac1.v(ret)/ac1.v(cmc)
+let ia = ac2.i(vz)
+let ti = ia/(1-ia)
+let t = (tv*ti-1)/(tv+ti+2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugf_hz when tdb=0 fall=1
+meas ac ph_deg find tph at=ugf_hz
+let pm_deg = 180+ph_deg
+let ugf_mhz = ugf_hz/1e6
+let dc_db = tdb[0]
+print pm_deg ugf_mhz dc_db
+.endc
+.end

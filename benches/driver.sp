@@ -1,0 +1,100 @@
+mace-driver power-up, calibration and gain
+.include spice/mace_driver.spice
+.include benches/cal_logic.inc
+.param vocm_start=0 vocm_end=1u
+
+* supplies and reference ramp in 1 us
+vsup vdd_src 0 pwl(0 0 1u {vdd})
+rsup vdd_src vdd 1
+vsupl vddl_src 0 pwl(0 0 1u {vddl})
+rsupl vddl_src vddl 1
+iref vdd iref pwl(0 0 1u 10u)
+rref vdd iref 10meg
+
+* vocm from the ADC through 1 kOhm
+vcm vcm_src 0 pwl(0 0 {vocm_start} 0 {vocm_end} 1.2)
+rcm vcm_src vocm 1k
+
+* input at vocm, 0.4 V differential step at 61 us
+vsp inp_src vcm_src pwl(0 0 61u 0 61.002u 0.2)
+vsn inn_src vcm_src pwl(0 0 61u 0 61.002u -0.2)
+rsp inp_src inp 50
+rsn inn_src inn 50
+
+* 1 MHz clock and reset release off the clock edges
+vclk clk_src 0 pulse(0 {vddl} 0 2n 2n 498n 1u)
+rclk clk_src clk 100
+vrst rst_src 0 pwl(0 0 6.25u 0 6.252u {vddl})
+rrst rst_src rst_n 100
+
+* logic and driver
+xlogic clk rst_n comp trim5 trim4 trim3 trim2 trim1 trim0 cal eq_l strobe done saturated vddl 0 cal_logic
+xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq_l strobe comp vdd vddl 0 mace_driver
+cadc_p outp 0 2p
+cadc_n outn 0 2p
+
+.options method=gear maxord=2
+.control
+set num_threads=1
+save outp outn vocm vdd vdd_src vddl vddl_src trim5 trim4 trim3 trim2 trim1 trim0 done saturated cal
+tran 5n 65u 0 20n
+echo "progress: transient done"
+
+* output offset and gain at the driver input
+let vd = v(outp)-v(outn)
+meas tran vd_reset avg vd from=5u to=6.2u
+meas tran vd_idle avg vd from=58u to=61u
+meas tran vd_step find vd at=64u
+let offset_untrimmed_mv = abs(vd_reset)/2*1e3
+let offset_mv = abs(vd_idle)/2*1e3
+let gain = (vd_step-vd_idle)/0.4
+
+* power from both supplies, calibration idle
+let pwr = v(vdd_src)*(v(vdd_src)-v(vdd))+v(vddl_src)*(v(vddl_src)-v(vddl))
+meas tran power_w avg pwr from=58u to=61u
+let power_mw = power_w*1e3
+
+* final code and flags
+meas tran vddl_level find v(vddl) at=58u
+let half = vddl_level/2
+meas tran t5 find v(trim5) at=58u
+meas tran t4 find v(trim4) at=58u
+meas tran t3 find v(trim3) at=58u
+meas tran t2 find v(trim2) at=58u
+meas tran t1 find v(trim1) at=58u
+meas tran t0 find v(trim0) at=58u
+let code = 32*(t5 gt half)+16*(t4 gt half)+8*(t3 gt half)+4*(t2 gt half)+2*(t1 gt half)+(t0 gt half)
+meas tran sat_level find v(saturated) at=58u
+meas tran done_level find v(done) at=58u
+let saturated_flag = sat_level gt half
+let done_flag = done_level gt half
+
+* start-up: last entry of the output common mode into 10 mV of vocm before rst_n rises
+let cmerr = abs((v(outp)+v(outn))/2-v(vocm))
+let n = length(time)
+let i = 0
+let last_out = 1e-6
+let settled = 0
+while i < n
+  if time[i] > 1e-6
+    if time[i] < 6.25e-6
+      if cmerr[i] > 0.01
+        let last_out = time[i]
+        let settled = 0
+      else
+        let settled = 1
+      end
+    end
+  end
+  let i = i + 1
+end
+let startup_us = (last_out-1e-6)*1e6
+
+print gain offset_untrimmed_mv offset_mv power_mw code saturated_flag done_flag
+if settled > 0
+  print startup_us
+else
+  echo "startup: the output common mode was outside 10 mV of vocm when rst_n rose"
+end
+.endc
+.end

@@ -1,0 +1,42 @@
+mace-driver gain-2 loop gain, cut at the OTA gates
+.include spice/mace_driver.spice
+.include benches/fixture.inc
+.param ripple=0 u=1
+
+* input at vocm through 50 ohm
+rsp vcm_src inp 50
+rsn vcm_src inn 50
+
+* driver with the loop cut between the switches and the gates
+xperiph inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl 0
++ ret_p ret_n trimp trimn eq_h eqb_h vbp vbpc vbn driver_periphery
+xcore gate_p gate_n outp outn vocm trimp trimn eq_h eqb_h vbp vbpc vbn vdd 0 ota_core
+
+* Tian probe, differential: voltage run u=1, current run u=0
+vzp gate_p ret_p dc 0 ac {0.5*u}
+vzn gate_n ret_n dc 0 ac {-0.5*u}
+izp 0 gate_p dc 0 ac {0.5*(1-u)}
+izn 0 gate_n dc 0 ac {-0.5*(1-u)}
+
+.control
+set num_threads=1
+ac dec 40 1k 1g
+alterparam u=0
+reset
+ac dec 40 1k 1g
+
+* loop gain from the two runs
+let tv = -(ac1.v(ret_p)-ac1.v(ret_n))/(ac1.v(gate_p)-ac1.v(gate_n))
+let ia = ac2.i(vzp)-ac2.i(vzn)
+let ti = ia/(1-ia)
+let t = (tv*ti-1)/(tv+ti+2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugf_hz when tdb=0 fall=1
+meas ac ph_deg find tph at=ugf_hz
+let pm_deg = 180+ph_deg
+let ugf_mhz = ugf_hz/1e6
+meas ac t200k_db find tdb at=200e3
+print pm_deg ugf_mhz t200k_db
+.endc
+.end

@@ -1,0 +1,33 @@
+mace-driver open-loop gain, DC loop closed through 1 MH
+.include spice/mace_driver.spice
+.include benches/fixture.inc
+.param ripple=0
+
+* input at vocm through 50 ohm
+rsp vcm_src inp 50
+rsn vcm_src inn 50
+
+* driver with the gates fed from the test source
+xperiph inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl 0
++ ret_p ret_n trimp trimn eq_h eqb_h vbp vbpc vbn driver_periphery
+xcore gate_p gate_n outp outn vocm trimp trimn eq_h eqb_h vbp vbpc vbn vdd 0 ota_core
+
+* DC feedback through the inductors, AC drive through the capacitors
+lfp ret_p gate_p 1meg
+lfn ret_n gate_n 1meg
+vtest tp tn dc 0 ac 1
+vtcm tn vcm_src dc 0
+ctp tp gate_p 1
+ctn tn gate_n 1
+
+.control
+set num_threads=1
+ac dec 40 10 1g
+let a = (v(outp)-v(outn))/(v(gate_p)-v(gate_n))
+let adb = db(a)
+meas ac ugf_hz when adb=0 fall=1
+let ugf_mhz = ugf_hz/1e6
+meas ac gain_db find adb at=100
+print ugf_mhz gain_db
+.endc
+.end

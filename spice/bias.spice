@@ -1,0 +1,30 @@
+* Bias generator
+.subckt bias iref vbp vbpc vbn vbnc vbdac vdd vss
+
+* NMOS reference stack
+* The 10 uA reference drops across xr_shift_n, so the cascode gate sits above vbn by the
+* source device's VDSsat plus about 0.12 V of margin, which tracks the unit in every corner.
+xr_shift_n iref vbn vss rppd w=0.5u l=66u b=0
+xmn_ref_cas vbn iref nref vss sg13_hv_nmos w=4u l=0.5u ; replica of the NMOS unit cascode
+xmn_ref nref vbn vss vss sg13_hv_nmos w=4u l=1u ; replica of the NMOS unit source, gm/ID about 8
+xr_filter_nc iref vbnc vss rppd w=0.5u l=20u b=0 ; isolates the cascode line from the pin, no DC current
+
+* PMOS reference stack
+xmn_p_src nsink_p vbn vss vss sg13_hv_nmos w=4u l=1u ; NMOS unit, sinks 10 uA
+xmn_p_cas vbpc vbnc nsink_p vss sg13_hv_nmos w=4u l=0.5u ; NMOS unit cascode
+xr_shift_p vbp vbpc vss rppd w=0.5u l=67u b=0
+xmp_ref_cas vbp vbpc pref vdd sg13_hv_pmos w=12u l=0.5u ; replica of the PMOS unit cascode
+xmp_ref pref vbp vdd vdd sg13_hv_pmos w=12u l=1u ; replica of the PMOS unit source, gm/ID about 7.5
+
+* Trim DAC reference
+xmn_d_src nsink_d vbn vss vss sg13_hv_nmos w=4u l=1u ; NMOS unit, sinks 10 uA
+xmn_d_cas vbdac vbnc nsink_d vss sg13_hv_nmos w=4u l=0.5u ; NMOS unit cascode
+xmp_dac vbdac vbdac vdd vdd sg13_hv_pmos w=2u l=20u m=50 ; 50 trim DAC units, 0.2 uA each
+
+* Wire capacitance
+cw_nref nref vss 2f
+cw_pref pref vss 2f
+cw_nsink_p nsink_p vss 2f
+cw_nsink_d nsink_d vss 2f
+cw_iref iref vss 5f
+.ends bias

@@ -1,0 +1,78 @@
+* mace-driver analog top
+.include ota_core.spice
+.include bias.spice
+.include trim_dac.spice
+.include comparator.spice
+.include level_up.spice
+.include level_down.spice
+.include cal_switches.spice
+
+.subckt mace_driver inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl vss
+xperiph inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl vss
++ gate_p gate_n trimp trimn eq_h eqb_h vbp vbpc vbn driver_periphery
+xcore gate_p gate_n outp outn vocm trimp trimn eq_h eqb_h vbp vbpc vbn vdd vss ota_core
+cw_gate_p gate_p vss 10f
+cw_gate_n gate_n vss 10f
+cw_trimp trimp vss 20f
+cw_trimn trimn vss 20f
+cw_vbp vbp vss 50f
+cw_vbpc vbpc vss 50f
+cw_vbn vbn vss 20f
+cw_eq_h eq_h vss 30f
+cw_eqb_h eqb_h vss 30f
+.ends mace_driver
+
+* Everything around the OTA core. Loop-gain benches place it beside the OTA and CMFB to cut the loops.
+.subckt driver_periphery inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl vss
++ gate_p gate_n trimp trimn eq_h eqb_h vbp vbpc vbn
+
+* gain network, rf over rin = 2
+xrin_p inp sum_p vss rppd w=2u l=57u b=0                 ; 7.45 kOhm, with the 50 ohm source 7.5 kOhm
+xrin_n inn sum_n vss rppd w=2u l=57u b=0
+xrf_p sum_p outn vss rppd w=2u l=115.1u b=0              ; 15 kOhm, 2 um wide for matching and linearity
+xrf_n sum_n outp vss rppd w=2u l=115.1u b=0
+
+* calibration switches
+xsw sum_p sum_n gate_p gate_n vocm outp outn cal_h calb_h eq_h eqb_h vdd vss cal_switches
+
+* bias and trim
+xbias iref vbp vbpc vbn vbnc vbdac vdd vss bias
+xdac d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b cal_h calb_h trimp trimn vbdac vdd vss trim_dac
+
+* offset sign
+xcmp outp outn strobe_h comp_h vdd vss comparator
+xld comp_h comp vddl vss level_down
+
+* level shifters from the logic
+xlu5 trim5 d5 d5b vddl vdd vss level_up
+xlu4 trim4 d4 d4b vddl vdd vss level_up
+xlu3 trim3 d3 d3b vddl vdd vss level_up
+xlu2 trim2 d2 d2b vddl vdd vss level_up
+xlu1 trim1 d1 d1b vddl vdd vss level_up
+xlu0 trim0 d0 d0b vddl vdd vss level_up
+xluc cal cal_h calb_h vddl vdd vss level_up
+xlue eq eq_h eqb_h vddl vdd vss level_up
+xlus strobe strobe_h strobeb_h vddl vdd vss level_up
+
+* wire loads
+cw_sum_p sum_p vss 10f
+cw_sum_n sum_n vss 10f
+cw_vbdac vbdac vss 20f
+cw_cal_h cal_h vss 30f
+cw_calb_h calb_h vss 30f
+cw_strobe_h strobe_h vss 20f
+cw_comp_h comp_h vss 5f
+cw_vbnc vbnc vss 5f
+cw_d5 d5 vss 15f
+cw_d5b d5b vss 15f
+cw_d4 d4 vss 15f
+cw_d4b d4b vss 15f
+cw_d3 d3 vss 15f
+cw_d3b d3b vss 15f
+cw_d2 d2 vss 15f
+cw_d2b d2b vss 15f
+cw_d1 d1 vss 15f
+cw_d1b d1b vss 15f
+cw_d0 d0 vss 15f
+cw_d0b d0b vss 15f
+.ends driver_periphery

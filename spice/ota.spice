@@ -1,0 +1,48 @@
+* Two-stage OTA
+.subckt ota gate_p gate_n outp outn cmc trimp trimn eq eqb vbp vbpc vbn vdd vss
+
+* tail, 20 units of the PMOS cascode source
+xmt tail_c vbp vdd vdd sg13_hv_pmos w=12u l=1u m=20        ; 200 uA, gm/ID 8 unit, mirrors bias
+xmtc tail vbpc tail_c vdd sg13_hv_pmos w=12u l=0.5u m=20    ; cascode keeps the tail high-ohmic for CMRR and PSRR
+
+* input pair
+xm1 trimp gate_p tail tail sg13_hv_pmos w=10u l=0.5u m=36     ; gm/ID 15 at 100 uA, gm1 near 1.5 mS, 180 um2 for offset
+xm2 trimn gate_n tail tail sg13_hv_pmos w=10u l=0.5u m=36
+
+* first-stage loads, fixed part and CMFB part
+* The trim DAC feeds the first-stage outputs, so they are the ports trimp and trimn.
+xm3 trimp vbn vss vss sg13_hv_nmos w=4u l=1u m=3              ; 30 uA from the bias unit, gm/ID 7
+xm4 trimn vbn vss vss sg13_hv_nmos w=4u l=1u m=3
+xm5 trimp cmc vss vss sg13_hv_nmos w=4.5u l=1u m=7            ; 76 uA at balance, 3.9x the CMFB diode
+xm6 trimn cmc vss vss sg13_hv_nmos w=4.5u l=1u m=7
+
+* equaliser across the first-stage outputs
+xme1 trimp eq trimn vss sg13_hv_nmos w=2u l=0.45u               ; below 1 kOhm at 0.8 V with eq at vdd
+xme2 trimp eqb trimn vdd sg13_hv_pmos w=2u l=0.4u               ; keeps the switch on where the node is high
+
+* second stages
+xm7 outp trimp vss vss sg13_hv_nmos w=10u l=0.5u m=5          ; gm/ID 10 at 180 uA, gm2 1.8 mS sets the second pole
+xm8 outn trimn vss vss sg13_hv_nmos w=10u l=0.5u m=5
+xm9 outp_c vbp vdd vdd sg13_hv_pmos w=12u l=1u m=18         ; 180 uA load, 18 units
+xm9c outp vbpc outp_c vdd sg13_hv_pmos w=12u l=0.5u m=18
+xm10 outn_c vbp vdd vdd sg13_hv_pmos w=12u l=1u m=18
+xm10c outn vbpc outn_c vdd sg13_hv_pmos w=12u l=0.5u m=18
+
+* Miller compensation with nulling resistor
+xcc1 comp_p trimp cap_cmim w=60u l=60u                         ; 5.4 pF, GBW = gm1/2pi Cc near 40 MHz
+xcc2 comp_n trimn cap_cmim w=60u l=60u
+xrz1 outp comp_p vss rppd w=2u l=6u b=0                      ; about 800 ohm, zero past the second pole
+xrz2 outn comp_n vss rppd w=2u l=6u b=0
+
+* wire loads
+cw_tail tail vss 20f
+cw_tail_c tail_c vss 10f
+cw_trimp trimp vss 15f
+cw_trimn trimn vss 15f
+cw_comp_p comp_p vss 5f
+cw_comp_n comp_n vss 5f
+cw_outp_c outp_c vss 10f
+cw_outn_c outn_c vss 10f
+cw_outp outp vss 20f
+cw_outn outn vss 20f
+.ends ota
