@@ -5,7 +5,7 @@ IVERILOG := iverilog
 VVP := vvp
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: all rtl logic clean-logic
+.PHONY: all rtl logic clean-logic gmid driver test signoff pytest review-r3 review-r5 clean
 
 all: rtl
 
@@ -32,3 +32,35 @@ clean-logic:
 
 $(BUILD):
 	mkdir -p $@
+
+# Analog design
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF := signoff
+
+gmid:
+	python3 scripts/gmid_table.py --plot doc/plots/gmid.png
+
+driver: rtl
+	$(SIGNOFF) sim signoff/mace_driver.toml driver --corner typical --samples 0
+
+# Tests and sign-off
+pytest:
+	python3 -m pytest -q tests
+
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+test: rtl pytest signoff
+
+# Review cases
+review-r3: rtl
+	python3 scripts/review_cases.py r3
+
+review-r5: rtl
+	python3 scripts/review_cases.py r5
+
+clean:
+	rm -rf $(BUILD)

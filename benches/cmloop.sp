@@ -1,7 +1,7 @@
 mace-driver CMFB loop gain, cut at cmc
 .include spice/mace_driver.spice
 .include benches/fixture.inc
-.param ripple=0 u=1
+.param ripple=0 code=32 u=1
 
 * input at vocm through 50 ohm
 rsp vcm_src inp 50
@@ -9,8 +9,8 @@ rsn vcm_src inn 50
 
 * driver with the OTA and CMFB placed apart
 xperiph inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl 0
-+ gate_p gate_n trimp trimn eq_h eqb_h vbp vbpc vbn driver_periphery
-xota gate_p gate_n outp outn cmc trimp trimn eq_h eqb_h vbp vbpc vbn vdd 0 ota
++ gate_p gate_n trimp trimn eq_h eqb_h vbp vbpc driver_periphery
+xota gate_p gate_n outp outn cmc trimp trimn eq_h eqb_h vbp vbpc vdd 0 ota
 xcmfb outp outn vocm ret vbp vbpc vdd 0 cmfb
 ccmc cmc 0 30f
 
@@ -20,6 +20,12 @@ iz 0 cmc dc 0 ac {1-u}
 
 .control
 set num_threads=1
+
+* common-mode error at the operating point
+op
+let cm_error_mv = ((v(outp)+v(outn))/2-v(vocm))*1e3
+print cm_error_mv
+
 ac dec 40 1k 1g
 alterparam u=0
 reset

@@ -37,6 +37,7 @@ cadc_n outn 0 2p
 .control
 set num_threads=1
 save outp outn vocm vdd vdd_src vddl vddl_src trim5 trim4 trim3 trim2 trim1 trim0 done saturated cal
+save @n.xdut.xcore.xota.xm1.nsg13_hv_pmos[gm] @n.xdut.xperiph.xdac.xsrc0.nsg13_hv_pmos[ids]
 tran 5n 65u 0 20n
 echo "progress: transient done"
 
@@ -48,6 +49,13 @@ meas tran vd_step find vd at=64u
 let offset_untrimmed_mv = abs(vd_reset)/2*1e3
 let offset_mv = abs(vd_idle)/2*1e3
 let gain = (vd_step-vd_idle)/0.4
+
+* trim step at the driver input from the DAC unit and the input pair
+let gm1_vec = @n.xdut.xcore.xota.xm1.nsg13_hv_pmos[gm]
+let iu_vec = abs(@n.xdut.xperiph.xdac.xsrc0.nsg13_hv_pmos[ids])
+meas tran gm1 avg gm1_vec from=58u to=61u
+meas tran iu avg iu_vec from=58u to=61u
+let step_mv = 1.5*2*iu/gm1*1e3
 
 * power from both supplies, calibration idle
 let pwr = v(vdd_src)*(v(vdd_src)-v(vdd))+v(vddl_src)*(v(vddl_src)-v(vddl))
@@ -76,9 +84,9 @@ let i = 0
 let last_out = 1e-6
 let settled = 0
 while i < n
-  if time[i] > 1e-6
-    if time[i] < 6.25e-6
-      if cmerr[i] > 0.01
+  if time[i] gt 1e-6
+    if time[i] lt 6.25e-6
+      if cmerr[i] gt 0.01
         let last_out = time[i]
         let settled = 0
       else
@@ -90,8 +98,8 @@ while i < n
 end
 let startup_us = (last_out-1e-6)*1e6
 
-print gain offset_untrimmed_mv offset_mv power_mw code saturated_flag done_flag
-if settled > 0
+print gain offset_untrimmed_mv offset_mv step_mv power_mw code saturated_flag done_flag
+if settled gt 0
   print startup_us
 else
   echo "startup: the output common mode was outside 10 mV of vocm when rst_n rose"

@@ -18,13 +18,19 @@ rref vdd iref 10meg
 cadc_p outp 0 2p
 cadc_n outn 0 2p
 
-* logic outputs at the reset code 100000
-xb5 trim5 vddl vddl 0 sg13g2_buf_2
-xb4 trim4 0 vddl 0 sg13g2_buf_2
-xb3 trim3 0 vddl 0 sg13g2_buf_2
-xb2 trim2 0 vddl 0 sg13g2_buf_2
-xb1 trim1 0 vddl 0 sg13g2_buf_2
-xb0 trim0 0 vddl 0 sg13g2_buf_2
+* logic outputs through standard cells, trim code from the deck's parameter code
+vlogic5 logic5 0 {vddl*(floor(code/32)-2*floor(code/64))}
+vlogic4 logic4 0 {vddl*(floor(code/16)-2*floor(code/32))}
+vlogic3 logic3 0 {vddl*(floor(code/8)-2*floor(code/16))}
+vlogic2 logic2 0 {vddl*(floor(code/4)-2*floor(code/8))}
+vlogic1 logic1 0 {vddl*(floor(code/2)-2*floor(code/4))}
+vlogic0 logic0 0 {vddl*(code-2*floor(code/2))}
+xb5 trim5 logic5 vddl 0 sg13g2_buf_2
+xb4 trim4 logic4 vddl 0 sg13g2_buf_2
+xb3 trim3 logic3 vddl 0 sg13g2_buf_2
+xb2 trim2 logic2 vddl 0 sg13g2_buf_2
+xb1 trim1 logic1 vddl 0 sg13g2_buf_2
+xb0 trim0 logic0 vddl 0 sg13g2_buf_2
 xbc cal 0 vddl 0 sg13g2_buf_2
 xbe eq 0 vddl 0 sg13g2_buf_2
 xbs strobe 0 vddl 0 sg13g2_buf_2

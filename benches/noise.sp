@@ -1,7 +1,7 @@
 mace-driver input-referred noise, 1 kHz to 1 MHz
 .include spice/mace_driver.spice
 .include benches/fixture.inc
-.param ripple=0
+.param ripple=0 code=32
 
 * differential source, 50 ohm each side
 vin ind vcm_src dc 0 ac 1

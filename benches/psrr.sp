@@ -1,7 +1,7 @@
 mace-driver differential PSRR, input-referred
 .include spice/mace_driver.spice
 .include benches/fixture.inc
-.param ripple=1
+.param ripple=1 code=32
 
 * input at vocm through 50 ohm
 rsp vcm_src inp 50

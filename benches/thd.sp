@@ -1,7 +1,7 @@
 mace-driver THD at 1.6 Vpp differential and 200 kHz
 .include spice/mace_driver.spice
 .include benches/fixture.inc
-.param ripple=0 fsig=200k apk=0.2
+.param ripple=0 code=32 fsig=200k apk=0.2
 
 * balanced sine, 0.8 Vpp differential at the input, 50 ohm each side
 vsp inp_src vcm_src dc 0 sin(0 {apk} {fsig})

@@ -3,7 +3,7 @@
 
 * tail and input pair
 xmt tail clk vss vss sg13_hv_nmos w=4u l=0.45u      ; triode switch, leaves the pair most of the headroom at 0.9 V cm
-xmi_p xp inp tail vss sg13_hv_nmos w=5u l=1u        ; matching, 7 mV um / sqrt(5 um2) per device, about 20 fF input
+xmi_p xp inp tail vss sg13_hv_nmos w=5u l=1u        ; matching, 7 mV um / sqrt(5 um2) per device, under 30 fF input while evaluating
 xmi_n xn inn tail vss sg13_hv_nmos w=5u l=1u        ; same as its pair
 
 * regenerative latch
@@ -13,10 +13,10 @@ xml_pp op on vdd vdd sg13_hv_pmos w=1u l=0.4u       ; small for fast regeneratio
 xml_pn on op vdd vdd sg13_hv_pmos w=1u l=0.4u       ; same as its pair
 
 * precharge while clk is low
-xmr_op op clk vdd vdd sg13_hv_pmos w=0.5u l=0.4u    ; resets to vdd within the 0.5 us precharge
-xmr_on on clk vdd vdd sg13_hv_pmos w=0.5u l=0.4u    ; same as op
-xmr_xp xp clk vdd vdd sg13_hv_pmos w=0.5u l=0.4u    ; clears the memory on the pair drains
-xmr_xn xn clk vdd vdd sg13_hv_pmos w=0.5u l=0.4u    ; same as xp
+xmc_op op clk vdd vdd sg13_hv_pmos w=0.5u l=0.4u    ; resets to vdd within the 0.5 us precharge
+xmc_on on clk vdd vdd sg13_hv_pmos w=0.5u l=0.4u    ; same as op
+xmc_xp xp clk vdd vdd sg13_hv_pmos w=0.5u l=0.4u    ; clears the memory on the pair drains
+xmc_xn xn clk vdd vdd sg13_hv_pmos w=0.5u l=0.4u    ; same as xp
 
 * buffer op and on
 xmb_np opb op vss vss sg13_hv_nmos w=1u l=0.45u     ; equal load on op and on whatever the held state
@@ -25,14 +25,14 @@ xmb_nn onb on vss vss sg13_hv_nmos w=1u l=0.45u     ; same as op
 xmb_pn onb on vdd vdd sg13_hv_pmos w=0.5u l=0.4u    ; same as op
 
 * NOR latch, holds the decision while clk is low
-xms_n1 qb opb vss vss sg13_hv_nmos w=0.5u l=0.45u   ; minimum logic device
-xms_n2 qb q vss vss sg13_hv_nmos w=0.5u l=0.45u     ; same
-xms_p1 qb opb sa vdd sg13_hv_pmos w=1u l=0.4u       ; series pair, wider for equal edges
-xms_p2 sa q vdd vdd sg13_hv_pmos w=1u l=0.4u        ; same
-xmr_n1 q onb vss vss sg13_hv_nmos w=0.5u l=0.45u    ; mirror of the qb gate
-xmr_n2 q qb vss vss sg13_hv_nmos w=0.5u l=0.45u     ; same
-xmr_p1 q onb sb vdd sg13_hv_pmos w=1u l=0.4u        ; same
-xmr_p2 sb qb vdd vdd sg13_hv_pmos w=1u l=0.4u       ; same
+xmqb_n1 qb opb vss vss sg13_hv_nmos w=0.5u l=0.45u  ; minimum logic device
+xmqb_n2 qb q vss vss sg13_hv_nmos w=0.5u l=0.45u    ; same
+xmqb_p1 qb opb sa vdd sg13_hv_pmos w=1u l=0.4u      ; series pair, wider for equal edges
+xmqb_p2 sa q vdd vdd sg13_hv_pmos w=1u l=0.4u       ; same
+xmq_n1 q onb vss vss sg13_hv_nmos w=0.5u l=0.45u    ; mirror of the qb gate
+xmq_n2 q qb vss vss sg13_hv_nmos w=0.5u l=0.45u     ; same
+xmq_p1 q onb sb vdd sg13_hv_pmos w=1u l=0.4u        ; same
+xmq_p2 sb qb vdd vdd sg13_hv_pmos w=1u l=0.4u       ; same
 
 * output inverter
 xmo_n out qb vss vss sg13_hv_nmos w=1u l=0.45u      ; drives the level_down input and wire

@@ -6,10 +6,10 @@ xmi_n inb in vss vss sg13_lv_nmos w=1u l=0.13u      ; lv device, only sees vddl,
 xmi_p inb in vddl vddl sg13_lv_pmos w=2u l=0.13u    ; twice the nmos width for a centred threshold
 
 * cross-coupled latch
-xmd_n nb in vss vss sg13_hv_nmos w=4u l=0.45u       ; gate at vddl only, must overpower the pmos at ss -20 C
-xmd_p na inb vss vss sg13_hv_nmos w=4u l=0.45u      ; same as its pair
-xmx_n nb na vdd vdd sg13_hv_pmos w=0.5u l=1u        ; long and narrow so the 1.08 V pull-down wins
-xmx_p na nb vdd vdd sg13_hv_pmos w=0.5u l=1u        ; same as its pair
+xmd_nb nb in vss vss sg13_hv_nmos w=4u l=0.45u      ; gate at vddl only, must overpower the pmos at ss -20 C
+xmd_na na inb vss vss sg13_hv_nmos w=4u l=0.45u     ; same as its pair
+xmx_nb nb na vdd vdd sg13_hv_pmos w=0.5u l=1u       ; long and narrow so the 1.08 V pull-down wins
+xmx_na na nb vdd vdd sg13_hv_pmos w=0.5u l=1u       ; same as its pair
 
 * output inverters on vdd
 xmo_n out nb vss vss sg13_hv_nmos w=3u l=0.45u      ; 200 fF load in about 1 ns

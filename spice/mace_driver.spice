@@ -9,22 +9,21 @@
 
 .subckt mace_driver inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl vss
 xperiph inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl vss
-+ gate_p gate_n trimp trimn eq_h eqb_h vbp vbpc vbn driver_periphery
-xcore gate_p gate_n outp outn vocm trimp trimn eq_h eqb_h vbp vbpc vbn vdd vss ota_core
++ gate_p gate_n trimp trimn eq_h eqb_h vbp vbpc driver_periphery
+xcore gate_p gate_n outp outn vocm trimp trimn eq_h eqb_h vbp vbpc vdd vss ota_core
 cw_gate_p gate_p vss 10f
 cw_gate_n gate_n vss 10f
 cw_trimp trimp vss 20f
 cw_trimn trimn vss 20f
 cw_vbp vbp vss 50f
 cw_vbpc vbpc vss 50f
-cw_vbn vbn vss 20f
 cw_eq_h eq_h vss 30f
 cw_eqb_h eqb_h vss 30f
 .ends mace_driver
 
 * Everything around the OTA core. Loop-gain benches place it beside the OTA and CMFB to cut the loops.
 .subckt driver_periphery inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl vss
-+ gate_p gate_n trimp trimn eq_h eqb_h vbp vbpc vbn
++ gate_p gate_n trimp trimn eq_h eqb_h vbp vbpc
 
 * gain network, rf over rin = 2
 xrin_p inp sum_p vss rppd w=2u l=57u b=0                 ; 7.45 kOhm, with the 50 ohm source 7.5 kOhm
@@ -62,6 +61,7 @@ cw_cal_h cal_h vss 30f
 cw_calb_h calb_h vss 30f
 cw_strobe_h strobe_h vss 20f
 cw_comp_h comp_h vss 5f
+cw_vbn vbn vss 5f
 cw_vbnc vbnc vss 5f
 cw_d5 d5 vss 15f
 cw_d5b d5b vss 15f

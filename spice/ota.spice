@@ -1,5 +1,5 @@
 * Two-stage OTA
-.subckt ota gate_p gate_n outp outn cmc trimp trimn eq eqb vbp vbpc vbn vdd vss
+.subckt ota gate_p gate_n outp outn cmc trimp trimn eq eqb vbp vbpc vdd vss
 
 * tail, 20 units of the PMOS cascode source
 xmt tail_c vbp vdd vdd sg13_hv_pmos w=12u l=1u m=20        ; 200 uA, gm/ID 8 unit, mirrors bias
@@ -9,12 +9,12 @@ xmtc tail vbpc tail_c vdd sg13_hv_pmos w=12u l=0.5u m=20    ; cascode keeps the 
 xm1 trimp gate_p tail tail sg13_hv_pmos w=10u l=0.5u m=36     ; gm/ID 15 at 100 uA, gm1 near 1.5 mS, 180 um2 for offset
 xm2 trimn gate_n tail tail sg13_hv_pmos w=10u l=0.5u m=36
 
-* first-stage loads, fixed part and CMFB part
+* first-stage loads, set by the CMFB
 * The trim DAC feeds the first-stage outputs, so they are the ports trimp and trimn.
-xm3 trimp vbn vss vss sg13_hv_nmos w=4u l=1u m=3              ; 30 uA from the bias unit, gm/ID 7
-xm4 trimn vbn vss vss sg13_hv_nmos w=4u l=1u m=3
-xm5 trimp cmc vss vss sg13_hv_nmos w=4.5u l=1u m=7            ; 76 uA at balance, 3.9x the CMFB diode
-xm6 trimn cmc vss vss sg13_hv_nmos w=4.5u l=1u m=7
+* The loads carry 100 uA of the pair plus 6.3 uA of the DAC, 5.31 times the CMFB diode.
+* Both currents come from PMOS units, so the ratio holds over corners and the CM error stays small.
+xm3 trimp cmc vss vss sg13_hv_nmos w=4.25u l=1u m=10          ; 106 uA, gm/ID 7, long for matching to the diode
+xm4 trimn cmc vss vss sg13_hv_nmos w=4.25u l=1u m=10
 
 * equaliser across the first-stage outputs
 xme1 trimp eq trimn vss sg13_hv_nmos w=2u l=0.45u               ; below 1 kOhm at 0.8 V with eq at vdd

@@ -19,31 +19,31 @@ xswn4 trimn d4 tail4 vdd sg13_hv_pmos w=1u l=0.4u m=2 ; switch
 
 * Bit 3
 xsrc3 tail3 vbdac vdd vdd sg13_hv_pmos w=2u l=20u m=8 ; 8 units
-xswp3 trimp d3b tail3 vdd sg13_hv_pmos w=1u l=0.4u ; minimum switch, low charge injection
-xswn3 trimn d3 tail3 vdd sg13_hv_pmos w=1u l=0.4u ; minimum switch
+xswp3 trimp d3b tail3 vdd sg13_hv_pmos w=1u l=0.4u ; small switch for low charge injection
+xswn3 trimn d3 tail3 vdd sg13_hv_pmos w=1u l=0.4u ; small switch
 
 * Bit 2
 xsrc2 tail2 vbdac vdd vdd sg13_hv_pmos w=2u l=20u m=4 ; 4 units
-xswp2 trimp d2b tail2 vdd sg13_hv_pmos w=1u l=0.4u ; minimum switch
-xswn2 trimn d2 tail2 vdd sg13_hv_pmos w=1u l=0.4u ; minimum switch
+xswp2 trimp d2b tail2 vdd sg13_hv_pmos w=1u l=0.4u ; small switch
+xswn2 trimn d2 tail2 vdd sg13_hv_pmos w=1u l=0.4u ; small switch
 
 * Bit 1
 xsrc1 tail1 vbdac vdd vdd sg13_hv_pmos w=2u l=20u m=2 ; 2 units
-xswp1 trimp d1b tail1 vdd sg13_hv_pmos w=1u l=0.4u ; minimum switch
-xswn1 trimn d1 tail1 vdd sg13_hv_pmos w=1u l=0.4u ; minimum switch
+xswp1 trimp d1b tail1 vdd sg13_hv_pmos w=1u l=0.4u ; small switch
+xswn1 trimn d1 tail1 vdd sg13_hv_pmos w=1u l=0.4u ; small switch
 
 * Bit 0
 xsrc0 tail0 vbdac vdd vdd sg13_hv_pmos w=2u l=20u ; 1 unit
-xswp0 trimp d0b tail0 vdd sg13_hv_pmos w=1u l=0.4u ; minimum switch
-xswn0 trimn d0 tail0 vdd sg13_hv_pmos w=1u l=0.4u ; minimum switch
+xswp0 trimp d0b tail0 vdd sg13_hv_pmos w=1u l=0.4u ; small switch
+xswn0 trimn d0 tail0 vdd sg13_hv_pmos w=1u l=0.4u ; small switch
 
 * Rounding unit
 * The dumped unit goes to vss through an always-on PMOS, which holds the dump switch drain
 * near |VTP| so that its gate oxide never sees the whole supply at the fast corner.
 xsrc_round tail_round vbdac vdd vdd sg13_hv_pmos w=2u l=20u ; 1 unit
-xsw_round trimn roundb tail_round vdd sg13_hv_pmos w=1u l=0.4u ; minimum switch
-xsw_dump dump round tail_round vdd sg13_hv_pmos w=1u l=0.4u ; minimum switch
-xclamp_dump vss vss dump vdd sg13_hv_pmos w=1u l=0.4u ; diode to vss, minimum size
+xsw_round trimn roundb tail_round vdd sg13_hv_pmos w=1u l=0.4u ; small switch
+xsw_dump dump round tail_round vdd sg13_hv_pmos w=1u l=0.4u ; small switch
+xclamp_dump vss vss dump vdd sg13_hv_pmos w=1u l=0.4u ; diode to vss, small
 
 * Wire capacitance
 cw_tail5 tail5 vss 5f

@@ -1,7 +1,8 @@
 Bias unit bench
 
 * Supply and reference
-* vdd ramps from 0 in 1 us for the start-up check; the operating point uses the DC value.
+* vdd and the held outputs ramp from 0 in 1 us for the start-up check. The operating point
+* and the sweeps use the DC values.
 vsupply vdd_source 0 dc {vdd} pwl(0 0 1u {vdd})
 rsupply vdd_source vdd 1
 vmeter_bias vdd vdd_bias 0
@@ -11,28 +12,29 @@ rref_shunt vdd iref 10meg
 xbias iref vbp vbpc vbn vbnc vbdac vdd_bias 0 bias
 
 * Gate load of the bias lines
+* vbdac carries the gates of the 64 trim DAC units, about 11 pF.
 cload_vbp vbp vdd 2p
 cload_vbpc vbpc vdd 1p
 cload_vbn vbn 0 1p
 cload_vbnc vbnc 0 1p
-cload_vbdac vbdac vdd 1p
+cload_vbdac vbdac vdd 12p
 
 * PMOS unit at vdd - 1.0 V
 xpunit_src punit_mid vbp vdd vdd sg13_hv_pmos w=12u l=1u
 xpunit_cas punit_out vbpc punit_mid vdd sg13_hv_pmos w=12u l=0.5u
 rpunit punit_out punit_hold 1k
-vpunit punit_hold 0 {vdd-1.0}
+vpunit punit_hold 0 dc {vdd-1.0} pwl(0 0 1u {vdd-1.0})
 
 * NMOS unit at 0.5 V
 xnunit_src nunit_mid vbn 0 0 sg13_hv_nmos w=4u l=1u
 xnunit_cas nunit_out vbnc nunit_mid 0 sg13_hv_nmos w=4u l=0.5u
 rnunit nunit_out nunit_hold 1k
-vnunit nunit_hold 0 0.5
+vnunit nunit_hold 0 dc 0.5 pwl(0 0 1u 0.5)
 
 * Trim DAC unit at 0.8 V
 xdunit dunit_out vbdac vdd vdd sg13_hv_pmos w=2u l=20u
 rdunit dunit_out dunit_hold 1k
-vdunit dunit_hold 0 0.8
+vdunit dunit_hold 0 dc 0.8 pwl(0 0 1u 0.8)
 
 .control
 set num_threads=1
@@ -75,7 +77,7 @@ set idac_op = $&idac_unit_ua
 let vdd_op = v(vdd)
 set vdd_op = $&vdd_op
 
-* Sweep the unit outputs and find where the current falls 1 % below its value at the rated output
+* Find the highest PMOS unit output with the current within 1 % of its rated value
 dc vpunit 1.2 3.4 0.01
 let ip_sweep = i(vpunit)
 let vp_sweep = v(punit_hold)
@@ -90,6 +92,7 @@ end
 let p_headroom_v = $vdd_op - p_top
 echo "p_headroom_v = $&p_headroom_v"
 
+* Find the lowest NMOS unit output with the current within 1 %
 dc vnunit 0.1 1.2 0.01
 let in_sweep = -i(vnunit)
 let vn_sweep = v(nunit_hold)

@@ -7,14 +7,14 @@ vvdd vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clk_src clk 100
 
-* inputs: -1 mV, +1 mV, -1 mV, +1.5 V, -1.5 V, +1 mV, then a ramp from -10 mV to +10 mV
+* inputs: -1 mV, +1 mV, -1 mV, +1.5 V, -1.5 V, +1 mV, then a ramp from -16 mV to +16 mV
 .param vcm=1.2
 vinp inp_src 0 pwl(0 {vcm-0.5m} 1.2u {vcm-0.5m} 1.202u {vcm+0.5m} 2.2u {vcm+0.5m} 2.202u {vcm-0.5m}
 + 3.2u {vcm-0.5m} 3.202u {vcm+0.75} 4.2u {vcm+0.75} 4.202u {vcm-0.75} 5.2u {vcm-0.75} 5.202u {vcm+0.5m}
-+ 6.2u {vcm+0.5m} 6.202u {vcm-5m} 46.2u {vcm+5m}) ac 1
++ 6.2u {vcm+0.5m} 6.202u {vcm-8m} 46.2u {vcm+8m}) ac 1
 vinn inn_src 0 pwl(0 {vcm+0.5m} 1.2u {vcm+0.5m} 1.202u {vcm-0.5m} 2.2u {vcm-0.5m} 2.202u {vcm+0.5m}
 + 3.2u {vcm+0.5m} 3.202u {vcm-0.75} 4.2u {vcm-0.75} 4.202u {vcm+0.75} 5.2u {vcm+0.75} 5.202u {vcm-0.5m}
-+ 6.2u {vcm-0.5m} 6.202u {vcm+5m} 46.2u {vcm-5m})
++ 6.2u {vcm-0.5m} 6.202u {vcm+8m} 46.2u {vcm-8m})
 
 * driver outputs, 100 ohm and 2 pF each
 rinp inp_src inp 100
@@ -77,7 +77,7 @@ echo "kickback_mv = $&kickback_mv"
 
 * offset from the ramp, the input at which out first goes high
 meas tran t_flip when v(out)=$&vhalf rise=1 td=6.3u
-let offset_mv = 1e3*(-10m + 20m*(t_flip - 6.202u)/40u)
+let offset_mv = 1e3*(-16m + 32m*(t_flip - 6.202u)/40u)
 echo "offset_mv = $&offset_mv"
 
 * supply current idle, clk low and static

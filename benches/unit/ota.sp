@@ -5,13 +5,9 @@ OTA core in the gain-2 loop
 vdd vdd 0 {vdd}
 vocm vocm_src 0 1.2
 rocm vocm_src vocm 1k
-iref bp 0 10u
-
-* bench-side bias
-xbp bp bp vdd vdd sg13_hv_pmos w=12u l=1u
-vbpc bp bpc 0.4
-iref3 vdd bn 10u
-xbn bn bn 0 0 sg13_hv_nmos w=4u l=1u
+iref vdd iref 10u
+rref vdd iref 10meg
+xbias iref vbp vbpc vbn vbnc vbdac vdd 0 bias
 
 * input source, 50 ohm
 vin inp_s inn_s dc 0 ac 1
@@ -28,7 +24,7 @@ xrin2 inn sum_n 0 rppd w=2u l=57.1u b=0
 xrf1 sum_p outn 0 rppd w=2u l=115u b=0
 xrf2 sum_n outp 0 rppd w=2u l=115u b=0
 
-xdut sum_p sum_n outp outn vocm trimp trimn 0 vdd bp bpc bn vdd 0 ota_core
+xdut sum_p sum_n outp outn vocm trimp trimn 0 vdd vbp vbpc vdd 0 ota_core
 cl1 outp 0 2p
 cl2 outn 0 2p
 
@@ -39,7 +35,7 @@ idacn vdd trimn 6.3u
 .control
 set num_threads=1
 op
-print v(outp) v(outn) v(trimp) v(trimn) v(xdut.xota.tail) v(xdut.cmc) v(bp) v(bpc) v(bn)
+print v(outp) v(outn) v(trimp) v(trimn) v(xdut.xota.tail) v(xdut.cmc) v(vbp) v(vbpc)
 print i(vdd)
 ac dec 20 1k 1g
 let gdiff = (v(outp)-v(outn))

@@ -43,9 +43,9 @@ rd3b d3b_source d3b 500
 rd4b d4b_source d4b 500
 rd5b d5b_source d5b 500
 
-* Rounding unit asserted late in code 63
-vround round_source 0 dc {vdd*round_on} pwl(0 0 {63.6*period-1n} 0 {63.6*period+1n} {vdd})
-vroundb roundb_source 0 dc {vdd*(1-round_on)} pwl(0 {vdd} {63.6*period-1n} {vdd} {63.6*period+1n} 0)
+* Rounding unit, set by the parameter round_on
+vround round_source 0 dc {vdd*round_on}
+vroundb roundb_source 0 dc {vdd*(1-round_on)}
 rround round_source round 500
 rroundb roundb_source roundb 500
 
@@ -115,7 +115,6 @@ echo "dnl_31_32_lsb = $&dnl_31_32_lsb"
 echo "dnl_15_16_lsb = $&dnl_15_16_lsb"
 echo "inl_max_lsb = $&inl_max_lsb"
 echo "round_ua = $round_value"
-set step_value = $&step_ua
 
 * Sweep the output node at code 0, where all 63 units flow into trimn
 dc vtrimn 0.3 2.0 0.1

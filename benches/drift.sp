@@ -1,0 +1,75 @@
+mace-driver offset drift after a trim at 27 C
+.include spice/mace_driver.spice
+.include benches/fixture.inc
+.param ripple=0 code=32
+
+* input at vocm through 50 ohm
+rsp vcm_src inp 50
+rsn vcm_src inn 50
+
+xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl 0 mace_driver
+
+.control
+set num_threads=1
+option temp=27
+
+* search the code at 27 C, MSB first, keeping a bit while the output stays positive
+* Results are kept in shell variables, because every op starts a new plot.
+set found = 0
+foreach weight 32 16 8 4 2 1
+  let trial = $found+$weight
+  alterparam code = $&trial
+  reset
+  op
+  let vd = v(outp)-v(outn)
+  if vd gt 0
+    set found = "$&trial"
+  end
+end
+
+* round to the nearer of the two codes around the crossing
+alterparam code = $found
+reset
+op
+let vd = v(outp)-v(outn)
+set below = "$&vd"
+set above = "$&vd"
+if $found lt 63
+  let next = $found+1
+  alterparam code = $&next
+  reset
+  op
+  let vd = v(outp)-v(outn)
+  set above = "$&vd"
+end
+let step = abs(($below)-($above))/2*1e3
+set step_mv = "$&step"
+let nearer = $found+(abs($above) lt abs($below))
+set found = "$&nearer"
+
+* offset at the trimmed code over temperature
+* The temperature is changed without a reset, which would restore 27 C.
+alterparam code = $found
+reset
+op
+let vd = v(outp)-v(outn)
+set offset_27 = "$&vd"
+option temp=-20
+op
+let vd = v(outp)-v(outn)
+set offset_cold = "$&vd"
+option temp=85
+op
+let vd = v(outp)-v(outn)
+set offset_hot = "$&vd"
+
+* worst slope of the two, offsets at the driver input
+let drift_cold = abs(($offset_cold)-($offset_27))/2/47*1e6
+let drift_hot = abs(($offset_hot)-($offset_27))/2/58*1e6
+let drift_uv_per_c = max(drift_cold, drift_hot)
+let step_mv = $step_mv
+let code_27c = $found
+let offset_27c_mv = abs($offset_27)/2*1e3
+print code_27c step_mv offset_27c_mv drift_cold drift_hot drift_uv_per_c
+.endc
+.end
