@@ -5,7 +5,7 @@ IVERILOG := iverilog
 VVP := vvp
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: all rtl logic clean-logic gmid driver test signoff pytest review-r3 review-r5 clean
+.PHONY: all deps rtl logic clean-logic gmid driver test signoff pytest review-r3 review-r5 clean
 
 all: rtl
 
@@ -44,6 +44,9 @@ driver: rtl
 	$(SIGNOFF) sim signoff/mace_driver.toml driver --corner typical --samples 0
 
 # Tests and sign-off
+deps:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
 pytest:
 	python3 -m pytest -q tests
 
@@ -53,7 +56,7 @@ signoff: rtl
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-test: rtl pytest signoff
+test: deps rtl pytest signoff
 
 # Review cases
 review-r3: rtl

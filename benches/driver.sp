@@ -1,7 +1,7 @@
 mace-driver power-up, calibration and gain
 .include spice/mace_driver.spice
 .include benches/cal_logic.inc
-.param vocm_start=0 vocm_end=1u
+.param vocm_delay=0 offset_ua=0
 
 * supplies and reference ramp in 1 us
 vsup vdd_src 0 pwl(0 0 1u {vdd})
@@ -12,7 +12,7 @@ iref vdd iref pwl(0 0 1u 10u)
 rref vdd iref 10meg
 
 * vocm from the ADC through 1 kOhm
-vcm vcm_src 0 pwl(0 0 {vocm_start} 0 {vocm_end} 1.2)
+vcm vcm_src 0 pwl(0 0 {vocm_delay+1p} 0 {vocm_delay+1u} 1.2)
 rcm vcm_src vocm 1k
 
 * input at vocm, 0.4 V differential step at 61 us
@@ -32,6 +32,9 @@ xlogic clk rst_n comp trim5 trim4 trim3 trim2 trim1 trim0 cal eq_l strobe done s
 xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq_l strobe comp vdd vddl 0 mace_driver
 cadc_p outp 0 2p
 cadc_n outn 0 2p
+
+* review cases only: offset as a current into a first-stage node, zero in sign-off
+ioffset 0 xdut.trimp dc {offset_ua*1e-6}
 
 .options method=gear maxord=2
 .control

@@ -1,0 +1,75 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was built, with its cause and the fix.
+Figures come from schematic runs of ``signoff sim`` at the corner named.
+
+CMFB common-mode error
+----------------------
+
+The first OTA took 30 uA of each first-stage load from the NMOS bias line (vbn) and left the
+rest to the CMFB. The output common mode then sat 8.5 mV above vocm at typical and 11 mV at
+slow (cmloop bench, ``cm_error_mv``), and at slow the driver bench never saw the common mode
+inside 10 mV of vocm before rst_n rose. The error amplifier must unbalance itself to supply
+whatever the fixed part leaves, and the fixed part followed the NMOS mirror while the pair
+current followed the PMOS mirror.
+
+All first-stage load current is now set by the CMFB, in a ratio of 5.31 to its diode, so that
+the loads match the pair and DAC currents, which both come from PMOS units. The error fell to
+between -1.4 and -2.7 mV at the four corners, and the CMFB phase margin stayed between 61 and
+69 degrees.
+
+Loop gain needs cut points
+--------------------------
+
+The gain-2 loop and the CMFB loop close inside mace_driver and ota_core, so a bench that
+includes only the top cannot cut them. The top is split into driver_periphery and ota_core,
+which mace_driver joins at the OTA gates, and the loop, cmloop and openloop benches place the
+same periphery beside the OTA and CMFB with their own probes.
+
+Comparator repeated its last decision
+-------------------------------------
+
+A NAND SR latch on the StrongARM outputs loaded the two latch nodes unequally, depending on the
+held state, which outweighed a 1 mV input. Equal inverters now buffer both latch outputs ahead
+of a NOR SR latch.
+
+Trim DAC matching of wide bits
+------------------------------
+
+The kit draws one width error for all copies of an instance with m, so bit 5 as a single m=32
+device of 1 um width gave a DNL sigma of 0.1 LSB at the 31 to 32 carry. Units are now
+w=2u l=20u, bit 5 is four instances of m=8 and bit 4 two, which gives 0.042 LSB
+(unit_trim_dac, 30 samples at typical).
+
+Bias cascode margin
+-------------------
+
+A 26 kOhm level-shift resistor left only about 70 mV between the unit's VDS and its VDSsat.
+The resistor is now 34 kOhm, which gives 108 to 160 mV over the four corners (unit_bias).
+
+Logic clock seen twice
+----------------------
+
+With different low and high thresholds, the adc_bridge turned each clock edge into 0, x, 1,
+which Verilog counts as two rising edges, so calibration ended at 50 us. Both thresholds are
+now vddl/2.
+
+Bench language traps
+--------------------
+
+ngspice reads ``<`` and ``>`` in a ``let`` as redirection, and a vector made by ``let`` is lost
+when the next analysis opens a new plot. The decks compare with ``lt`` and ``gt`` and carry
+values between analyses in ``set`` variables. A ``reset`` also restores the deck's ``.temp``,
+so the drift bench changes the temperature with ``option temp`` and no reset.
+
+Devices above 3.3 V at the fast corner
+--------------------------------------
+
+At the fast corner (3.6 V) the kit's hv models are used beyond the 3.3 V that they state.
+The trim DAC's rounding dump path runs through a PMOS diode to vss, which keeps its switch
+below 3.2 V. Nothing else is stacked yet. Every vdd-domain device of level_up, the comparator,
+the level_down input gates and the calibration switch gates sees up to 3.6 V on VGS or VDS,
+and the DAC's off switches see up to 3.3 V gate to drain when a first-stage node swings to
+0.3 V during calibration. Stacking would need an intermediate supply or a vddl-gated cascode,
+which the corners work will weigh against the area.

@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Driver-bench runs of the design review's cases."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = "signoff/mace_driver.toml"
+
+# cases: name, corner, parameters, what is expected
+CASES = {
+    "r3": [
+        # 15.75 codes of offset rail the MSB decision and leave a quarter step on the next bit
+        ("r3_rail_then_quarter", "slow_cold", {"offset_ua": "{offset}"}, "code near 16, offset_mv under 1"),
+    ],
+    "r5": [
+        ("r5_vocm_absent", "typical", {"vocm_delay": "1"}, "saturated_flag = 1"),
+        ("r5_vocm_at_30us", "typical", {"vocm_delay": "29u"}, "recorded"),
+    ],
+}
+
+
+def run_driver(name, corner, parameters):
+    """Run the driver bench once and return its printed figures."""
+    out = os.path.join("build", "review", name)
+    command = ["signoff", "sim", CONFIG, "driver", "--corner", corner, "--samples", "0", "--out", out]
+    for key, value in parameters.items():
+        command += ["--at", f"{key}={value}"]
+    print(f"review: {name}: {' '.join(command)}", flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    text = result.stdout + result.stderr
+    with open(os.path.join(ROOT, out + ".log"), "w") as handle:
+        handle.write(text)
+    first = text.splitlines()[0] if text else ""
+    figures = dict(re.findall(r"(\w+)=(-?[0-9.eE+-]+)", first))
+    if result.returncode != 0 and not figures:
+        sys.exit(f"review: {name} failed to run, see {out}.log")
+    return figures, first
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("case", choices=sorted(CASES))
+    args = parser.parse_args()
+    os.makedirs(os.path.join(ROOT, "build", "review"), exist_ok=True)
+
+    # size the R3 offset from the corner's own unit current
+    offset = None
+    if args.case == "r3":
+        nominal, _ = run_driver("r3_nominal", "slow_cold", {})
+        unit = float(nominal["iu"]) * 1e6
+        offset = 15.75 * 2 * unit
+        print(f"review: slow_cold Iu = {unit:.4f} uA, offset current {offset:.3f} uA", flush=True)
+
+    for name, corner, parameters, expected in CASES[args.case]:
+        values = {key: value.format(offset=offset) for key, value in parameters.items()}
+        figures, line = run_driver(name, corner, values)
+        keep = ("code", "offset_mv", "saturated_flag", "done_flag", "startup_us", "gain")
+        summary = ", ".join(f"{key} = {figures[key]}" for key in keep if key in figures)
+        print(f"review: {name} at {corner} with {values}: {summary or line} (expected {expected})", flush=True)
+
+
+if __name__ == "__main__":
+    main()
