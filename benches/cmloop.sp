@@ -31,18 +31,10 @@ alterparam u=0
 reset
 ac dec 40 1k 1g
 
-* loop gain from the two runs
-let tv = -ac1.v(ret)/ac1.v(cmc)
-let ia = ac2.i(vz)
-let ti = ia/(1-ia)
-let t = (tv*ti-1)/(tv+ti+2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac ugf_hz when tdb=0 fall=1
-meas ac ph_deg find tph at=ugf_hz
-let pm_deg = 180+ph_deg
-let ugf_mhz = ugf_hz/1e6
-let dc_db = tdb[0]
-print pm_deg ugf_mhz dc_db
+* probe data for loop_gain.py
+let vret = ac1.v(ret)
+let vinj = ac1.v(cmc)
+let iret = ac2.i(vz)
+wrdata cmloop_probe.txt vret vinj iret
 .endc
 .end

@@ -63,13 +63,14 @@ op
 let vd = v(outp)-v(outn)
 set offset_hot = "$&vd"
 
-* worst slope of the two, offsets at the driver input
-let drift_cold = abs(($offset_cold)-($offset_27))/2/47*1e6
-let drift_hot = abs(($offset_hot)-($offset_27))/2/58*1e6
-let drift_uv_per_c = max(drift_cold, drift_hot)
-let step_mv = $step_mv
-let code_27c = $found
+* offsets at the driver input for drift.py
 let offset_27c_mv = abs($offset_27)/2*1e3
-print code_27c step_mv offset_27c_mv drift_cold drift_hot drift_uv_per_c
+let code_27c = $found
+let step_mv = $step_mv
+print code_27c step_mv offset_27c_mv
+let half_27 = $offset_27/2
+let half_cold = $offset_cold/2
+let half_hot = $offset_hot/2
+echo "$&half_27 $&half_cold $&half_hot" > drift_offsets.txt
 .endc
 .end

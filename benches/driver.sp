@@ -80,32 +80,10 @@ meas tran done_level find v(done) at=58u
 let saturated_flag = sat_level gt half
 let done_flag = done_level gt half
 
-* start-up: last entry of the output common mode into 10 mV of vocm before rst_n rises
-let cmerr = abs((v(outp)+v(outn))/2-v(vocm))
-let n = length(time)
-let i = 0
-let last_out = 1e-6
-let settled = 0
-while i < n
-  if time[i] gt 1e-6
-    if time[i] lt 6.25e-6
-      if cmerr[i] gt 0.01
-        let last_out = time[i]
-        let settled = 0
-      else
-        let settled = 1
-      end
-    end
-  end
-  let i = i + 1
-end
-let startup_us = (last_out-1e-6)*1e6
+* common-mode error for startup.py
+let cm_error = (v(outp)+v(outn))/2-v(vocm)
+wrdata driver_cm.txt cm_error
 
 print gain offset_untrimmed_mv offset_mv step_mv power_mw code saturated_flag done_flag
-if settled gt 0
-  print startup_us
-else
-  echo "startup: the output common mode was outside 10 mV of vocm when rst_n rose"
-end
 .endc
 .end

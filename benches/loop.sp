@@ -25,18 +25,10 @@ alterparam u=0
 reset
 ac dec 40 1k 1g
 
-* loop gain from the two runs
-let tv = -(ac1.v(ret_p)-ac1.v(ret_n))/(ac1.v(gate_p)-ac1.v(gate_n))
-let ia = ac2.i(vzp)-ac2.i(vzn)
-let ti = ia/(1-ia)
-let t = (tv*ti-1)/(tv+ti+2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac ugf_hz when tdb=0 fall=1
-meas ac ph_deg find tph at=ugf_hz
-let pm_deg = 180+ph_deg
-let ugf_mhz = ugf_hz/1e6
-meas ac t200k_db find tdb at=200e3
-print pm_deg ugf_mhz t200k_db
+* probe data for loop_gain.py
+let vret = ac1.v(ret_p)-ac1.v(ret_n)
+let vinj = ac1.v(gate_p)-ac1.v(gate_n)
+let iret = ac2.i(vzp)-ac2.i(vzn)
+wrdata loop_probe.txt vret vinj iret
 .endc
 .end

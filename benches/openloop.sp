@@ -23,11 +23,9 @@ ctn tn gate_n 1
 .control
 set num_threads=1
 ac dec 40 10 1g
-let a = (v(outp)-v(outn))/(v(gate_p)-v(gate_n))
-let adb = db(a)
-meas ac ugf_hz when adb=0 fall=1
-let ugf_mhz = ugf_hz/1e6
-meas ac gain_db find adb at=100
-print ugf_mhz gain_db
+
+* gain data for loop_gain.py
+let gain = (v(outp)-v(outn))/(v(gate_p)-v(gate_n))
+wrdata openloop_gain.txt gain
 .endc
 .end

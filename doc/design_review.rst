@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan of mace-driver was reviewed before design work by reviewers who had only the
+requirements and the plan, and who reported only faults that they could show with a failing
+case. The table keeps each finding, its severity, the fix, and the test or run that covers it
+with its result. Figures are from schematic runs; the run is named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - Slow corner, OTA step near 0.5 mV, an offset 0.95 step above a code. Keep-or-clear
+       truncates, so up to a whole step is left, 0.84 mV with the other terms against a
+       budget of 0.55 mV.
+     - Serious
+     - A rounding unit of Iu shifts every comparison by half a step while cal is high
+       (trim_dac round input, tied to cal).
+     - offset_calibrated row, 20 samples at each corner (``signoff run``): worst 0.21 mV,
+       met. Logic bench (``make logic``): codes 30 to 33 end on their own code, 0 failures.
+       model_offset is not built yet (signoff/pending). A logic case with an offset just
+       below and just above each half-step threshold is not written yet.
+   * - R2
+     - Offsets budgeted at the OTA while the row and the step are at the driver input. An
+       OTA offset appears 1.5 times larger there, so 0.84 mV becomes 1.26 mV.
+     - Serious
+     - Every offset and step figure is referred to the driver input. OTA step 0.24 to
+       0.33 mV, untrimmed OTA offset sigma under 2 mV.
+     - Driver bench prints offset_untrimmed_mv, offset_mv and step_mv at the input. step_mv
+       is 0.40 (typical), 0.46 (slow), 0.37 (slow_cold) and 0.36 mV (fast), all under the
+       0.5 mV limit, with fast 0.36 mV at the low edge of the design range. Untrimmed
+       offset over 80 samples at most 4.9 mV at the input (sigma 1.5 mV at typical), well
+       inside the trim range.
+   * - R3
+     - slow_cold, a bit whose residual rails the outputs, then a bit with a quarter-step
+       residual. Charge left on the Miller capacitors pulls the output back toward the old
+       rail and the decision is wrong.
+     - Serious
+     - eq also shorts the two first-stage outputs (ota, xme1 and xme2).
+     - ``make review-r3``: 6.435 uA into a first-stage node (15.75 codes) at slow_cold. The
+       MSB decision rails, the second decision sees a quarter step, and the search ends on
+       code 16 with 0.093 mV at the input. Passed.
+   * - R4
+     - startup_us read the calibration and the input step, about 60 us at every corner.
+     - Serious
+     - startup_us counts from the end of the ramp to the last entry into 10 mV of vocm
+       before rst_n rises, and gives no figure if the common mode is outside then.
+     - startup row at each corner (driver bench, benches/startup.py with its tests): 0.28 us
+       worst, at slow. Met.
+   * - R5
+     - vocm at 0 V when rst_n rises. The CMFB pulls both outputs to the floor, all decisions
+       agree, the code ends at a rail with done high and nothing flagged.
+     - Serious
+     - saturated rises with done when the code ends at 000000 or 111111. The power-up rule
+       has rst_n rise only once vdd, vddl and vocm are valid.
+     - ``make review-r5`` at typical. vocm held at 0 V: code 0, saturated 1, done 1. Passed.
+       vocm arriving at 30 us: code 15, 6.7 mV at the input, saturated 0, done 1. This is a
+       failure that the power-up rule excludes, and the README states the rule. Logic bench:
+       a comparator stuck at 1 or at 0 gives 63 or 0 with saturated 1.
+   * - R6
+     - 84 whole-driver transients plus 180 short runs would take 40 to 65 minutes on
+       8 cores.
+     - Serious
+     - Shorter timeline (rst_n at 6.25 us, stop at 65 us), binary DAC weights with m, drift
+       by op, planted circuit faults aimed at rows without samples.
+     - One driver run at typical takes 52 s. A whole ``signoff run`` takes 12 minutes on
+       8 cores (README).
+   * - R7
+     - calb and eqb had no driver.
+     - Minor
+     - level_up gives out and outb.
+     - unit_level_up at four corners: both outputs full-swing, works = 1.
+   * - R8
+     - Peak load current 35 uA per side at 200 kHz, 75 uA at 2 MHz, against 23 uA planned.
+     - Minor
+     - Second stages at 180 uA a side.
+     - ota.spice, 18 PMOS units a side. Power 2.18 mW at typical (driver bench).
+   * - R9
+     - The loop gain at 200 kHz assumed a GBW that the plan did not target.
+     - Minor
+     - Targets of 40 MHz typical and 30 MHz slow.
+     - openloop: 43.7 MHz typical, 34.1 MHz slow. loop: 36.8 dB at 200 kHz, typical.
+   * - R10
+     - The 2 MHz stretch row missed at slow with 120 uA second stages.
+     - Minor
+     - As R8, and the stretch row is judged by the model.
+     - Waits for the Volterra model (signoff/pending).
+   * - R11
+     - The reset code 100000 is half a step of trim, not zero.
+     - Minor
+     - Stated in the plan. offset_untrimmed is reported at that code.
+     - Driver bench averages offset_untrimmed_mv from 5 to 6.2 us, while the logic holds
+       100000.
+   * - R12
+     - rst_n rose on a clock edge, and the logic had no reset synchroniser.
+     - Minor
+     - Benches release rst_n at 6.25 us. cal_sar resets asynchronously and releases through
+       two flops.
+     - unit_cosim: done at 57.0 us at every corner. Driver bench: done is high at 58 us at
+       every corner. Logic bench: reset mid-run gives the reset values, 0 unknown outputs.
+   * - R13
+     - At the fast corner devices see 3.6 V, beyond the 3.3 V of the hv models.
+     - Minor
+     - Stack where cheap, and record the rest.
+     - The DAC's rounding dump is clamped below 3.2 V. Devices left at up to 3.6 V are listed
+       in the design notes.

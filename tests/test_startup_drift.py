@@ -1,0 +1,94 @@
+"""Tests of the start-up and drift post scripts."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+
+
+def run(script, *args):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", script), *map(str, args)],
+                          capture_output=True, text=True)
+
+
+def figures(text):
+    return {name: float(value) for name, _, value in (line.partition(" = ") for line in text.splitlines())}
+
+
+def write_error(path, time, error):
+    np.savetxt(path, np.column_stack((time, error)))
+    return path
+
+
+def test_settling_exponential(tmp_path):
+    # error 0.5 V decaying with 0.4 us from the ramp end enters 10 mV at 1 us + 0.4 us * ln(50)
+    time = np.linspace(0, 8e-6, 8001)
+    error = np.where(time < 1e-6, 0.5, 0.5 * np.exp(-(time - 1e-6) / 0.4e-6))
+    values = figures(run("startup.py", "--file", write_error(tmp_path / "cm.txt", time, -error)).stdout)
+    assert values["startup_us"] == pytest.approx(0.4 * np.log(50), abs=0.005)
+
+
+def test_last_entry_counts(tmp_path):
+    # inside at 2 us, out again from 3 to 3.5 us, so the entry is 3.5 us after the start
+    time = np.linspace(0, 8e-6, 8001)
+    error = np.full_like(time, 0.002)
+    error[time < 2e-6] = 0.05
+    error[(time > 3e-6) & (time < 3.5e-6)] = -0.05
+    values = figures(run("startup.py", "--file", write_error(tmp_path / "cm.txt", time, error)).stdout)
+    assert values["startup_us"] == pytest.approx(2.5, abs=0.01)
+
+
+def test_inside_from_the_start(tmp_path):
+    time = np.linspace(0, 8e-6, 801)
+    values = figures(run("startup.py", "--file", write_error(tmp_path / "cm.txt", time, 0.001 + 0 * time)).stdout)
+    assert values["startup_us"] == 0
+
+
+def test_outside_at_release_gives_no_figure(tmp_path):
+    time = np.linspace(0, 8e-6, 801)
+    error = np.where(time < 6e-6, 0.001, 0.02)
+    result = run("startup.py", "--file", write_error(tmp_path / "cm.txt", time, error))
+    assert result.returncode == 0
+    assert "startup_us" not in result.stdout
+    assert "outside" in result.stderr
+
+
+def test_startup_missing_and_garbled_fail(tmp_path):
+    assert run("startup.py", "--file", tmp_path / "absent.txt").returncode != 0
+    (tmp_path / "cm.txt").write_text("0 0.1\n1e-6 x\n")
+    assert run("startup.py", "--file", tmp_path / "cm.txt").returncode != 0
+    time = np.linspace(0, 4e-6, 401)
+    short = write_error(tmp_path / "short.txt", time, 0 * time)
+    assert run("startup.py", "--file", short).returncode != 0
+
+
+@pytest.mark.parametrize("cold, hot, worst", [(-0.47e-3, 0.0, 10.0), (0.0, 0.58e-3, 10.0)])
+def test_drift_picks_the_worse_end_in_either_order(tmp_path, cold, hot, worst):
+    # 0.47 mV over 47 C and 0.58 mV over 58 C are both 10 uV/C; the other end is flat
+    (tmp_path / "offsets.txt").write_text(f"0.0 {cold} {hot}\n")
+    values = figures(run("drift.py", "--file", tmp_path / "offsets.txt").stdout)
+    assert values["drift_uv_per_c"] == pytest.approx(worst, rel=1e-3)
+
+
+def test_drift_unequal_ends(tmp_path):
+    (tmp_path / "offsets.txt").write_text("1e-4 3.35e-4 -0.48e-4\n")
+    values = figures(run("drift.py", "--file", tmp_path / "offsets.txt").stdout)
+    assert values["drift_cold_uv_per_c"] == pytest.approx(5.0, rel=1e-3)
+    assert values["drift_hot_uv_per_c"] == pytest.approx(2.5517, rel=1e-3)
+    assert values["drift_uv_per_c"] == pytest.approx(5.0, rel=1e-3)
+    (tmp_path / "offsets.txt").write_text("1e-4 -0.48e-4 3.35e-4\n")
+    values = figures(run("drift.py", "--file", tmp_path / "offsets.txt").stdout)
+    assert values["drift_uv_per_c"] == pytest.approx(235e-6 / 58 * 1e6, rel=1e-3)
+
+
+def test_drift_missing_and_garbled_fail(tmp_path):
+    assert run("drift.py", "--file", tmp_path / "absent.txt").returncode != 0
+    (tmp_path / "offsets.txt").write_text("1e-4 nope 2e-4\n")
+    assert run("drift.py", "--file", tmp_path / "offsets.txt").returncode != 0
+    (tmp_path / "offsets.txt").write_text("1e-4 2e-4\n")
+    assert run("drift.py", "--file", tmp_path / "offsets.txt").returncode != 0
