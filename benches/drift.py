@@ -2,8 +2,9 @@
 """Offset drift after a trim at 27 C, from the offsets that drift.sp writes."""
 
 import argparse
-import os
 import sys
+
+from wrdata import in_run_folder
 
 CAL_TEMP = 27.0
 
@@ -20,9 +21,7 @@ def main(argv=None):
     parser.add_argument("--file", default="drift_offsets.txt")
     args = parser.parse_args(argv)
 
-    path = args.file
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    path = in_run_folder(args.file)
     try:
         with open(path) as handle:
             words = handle.read().split()

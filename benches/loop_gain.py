@@ -3,31 +3,20 @@
 
 import argparse
 import math
-import os
 import sys
 
 import numpy as np
 
-
-class ProbeError(Exception):
-    pass
+from wrdata import DataError as ProbeError
+from wrdata import in_run_folder, read_table
 
 
 def read_complex(path, count):
     """Frequency and count complex vectors of an ngspice wrdata file."""
-    if not os.path.isfile(path):
-        raise ProbeError(f"{path}: no such file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ProbeError(f"{path}: not a numeric table ({error})") from None
-    if data.shape[1] != 3 * count or len(data) < 10:
-        raise ProbeError(f"{path}: expected {3 * count} columns and at least 10 rows, got {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise ProbeError(f"{path}: a value is not finite")
+    data = read_table(path, 3 * count, 10)
     frequency = data[:, 0]
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise ProbeError(f"{path}: frequency must be positive and rise")
+    if np.any(frequency <= 0):
+        raise ProbeError(f"{path}: frequency must be positive")
     vectors = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
     return frequency, vectors
 
@@ -76,10 +65,7 @@ def main(argv=None):
                         help="also print the gain in dB at a frequency, under a figure name")
     args = parser.parse_args(argv)
 
-    # find the data in the run folder
-    path = args.file
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    path = in_run_folder(args.file)
     try:
         if args.mode == "tian":
             frequency, (return_voltage, inject_voltage, return_current) = read_complex(path, 3)

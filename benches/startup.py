@@ -2,29 +2,12 @@
 """Start-up time of the output common mode from an ngspice wrdata file."""
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-
-class StartupError(Exception):
-    pass
-
-
-def read_error(path):
-    """Time and common-mode error columns."""
-    if not os.path.isfile(path):
-        raise StartupError(f"{path}: no such file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise StartupError(f"{path}: not a numeric table ({error})") from None
-    if data.shape[1] != 2 or len(data) < 2:
-        raise StartupError(f"{path}: expected two columns, got {data.shape}")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise StartupError(f"{path}: time must rise and every value must be finite")
-    return data[:, 0], data[:, 1]
+from wrdata import DataError as StartupError
+from wrdata import in_run_folder, read_table
 
 
 def startup_time(time, error, ramp_end, release, band):
@@ -60,11 +43,9 @@ def main(argv=None):
     parser.add_argument("--band", type=float, default=0.01)
     args = parser.parse_args(argv)
 
-    path = args.file
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
     try:
-        time, error = read_error(path)
+        data = read_table(in_run_folder(args.file), 2, 2)
+        time, error = data[:, 0], data[:, 1]
         result = startup_time(time, error, args.ramp_end, args.release, args.band)
     except StartupError as error:
         print(f"startup: {error}", file=sys.stderr)

@@ -3,30 +3,12 @@
 
 import argparse
 import math
-import os
 import sys
 
 import numpy as np
 
-
-class WaveformError(Exception):
-    pass
-
-
-def read_waveform(path):
-    """Return time and value columns of a two-column wrdata file."""
-    if not os.path.isfile(path):
-        raise WaveformError(f"{path}: no such file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise WaveformError(f"{path}: not a numeric table ({error})") from None
-    if data.shape[1] != 2 or len(data) < 64:
-        raise WaveformError(f"{path}: expected two columns and at least 64 rows, got {data.shape}")
-    time, value = data[:, 0], data[:, 1]
-    if not np.all(np.isfinite(data)) or np.any(np.diff(time) <= 0):
-        raise WaveformError(f"{path}: time must rise and every value must be finite")
-    return time, value
+from wrdata import DataError as WaveformError
+from wrdata import in_run_folder, read_table
 
 
 def harmonics(time, value, frequency, periods, points_per_period=512, count=9):
@@ -71,12 +53,9 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=2)
     args = parser.parse_args(argv)
 
-    # find the waveform in the run folder
-    path = args.file
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
     try:
-        time, value = read_waveform(path)
+        data = read_table(in_run_folder(args.file), 2, 64)
+        time, value = data[:, 0], data[:, 1]
         result = distortion(harmonics(time, value, args.freq, args.periods))
     except WaveformError as error:
         print(f"thd_fft: {error}", file=sys.stderr)
