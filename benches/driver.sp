@@ -12,7 +12,7 @@ iref vdd iref pwl(0 0 1u 10u)
 rref vdd iref 10meg
 
 * vocm from the ADC through 1 kOhm
-vcm vcm_src 0 pwl(0 0 {vocm_delay+1p} 0 {vocm_delay+1u} 1.2)
+vcm vcm_src 0 pwl(0 0 1u 1.2) td={vocm_delay}
 rcm vcm_src vocm 1k
 
 * input at vocm, 0.4 V differential step at 61 us

@@ -73,3 +73,11 @@ the level_down input gates and the calibration switch gates sees up to 3.6 V on 
 and the DAC's off switches see up to 3.3 V gate to drain when a first-stage node swings to
 0.3 V during calibration. Stacking would need an intermediate supply or a vddl-gated cascode,
 which the corners work will weigh against the area.
+
+Timestep failure in the supply ramp
+-----------------------------------
+
+The driver bench held vocm at 0 V until a delay and then ramped it, written as a PWL point
+1 ps after zero. At slow_cold, mismatch sample 1, the transient stopped at 0.33 us with
+"timestep too small". The delay is now the PWL source's own td, with no extra breakpoint, and
+that sample runs to the end (82 s).
