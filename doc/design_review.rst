@@ -23,9 +23,10 @@ with its result. Figures are from schematic runs; the run is named in each row.
      - A rounding unit of Iu shifts every comparison by half a step while cal is high
        (trim_dac round input, tied to cal).
      - offset_calibrated row, 20 samples at each corner (``signoff run``): worst 0.21 mV,
-       met. Logic bench (``make logic``): codes 30 to 33 end on their own code, 0 failures.
-       model_offset is not built yet (signoff/pending). A logic case with an offset just
-       below and just above each half-step threshold is not written yet.
+       met. Logic bench (``make logic``): with the rounding unit's half step modelled, an
+       offset of c + 0.49 steps ends on c and one of c + 0.51 steps on c + 1, for every c
+       from 0 to 62 (126 cases, 0 failures). model_offset is not built yet
+       (signoff/pending).
    * - R2
      - Offsets budgeted at the OTA while the row and the step are at the driver input. An
        OTA offset appears 1.5 times larger there, so 0.84 mV becomes 1.26 mV.

@@ -9,6 +9,7 @@ module cal_sar_tb;
     localparam int OFFSET_MODEL = 0;
     localparam int ALWAYS_HIGH = 1;
     localparam int ALWAYS_LOW = 2;
+    localparam int ROUNDED = 3;
 
     logic       clk = 1'b1;
     logic       rst_n = 1'b1;
@@ -22,6 +23,7 @@ module cal_sar_tb;
 
     int  comparator = OFFSET_MODEL;
     int  target = 0;
+    int  position_centi = 0;
     int  failures = 0;
     int  unknown_outputs = 0;
     bit  watching = 1'b0;
@@ -41,10 +43,13 @@ module cal_sar_tb;
     // Model the offset and comparator
     // The residual crosses zero between target and target + 1, so the search
     // must end exactly on the target code.
+    // ROUNDED places the zero crossing at position_centi hundredths of a step and adds
+    // the half step of the analog rounding unit, so the search ends on the nearest code.
     always_comb begin
         case (comparator)
             ALWAYS_HIGH: comp = 1'b1;
             ALWAYS_LOW:  comp = 1'b0;
+            ROUNDED:     comp = (position_centi + 50 - 100 * int'(trim) > 0);
             default:     comp = (int'(trim) <= target);
         endcase
     end
@@ -176,6 +181,16 @@ module cal_sar_tb;
         run_search("target 37", OFFSET_MODEL, 37, 6'd37, 1'b0);
         run_search("target 62", OFFSET_MODEL, 62, 6'd62, 1'b0);
         run_search("target 63", OFFSET_MODEL, 63, 6'd63, 1'b1);
+
+        // Run offsets just below and just above each half-step threshold
+        for (int code = 0; code < 63; code++) begin
+            position_centi = 100 * code + 49;
+            run_search($sformatf("offset %0d.49 steps", code), ROUNDED, 0, code[5:0],
+                       code == 0);
+            position_centi = 100 * code + 51;
+            run_search($sformatf("offset %0d.51 steps", code), ROUNDED, 0, 6'(code + 1),
+                       code == 62);
+        end
 
         // Run the stuck comparators
         run_search("comparator always 1", ALWAYS_HIGH, 0, 6'd63, 1'b1);

@@ -41,6 +41,8 @@ Every figure below comes from `signoff run signoff/mace_driver.toml` on the sche
 
 The model rows (Volterra distortion and calibration by the model), the logic rows and the flow rows are not built yet and stand in signoff/pending with the drawn OTA core and the planted faults. The trim step at the driver input, from the DAC unit current and the input pair's gm in the driver bench, is 0.40 mV at typical, 0.46 mV at slow, 0.37 mV at slow_cold and 0.36 mV at fast.
 
+The rppd feedback network carries most of the noise. With rin and rf replaced by noiseless resistors, the noise bench at typical gave 15.1 uVrms instead of 24.4 uVrms, so the rppd models contribute 19.2 uVrms, close to the 19 uVrms of their thermal noise.
+
 One driver run at typical (power-up, calibration and the gain step, 65 us) takes 52 s of CPU. A whole `signoff run` of signoff/mace_driver.toml takes 12 minutes on 8 cores, and CI as a whole takes about 13 minutes.
 
 ## Set-up and use
