@@ -52,7 +52,7 @@ with its result. Figures are from schematic runs; the run is named in each row.
      - Serious
      - startup_us counts from the end of the ramp to the last entry into 10 mV of vocm
        before rst_n rises, and gives no figure if the common mode is outside then.
-     - startup row at each corner (driver bench, benches/startup.py with its tests): 0.28 us
+     - startup row at each corner (driver bench, benches/startup.py with its tests): 0.29 us
        worst, at slow. Met.
    * - R5
      - vocm at 0 V when rst_n rises. The CMFB pulls both outputs to the floor, all decisions

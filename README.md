@@ -26,7 +26,7 @@ Every figure below comes from `signoff run signoff/mace_driver.toml` on the sche
 |---|---|---|---|
 | Gain after calibration, typical (driver) | 1.96 to 2.04 | 1.997 | typical |
 | Gain after calibration (driver) | 1.96 to 2.04 | 1.995 | fast |
-| Common-mode start-up (driver) | 5 us at most | 0.28 us | slow |
+| Common-mode start-up (driver) | 5 us at most | 0.29 us | slow |
 | Offset after calibration, 20 samples (driver) | 1 mV at most | 0.21 mV | slow, sample 8 |
 | Offset before trim, 20 samples (driver, reported) | | 4.9 mV | |
 | Offset drift, 20 samples (drift, reported) | | 13 uV/C | typical |
@@ -39,11 +39,13 @@ Every figure below comes from `signoff run signoff/mace_driver.toml` on the sche
 | Input-referred noise, 1 kHz to 1 MHz (noise) | 50 uVrms at most | 28 uVrms | slow |
 | Power, calibration idle (driver) | 3.3 mW at most | 2.18 mW | typical |
 
+Power covers both supplies, the 10 uA reference, the level shifters, the comparator and the standard-cell buffers behind the logic. The logic's own flops run in Icarus through d_cosim and draw no current in the simulation.
+
 The model rows (Volterra distortion and calibration by the model), the logic rows and the flow rows are not built yet and stand in signoff/pending with the drawn OTA core and the planted faults. The trim step at the driver input, from the DAC unit current and the input pair's gm in the driver bench, is 0.40 mV at typical, 0.46 mV at slow, 0.37 mV at slow_cold and 0.36 mV at fast.
 
 The rppd feedback network carries most of the noise. With rin and rf replaced by noiseless resistors, the noise bench at typical gave 15.1 uVrms instead of 24.4 uVrms, so the rppd models contribute 19.2 uVrms, close to the 19 uVrms of their thermal noise.
 
-One driver run at typical (power-up, calibration and the gain step, 65 us) takes 52 s of CPU. A whole `signoff run` of signoff/mace_driver.toml takes 12 minutes on 8 cores, and CI as a whole takes about 13 minutes.
+One driver run at typical (power-up, calibration and the gain step, 65 us) takes 52 s of CPU. A whole `signoff run` of signoff/mace_driver.toml takes 12 minutes on 8 cores, and CI as a whole (.ci/run on a clean clone) took 12.5 minutes.
 
 ## Set-up and use
 
