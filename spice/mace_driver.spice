@@ -11,17 +11,10 @@
 xperiph inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl vss
 + gate_p gate_n trimp trimn eq_h eqb_h vbp vbpc driver_periphery
 xcore gate_p gate_n outp outn vocm trimp trimn eq_h eqb_h vbp vbpc vdd vss ota_core
-cw_gate_p gate_p vss 10f
-cw_gate_n gate_n vss 10f
-cw_trimp trimp vss 20f
-cw_trimn trimn vss 20f
-cw_vbp vbp vss 50f
-cw_vbpc vbpc vss 50f
-cw_eq_h eq_h vss 30f
-cw_eqb_h eqb_h vss 30f
 .ends mace_driver
 
-* Everything around the OTA core. Loop-gain benches place it beside the OTA and CMFB to cut the loops.
+* Everything around the OTA core
+* Loop-gain benches place it beside the OTA and CMFB to cut the loops.
 .subckt driver_periphery inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl vss
 + gate_p gate_n trimp trimn eq_h eqb_h vbp vbpc
 
@@ -53,7 +46,15 @@ xluc cal cal_h calb_h vddl vdd vss level_up
 xlue eq eq_h eqb_h vddl vdd vss level_up
 xlus strobe strobe_h strobeb_h vddl vdd vss level_up
 
-* wire loads
+* wire loads, those to the OTA core included so that the loop benches see them
+cw_gate_p gate_p vss 10f
+cw_gate_n gate_n vss 10f
+cw_trimp trimp vss 20f
+cw_trimn trimn vss 20f
+cw_vbp vbp vss 50f
+cw_vbpc vbpc vss 50f
+cw_eq_h eq_h vss 30f
+cw_eqb_h eqb_h vss 30f
 cw_sum_p sum_p vss 10f
 cw_sum_n sum_n vss 10f
 cw_vbdac vbdac vss 20f
