@@ -77,7 +77,8 @@ which the corners work will weigh against the area.
 Timestep failure in the supply ramp
 -----------------------------------
 
-The driver bench held vocm at 0 V until a delay and then ramped it, written as a PWL point
-1 ps after zero. At slow_cold, mismatch sample 1, the transient stopped at 0.33 us with
-"timestep too small". The delay is now the PWL source's own td, with no extra breakpoint, and
-that sample runs to the end (82 s).
+At slow_cold, mismatch samples 1 and 13 of the driver bench stopped at 0.33 us, where vdd
+passes 1 V in its ramp, with "timestep too small". Moving the vocm delay from a PWL point
+1 ps after zero to the source's own td cleared sample 1 but not sample 13. The driver bench
+now sets rshunt to 1 TOhm, a leakage path on every node, and both samples run to the end.
+Sample 1 gives the same gain (1.998171) and offset (0.12727 mV) with and without the shunt.
