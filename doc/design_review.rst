@@ -70,7 +70,7 @@ with its result. Figures are from schematic runs; the run is named in each row.
      - Serious
      - Shorter timeline (rst_n at 6.25 us, stop at 65 us), binary DAC weights with m, drift
        by op, planted circuit faults aimed at rows without samples.
-     - One driver run at typical takes 52 s. A whole ``signoff run`` takes 12 minutes on
+     - One driver run at typical takes 50 s. A whole ``signoff run`` takes 9 minutes on
        8 cores (README).
    * - R7
      - calb and eqb had no driver.

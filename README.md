@@ -34,7 +34,7 @@ Every figure below comes from `signoff run signoff/mace_driver.toml` on the sche
 | PSRR at 10 MHz, 20 samples (psrr, stretch) | 20 dB at least | 68 dB | slow_cold, sample 5 |
 | THD at 1.6 Vpp, 200 kHz (thd) | -66 dBc at most | -104.8 dBc | slow |
 | Open-loop unity-gain frequency (openloop) | 20 MHz at least | 34 MHz | slow |
-| Phase margin, gain-2 loop (loop) | 55 deg at least | 70 deg | fast |
+| Phase margin, gain-2 loop (loop) | 55 deg at least | 69.9 deg | fast |
 | Phase margin, CMFB loop (cmloop) | 55 deg at least | 61 deg | fast |
 | Input-referred noise, 1 kHz to 1 MHz (noise) | 50 uVrms at most | 28 uVrms | slow |
 | Power, calibration idle (driver) | 3.3 mW at most | 2.18 mW | typical |
@@ -45,7 +45,7 @@ The model rows (Volterra distortion and calibration by the model), the logic row
 
 The rppd feedback network carries most of the noise. With rin and rf replaced by noiseless resistors, the noise bench at typical gave 15.1 uVrms instead of 24.4 uVrms, so the rppd models contribute 19.2 uVrms, close to the 19 uVrms of their thermal noise.
 
-One driver run at typical (power-up, calibration and the gain step, 65 us) takes 52 s of CPU. A whole `signoff run` of signoff/mace_driver.toml takes 12 minutes on 8 cores, and CI as a whole (.ci/run on a clean clone) took 12.5 minutes.
+One driver run at typical (power-up, calibration and the gain step, 65 us) takes 50 s of CPU. A whole `signoff run` of signoff/mace_driver.toml takes 9 minutes on 8 cores, and CI as a whole (.ci/run on a clean clone) took 9 minutes.
 
 ## Set-up and use
 
