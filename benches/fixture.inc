@@ -1,4 +1,4 @@
-* Bench fixture: supplies, reference, vocm, ADC load and the logic held in reset
+* Bench fixture: supplies, reference, vocm, ADC load and the logic outputs at a fixed code
 
 * supplies, 1 ohm each
 vsup vdd_src 0 dc {vdd} ac {ripple}
