@@ -17,7 +17,7 @@ set num_threads=1
 save v(outp) v(outn)
 tran 2n 15u 0 2n
 
-* keep the last two periods for the FFT
+* waveform for thd_fft.py, which keeps the last two periods
 let vd = v(outp)-v(outn)
 linearize vd
 wrdata thd_wave.txt vd

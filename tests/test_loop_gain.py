@@ -69,7 +69,7 @@ def test_tian_matches_loaded_loop(tmp_path):
 
 def test_known_two_pole_margin(tmp_path):
     forward = amplifier(1e4, 1e3, 10e6)
-    loop = write_probe(tmp_path / "probe.txt", forward, 1e12 + 0 * FREQUENCY, 1e-3 + 0 * FREQUENCY)
+    write_probe(tmp_path / "probe.txt", forward, 1e12 + 0 * FREQUENCY, 1e-3 + 0 * FREQUENCY)
     values = figures(run("tian", "--file", tmp_path / "probe.txt").stdout)
     # unity crossing of 1e4 / ((1 + jf/1k)(1 + jf/10M)), solved by hand: 7.86 MHz, margin 51.8 deg
     assert values["ugf_mhz"] == pytest.approx(7.86, rel=0.01)

@@ -9,10 +9,6 @@ import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-
-import thd_fft  # noqa: E402
-
 FREQUENCY = 200e3
 
 
