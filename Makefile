@@ -5,9 +5,9 @@ IVERILOG := iverilog
 VVP := vvp
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: all deps rtl logic clean-logic gmid driver test signoff pytest review-r3 review-r5 clean
+.PHONY: all deps rtl logic clean-logic layout gmid driver crossings test signoff pytest review-r3 review-r5 clean
 
-all: rtl
+all: rtl layout
 
 # Calibration logic
 # The d_cosim model loads the .vvp into ngspice's libvvp.so, which is Icarus
@@ -32,6 +32,15 @@ clean-logic:
 
 $(BUILD):
 	mkdir -p $@
+
+# Drawn OTA core
+# The script runs on python3 with gdstk and calls KLayout for the kit's PCells.
+LAYOUT_GDS := $(BUILD)/gds/ota_core.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/ota_core.py
+	python3 layout/ota_core.py --out $@
 
 # Analog design
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

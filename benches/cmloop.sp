@@ -1,4 +1,4 @@
-mace-driver CMFB loop gain, cut at cmc
+mace-driver CMFB loop gain, cut between cmc_fb and cmc
 .include spice/mace_driver.spice
 .include benches/fixture.inc
 .param ripple=0 code=32 u=1
@@ -7,12 +7,9 @@ mace-driver CMFB loop gain, cut at cmc
 rsp vcm_src inp 50
 rsn vcm_src inn 50
 
-* driver with the OTA and CMFB placed apart
-xperiph inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl 0
-+ gate_p gate_n trimp trimn eq_h eqb_h vbp vbpc driver_periphery
-xota gate_p gate_n outp outn cmc trimp trimn eq_h eqb_h vbp vbpc vdd 0 ota
-xcmfb outp outn vocm ret vbp vbpc vdd 0 cmfb
-ccmc cmc 0 30f
+* driver with the CM loop cut between the core's pins
+xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl 0
++ gate_p gate_n gate_p gate_n ret cmc mace_driver_loops
 
 * Tian probe: voltage run u=1, current run u=0
 vz cmc ret dc 0 ac {u}

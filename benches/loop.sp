@@ -8,9 +8,8 @@ rsp vcm_src inp 50
 rsn vcm_src inn 50
 
 * driver with the loop cut between the switches and the gates
-xperiph inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl 0
-+ ret_p ret_n trimp trimn eq_h eqb_h vbp vbpc driver_periphery
-xcore gate_p gate_n outp outn vocm trimp trimn eq_h eqb_h vbp vbpc vdd 0 ota_core
+xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl 0
++ ret_p ret_n gate_p gate_n cmc cmc mace_driver_loops
 
 * Tian probe, differential: voltage run u=1, current run u=0
 vzp gate_p ret_p dc 0 ac {0.5*u}

@@ -8,9 +8,8 @@ rsp vcm_src inp 50
 rsn vcm_src inn 50
 
 * driver with the gates fed from the test source
-xperiph inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl 0
-+ ret_p ret_n trimp trimn eq_h eqb_h vbp vbpc driver_periphery
-xcore gate_p gate_n outp outn vocm trimp trimn eq_h eqb_h vbp vbpc vdd 0 ota_core
+xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl 0
++ ret_p ret_n gate_p gate_n cmc cmc mace_driver_loops
 
 * DC feedback through the inductors, AC drive through the capacitors
 lfp ret_p gate_p 1meg

@@ -1,5 +1,5 @@
 * Bias generator
-.subckt bias iref vbp vbpc vbn vbnc vbdac vdd vss
+.subckt bias iref vbp vbpc vbdac vdd vss
 
 * NMOS reference stack
 * The reference drops about 0.34 V across xr_shift_n (34 kOhm), which sets the cascode gate

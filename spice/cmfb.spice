@@ -1,5 +1,5 @@
 * Common-mode feedback
-.subckt cmfb outp outn vocm cmc vbp vbpc vdd vss
+.subckt cmfb outp outn vocm cmc_fb vbp vbpc vdd vss
 
 * output common-mode sense
 xrs1 outp vcm vss rppd w=1u l=380u b=0                       ; 100 kOhm, 4 uA peak at 0.4 V swing
@@ -12,15 +12,8 @@ xmt tail_c vbp vdd vdd sg13_hv_pmos w=12u l=1u m=4          ; 40 uA
 xmtc tail vbpc tail_c vdd sg13_hv_pmos w=12u l=0.5u m=4
 
 * error amplifier
-xm1 cmc vcm tail tail sg13_hv_pmos w=10u l=1u m=4            ; gm/ID 12 at 20 uA, sense side drives cmc
+xm1 cmc_fb vcm tail tail sg13_hv_pmos w=10u l=1u m=4            ; gm/ID 12 at 20 uA, sense side drives cmc
 xm2 dummy vocm tail tail sg13_hv_pmos w=10u l=1u m=4
-xm3 cmc cmc vss vss sg13_hv_nmos w=4u l=1u m=2               ; diode, 20 uA, mirrors 1:3 into the OTA loads
+xm3 cmc_fb cmc_fb vss vss sg13_hv_nmos w=4u l=1u m=2               ; diode, 20 uA, mirrors 1:5.31 into the OTA loads (106 uA each)
 xm4 dummy dummy vss vss sg13_hv_nmos w=4u l=1u m=2
-
-* wire loads
-cw_vcm vcm vss 10f
-cw_tail tail vss 10f
-cw_tail_c tail_c vss 5f
-cw_cmc cmc vss 20f
-cw_dummy dummy vss 5f
 .ends cmfb

@@ -8,10 +8,20 @@
 .include cal_switches.spice
 
 .subckt mace_driver inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl vss
-xperiph inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl vss
-+ gate_p gate_n trimp trimn eq_h eqb_h vbp vbpc driver_periphery
-xcore gate_p gate_n outp outn vocm trimp trimn eq_h eqb_h vbp vbpc vdd vss ota_core
+xopen inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl vss
++ gate_p gate_n gate_p gate_n cmc cmc mace_driver_loops
 .ends mace_driver
+
+* Driver with its loops brought out
+* The switch side of each OTA gate (switch_p, switch_n) and the CMFB output (cmc_fb) are
+* ports apart from the core's gates and load gates, so that the loop benches can cut there.
+.subckt mace_driver_loops inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl vss
++ switch_p switch_n gate_p gate_n cmc_fb cmc
+xperiph inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl vss
++ switch_p switch_n trimp trimn eq_h eqb_h vbp vbpc driver_periphery
+xcore gate_p gate_n outp outn vocm trimp trimn cmc cmc_fb eq_h eqb_h vbp vbpc vdd vss ota_core
+cw_cmc cmc vss 30f                                       ; CMFB output to the load gates, along the core
+.ends mace_driver_loops
 
 * Everything around the OTA core
 * Loop-gain benches place it beside the OTA and CMFB to cut the loops.
@@ -28,7 +38,7 @@ xrf_n sum_n outp vss rppd w=2u l=115.1u b=0
 xsw sum_p sum_n gate_p gate_n vocm outp outn cal_h calb_h eq_h eqb_h vdd vss cal_switches
 
 * bias and trim
-xbias iref vbp vbpc vbn vbnc vbdac vdd vss bias
+xbias iref vbp vbpc vbdac vdd vss bias
 xdac d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b cal_h calb_h trimp trimn vbdac vdd vss trim_dac
 
 * offset sign
@@ -44,7 +54,7 @@ xlu1 trim1 d1 d1b vddl vdd vss level_up
 xlu0 trim0 d0 d0b vddl vdd vss level_up
 xluc cal cal_h calb_h vddl vdd vss level_up
 xlue eq eq_h eqb_h vddl vdd vss level_up
-xlus strobe strobe_h strobeb_h vddl vdd vss level_up
+xlus strobe strobe_h strobeb_h vddl vdd vss level_up   ; strobeb_h unused, the same cell as the other eight keeps the edges alike
 
 * wire loads, those to the OTA core included so that the loop benches see them
 cw_gate_p gate_p vss 10f
@@ -62,8 +72,6 @@ cw_cal_h cal_h vss 30f
 cw_calb_h calb_h vss 30f
 cw_strobe_h strobe_h vss 20f
 cw_comp_h comp_h vss 5f
-cw_vbn vbn vss 5f
-cw_vbnc vbnc vss 5f
 cw_d5 d5 vss 15f
 cw_d5b d5b vss 15f
 cw_d4 d4 vss 15f

@@ -33,16 +33,4 @@ xcc1 comp_p trimp cap_cmim w=60u l=60u                         ; 5.4 pF, GBW = g
 xcc2 comp_n trimn cap_cmim w=60u l=60u
 xrz1 outp comp_p vss rppd w=2u l=6u b=0                      ; about 800 ohm, zero past the second pole
 xrz2 outn comp_n vss rppd w=2u l=6u b=0
-
-* wire loads
-cw_tail tail vss 20f
-cw_tail_c tail_c vss 10f
-cw_trimp trimp vss 15f
-cw_trimn trimn vss 15f
-cw_comp_p comp_p vss 5f
-cw_comp_n comp_n vss 5f
-cw_outp_c outp_c vss 10f
-cw_outn_c outn_c vss 10f
-cw_outp outp vss 20f
-cw_outn outn vss 20f
 .ends ota

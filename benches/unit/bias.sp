@@ -9,14 +9,12 @@ vmeter_bias vdd vdd_bias 0
 iref vdd iref dc 10u pwl(0 0 1u 10u)
 rref_shunt vdd iref 10meg
 
-xbias iref vbp vbpc vbn vbnc vbdac vdd_bias 0 bias
+xbias iref vbp vbpc vbdac vdd_bias 0 bias
 
 * Gate load of the bias lines
 * vbdac carries the gates of the 64 trim DAC units, about 11 pF.
 cload_vbp vbp vdd 2p
 cload_vbpc vbpc vdd 1p
-cload_vbn vbn 0 1p
-cload_vbnc vbnc 0 1p
 cload_vbdac vbdac vdd 12p
 
 * PMOS unit at vdd - 1.0 V
@@ -26,8 +24,8 @@ rpunit punit_out punit_hold 1k
 vpunit punit_hold 0 dc {vdd-1.0} pwl(0 0 1u {vdd-1.0})
 
 * NMOS unit at 0.5 V
-xnunit_src nunit_mid vbn 0 0 sg13_hv_nmos w=4u l=1u
-xnunit_cas nunit_out vbnc nunit_mid 0 sg13_hv_nmos w=4u l=0.5u
+xnunit_src nunit_mid xbias.vbn 0 0 sg13_hv_nmos w=4u l=1u
+xnunit_cas nunit_out xbias.vbnc nunit_mid 0 sg13_hv_nmos w=4u l=0.5u
 rnunit nunit_out nunit_hold 1k
 vnunit nunit_hold 0 dc 0.5 pwl(0 0 1u 0.5)
 
@@ -52,8 +50,8 @@ let vds_margin_pc_mv = (v(punit_mid) - v(punit_out) - @n.xpunit_cas.nsg13_hv_pmo
 let vds_margin_nc_mv = (v(nunit_out) - v(nunit_mid) - @n.xnunit_cas.nsg13_hv_nmos[vdss]) * 1e3
 let vbp_v = v(vbp)
 let vbpc_v = v(vbpc)
-let vbn_v = v(vbn)
-let vbnc_v = v(vbnc)
+let vbn_v = v(xbias.vbn)
+let vbnc_v = v(xbias.vbnc)
 let vbdac_v = v(vbdac)
 echo "ip_unit_ua = $&ip_unit_ua"
 echo "in_unit_ua = $&in_unit_ua"

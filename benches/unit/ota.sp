@@ -7,7 +7,7 @@ vocm vocm_src 0 1.2
 rocm vocm_src vocm 1k
 iref vdd iref 10u
 rref vdd iref 10meg
-xbias iref vbp vbpc vbn vbnc vbdac vdd 0 bias
+xbias iref vbp vbpc vbdac vdd 0 bias
 
 * input source, 50 ohm
 vin inp_s inn_s dc 0 ac 1
@@ -24,7 +24,7 @@ xrin2 inn sum_n 0 rppd w=2u l=57.1u b=0
 xrf1 sum_p outn 0 rppd w=2u l=115u b=0
 xrf2 sum_n outp 0 rppd w=2u l=115u b=0
 
-xdut sum_p sum_n outp outn vocm trimp trimn 0 vdd vbp vbpc vdd 0 ota_core
+xdut sum_p sum_n outp outn vocm trimp trimn cmc cmc 0 vdd vbp vbpc vdd 0 ota_core
 cl1 outp 0 2p
 cl2 outn 0 2p
 
@@ -35,7 +35,7 @@ idacn vdd trimn 6.3u
 .control
 set num_threads=1
 op
-print v(outp) v(outn) v(trimp) v(trimn) v(xdut.xota.tail) v(xdut.cmc) v(vbp) v(vbpc)
+print v(outp) v(outn) v(trimp) v(trimn) v(cmc) v(vbp) v(vbpc)
 print i(vdd)
 ac dec 20 1k 1g
 let gdiff = (v(outp)-v(outn))

@@ -8,7 +8,7 @@ rsupply vdd_source vdd 1
 iref vdd iref dc 10u
 rref_shunt vdd iref 10meg
 
-xbias iref vbp vbpc vbn vbnc vbdac vdd 0 bias
+xbias iref vbp vbpc vbdac vdd 0 bias
 xdac d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b round roundb trimp trimn vbdac vdd 0 trim_dac
 
 * OTA first-stage nodes held at 0.8 V
