@@ -34,7 +34,7 @@ cadc_p outp 0 2p
 cadc_n outn 0 2p
 
 * review cases only: offset as a current into a first-stage node, zero in sign-off
-ioffset 0 xdut.trimp dc {offset_ua*1e-6}
+ioffset 0 xdut.xopen.trimp dc {offset_ua*1e-6}
 
 * A 1 TOhm shunt on every node carries the solver through the supply ramp at slow_cold,
 * where some mismatch samples stopped with timestep too small at 0.33 us.
@@ -42,7 +42,6 @@ ioffset 0 xdut.trimp dc {offset_ua*1e-6}
 .control
 set num_threads=1
 save outp outn vocm vdd vdd_src vddl vddl_src trim5 trim4 trim3 trim2 trim1 trim0 done saturated cal
-save @n.xdut.xcore.xota.xm1.nsg13_hv_pmos[gm] @n.xdut.xperiph.xdac.xsrc0.nsg13_hv_pmos[ids]
 tran 5n 65u 0 20n
 echo "progress: transient done"
 
@@ -54,13 +53,6 @@ meas tran vd_step find vd at=64u
 let offset_untrimmed_mv = abs(vd_reset)/2*1e3
 let offset_mv = abs(vd_idle)/2*1e3
 let gain = (vd_step-vd_idle)/0.4
-
-* trim step at the driver input from the DAC unit and the input pair
-let gm1_vec = @n.xdut.xcore.xota.xm1.nsg13_hv_pmos[gm]
-let iu_vec = abs(@n.xdut.xperiph.xdac.xsrc0.nsg13_hv_pmos[ids])
-meas tran gm1 avg gm1_vec from=58u to=61u
-meas tran iu avg iu_vec from=58u to=61u
-let step_mv = 1.5*2*iu/gm1*1e3
 
 * power from both supplies, calibration idle
 let pwr = v(vdd_src)*(v(vdd_src)-v(vdd))+v(vddl_src)*(v(vddl_src)-v(vddl))
@@ -86,6 +78,6 @@ let done_flag = done_level gt half
 let cm_error = (v(outp)+v(outn))/2-v(vocm)
 wrdata driver_cm.txt cm_error
 
-print gain offset_untrimmed_mv offset_mv step_mv power_mw code saturated_flag done_flag
+print gain offset_untrimmed_mv offset_mv power_mw code saturated_flag done_flag
 .endc
 .end

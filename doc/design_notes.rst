@@ -82,3 +82,18 @@ passes 1 V in its ramp, with "timestep too small". Moving the vocm delay from a 
 1 ps after zero to the source's own td cleared sample 1 but not sample 13. The driver bench
 now sets rshunt to 1 TOhm, a leakage path on every node, and both samples run to the end.
 Sample 1 gives the same gain (1.998171) and offset (0.12727 mV) with and without the shunt.
+
+Trim step at the major carry
+----------------------------
+
+The trim step was first computed in the driver bench from the DAC unit's drain current and the
+input pair's gm, which are device probes that an extracted core no longer has. The step bench
+now measures it at the driver input from two operating points, at codes 31 and 32, where the
+MSB's mismatch gives the widest step. With 50 reference units in the DAC bias (0.2 uA a unit),
+the slow corner gave 0.463 mV nominal, and 2 of 20 mismatch samples gave up to 0.527 mV,
+over the 0.5 mV limit (``signoff sim signoff/mace_driver.toml step --corner slow --samples 20``).
+
+The DAC reference diode now has 56 units, so a unit carries 0.18 uA. The step is 0.361 mV at
+typical, 0.414 mV at slow, 0.332 mV at slow_cold and 0.320 mV at fast, and the worst of the
+20 slow samples is 0.472 mV. The trim range at the fast corner is still 31.5 steps, about
+10 mV at the input, against at most 4.9 mV of untrimmed offset.

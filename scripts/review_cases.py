@@ -23,10 +23,10 @@ CASES = {
 }
 
 
-def run_driver(name, corner, parameters):
-    """Run the driver bench once and return its printed figures."""
+def run_bench(bench, name, corner, parameters):
+    """Run one bench once and return its printed figures."""
     out = os.path.join("build", "review", name)
-    command = ["signoff", "sim", CONFIG, "driver", "--corner", corner, "--samples", "0", "--out", out]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", out]
     for key, value in parameters.items():
         command += ["--at", f"{key}={value}"]
     print(f"review: {name}: {' '.join(command)}", flush=True)
@@ -47,17 +47,17 @@ def main():
     args = parser.parse_args()
     os.makedirs(os.path.join(ROOT, "build", "review"), exist_ok=True)
 
-    # size the R3 offset from the corner's own unit current
+    # size the R3 offset from the corner's own DAC unit current
     offset = None
     if args.case == "r3":
-        nominal, _ = run_driver("r3_nominal", "slow_cold", {})
-        unit = float(nominal["iu"]) * 1e6
+        nominal, _ = run_bench("unit_bias", "r3_unit_current", "slow_cold", {})
+        unit = float(nominal["idac_unit_ua"])
         offset = 15.75 * 2 * unit
         print(f"review: slow_cold Iu = {unit:.4f} uA, offset current {offset:.3f} uA", flush=True)
 
     for name, corner, parameters, expected in CASES[args.case]:
         values = {key: value.format(offset=offset) for key, value in parameters.items()}
-        figures, line = run_driver(name, corner, values)
+        figures, line = run_bench("driver", name, corner, values)
         keep = ("code", "offset_mv", "saturated_flag", "done_flag", "startup_us", "gain")
         summary = ", ".join(f"{key} = {figures[key]}" for key in keep if key in figures)
         print(f"review: {name} at {corner} with {values}: {summary or line} (expected {expected})", flush=True)
