@@ -1,0 +1,699 @@
+# ota_core layout
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+GRID = 0.005
+
+# GDS layers of the kit
+ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
+PSD, NWELL, THICKOX, EXTBLOCK = (14, 0), (31, 0), (44, 0), (111, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+CUT = {0: (6, 0), 1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+LABEL_TYPE = 25
+
+# cut size, space and enclosure by the metal above and below
+CUT_RULES = {0: (0.16, 0.20, 0.07), 1: (0.19, 0.29, 0.06), 2: (0.19, 0.29, 0.06), 3: (0.19, 0.29, 0.06),
+             4: (0.19, 0.29, 0.06), 5: (0.42, 0.42, 0.42)}
+
+# finger of the kit's MOS PCells: contact columns sit at 0.15 and l + 0.53 from its origin
+STRIP_OFFSET = 0.15
+STRIP_GAP = 0.38
+GATE_REACH = 0.50
+STRIP_HALF = 0.13
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def cuts(cell, level, x0, y0, x1, y1):
+    """Fill the rectangle with as many cuts of one level as fit, centred."""
+    size, space, _ = CUT_RULES[level]
+    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
+    nx = max(1, int((x1 - x0 + space) / (size + space) + 1e-6))
+    ny = max(1, int((y1 - y0 + space) / (size + space) + 1e-6))
+    left = (x0 + x1 - nx * size - (nx - 1) * space) / 2
+    bottom = (y0 + y1 - ny * size - (ny - 1) * space) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x, y = left + i * (size + space), bottom + j * (size + space)
+            box(cell, CUT[level], x, y, x + size, y + size)
+
+
+def stack(cell, x, y, low, high, width=0.4, height=0.4):
+    """Metal pads from metal low to metal high, centred at (x, y), with cuts between them."""
+    for level in range(low, high + 1):
+        box(cell, METAL[level], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    for level in range(low, high):
+        margin = CUT_RULES[level][2]
+        cuts(cell, level, x - width / 2 + margin, y - height / 2 + margin, x + width / 2 - margin, y + height / 2 - margin)
+
+
+def wire(cell, level, x0, y0, x1, y1, width):
+    """A straight wire from one point to another, square ends half its width beyond them."""
+    half = width / 2
+    if abs(x0 - x1) < 1e-9:
+        box(cell, METAL[level], x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
+    elif abs(y0 - y1) < 1e-9:
+        box(cell, METAL[level], min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+    else:
+        raise ValueError(f"wire from ({x0}, {y0}) to ({x1}, {y1}) is not straight")
+
+
+def label(cell, text, level, x, y):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=METAL[level][0], texttype=LABEL_TYPE))
+
+
+# Kit PCells
+PCELL_SCRIPT = """
+import json
+import pya
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+for name, (pcell, params) in json.loads(open(variants).read()).items():
+    device = layout.create_cell(pcell, "SG13_dev", params)
+    if device is None:
+        raise RuntimeError("no PCell " + pcell)
+    holder = layout.create_cell(name)
+    holder.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+    holder.flatten(True)
+    print("made", name)
+layout.write(out)
+"""
+
+
+def close_slits(cell, layers, gap=0.05):
+    """Merge shapes of the layers that lie closer than twice gap, by growing and shrinking them."""
+    for layer in layers:
+        shapes = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+        if not shapes:
+            continue
+        cell.remove(*shapes)
+        grown = gdstk.offset(shapes, gap, join="miter", use_union=True, layer=layer[0], datatype=layer[1])
+        cell.add(*gdstk.offset(grown, -gap, join="miter", use_union=True, layer=layer[0], datatype=layer[1]))
+
+
+class Devices:
+    """Kit PCell variants, each generated once by KLayout and read back as a flat gdstk cell."""
+
+    def __init__(self):
+        self.wanted = {}
+        self.placed = []
+
+    def want(self, pcell, **params):
+        name = pcell + "_" + "_".join(f"{key}{value}" for key, value in sorted(params.items())).replace(".", "p")
+        self.wanted[name] = (pcell, {key: str(value) for key, value in params.items()})
+        return name
+
+    def make(self, folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        variants, out, script = folder / "variants.json", folder / "pcells.gds", folder / "pcells.py"
+        variants.write_text(json.dumps(self.wanted, indent=1))
+        script.write_text(PCELL_SCRIPT)
+        environment = dict(os.environ, KLAYOUT_PATH=str(KIT))
+        print(f"generating {len(self.wanted)} PCell variants with KLayout", flush=True)
+        done = subprocess.run(["klayout", "-zz", "-rd", f"variants={variants}", "-rd", f"out={out}", "-r", str(script)],
+                              env=environment, capture_output=True, text=True)
+        if done.returncode or not out.exists():
+            sys.exit(f"KLayout failed on the PCells:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
+        library = gdstk.read_gds(str(out))
+        made = {cell.name: cell for cell in library.cells if cell.name in self.wanted}
+        for name, cell in made.items():
+            if self.wanted[name][0] == "rppd":
+                close_slits(cell, [PSD, EXTBLOCK])
+        return made
+
+    def place(self, name, x, y, rotation=0.0):
+        self.placed.append((name, snap(x), snap(y), rotation))
+
+    def insert(self, top, folder):
+        made = self.make(folder)
+        for name, x, y, rotation in self.placed:
+            top.add(gdstk.Reference(made[name], (x, y), rotation=rotation))
+        return list(made.values())
+
+
+# MOS rows and tie rings
+class Row:
+    """Fingers of one width in a line, each a one-finger PCell, sharing the contact strips between them.
+
+    fingers holds (l, gate net, side) with side "top" or "bottom" for the gate contact, or "dummy" for an
+    end finger whose gate is tied to the outer strip; strips holds the net of every strip.
+    """
+
+    def __init__(self, cell, devices, kind, w, fingers, strips, x, y):
+        assert len(strips) == len(fingers) + 1
+        self.cell, self.w, self.y0, self.y1 = cell, w, y, y + w
+        self.strips, self.strip_x = strips, []
+        for l, _, _ in fingers:
+            self.strip_x.append(x)
+            devices.place(devices.want(kind, w=f"{w:g}u", l=f"{l:g}u", ng="1"), x - STRIP_OFFSET, y)
+            x += l + STRIP_GAP
+        self.strip_x.append(x)
+        self.x0, self.x1 = self.strip_x[0] - STRIP_OFFSET, self.strip_x[-1] + STRIP_OFFSET
+
+        # widen the strips for the vias
+        for sx in self.strip_x:
+            box(cell, METAL[1], sx - STRIP_HALF, y, sx + STRIP_HALF, y + w)
+
+        # contact the gates beyond the diffusion
+        self.gates = {}
+        for n, (l, net, side) in enumerate(fingers):
+            centre = self.strip_x[n] + 0.19 + l / 2
+            up = side != "bottom"
+            edge = y + w if up else y
+            sign = 1 if up else -1
+            box(cell, GATPOLY, centre - l / 2, edge, centre + l / 2, edge + sign * GATE_REACH)
+            box(cell, CONT, centre - 0.08, edge + sign * 0.27, centre + 0.08, edge + sign * 0.43)
+            if side == "dummy":
+                outer = self.strip_x[0] - STRIP_HALF if n == 0 else self.strip_x[-1] + STRIP_HALF
+                box(cell, METAL[1], outer, edge - 0.3, centre + 0.08 if n == 0 else centre - 0.08, edge + GATE_REACH)
+                assert strips[n] == strips[n + 1] == (strips[0] if n == 0 else strips[-1])
+            else:
+                self.gates.setdefault((net, side), []).append(centre)
+        for (net, side), centres in self.gates.items():
+            middle = self.gate_y(side)
+            reach = 0.13 if max(centres) - min(centres) > 0.1 else 0.2
+            box(cell, METAL[1], min(centres) - reach, middle - 0.15, max(centres) + reach, middle + 0.15)
+
+    def gate_y(self, side):
+        return self.y1 + 0.35 if side == "top" else self.y0 - 0.35
+
+    def bus(self, net, offset, left=None, right=None, width=0.6):
+        """An M2 bus across the row, with a via on every strip of the net."""
+        y = self.y0 + offset
+        left = self.x0 - 0.2 if left is None else left
+        right = self.x1 + 0.2 if right is None else right
+        box(self.cell, METAL[2], left, y - width / 2, right, y + width / 2)
+        for sx, strip in zip(self.strip_x, self.strips):
+            if strip == net:
+                box(self.cell, CUT[1], sx - 0.095, y - 0.095, sx + 0.095, y + 0.095)
+        return y
+
+    def gate_exit(self, net, side, to_x, width=0.4):
+        """Take the gate bus up to M2 at its end nearer to to_x and run it there."""
+        centres = self.gates[(net, side)]
+        start = min(centres) if to_x < min(centres) else max(centres)
+        y = self.gate_y(side)
+        box(self.cell, CUT[1], start - 0.095, y - 0.095, start + 0.095, y + 0.095)
+        wire(self.cell, 2, start, y, to_x, y, width)
+        return y
+
+
+def ring(cell, x0, y0, x1, y1, kind, width=0.6):
+    """A tie ring of diffusion and Metal1, outer edges given; kind "p" is a substrate tie, "n" a well tie."""
+    sides = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+             (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)]
+    for n, (a, b, c, d) in enumerate(sides):
+        box(cell, ACTIV, a, b, c, d)
+        box(cell, METAL[1], a, b, c, d)
+        if n < 2:
+            cuts(cell, 0, a + 0.3, b + 0.07, c - 0.3, d - 0.07)
+        else:
+            cuts(cell, 0, a + 0.07, b + 0.3, c - 0.07, d - 0.3)
+    if kind == "p":
+        margin = 0.1
+        box(cell, PSD, x0 - margin, y0 - margin, x1 + margin, y0 + width + margin)
+        box(cell, PSD, x0 - margin, y1 - width - margin, x1 + margin, y1 + margin)
+        box(cell, PSD, x0 - margin, y0 - margin, x0 + width + margin, y1 + margin)
+        box(cell, PSD, x1 - width - margin, y0 - margin, x1 + margin, y1 + margin)
+
+
+def enclose(cell, rows, kind, clearance=1.0, width=0.6):
+    """Ring rows with ties (a substrate tie for NMOS, a well tie and the well for PMOS), thick oxide over all."""
+    x0 = min(row.x0 for row in rows) - 0.2 - clearance - width
+    x1 = max(row.x1 for row in rows) + 0.2 + clearance + width
+    y0 = min(row.y0 for row in rows) - GATE_REACH - clearance - width
+    y1 = max(row.y1 for row in rows) + GATE_REACH + clearance + width
+    ring(cell, x0, y0, x1, y1, kind, width)
+    box(cell, THICKOX, x0 - 0.4, y0 - 0.4, x1 + 0.4, y1 + 0.4)
+    if kind == "n":
+        box(cell, NWELL, x0 - 0.7, y0 - 0.7, x1 + 0.7, y1 + 0.7)
+    return x0, y0, x1, y1
+
+
+def span(fingers):
+    return sum(l + STRIP_GAP for l, _, _ in fingers)
+
+
+def flipped(fingers, strips):
+    return list(reversed(fingers)), list(reversed(strips))
+
+
+def pair_units(pattern, devices, source, l):
+    """Two-finger units of a matched pair that share source strips, a dummy at each end."""
+    fingers, strips = [(l, source, "dummy")], [source, source]
+    for key in pattern:
+        gate, drain, side = devices[key]
+        fingers += [(l, gate, side)] * 2
+        strips += [drain, source]
+    fingers.append((l, source, "dummy"))
+    strips.append(source)
+    return fingers, strips
+
+
+def cascode_units(count, supply, middle, out, lower, upper):
+    """Units of a PMOS source and its cascode in one diffusion: supply, lower, middle, upper, out, upper, middle, lower."""
+    fingers, strips = [], [supply]
+    for _ in range(count):
+        fingers += [(lower[0], lower[1], "top"), (upper[0], upper[1], "bottom"),
+                    (upper[0], upper[1], "bottom"), (lower[0], lower[1], "top")]
+        strips += [middle, out, middle, supply]
+    return fingers, strips
+
+
+def tie_via(cell, x, y, low, high, size=0.6):
+    stack(cell, x, y, low, high, size, size)
+
+
+# Floorplan, in um from the axis of symmetry (x) and the bottom of the upper input row (y)
+PAIR_W, PAIR_L = 30.0, 0.5
+TAIL_W = 40.0
+LOAD_W, DIODE_W, LOAD_L = 4.25, 4.0, 1.0
+STAGE_W, STAGE_L = 25.0, 0.5
+SOURCE_W = 36.0
+CMFB_PAIR_W, CMFB_TAIL_W, CMFB_LOAD_W = 10.0, 12.0, 4.0
+MILLER = 60.0
+SENSE = {"w": "1u", "l": "93.2u", "b": "3", "ps": "0.4u"}
+NULLING = {"w": "2u", "l": "6u", "b": "0"}
+SENSE_CAP = 8.0
+
+TRIM_X, GATE_X = 9.4, 10.6          # first-stage and input trunks, each side
+VBP_X, VBPC_X = 33.3, 34.2          # bias trunks, each side
+OUT_X = 53.5                        # output trunk, each side
+CAP_EDGE = 35.0                     # inner edge of each Miller capacitor's bottom plate
+SIDES = {-1: {"gate": "gate_p", "trim": "trimp", "out": "outp", "comp": "comp_p", "source": "outp_c"},
+         1: {"gate": "gate_n", "trim": "trimn", "out": "outn", "comp": "comp_n", "source": "outn_c"}}
+
+
+def draw(cell, devices):
+    marks = {}
+
+    # input pair, common centroid in two rows
+    rows = []
+    for y, pattern, sides in ((0.0, "ABBAAB", ("top", "bottom")), (-PAIR_W - 2.0, "BAABBA", ("bottom", "top"))):
+        halves = {"A": ("gate_p", "trimp", sides[0]), "B": ("gate_n", "trimn", sides[1])}
+        fingers, strips = pair_units(pattern, halves, "tail", PAIR_L)
+        rows.append(Row(cell, devices, "pmosHV", PAIR_W, fingers, strips, -span(fingers) / 2, y))
+    pair_ring = enclose(cell, rows, "n")
+    for row in rows:
+        row.bus("trimp", 5.0, left=-TRIM_X)
+        row.bus("tail", 15.0, left=pair_ring[0], right=pair_ring[2])
+        row.bus("trimn", 25.0, right=TRIM_X)
+        for x in (pair_ring[0] + 0.3, pair_ring[2] - 0.3):
+            box(cell, CUT[1], x - 0.095, row.y0 + 15.0 - 0.095, x + 0.095, row.y0 + 15.0 + 0.095)
+            stack(cell, TRIM_X * (1 if x > 0 else -1), row.y0 + 5.0 if x < 0 else row.y0 + 25.0, 2, 3, 0.6, 0.6)
+        for sign, net in ((-1, "gate_p"), (1, "gate_n")):
+            side = next(side for (gate, side) in row.gates if gate == net)
+            y = row.gate_exit(net, side, sign * GATE_X)
+            stack(cell, sign * GATE_X, y, 2, 3, 0.6, 0.6)
+    marks["pair_top"], marks["pair_bottom"] = pair_ring[3], pair_ring[1]
+    marks["gate_top"] = rows[0].gate_y("top")
+
+    # tail source and cascode, one array above the pair
+    y = pair_ring[3] + 0.5 + 1.8 + 0.5 + 2.1
+    fingers, strips = cascode_units(3, "vdd", "tail_c", "tail", (1.0, "vbp"), (0.5, "vbpc"))
+    tail = Row(cell, devices, "pmosHV", TAIL_W, fingers, strips, -span(fingers) / 2, y)
+    tail_ring = enclose(cell, [tail], "n")
+    tail.bus("vdd", 4.0, left=tail_ring[0], right=tail_ring[2])
+    for x in (tail_ring[0] + 0.3, tail_ring[2] - 0.3):
+        box(cell, CUT[1], x - 0.095, y + 4.0 - 0.095, x + 0.095, y + 4.0 + 0.095)
+    tail.bus("tail_c", 16.0)
+    tail_y = tail.bus("tail", 28.0)
+    stack(cell, 0.0, tail_y, 2, 3, 0.6, 0.6)
+    stack(cell, 0.0, pair_ring[3] - 0.3, 1, 3, 0.6, 0.6)
+    wire(cell, 3, 0.0, tail_y, 0.0, pair_ring[3] - 0.3, 0.8)
+    for sign in (-1, 1):
+        for net, side, x in (("vbp", "top", VBP_X), ("vbpc", "bottom", VBPC_X)):
+            y = tail.gate_exit(net, side, sign * x)
+            stack(cell, sign * x, y, 2, 3, 0.6, 0.6)
+    marks["vbp_top"], marks["vbpc_top"] = tail.gate_y("top"), tail.gate_y("bottom")
+    marks["drops"] = [("vdd", 0.0, tail_ring[3] - 0.3, 1)]
+    marks["cap_top"] = tail_ring[3] + 0.5
+
+    # equalising switches above the tail
+    y = tail_ring[3] + 0.5 + 1.8 + 2.1
+    for sign, kind, l, gate in ((-1, "nmosHV", 0.45, "eq"), (1, "pmosHV", 0.4, "eqb")):
+        fingers = [(l, gate, "top")]
+        row = Row(cell, devices, kind, 2.0, fingers, ["trimp", "trimn"], sign * 4.5 - span(fingers) / 2, y)
+        outer = enclose(cell, [row], "p" if kind == "nmosHV" else "n")
+        row.bus("trimp", 0.5, left=-TRIM_X)
+        row.bus("trimn", 1.5, right=TRIM_X)
+        gate_y = row.gate_exit(gate, "top", sign * 7.5)
+        stack(cell, sign * 7.5, gate_y, 2, 3, 0.6, 0.6)
+        marks[gate] = (sign * 7.5, gate_y)
+        marks["drops"].append(("vss" if kind == "nmosHV" else "vdd", sign * 4.5, outer[3] - 0.3, 1))
+    for sign, net, offset in ((-1, "trimp", 0.5), (1, "trimn", 1.5)):
+        stack(cell, sign * TRIM_X, y + offset, 2, 3, 0.6, 0.6)
+    marks["trim_top"] = {-1: y + 0.5, 1: y + 1.5}
+
+    # first-stage loads, each with one unit of the CMFB diode in its array
+    y = -1.0 - LOAD_W / 2 - 0.9
+    load_span = 2 * 5 * (LOAD_L + STRIP_GAP) + (LOAD_L + STRIP_GAP) + 2 * 1.0
+    marks["cmc_ends"], marks["cmc_fb_ends"], marks["loads"] = [], [], {}
+    for sign, names in SIDES.items():
+        trim = names["trim"]
+        first = [(LOAD_L, "cmc", "top")] * 5
+        sequence = [(LOAD_W, first, [trim, "vss"] * 3), (DIODE_W, [(LOAD_L, "cmc_fb", "bottom")], ["vss", "cmc_fb"]),
+                    (LOAD_W, first, ["vss", trim] * 3)]
+        if sign > 0:
+            sequence = [(w, *flipped(f, s)) for w, f, s in reversed(sequence)]
+        x = -TRIM_X - 2.0 - 1.95 - load_span if sign < 0 else TRIM_X + 2.0 + 1.95
+        parts = []
+        for w, fingers, strips in sequence:
+            parts.append(Row(cell, devices, "nmosHV", w, fingers, strips, x, y))
+            x = parts[-1].strip_x[-1] + 1.0
+        outer = enclose(cell, parts, "p")
+        marks["loads"][sign] = outer
+        for part in parts:
+            part.bus(trim, 1.0, left=outer[0] + 0.3, right=outer[2] - 0.3)
+            part.bus("vss", 3.25, left=outer[0], right=outer[2])
+        for x in (outer[0] + 0.3, outer[2] - 0.3):
+            box(cell, CUT[1], x - 0.095, y + 3.25 - 0.095, x + 0.095, y + 3.25 + 0.095)
+        wire(cell, 2, outer[2] if sign < 0 else outer[0], y + 1.0, sign * TRIM_X, y + 1.0, 0.6)
+        stack(cell, sign * TRIM_X, y + 1.0, 2, 3, 0.6, 0.6)
+        contacts = parts[0].gates[("cmc", "top")] + parts[2].gates[("cmc", "top")]
+        top = parts[0].gate_y("top")
+        box(cell, METAL[1], min(contacts) - 0.13, top - 0.15, max(contacts) + 0.13, top + 0.15)
+        inner = max(contacts) if sign < 0 else min(contacts)
+        stack(cell, inner, top, 1, 4, 0.6, 0.3)
+        marks["cmc_ends"].append((inner, top))
+        diode = parts[1]
+        drain = diode.strip_x[diode.strips.index("cmc_fb")]
+        bottom = diode.gate_y("bottom")
+        box(cell, METAL[1], drain - STRIP_HALF, bottom - 0.15, drain + STRIP_HALF, diode.y0)
+        box(cell, METAL[1], min(drain, diode.gates[("cmc_fb", "bottom")][0]) - 0.13, bottom - 0.15,
+            max(drain, diode.gates[("cmc_fb", "bottom")][0]) + 0.13, bottom + 0.15)
+        stack(cell, drain, bottom, 1, 4, 0.4, 0.4)
+        marks["cmc_fb_ends"].append((drain, bottom))
+        marks["drops"].append(("vss", outer[0] + 1.5 if sign < 0 else outer[2] - 1.5, outer[1] + 0.3, -1))
+    wire(cell, 4, marks["cmc_ends"][0][0], marks["cmc_ends"][0][1], marks["cmc_ends"][1][0], marks["cmc_ends"][1][1], 0.6)
+    wire(cell, 4, marks["cmc_fb_ends"][0][0], marks["cmc_fb_ends"][0][1], marks["cmc_fb_ends"][1][0],
+         marks["cmc_fb_ends"][1][1], 0.6)
+    return marks
+
+
+def draw_outputs(cell, devices, marks, cap_top):
+    """Second stages, Miller capacitors and nulling resistors, one mirror image each side."""
+    mim_bottom = cap_top - 0.6 - MILLER
+    plate_bottom = mim_bottom - 0.6
+    marks["outputs"] = {}
+    for sign, names in SIDES.items():
+        out, trim = names["out"], names["trim"]
+
+        # load and cascode
+        fingers, strips = cascode_units(3, "vdd", names["source"], out, (1.0, "vbp"), (0.5, "vbpc"))
+        if sign > 0:
+            fingers, strips = flipped(fingers, strips)
+        width = span(fingers)
+        y = plate_bottom - 0.9 - 2.1 - SOURCE_W
+        x = -CAP_EDGE - 1.95 - width if sign < 0 else CAP_EDGE + 1.95
+        load = Row(cell, devices, "pmosHV", SOURCE_W, fingers, strips, x, y)
+        outer = enclose(cell, [load], "n")
+        load.bus("vdd", 4.0, left=outer[0], right=outer[2])
+        for x in (outer[0] + 0.3, outer[2] - 0.3):
+            box(cell, CUT[1], x - 0.095, y + 4.0 - 0.095, x + 0.095, y + 4.0 + 0.095)
+        load.bus(names["source"], 14.0)
+        out_y = load.bus(out, 26.0, left=-OUT_X if sign < 0 else None, right=OUT_X if sign > 0 else None)
+        stack(cell, sign * OUT_X, out_y, 2, 3, 0.6, 0.6)
+        for net, side, trunk in (("vbp", "top", VBP_X), ("vbpc", "bottom", VBPC_X)):
+            gate_y = load.gate_exit(net, side, sign * trunk)
+            stack(cell, sign * trunk, gate_y, 2, 3, 0.6, 0.6)
+        marks["drops"].append(("vdd", sign * 44.0, outer[1] + 0.3, -1))
+        top_of_output = out_y
+
+        # second-stage NMOS
+        fingers = [(STAGE_L, trim, "top")] * 2
+        strips = ["vss", out, "vss"]
+        x = -OUT_X - 4.5 - 1.95 - span(fingers) if sign < 0 else OUT_X + 4.5 + 1.95
+        stage = Row(cell, devices, "nmosHV", STAGE_W, fingers, strips, x, load.y0 + 2.0)
+        outer = enclose(cell, [stage], "p")
+        stage.bus("vss", 3.0, left=outer[0], right=outer[2])
+        for x in (outer[0] + 0.3, outer[2] - 0.3):
+            box(cell, CUT[1], x - 0.095, stage.y0 + 3.0 - 0.095, x + 0.095, stage.y0 + 3.0 + 0.095)
+        stage.bus(out, 12.5, left=OUT_X if sign > 0 else None, right=-OUT_X if sign < 0 else None)
+        stack(cell, sign * OUT_X, stage.y0 + 12.5, 2, 3, 0.6, 0.6)
+        contacts = stage.gates[(trim, "top")]
+        inner = max(contacts) if sign < 0 else min(contacts)
+        gate_y = stage.gate_y("top")
+        stack(cell, inner, gate_y, 1, 4, 0.6, 0.3)
+        wire(cell, 4, inner, gate_y, sign * TRIM_X, gate_y, 0.6)
+        stack(cell, sign * TRIM_X, gate_y, 3, 4, 0.6, 0.6)
+        marks["drops"].append(("vss", (outer[0] + outer[2]) / 2, outer[1] + 0.3, -1))
+
+        # Miller capacitor, bottom plate on the first-stage output
+        mim_x = -CAP_EDGE - 0.6 - MILLER if sign < 0 else CAP_EDGE + 0.6
+        devices.place(devices.want("cmim", w=f"{MILLER:g}u", l=f"{MILLER:g}u"), mim_x, mim_bottom)
+        feed = (sign * (CAP_EDGE + 1.0), mim_bottom + 6.0)
+        stack(cell, *feed, 3, 5, 1.0, 1.0)
+        wire(cell, 4, sign * TRIM_X, feed[1], feed[0], feed[1], 0.6)
+        stack(cell, sign * TRIM_X, feed[1], 3, 4, 0.6, 0.6)
+
+        # nulling resistor, from the output to the top plate
+        body_x = sign * (OUT_X + 2.0)
+        resistor_y = plate_bottom - 5.0 - 6.43
+        devices.place(devices.want("rppd", **NULLING), body_x - 1.0, resistor_y)
+        plate = (body_x, plate_bottom - 2.0)
+        top_plate_feed(cell, plate, (body_x - 1.0, plate[1] - 1.0, body_x + 1.0, mim_bottom + 0.5))
+        wire(cell, 1, body_x, resistor_y + 6.28, body_x, plate[1], 0.6)
+        stack(cell, body_x, resistor_y - 0.28, 1, 2, 1.6, 0.3)
+        wire(cell, 2, body_x, resistor_y - 0.28, sign * OUT_X, resistor_y - 0.28, 0.4)
+        stack(cell, sign * OUT_X, resistor_y - 0.28, 2, 3, 0.6, 0.6)
+        marks["outputs"][sign] = max(top_of_output, resistor_y - 0.28)
+        marks[f"bias_{sign}"] = (load.gate_y("top"), load.gate_y("bottom"))
+    marks["cap_bottom"] = plate_bottom
+
+
+def top_plate_feed(cell, at, strap, low=1):
+    """Bring a MIM top plate out on a TopMetal1 strap to a TopVia1 over an island of Metal5, then down."""
+    x, y = at
+    box(cell, METAL[6], *strap)
+    box(cell, CUT[5], x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    stack(cell, x, y, low, 5, 1.2, 1.2)
+
+
+def draw_cmfb(cell, devices, marks, top):
+    """Error pair, its tail and diode load, sense capacitors and sense resistors, below the core."""
+    y = top - CMFB_PAIR_W
+    halves = {"A": ("vcm", "cmc_fb", "top"), "B": ("vocm", "dummy", "bottom")}
+    fingers, strips = pair_units("ABBA", halves, "cmfb_tail", 1.0)
+    pair = Row(cell, devices, "pmosHV", CMFB_PAIR_W, fingers, strips, -span(fingers) / 2, y)
+    pair_ring = enclose(cell, [pair], "n")
+    cmc_fb_y = pair.bus("cmc_fb", 2.0)
+    stack(cell, 0.0, cmc_fb_y, 2, 4, 0.6, 0.6)
+    wire(cell, 4, 0.0, cmc_fb_y, 0.0, marks["cmc_fb_ends"][0][1], 0.6)
+    dummy_y = pair.bus("dummy", 5.0)
+    tail_y = pair.bus("cmfb_tail", 8.0, left=pair_ring[0])
+    box(cell, CUT[1], pair_ring[0] + 0.205, tail_y - 0.095, pair_ring[0] + 0.395, tail_y + 0.095)
+    box(cell, CUT[1], pair_ring[2] - 0.395, tail_y - 0.095, pair_ring[2] - 0.205, tail_y + 0.095)
+    wire(cell, 2, pair.x1, tail_y, pair_ring[2], tail_y, 0.6)
+    vcm_x = -1.22
+    stack(cell, vcm_x, pair.gate_y("top"), 1, 3, 0.6, 0.3)
+    vocm_y = pair.gate_exit("vocm", "bottom", 1.6)
+    stack(cell, 1.6, vocm_y, 2, 3, 0.6, 0.6)
+
+    # tail source and cascode
+    fingers, strips = cascode_units(2, "vdd", "cmfb_tail_c", "cmfb_tail", (1.0, "vbp"), (0.5, "vbpc"))
+    x = pair_ring[0] - 0.5 - 1.8 - 0.5 - 1.95 - span(fingers)
+    tail = Row(cell, devices, "pmosHV", CMFB_TAIL_W, fingers, strips, x, top - CMFB_TAIL_W)
+    tail_ring = enclose(cell, [tail], "n")
+    tail.bus("vdd", 2.0, left=tail_ring[0], right=tail_ring[2])
+    for x in (tail_ring[0] + 0.3, tail_ring[2] - 0.3):
+        box(cell, CUT[1], x - 0.095, tail.y0 + 2.0 - 0.095, x + 0.095, tail.y0 + 2.0 + 0.095)
+    tail.bus("cmfb_tail_c", 6.0)
+    assert abs(tail.y0 + 10.0 - tail_y) < 1e-6
+    tail.bus("cmfb_tail", 10.0, right=pair_ring[0])
+    for net, side, trunk in (("vbp", "top", VBP_X), ("vbpc", "bottom", VBPC_X)):
+        gate_y = tail.gate_exit(net, side, -trunk)
+        stack(cell, -trunk, gate_y, 2, 3, 0.6, 0.6)
+        marks[net + "_bottom"] = gate_y
+    marks["drops"].append(("vdd", (tail_ring[0] + tail_ring[2]) / 2, tail_ring[1] + 0.3, -1))
+
+    # diode load of the unused side
+    fingers = [(1.0, "dummy", "top")] * 2
+    x = pair_ring[2] + 0.7 + 1.5 + 1.95
+    load = Row(cell, devices, "nmosHV", CMFB_LOAD_W, fingers, ["vss", "dummy", "vss"], x, dummy_y - 2.0)
+    load_ring = enclose(cell, [load], "p")
+    load.bus("dummy", 2.0, left=pair.x1)
+    load.bus("vss", 3.4, left=load_ring[0], right=load_ring[2])
+    for x in (load_ring[0] + 0.3, load_ring[2] - 0.3):
+        box(cell, CUT[1], x - 0.095, load.y0 + 3.4 - 0.095, x + 0.095, load.y0 + 3.4 + 0.095)
+    box(cell, METAL[1], load.strip_x[1] - STRIP_HALF, load.y1, load.strip_x[1] + STRIP_HALF, load.gate_y("top"))
+    marks["drops"].append(("vss", (load_ring[0] + load_ring[2]) / 2, load_ring[1] + 0.3, -1))
+
+    # sense capacitors, top plate on the output
+    lowest = min(pair_ring[1], tail_ring[1], load_ring[1]) - 0.5
+    vcm_line = lowest - 1.0
+    for sign, names in SIDES.items():
+        mim_x = -44.6 if sign < 0 else 36.6
+        mim_y = top - 9.0 - SENSE_CAP / 2
+        devices.place(devices.want("cmim", w=f"{SENSE_CAP:g}u", l=f"{SENSE_CAP:g}u"), mim_x, mim_y)
+        bottom = (mim_x + SENSE_CAP - 0.6 if sign < 0 else mim_x + 0.6, mim_y + 0.6)
+        stack(cell, *bottom, 2, 5, 0.8, 0.8)
+        wire(cell, 2, bottom[0], bottom[1], bottom[0], vcm_line, 0.4)
+        feed_x = mim_x - 2.6 if sign < 0 else mim_x + SENSE_CAP + 2.6
+        feed = (feed_x, mim_y + 4.0)
+        strap = (feed_x - 1.0 if sign < 0 else mim_x + SENSE_CAP - 0.5, feed[1] - 1.0,
+                 mim_x + 0.5 if sign < 0 else feed_x + 1.0, feed[1] + 1.0)
+        top_plate_feed(cell, feed, strap, low=2)
+        wire(cell, 2, feed_x, feed[1], sign * OUT_X, feed[1], 0.6)
+        stack(cell, sign * OUT_X, feed[1], 2, 3, 0.6, 0.6)
+    wire(cell, 2, -44.6 + SENSE_CAP - 0.6, vcm_line, 36.6 + 0.6, vcm_line, 0.4)
+    stack(cell, vcm_x, vcm_line, 2, 3, 0.6, 0.6)
+
+    # sense resistors, bent by their PCell, both ends at the axis
+    resistor_y = vcm_line - 0.7 - 5.4
+    name = devices.want("rppd", **SENSE)
+    devices.place(name, -1.5, resistor_y, rotation=1.5707963267948966)
+    devices.place(name, 1.5, resistor_y + 5.2, rotation=-1.5707963267948966)
+    outputs = resistor_y - 1.5
+    for sign, names in SIDES.items():
+        x = sign * 1.22
+        stack(cell, x, resistor_y + 4.7, 1, 2, 0.3, 0.9)
+        stack(cell, x, resistor_y + 0.5, 1, 2, 0.3, 0.9)
+        wire(cell, 2, x, resistor_y + 0.5, x, outputs, 0.4)
+        wire(cell, 2, x, outputs, sign * OUT_X, outputs, 0.6)
+        stack(cell, sign * OUT_X, outputs, 2, 3, 0.6, 0.6)
+    wire(cell, 2, -1.22, resistor_y + 4.7, 1.22, resistor_y + 4.7, 0.4)
+    stack(cell, vcm_x, resistor_y + 4.7, 2, 3, 0.4, 0.6)
+    wire(cell, 3, vcm_x, resistor_y + 4.7, vcm_x, pair.gate_y("top"), 0.6)
+    marks["vocm"] = (1.6, vocm_y)
+    marks["outputs_bottom"] = outputs
+
+
+def finish(cell, marks):
+    """Trunks, supply rings, the wires to the pins and the pin labels."""
+    channel = marks["pair_bottom"] - 0.5 - 0.8
+    x0, y0 = cell.bounding_box()[0]
+    x1, y1 = cell.bounding_box()[1]
+    vss_ring = (x0 - 4.5, y0 - 4.5, x1 + 4.5, y1 + 4.5)
+    vdd_ring = (x0 - 9.0, y0 - 9.0, x1 + 9.0, y1 + 9.0)
+    for outer in (vss_ring, vdd_ring):
+        a, b, c, d = outer
+        for side in ((a, b, c, b + 3.0), (a, d - 3.0, c, d), (a, b, a + 3.0, d), (c - 3.0, b, c, d)):
+            box(cell, METAL[4], *side)
+    centre = {("vss", -1): vss_ring[1] + 1.5, ("vss", 1): vss_ring[3] - 1.5,
+              ("vdd", -1): vdd_ring[1] + 1.5, ("vdd", 1): vdd_ring[3] - 1.5}
+    for net, x, y, direction in marks["drops"]:
+        stack(cell, x, y, 1, 3, 0.6, 0.6)
+        end = centre[(net, direction)]
+        wire(cell, 3, x, y, x, end, 0.8)
+        stack(cell, x, end, 3, 4, 1.0, 1.0)
+    left, right, bottom, top = vdd_ring[0], vdd_ring[2], vdd_ring[1], vdd_ring[3]
+
+    # trunks
+    for sign, names in SIDES.items():
+        wire(cell, 3, sign * GATE_X, marks["gate_top"], sign * GATE_X, channel - 0.2, 0.8)
+        wire(cell, 3, sign * TRIM_X, marks["trim_top"][sign], sign * TRIM_X, channel - 1.2, 0.8)
+        wire(cell, 3, sign * OUT_X, marks["outputs"][sign], sign * OUT_X, marks["outputs_bottom"], 0.8)
+        bias_top, bias_bottom = marks[f"bias_{sign}"]
+        if sign < 0:
+            wire(cell, 3, sign * VBP_X, top, sign * VBP_X, marks["vbp_bottom"], 0.6)
+            wire(cell, 3, sign * VBPC_X, top, sign * VBPC_X, marks["vbpc_bottom"], 0.6)
+        else:
+            wire(cell, 3, sign * VBP_X, marks["vbp_top"], sign * VBP_X, bias_top, 0.6)
+            wire(cell, 3, sign * VBPC_X, marks["vbpc_top"], sign * VBPC_X, bias_bottom, 0.6)
+
+        # wires to the pins at the sides, mirrored
+        edge = left if sign < 0 else right
+        for net, x, y, width in ((names["gate"], GATE_X, channel - 0.2, 0.4), (names["trim"], TRIM_X, channel - 1.2, 0.4),
+                                 (names["out"], OUT_X, channel - 2.6, 1.0)):
+            stack(cell, sign * x, y, 2, 3, max(0.6, width), max(0.6, width))
+            wire(cell, 2, sign * x, y, edge - sign * width / 2, y, width)
+            label(cell, net, 2, edge - sign * 0.3, y)
+
+    # wires to the pins at the top and bottom
+    for net, (x, y) in (("eq", marks["eq"]), ("eqb", marks["eqb"])):
+        wire(cell, 3, x, y, x, top - 0.3, 0.6)
+        label(cell, net, 3, x, top - 0.3)
+    label(cell, "vbp", 3, -VBP_X, top - 0.3)
+    label(cell, "vbpc", 3, -VBPC_X, top - 0.3)
+    x, y = marks["vocm"]
+    wire(cell, 3, x, y, x, bottom + 0.3, 0.6)
+    label(cell, "vocm", 3, x, bottom + 0.3)
+    label(cell, "vdd", 4, 0.0, vdd_ring[3] - 1.5)
+    label(cell, "vss", 4, 0.0, vss_ring[3] - 1.5)
+    label(cell, "cmc", 4, *marks["cmc_ends"][0])
+    label(cell, "cmc_fb", 4, 0.0, marks["cmc_fb_ends"][0][1])
+
+
+def build(out, folder):
+    cell = gdstk.Cell("ota_core")
+    devices = Devices()
+    marks = draw(cell, devices)
+    draw_outputs(cell, devices, marks, marks["cap_top"])
+    draw_cmfb(cell, devices, marks, marks["pair_bottom"] - 0.5 - 0.8 - 4.5)
+    made = devices.insert(cell, folder)
+    finish(cell, marks)
+
+    # place the lower left corner at the origin
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    for polygon in cell.polygons:
+        polygon.translate(-x0, -y0)
+    for text in cell.labels:
+        text.origin = (snap(text.origin[0] - x0), snap(text.origin[1] - y0))
+    for reference in cell.references:
+        reference.origin = (snap(reference.origin[0] - x0), snap(reference.origin[1] - y0))
+    library = gdstk.Library("ota_core", unit=1e-6, precision=1e-9)
+    library.add(cell, *made)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    print(f"wrote {out}: {x1 - x0:.2f} um by {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0) / 1e6:.4f} mm2, "
+          f"{len(cell.references)} PCell instances, axis at x = {-x0:.2f} um, row origin at y = {-y0:.2f} um", flush=True)
+    return x1 - x0, y1 - y0
+
+
+RENDER_SCRIPT = """
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(lyp)
+view.max_hier()
+view.zoom_fit()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.save_image(png, int(width), int(height))
+"""
+
+
+def render(gds, png, width=1000, height=900):
+    """Draw the layout with the kit's layer colours into a PNG (doc/plots/ota_core_layout.png)."""
+    with tempfile.TemporaryDirectory(prefix="ota_core_png_") as folder:
+        script = Path(folder) / "render.py"
+        script.write_text(RENDER_SCRIPT)
+        arguments = {"gds": gds.resolve(), "png": png.resolve(), "lyp": KIT / "tech" / "sg13g2.lyp", "width": width, "height": height}
+        png.parent.mkdir(parents=True, exist_ok=True)
+        subprocess.run(["klayout", "-zz", *(word for key, value in arguments.items() for word in ("-rd", f"{key}={value}")),
+                        "-r", str(script)], check=True)
+    print(f"wrote {png} ({png.stat().st_size // 1024} kB)")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=Path("build/gds/ota_core.gds"))
+    parser.add_argument("--png", type=Path, help="also render the GDS to this PNG")
+    args = parser.parse_args()
+    with tempfile.TemporaryDirectory(prefix="ota_core_pcells_") as folder:
+        build(args.out, Path(folder))
+    if args.png:
+        render(args.out, args.png)
+
+
+if __name__ == "__main__":
+    main()
