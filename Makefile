@@ -74,5 +74,9 @@ review-r3: rtl
 review-r5: rtl
 	python3 scripts/review_cases.py r5
 
+# Crossings of the specification's ranges
+crossings: rtl
+	python3 scripts/crossings.py
+
 clean:
 	rm -rf $(BUILD)
