@@ -286,7 +286,7 @@ PAIR_W, PAIR_L = 30.0, 0.5
 TAIL_W = 40.0
 LOAD_W, DIODE_W, LOAD_L = 4.25, 4.0, 1.0
 STAGE_W, STAGE_L = 25.0, 0.5
-SOURCE_W = 36.0
+SOURCE_W = 54.0
 CMFB_PAIR_W, CMFB_TAIL_W, CMFB_LOAD_W = 10.0, 12.0, 4.0
 MILLER = 60.0
 SENSE = {"w": "1u", "l": "93.2u", "b": "3", "ps": "0.4u"}
@@ -344,7 +344,6 @@ def draw(cell, devices):
             stack(cell, sign * x, y, 2, 3, 0.6, 0.6)
     marks["vbp_top"], marks["vbpc_top"] = tail.gate_y("top"), tail.gate_y("bottom")
     marks["drops"] = [("vdd", 0.0, tail_ring[3] - 0.3, 1)]
-    marks["cap_top"] = tail_ring[3] + 0.5
 
     # equalising switches above the tail
     y = tail_ring[3] + 0.5 + 1.8 + 2.1
@@ -408,16 +407,17 @@ def draw(cell, devices):
     return marks
 
 
-def draw_outputs(cell, devices, marks, cap_top):
+def draw_outputs(cell, devices, marks):
     """Second stages, Miller capacitors and nulling resistors, one mirror image each side."""
-    mim_bottom = cap_top - 0.6 - MILLER
-    plate_bottom = mim_bottom - 0.6
+    lowest = marks["pair_bottom"] - 0.6
+    plate_bottom = lowest + 2.1 + SOURCE_W + 2.1 + 0.9
+    mim_bottom = plate_bottom + 0.6
     marks["outputs"] = {}
     for sign, names in SIDES.items():
         out, trim = names["out"], names["trim"]
 
         # load and cascode
-        fingers, strips = cascode_units(3, "vdd", names["source"], out, (1.0, "vbp"), (0.5, "vbpc"))
+        fingers, strips = cascode_units(2, "vdd", names["source"], out, (1.0, "vbp"), (0.5, "vbpc"))
         if sign > 0:
             fingers, strips = flipped(fingers, strips)
         width = span(fingers)
@@ -425,11 +425,11 @@ def draw_outputs(cell, devices, marks, cap_top):
         x = -CAP_EDGE - 1.95 - width if sign < 0 else CAP_EDGE + 1.95
         load = Row(cell, devices, "pmosHV", SOURCE_W, fingers, strips, x, y)
         outer = enclose(cell, [load], "n")
-        load.bus("vdd", 4.0, left=outer[0], right=outer[2])
+        load.bus("vdd", 6.0, left=outer[0], right=outer[2])
         for x in (outer[0] + 0.3, outer[2] - 0.3):
-            box(cell, CUT[1], x - 0.095, y + 4.0 - 0.095, x + 0.095, y + 4.0 + 0.095)
-        load.bus(names["source"], 14.0)
-        out_y = load.bus(out, 26.0, left=-OUT_X if sign < 0 else None, right=OUT_X if sign > 0 else None)
+            box(cell, CUT[1], x - 0.095, y + 6.0 - 0.095, x + 0.095, y + 6.0 + 0.095)
+        load.bus(names["source"], 27.0)
+        out_y = load.bus(out, 48.0, left=-OUT_X if sign < 0 else None, right=OUT_X if sign > 0 else None)
         stack(cell, sign * OUT_X, out_y, 2, 3, 0.6, 0.6)
         for net, side, trunk in (("vbp", "top", VBP_X), ("vbpc", "bottom", VBPC_X)):
             gate_y = load.gate_exit(net, side, sign * trunk)
@@ -441,7 +441,7 @@ def draw_outputs(cell, devices, marks, cap_top):
         fingers = [(STAGE_L, trim, "top")] * 2
         strips = ["vss", out, "vss"]
         x = -OUT_X - 4.5 - 1.95 - span(fingers) if sign < 0 else OUT_X + 4.5 + 1.95
-        stage = Row(cell, devices, "nmosHV", STAGE_W, fingers, strips, x, load.y0 + 2.0)
+        stage = Row(cell, devices, "nmosHV", STAGE_W, fingers, strips, x, load.y0 + 14.0)
         outer = enclose(cell, [stage], "p")
         stage.bus("vss", 3.0, left=outer[0], right=outer[2])
         for x in (outer[0] + 0.3, outer[2] - 0.3):
@@ -636,7 +636,7 @@ def build(out, folder):
     cell = gdstk.Cell("ota_core")
     devices = Devices()
     marks = draw(cell, devices)
-    draw_outputs(cell, devices, marks, marks["cap_top"])
+    draw_outputs(cell, devices, marks)
     draw_cmfb(cell, devices, marks, marks["pair_bottom"] - 0.5 - 0.8 - 4.5)
     made = devices.insert(cell, folder)
     finish(cell, marks)

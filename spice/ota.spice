@@ -23,10 +23,10 @@ xme2 trimp eqb trimn vdd sg13_hv_pmos w=2u l=0.4u               ; keeps the swit
 * second stages
 xm7 outp trimp vss vss sg13_hv_nmos w=25u l=0.5u m=2          ; gm/ID 10 at 180 uA, gm2 1.8 mS sets the second pole
 xm8 outn trimn vss vss sg13_hv_nmos w=25u l=0.5u m=2
-xm9 outp_c vbp vdd vdd sg13_hv_pmos w=36u l=1u m=6          ; 180 uA load, the width of 18 units in 6 fingers
-xm9c outp vbpc outp_c vdd sg13_hv_pmos w=36u l=0.5u m=6
-xm10 outn_c vbp vdd vdd sg13_hv_pmos w=36u l=1u m=6
-xm10c outn vbpc outn_c vdd sg13_hv_pmos w=36u l=0.5u m=6
+xm9 outp_c vbp vdd vdd sg13_hv_pmos w=54u l=1u m=4          ; 180 uA load, the width of 18 units in 4 fingers
+xm9c outp vbpc outp_c vdd sg13_hv_pmos w=54u l=0.5u m=4
+xm10 outn_c vbp vdd vdd sg13_hv_pmos w=54u l=1u m=4
+xm10c outn vbpc outn_c vdd sg13_hv_pmos w=54u l=0.5u m=4
 
 * Miller compensation with nulling resistor
 xcc1 comp_p trimp cap_cmim w=60u l=60u                         ; 5.4 pF, GBW = gm1/2pi Cc near 40 MHz
