@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import subprocess
 import sys
@@ -74,6 +75,10 @@ def wire(cell, level, x0, y0, x1, y1, width):
         raise ValueError(f"wire from ({x0}, {y0}) to ({x1}, {y1}) is not straight")
 
 
+def via1(cell, x, y):
+    box(cell, CUT[1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
 def label(cell, text, level, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=METAL[level][0], texttype=LABEL_TYPE))
 
@@ -133,6 +138,8 @@ class Devices:
             sys.exit(f"KLayout failed on the PCells:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
         library = gdstk.read_gds(str(out))
         made = {cell.name: cell for cell in library.cells if cell.name in self.wanted}
+        # The bent rppd (b=3, ps=0.4u) leaves 20 to 40 nm slits in pSD and EXTBlock beside its contact heads,
+        # which DRC flags as pSD.b and EXTB.b, so close them.
         for name, cell in made.items():
             if self.wanted[name][0] == "rppd":
                 close_slits(cell, [PSD, EXTBLOCK])
@@ -202,7 +209,14 @@ class Row:
         box(self.cell, METAL[2], left, y - width / 2, right, y + width / 2)
         for sx, strip in zip(self.strip_x, self.strips):
             if strip == net:
-                box(self.cell, CUT[1], sx - 0.095, y - 0.095, sx + 0.095, y + 0.095)
+                via1(self.cell, sx, y)
+        return y
+
+    def tied(self, net, offset, outer):
+        """A bus of the ring's net, across the ring and with a via on each of its sides."""
+        y = self.bus(net, offset, left=outer[0], right=outer[2])
+        for x in (outer[0] + 0.3, outer[2] - 0.3):
+            via1(self.cell, x, y)
         return y
 
     def gate_exit(self, net, side, to_x, width=0.4):
@@ -210,7 +224,7 @@ class Row:
         centres = self.gates[(net, side)]
         start = min(centres) if to_x < min(centres) else max(centres)
         y = self.gate_y(side)
-        box(self.cell, CUT[1], start - 0.095, y - 0.095, start + 0.095, y + 0.095)
+        via1(self.cell, start, y)
         wire(self.cell, 2, start, y, to_x, y, width)
         return y
 
@@ -277,10 +291,6 @@ def cascode_units(count, supply, middle, out, lower, upper):
     return fingers, strips
 
 
-def tie_via(cell, x, y, low, high, size=0.6):
-    stack(cell, x, y, low, high, size, size)
-
-
 # Floorplan, in um from the axis of symmetry (x) and the bottom of the upper input row (y)
 PAIR_W, PAIR_L = 30.0, 0.5
 TAIL_W = 40.0
@@ -289,22 +299,24 @@ STAGE_W, STAGE_L = 25.0, 0.5
 SOURCE_W = 54.0
 CMFB_PAIR_W, CMFB_TAIL_W, CMFB_LOAD_W = 10.0, 12.0, 4.0
 MILLER = 60.0
+# Four stripes of 93.2 um and three bends of 2 w + ps make the centre line 380 um, the schematic's l.
 SENSE = {"w": "1u", "l": "93.2u", "b": "3", "ps": "0.4u"}
 NULLING = {"w": "2u", "l": "6u", "b": "0"}
-SENSE_CAP = 8.0
+SENSE_CAP, SENSE_CAP_X = 8.0, 36.6
 
 TRIM_X, GATE_X = 9.4, 10.6          # first-stage and input trunks, each side
 VBP_X, VBPC_X = 33.3, 34.2          # bias trunks, each side
 OUT_X = 53.5                        # output trunk, each side
 CAP_EDGE = 35.0                     # inner edge of each Miller capacitor's bottom plate
-SIDES = {-1: {"gate": "gate_p", "trim": "trimp", "out": "outp", "comp": "comp_p", "source": "outp_c"},
-         1: {"gate": "gate_n", "trim": "trimn", "out": "outn", "comp": "comp_n", "source": "outn_c"}}
+SIDES = {-1: {"gate": "gate_p", "trim": "trimp", "out": "outp", "source": "outp_c"},
+         1: {"gate": "gate_n", "trim": "trimn", "out": "outn", "source": "outn_c"}}
 
 
-def draw(cell, devices):
+def draw_core(cell, devices):
+    """Input pair, tail, equalising switches and first-stage loads, on the axis. Returns the places that later steps use."""
     marks = {}
 
-    # input pair, common centroid in two rows
+    # input pair in two rows
     rows = []
     for y, pattern, sides in ((0.0, "ABBAAB", ("top", "bottom")), (-PAIR_W - 2.0, "BAABBA", ("bottom", "top"))):
         halves = {"A": ("gate_p", "trimp", sides[0]), "B": ("gate_n", "trimn", sides[1])}
@@ -313,11 +325,10 @@ def draw(cell, devices):
     pair_ring = enclose(cell, rows, "n")
     for row in rows:
         row.bus("trimp", 5.0, left=-TRIM_X)
-        row.bus("tail", 15.0, left=pair_ring[0], right=pair_ring[2])
+        row.tied("tail", 15.0, pair_ring)
         row.bus("trimn", 25.0, right=TRIM_X)
-        for x in (pair_ring[0] + 0.3, pair_ring[2] - 0.3):
-            box(cell, CUT[1], x - 0.095, row.y0 + 15.0 - 0.095, x + 0.095, row.y0 + 15.0 + 0.095)
-            stack(cell, TRIM_X * (1 if x > 0 else -1), row.y0 + 5.0 if x < 0 else row.y0 + 25.0, 2, 3, 0.6, 0.6)
+        stack(cell, -TRIM_X, row.y0 + 5.0, 2, 3, 0.6, 0.6)
+        stack(cell, TRIM_X, row.y0 + 25.0, 2, 3, 0.6, 0.6)
         for sign, net in ((-1, "gate_p"), (1, "gate_n")):
             side = next(side for (gate, side) in row.gates if gate == net)
             y = row.gate_exit(net, side, sign * GATE_X)
@@ -325,14 +336,12 @@ def draw(cell, devices):
     marks["pair_top"], marks["pair_bottom"] = pair_ring[3], pair_ring[1]
     marks["gate_top"] = rows[0].gate_y("top")
 
-    # tail source and cascode, one array above the pair
+    # tail array above the pair
     y = pair_ring[3] + 0.5 + 1.8 + 0.5 + 2.1
     fingers, strips = cascode_units(3, "vdd", "tail_c", "tail", (1.0, "vbp"), (0.5, "vbpc"))
     tail = Row(cell, devices, "pmosHV", TAIL_W, fingers, strips, -span(fingers) / 2, y)
     tail_ring = enclose(cell, [tail], "n")
-    tail.bus("vdd", 4.0, left=tail_ring[0], right=tail_ring[2])
-    for x in (tail_ring[0] + 0.3, tail_ring[2] - 0.3):
-        box(cell, CUT[1], x - 0.095, y + 4.0 - 0.095, x + 0.095, y + 4.0 + 0.095)
+    tail.tied("vdd", 4.0, tail_ring)
     tail.bus("tail_c", 16.0)
     tail_y = tail.bus("tail", 28.0)
     stack(cell, 0.0, tail_y, 2, 3, 0.6, 0.6)
@@ -361,10 +370,10 @@ def draw(cell, devices):
         stack(cell, sign * TRIM_X, y + offset, 2, 3, 0.6, 0.6)
     marks["trim_top"] = {-1: y + 0.5, 1: y + 1.5}
 
-    # first-stage loads, each with one unit of the CMFB diode in its array
+    # first-stage loads and diode units
     y = -1.0 - LOAD_W / 2 - 0.9
     load_span = 2 * 5 * (LOAD_L + STRIP_GAP) + (LOAD_L + STRIP_GAP) + 2 * 1.0
-    marks["cmc_ends"], marks["cmc_fb_ends"], marks["loads"] = [], [], {}
+    marks["cmc_ends"], marks["cmc_fb_ends"] = [], []
     for sign, names in SIDES.items():
         trim = names["trim"]
         first = [(LOAD_L, "cmc", "top")] * 5
@@ -378,12 +387,9 @@ def draw(cell, devices):
             parts.append(Row(cell, devices, "nmosHV", w, fingers, strips, x, y))
             x = parts[-1].strip_x[-1] + 1.0
         outer = enclose(cell, parts, "p")
-        marks["loads"][sign] = outer
         for part in parts:
             part.bus(trim, 1.0, left=outer[0] + 0.3, right=outer[2] - 0.3)
-            part.bus("vss", 3.25, left=outer[0], right=outer[2])
-        for x in (outer[0] + 0.3, outer[2] - 0.3):
-            box(cell, CUT[1], x - 0.095, y + 3.25 - 0.095, x + 0.095, y + 3.25 + 0.095)
+            part.tied("vss", 3.25, outer)
         wire(cell, 2, outer[2] if sign < 0 else outer[0], y + 1.0, sign * TRIM_X, y + 1.0, 0.6)
         stack(cell, sign * TRIM_X, y + 1.0, 2, 3, 0.6, 0.6)
         contacts = parts[0].gates[("cmc", "top")] + parts[2].gates[("cmc", "top")]
@@ -425,9 +431,7 @@ def draw_outputs(cell, devices, marks):
         x = -CAP_EDGE - 1.95 - width if sign < 0 else CAP_EDGE + 1.95
         load = Row(cell, devices, "pmosHV", SOURCE_W, fingers, strips, x, y)
         outer = enclose(cell, [load], "n")
-        load.bus("vdd", 6.0, left=outer[0], right=outer[2])
-        for x in (outer[0] + 0.3, outer[2] - 0.3):
-            box(cell, CUT[1], x - 0.095, y + 6.0 - 0.095, x + 0.095, y + 6.0 + 0.095)
+        load.tied("vdd", 6.0, outer)
         load.bus(names["source"], 27.0)
         out_y = load.bus(out, 48.0, left=-OUT_X if sign < 0 else None, right=OUT_X if sign > 0 else None)
         stack(cell, sign * OUT_X, out_y, 2, 3, 0.6, 0.6)
@@ -443,9 +447,7 @@ def draw_outputs(cell, devices, marks):
         x = -OUT_X - 4.5 - 1.95 - span(fingers) if sign < 0 else OUT_X + 4.5 + 1.95
         stage = Row(cell, devices, "nmosHV", STAGE_W, fingers, strips, x, load.y0 + 14.0)
         outer = enclose(cell, [stage], "p")
-        stage.bus("vss", 3.0, left=outer[0], right=outer[2])
-        for x in (outer[0] + 0.3, outer[2] - 0.3):
-            box(cell, CUT[1], x - 0.095, stage.y0 + 3.0 - 0.095, x + 0.095, stage.y0 + 3.0 + 0.095)
+        stage.tied("vss", 3.0, outer)
         stage.bus(out, 12.5, left=OUT_X if sign > 0 else None, right=-OUT_X if sign < 0 else None)
         stack(cell, sign * OUT_X, stage.y0 + 12.5, 2, 3, 0.6, 0.6)
         contacts = stage.gates[(trim, "top")]
@@ -456,7 +458,7 @@ def draw_outputs(cell, devices, marks):
         stack(cell, sign * TRIM_X, gate_y, 3, 4, 0.6, 0.6)
         marks["drops"].append(("vss", (outer[0] + outer[2]) / 2, outer[1] + 0.3, -1))
 
-        # Miller capacitor, bottom plate on the first-stage output
+        # Miller capacitor
         mim_x = -CAP_EDGE - 0.6 - MILLER if sign < 0 else CAP_EDGE + 0.6
         devices.place(devices.want("cmim", w=f"{MILLER:g}u", l=f"{MILLER:g}u"), mim_x, mim_bottom)
         feed = (sign * (CAP_EDGE + 1.0), mim_bottom + 6.0)
@@ -464,7 +466,7 @@ def draw_outputs(cell, devices, marks):
         wire(cell, 4, sign * TRIM_X, feed[1], feed[0], feed[1], 0.6)
         stack(cell, sign * TRIM_X, feed[1], 3, 4, 0.6, 0.6)
 
-        # nulling resistor, from the output to the top plate
+        # nulling resistor
         body_x = sign * (OUT_X + 2.0)
         resistor_y = plate_bottom - 5.0 - 6.43
         devices.place(devices.want("rppd", **NULLING), body_x - 1.0, resistor_y)
@@ -476,7 +478,6 @@ def draw_outputs(cell, devices, marks):
         stack(cell, sign * OUT_X, resistor_y - 0.28, 2, 3, 0.6, 0.6)
         marks["outputs"][sign] = max(top_of_output, resistor_y - 0.28)
         marks[f"bias_{sign}"] = (load.gate_y("top"), load.gate_y("bottom"))
-    marks["cap_bottom"] = plate_bottom
 
 
 def top_plate_feed(cell, at, strap, low=1):
@@ -489,6 +490,8 @@ def top_plate_feed(cell, at, strap, low=1):
 
 def draw_cmfb(cell, devices, marks, top):
     """Error pair, its tail and diode load, sense capacitors and sense resistors, below the core."""
+
+    # error pair
     y = top - CMFB_PAIR_W
     halves = {"A": ("vcm", "cmc_fb", "top"), "B": ("vocm", "dummy", "bottom")}
     fingers, strips = pair_units("ABBA", halves, "cmfb_tail", 1.0)
@@ -499,8 +502,8 @@ def draw_cmfb(cell, devices, marks, top):
     wire(cell, 4, 0.0, cmc_fb_y, 0.0, marks["cmc_fb_ends"][0][1], 0.6)
     dummy_y = pair.bus("dummy", 5.0)
     tail_y = pair.bus("cmfb_tail", 8.0, left=pair_ring[0])
-    box(cell, CUT[1], pair_ring[0] + 0.205, tail_y - 0.095, pair_ring[0] + 0.395, tail_y + 0.095)
-    box(cell, CUT[1], pair_ring[2] - 0.395, tail_y - 0.095, pair_ring[2] - 0.205, tail_y + 0.095)
+    for x in (pair_ring[0] + 0.3, pair_ring[2] - 0.3):
+        via1(cell, x, tail_y)
     wire(cell, 2, pair.x1, tail_y, pair_ring[2], tail_y, 0.6)
     vcm_x = -1.22
     stack(cell, vcm_x, pair.gate_y("top"), 1, 3, 0.6, 0.3)
@@ -512,9 +515,7 @@ def draw_cmfb(cell, devices, marks, top):
     x = pair_ring[0] - 0.5 - 1.8 - 0.5 - 1.95 - span(fingers)
     tail = Row(cell, devices, "pmosHV", CMFB_TAIL_W, fingers, strips, x, top - CMFB_TAIL_W)
     tail_ring = enclose(cell, [tail], "n")
-    tail.bus("vdd", 2.0, left=tail_ring[0], right=tail_ring[2])
-    for x in (tail_ring[0] + 0.3, tail_ring[2] - 0.3):
-        box(cell, CUT[1], x - 0.095, tail.y0 + 2.0 - 0.095, x + 0.095, tail.y0 + 2.0 + 0.095)
+    tail.tied("vdd", 2.0, tail_ring)
     tail.bus("cmfb_tail_c", 6.0)
     assert abs(tail.y0 + 10.0 - tail_y) < 1e-6
     tail.bus("cmfb_tail", 10.0, right=pair_ring[0])
@@ -524,23 +525,21 @@ def draw_cmfb(cell, devices, marks, top):
         marks[net + "_bottom"] = gate_y
     marks["drops"].append(("vdd", (tail_ring[0] + tail_ring[2]) / 2, tail_ring[1] + 0.3, -1))
 
-    # diode load of the unused side
+    # diode load of the idle side
     fingers = [(1.0, "dummy", "top")] * 2
     x = pair_ring[2] + 0.7 + 1.5 + 1.95
     load = Row(cell, devices, "nmosHV", CMFB_LOAD_W, fingers, ["vss", "dummy", "vss"], x, dummy_y - 2.0)
     load_ring = enclose(cell, [load], "p")
     load.bus("dummy", 2.0, left=pair.x1)
-    load.bus("vss", 3.4, left=load_ring[0], right=load_ring[2])
-    for x in (load_ring[0] + 0.3, load_ring[2] - 0.3):
-        box(cell, CUT[1], x - 0.095, load.y0 + 3.4 - 0.095, x + 0.095, load.y0 + 3.4 + 0.095)
+    load.tied("vss", 3.4, load_ring)
     box(cell, METAL[1], load.strip_x[1] - STRIP_HALF, load.y1, load.strip_x[1] + STRIP_HALF, load.gate_y("top"))
     marks["drops"].append(("vss", (load_ring[0] + load_ring[2]) / 2, load_ring[1] + 0.3, -1))
 
-    # sense capacitors, top plate on the output
+    # sense capacitors
     lowest = min(pair_ring[1], tail_ring[1], load_ring[1]) - 0.5
     vcm_line = lowest - 1.0
     for sign, names in SIDES.items():
-        mim_x = -44.6 if sign < 0 else 36.6
+        mim_x = -SENSE_CAP_X - SENSE_CAP if sign < 0 else SENSE_CAP_X
         mim_y = top - 9.0 - SENSE_CAP / 2
         devices.place(devices.want("cmim", w=f"{SENSE_CAP:g}u", l=f"{SENSE_CAP:g}u"), mim_x, mim_y)
         bottom = (mim_x + SENSE_CAP - 0.6 if sign < 0 else mim_x + 0.6, mim_y + 0.6)
@@ -553,14 +552,14 @@ def draw_cmfb(cell, devices, marks, top):
         top_plate_feed(cell, feed, strap, low=2)
         wire(cell, 2, feed_x, feed[1], sign * OUT_X, feed[1], 0.6)
         stack(cell, sign * OUT_X, feed[1], 2, 3, 0.6, 0.6)
-    wire(cell, 2, -44.6 + SENSE_CAP - 0.6, vcm_line, 36.6 + 0.6, vcm_line, 0.4)
+    wire(cell, 2, -SENSE_CAP_X - 0.6, vcm_line, SENSE_CAP_X + 0.6, vcm_line, 0.4)
     stack(cell, vcm_x, vcm_line, 2, 3, 0.6, 0.6)
 
-    # sense resistors, bent by their PCell, both ends at the axis
+    # sense resistors, ends at the axis
     resistor_y = vcm_line - 0.7 - 5.4
     name = devices.want("rppd", **SENSE)
-    devices.place(name, -1.5, resistor_y, rotation=1.5707963267948966)
-    devices.place(name, 1.5, resistor_y + 5.2, rotation=-1.5707963267948966)
+    devices.place(name, -1.5, resistor_y, rotation=math.pi / 2)
+    devices.place(name, 1.5, resistor_y + 5.2, rotation=-math.pi / 2)
     outputs = resistor_y - 1.5
     for sign, names in SIDES.items():
         x = sign * 1.22
@@ -579,6 +578,8 @@ def draw_cmfb(cell, devices, marks, top):
 def finish(cell, marks):
     """Trunks, supply rings, the wires to the pins and the pin labels."""
     channel = marks["pair_bottom"] - 0.5 - 0.8
+
+    # supply rings and the ties to them
     x0, y0 = cell.bounding_box()[0]
     x1, y1 = cell.bounding_box()[1]
     vss_ring = (x0 - 4.5, y0 - 4.5, x1 + 4.5, y1 + 4.5)
@@ -635,7 +636,7 @@ def finish(cell, marks):
 def build(out, folder):
     cell = gdstk.Cell("ota_core")
     devices = Devices()
-    marks = draw(cell, devices)
+    marks = draw_core(cell, devices)
     draw_outputs(cell, devices, marks)
     draw_cmfb(cell, devices, marks, marks["pair_bottom"] - 0.5 - 0.8 - 4.5)
     made = devices.insert(cell, folder)
@@ -654,7 +655,7 @@ def build(out, folder):
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
     print(f"wrote {out}: {x1 - x0:.2f} um by {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0) / 1e6:.4f} mm2, "
-          f"{len(cell.references)} PCell instances, axis at x = {-x0:.2f} um, row origin at y = {-y0:.2f} um", flush=True)
+          f"{len(cell.references)} PCell instances, axis at x = {-x0:.2f} um, upper input row at y = {-y0:.2f} um", flush=True)
     return x1 - x0, y1 - y0
 
 
@@ -685,9 +686,9 @@ def render(gds, png, width=1000, height=900):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw the ota_core cell into a GDS file.")
     parser.add_argument("--out", type=Path, default=Path("build/gds/ota_core.gds"))
-    parser.add_argument("--png", type=Path, help="also render the GDS to this PNG")
+    parser.add_argument("--png", type=Path, help="also render the layout to this PNG, as for doc/plots/ota_core_layout.png")
     args = parser.parse_args()
     with tempfile.TemporaryDirectory(prefix="ota_core_pcells_") as folder:
         build(args.out, Path(folder))
