@@ -97,3 +97,69 @@ The DAC reference diode now has 56 units, so a unit carries 0.18 uA. The step is
 typical, 0.414 mV at slow, 0.332 mV at slow_cold and 0.320 mV at fast, and the worst of the
 20 slow samples is 0.472 mV. The trim range at the fast corner is still 31.5 steps, about
 10 mV at the input, against at most 4.9 mV of untrimmed offset.
+
+Layout of ota_core
+------------------
+
+The drawn ota_core is 210.4 um by 170.0 um (0.0358 mm2). ``make layout`` writes it from the
+kit's PCells, and ``python3 layout/ota_core.py --png FILE`` also renders the picture in
+doc/plots. The input pair sits on the axis in two common-centroid rows of 30 um fingers with a
+dummy at each row end, in an n-well tied to its tail. The tail and its cascode form one
+interleaved array above it, and the equalising switches sit above the tail. Each first-stage
+load is an array beside the pair with one unit of the CMFB diode in its middle. The
+second-stage loads and their cascodes are interleaved in 54 um fingers under their Miller
+capacitors, mirrored left and right, with the second-stage NMOS and the nulling resistor
+beside them. The CMFB error pair, its tail, its idle-side diode, the sense capacitors and the
+two bent sense resistors lie below the core on the axis. vdd and vss run in two rings of 3 um
+Metal4 around the cell, and every pin is labelled at the cell edge or on its own wire.
+
+The schematic's m values follow the drawn fingers, so the extracted netlist holds 104 MOS
+devices. The open-loop bench on the extracted core gives these unity-gain frequencies:
+
+========== ========
+Corner     ugf, MHz
+========== ========
+typical    43.2
+slow       33.8
+slow_cold  47.6
+fast       53.7
+========== ========
+
+Input gate shorted to the first-stage output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first extraction found gate_n and trimn shorted. The via pad where an input gate line met
+its trunk overlapped the right-hand load's first-stage bus, which crossed the same trunk 0.5 um
+lower. The loads now sit 0.9 um lower and 0.4 um further out.
+
+Second-stage drain left open
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+LVS then found one NMOS source/drain missing on each output. The output bus of each second
+stage ran from the wrong end of its row, away from the output trunk, and missed the drain strip.
+It now runs towards the trunk.
+
+Well and thick-oxide spacing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+DRC flagged NW.e1, because the wells ended 0.5 um beyond their tie rings where 0.62 um is
+needed inside thick oxide. They now end 0.7 um beyond. It also flagged TGO.e between the error
+pair and its idle-side diode, whose thick oxide was 0.7 um apart, so the diode moved 0.5 um out.
+
+Slits in the bent sense resistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's rppd PCell with b=3 and ps=0.4u leaves slits of 20 to 40 nm in pSD and EXTBlock
+beside its contact heads, which DRC flags as pSD.b and EXTB.b. The layout script closes them
+by growing and shrinking those layers of the PCell by 50 nm. With the default ps of 0.18 um the
+same PCell stops on a Python error and draws a broken device, so ps stays at 0.4 um. Four
+stripes of 93.2 um then give a centre line of 380 um, which LVS matches to the schematic's l.
+
+Small pads and close trunks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gate pad of each one-finger switch was under the Metal1 minimum area (M1.d), and the via
+stacks on gate buses were under the Metal2 and Metal3 minimum area (M2.d, M3.d). One of those
+stacks, 0.4 um tall on a 0.3 um gate bus, also came 0.15 um from a drain strip (M1.b). The pads
+are now longer and as tall as the bus. The vbp and vbpc trunks were 0.1 um apart (M3.b) and now
+keep a pitch of 0.9 um.
