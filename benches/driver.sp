@@ -36,9 +36,7 @@ cadc_n outn 0 2p
 * review cases only: offset as a current into a first-stage node, zero in sign-off
 ioffset 0 xdut.xopen.trimp dc {offset_ua*1e-6}
 
-* A 1 TOhm shunt on every node carries the solver through the supply ramp at slow_cold,
-* where some mismatch samples stopped with timestep too small at 0.33 us.
-.options method=gear maxord=2 rshunt=1e12
+.options method=gear maxord=2
 .control
 set num_threads=1
 save outp outn vocm vdd vdd_src vddl vddl_src trim5 trim4 trim3 trim2 trim1 trim0 done saturated cal

@@ -79,9 +79,21 @@ Timestep failure in the supply ramp
 
 At slow_cold, mismatch samples 1 and 13 of the driver bench stopped at 0.33 us, where vdd
 passes 1 V in its ramp, with "timestep too small". Moving the vocm delay from a PWL point
-1 ps after zero to the source's own td cleared sample 1 but not sample 13. The driver bench
-now sets rshunt to 1 TOhm, a leakage path on every node, and both samples run to the end.
-Sample 1 gives the same gain (1.998171) and offset (0.12727 mV) with and without the shunt.
+1 ps after zero to the source's own td cleared sample 1 but not sample 13, and a 1 TOhm
+rshunt on every node carried both through.
+
+ngspice gave no node ("cause unrecorded"). The first cut's sample 13 was rerun without the
+shunt, its transient stopped at 0.3296 us, and every node was written up to that point. The
+node moving fastest was the comparator's NOR latch (qb, from 0.36 V to 0.50 V in the last two
+steps, with vdd at 0.99 V). Nothing floats there. The latch has no reset and the precharged
+StrongARM holds both of its inputs low, so at power-up its state is set by mismatch alone,
+and a sample that is nearly balanced regenerates sharply as vdd passes 1 V.
+
+The qb pull-up pair of the latch is now twice as wide as the q side, so qb follows vdd and
+comp starts low. With that change the same sample runs through the ramp without the shunt
+(qb settles high by 0.42 us), the comparator's unit bench gives the same decisions and
+offset at typical, slow_cold and fast, and the driver bench no longer sets rshunt. The 20
+slow_cold samples of the current netlist also ran without the shunt before the change.
 
 Trim step at the major carry
 ----------------------------
