@@ -59,13 +59,14 @@ deps:
 pytest:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-test: deps rtl pytest signoff
+test: deps
+	$(MAKE) all pytest signoff
 
 # Review cases
 review-r3: rtl
