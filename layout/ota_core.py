@@ -666,6 +666,9 @@ view = pya.LayoutView()
 view.load_layout(gds, True)
 view.load_layer_props(lyp)
 view.max_hier()
+for layer in view.each_layer():
+    if layer.source_layer in (51, 52, 63):
+        layer.visible = False
 view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
