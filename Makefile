@@ -76,7 +76,7 @@ review-r5: rtl
 	python3 scripts/review_cases.py r5
 
 # Crossings of the specification's ranges
-crossings: rtl
+crossings: rtl layout
 	python3 scripts/crossings.py
 
 clean:

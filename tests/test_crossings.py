@@ -190,7 +190,8 @@ def test_scratch_configuration_validates(tmp_path):
 
 
 def test_layout_key_read_from_the_configuration():
-    project, _ = project_limits()
-    drawn = dict(project, library=dict(project["library"], layout="build/gds/{cell}.gds"))
-    assert crossings.uses_layout(drawn)
-    assert not crossings.uses_layout(dict(project, library={"cells": ["ota_core"]}))
+    library = {"cells": ["ota_core", "bias"], "schematic": "spice/{cell}.spice"}
+    assert not crossings.uses_layout({"library": library})
+    assert crossings.uses_layout({"library": dict(library, layout="build/gds/{cell}.gds")})
+    assert crossings.uses_layout({"library": library, "cell": [{"name": "ota_core", "layout": "build/gds/ota_core.gds"}]})
+    assert not crossings.uses_layout({"library": library, "cell": [{"name": "bias", "layout": "build/gds/bias.gds"}]})
