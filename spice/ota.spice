@@ -11,9 +11,9 @@ xm2 trimn gate_n tail tail sg13_hv_pmos w=30u l=0.5u m=12
 
 * first-stage loads, set by the CMFB
 * The trim DAC feeds the first-stage outputs, so they are the ports trimp and trimn.
-* The loads carry 100 uA of the pair plus 6.3 uA of the DAC, 5.31 times the CMFB diode.
+* The loads carry 100 uA of the pair plus 5.7 uA of the DAC, near 5.31 times the CMFB diode.
 * Both currents come from PMOS units, so the ratio holds over corners and the CM error stays small.
-xm3 trimp cmc vss vss sg13_hv_nmos w=4.25u l=1u m=10          ; 106 uA, gm/ID 7, long for matching to the diode
+xm3 trimp cmc vss vss sg13_hv_nmos w=4.25u l=1u m=10          ; 106 uA at 20 uA in the diode, gm/ID 7, long for matching to the diode
 xm4 trimn cmc vss vss sg13_hv_nmos w=4.25u l=1u m=10
 
 * equaliser across the first-stage outputs
