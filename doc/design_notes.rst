@@ -175,3 +175,23 @@ stacks on gate buses were under the Metal2 and Metal3 minimum area (M2.d, M3.d).
 stacks, 0.4 um tall on a 0.3 um gate bus, also came 0.15 um from a drain strip (M1.b). The pads
 are now longer and as tall as the bus. The vbp and vbpc trunks were 0.1 um apart (M3.b) and now
 keep a pitch of 0.9 um.
+
+Rows on the extracted core
+--------------------------
+
+Once ota_core had its layout key, every bench of ``signoff run signoff/mace_driver.toml``
+simulated the extracted core, and every transistor row stayed met. The same benches with
+``--schematic`` at the same revision give the comparison below. The extraction is capacitance
+only, so the gain, start-up, power, trim step and noise agree to four digits. The gain-2 loop
+gained 2.8 to 3.7 degrees of phase margin (69.7 to 73.3 degrees at fast), the CMFB loop 0.7 to
+0.9 degrees (61.6 to 62.5 degrees at fast), the open-loop unity-gain frequency 0.1 to 0.3 %,
+and THD improved by 0.1 dB.
+
+The offset, drift and PSRR samples cannot be compared one by one, because the extracted core
+has a device for each drawn unit and each draws its own mismatch, where the schematic's m
+draws once. The untrimmed offset sigma at typical is 1.1 mV extracted against 1.4 mV on the
+schematic, the worst calibrated offset 0.19 mV against 0.20 mV, and the worst PSRR at 1 MHz
+82.4 dB against 79.5 dB.
+
+An extracted driver run at typical takes 69 s of CPU, against 55 s with the schematic core,
+with 104 MOS devices in the drawn core after its units were regrouped into wider fingers.

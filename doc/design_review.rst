@@ -4,7 +4,9 @@ Design review
 The plan of mace-driver was reviewed before design work by reviewers who had only the
 requirements and the plan, and who reported only faults that they could show with a failing
 case. The table keeps each finding, its severity, the fix, and the test or run that covers it
-with its result. Figures are from schematic runs; the run is named in each row.
+with its result. Each row names its run and whether the figure comes from the schematic or
+from the extracted ota_core, which every bench of ``signoff run signoff/mace_driver.toml``
+simulates since the core was drawn. The other blocks stay schematic.
 
 .. list-table::
    :header-rows: 1
@@ -22,48 +24,50 @@ with its result. Figures are from schematic runs; the run is named in each row.
      - Serious
      - A rounding unit of Iu shifts every comparison by half a step while cal is high
        (trim_dac round input, tied to cal).
-     - offset_calibrated row, 20 samples at each corner (``signoff run``): worst 0.21 mV,
-       met. Logic bench (``make logic``): with the rounding unit's half step modelled, an
-       offset of c + 0.49 steps ends on c and one of c + 0.51 steps on c + 1, for every c
-       from 0 to 62 (126 cases, 0 failures). model_offset is not built yet
-       (signoff/pending).
+     - offset_calibrated row, 20 samples at each corner (``signoff run``, extracted core):
+       worst 0.19 mV, met (0.21 mV on the first cut's schematic). Logic bench
+       (``make logic``): with the rounding unit's half step modelled, an offset of c + 0.49
+       steps ends on c and one of c + 0.51 steps on c + 1, for every c from 0 to 62 (126
+       cases, 0 failures). model_offset is not built yet (signoff/pending).
    * - R2
      - Offsets budgeted at the OTA while the row and the step are at the driver input. An
        OTA offset appears 1.5 times larger there, so 0.84 mV becomes 1.26 mV.
      - Serious
      - Every offset and step figure is referred to the driver input. OTA step 0.24 to
        0.33 mV, untrimmed OTA offset sigma under 2 mV.
-     - Driver bench prints offset_untrimmed_mv, offset_mv and step_mv at the input. step_mv
-       is 0.40 (typical), 0.46 (slow), 0.37 (slow_cold) and 0.36 mV (fast), all under the
-       0.5 mV limit, with fast 0.36 mV at the low edge of the design range. Untrimmed
-       offset over 80 samples at most 4.9 mV at the input (sigma 1.5 mV at typical), well
-       inside the trim range.
+     - Driver bench prints offset_untrimmed_mv and offset_mv at the input. The step bench
+       measures the step at the input from operating points at codes 31 and 32, and the
+       project rows trim_step (every corner) and trim_step_slow (20 samples at slow) hold
+       it to 0.5 mV. ``signoff run``, extracted core: 0.324 to 0.417 mV over the corners,
+       0.473 mV worst of the slow samples. Met. Untrimmed offset over 80 samples at most
+       3.5 mV at the input, well inside the trim range of about 10 mV at the fast corner.
    * - R3
      - slow_cold, a bit whose residual rails the outputs, then a bit with a quarter-step
        residual. Charge left on the Miller capacitors pulls the output back toward the old
        rail and the decision is wrong.
      - Serious
      - eq also shorts the two first-stage outputs (ota, xme1 and xme2).
-     - ``make review-r3``: 6.435 uA into a first-stage node (15.75 codes) at slow_cold. The
-       MSB decision rails, the second decision sees a quarter step, and the search ends on
-       code 16 with 0.093 mV at the input. Passed.
+     - ``make review-r3`` at slow_cold, extracted core: 5.748 uA into a first-stage node
+       (15.75 codes of the corner's 0.1825 uA unit). The MSB decision rails, the second
+       decision sees a quarter step, and the search ends on code 16 with 0.086 mV at the
+       input. Passed. The first cut's schematic gave code 16 and 0.093 mV.
    * - R4
      - startup_us read the calibration and the input step, about 60 us at every corner.
      - Serious
      - startup_us counts from the end of the ramp to the last entry into 10 mV of vocm
        before rst_n rises, and gives no figure if the common mode is outside then.
-     - startup row at each corner (driver bench, benches/startup.py with its tests): 0.29 us
-       worst, at slow. Met.
+     - startup row at each corner (driver bench, benches/startup.py with its tests),
+       extracted core: 0.39 us worst, at slow. Met.
    * - R5
      - vocm at 0 V when rst_n rises. The CMFB pulls both outputs to the floor, all decisions
        agree, the code ends at a rail with done high and nothing flagged.
      - Serious
      - saturated rises with done when the code ends at 000000 or 111111. The power-up rule
        has rst_n rise only once vdd, vddl and vocm are valid.
-     - ``make review-r5`` at typical. vocm held at 0 V: code 0, saturated 1, done 1. Passed.
-       vocm arriving at 30 us: code 15, 6.7 mV at the input, saturated 0, done 1. This is a
-       failure that the power-up rule excludes, and the README states the rule. Logic bench:
-       a comparator stuck at 1 or at 0 gives 63 or 0 with saturated 1.
+     - ``make review-r5`` at typical, extracted core. vocm held at 0 V: code 0, saturated 1,
+       done 1. Passed. vocm arriving at 30 us: code 15, 6.0 mV at the input, saturated 0,
+       done 1. This is a failure that the power-up rule excludes, and the README states the
+       rule. Logic bench: a comparator stuck at 1 or at 0 gives 63 or 0 with saturated 1.
    * - R6
      - 84 whole-driver transients plus 180 short runs would take 40 to 65 minutes on
        8 cores.
@@ -81,12 +85,14 @@ with its result. Figures are from schematic runs; the run is named in each row.
      - Peak load current 35 uA per side at 200 kHz, 75 uA at 2 MHz, against 23 uA planned.
      - Minor
      - Second stages at 180 uA a side.
-     - ota.spice, 18 PMOS units a side. Power 2.18 mW at typical (driver bench).
+     - ota.spice, 180 uA PMOS loads a side (four 54 um fingers). Power 2.16 mW at typical
+       (driver bench, extracted core).
    * - R9
      - The loop gain at 200 kHz assumed a GBW that the plan did not target.
      - Minor
      - Targets of 40 MHz typical and 30 MHz slow.
-     - openloop: 43.7 MHz typical, 34.1 MHz slow. loop: 36.8 dB at 200 kHz, typical.
+     - openloop on the extracted core: 43.1 MHz typical, 33.8 MHz slow. loop: 36.8 dB at
+       200 kHz, typical.
    * - R10
      - The 2 MHz stretch row missed at slow with 120 uA second stages.
      - Minor
@@ -111,3 +117,61 @@ with its result. Figures are from schematic runs; the run is named in each row.
      - Stack where cheap, and record the rest.
      - The DAC's rounding dump is clamped below 3.2 V. Devices left at up to 3.6 V are listed
        in the design notes.
+
+Second round
+------------
+
+The layout of ota_core and the model were added to the plan after the first cut had landed,
+and were reviewed in the same way for what breaks between layout, extraction, the model and
+sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - L1
+     - The driver bench read the input pair's gm and a DAC unit's current by device probes.
+       The extracted core is flat with renumbered devices, so the run would be void at every
+       corner and sample, taking function, startup, power and offset_calibrated with it.
+     - Serious
+     - No bench that a row uses probes a device inside ota_core. The trim step is measured
+       at the driver input from operating points at codes 31 and 32 (step bench).
+     - ``signoff run signoff/mace_driver.toml`` on the extracted core: all 84 driver runs
+       and every other bench of the transistor rows ran, and every transistor row is met.
+       trim_step 0.417 mV worst (slow), trim_step_slow 0.473 mV worst of 20 samples. Met.
+   * - L2
+     - A signed model error passes a model that reads low (-120 dBc against -106.1 dBc
+       gives -13.9 dB against a maximum of 3).
+     - Serious
+     - hd3_error_db is the magnitude of the difference.
+     - Not yet covered. The model and its test with a model that reads 5 dB low are not
+       built yet (signoff/pending, model_agreement).
+   * - L3
+     - The drawn core's configuration included a locked file that did not exist, so its
+       run ended in an error.
+     - Serious
+     - The locked ota_core limits exist before the cell is drawn, and the project keeps an
+       equal copy.
+     - The lock check of both configurations in ``signoff run``: 2 of 2 locked files equal,
+       in each. Passed.
+   * - L4
+     - Every PMOS well tied to vdd put the bodies of both pairs, which sit on their tails,
+       on the wrong net in LVS.
+     - Serious
+     - The input pair and the CMFB's error pair each sit with their dummies in an n-well of
+       their own, tied to the pair's tail.
+     - lvs check of ``signoff run signoff/ota_core.toml``: the layout matches the
+       schematic. Passed. The planted layout fault (a Miller capacitor's bottom plate on
+       the wrong first-stage output) is caught by the same check.
+   * - L5
+     - About 104 extracted units with generated names replace the schematic's devices, so
+       the model's shares would be per drawn unit and unnamed.
+     - Minor
+     - The model groups extracted devices by model and by their four nets and reports each
+       share under the schematic device's name.
+     - Not yet covered. The model is not built yet (signoff/pending).

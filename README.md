@@ -20,36 +20,50 @@ The input resistors (7.45 kOhm, 7.5 kOhm with the 50 Ohm source) and feedback re
 
 ## Results
 
-Every figure below comes from `signoff run signoff/mace_driver.toml` on the schematic (no layout is drawn yet), at the corners typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, -20 C), with 20 fixed-seed mismatch samples where the row asks for them. Worst is the worst value over the corners and samples that the row covers.
+Every figure below comes from `signoff run signoff/mace_driver.toml`, in which ota_core is the extracted layout and every other block is its schematic, at the corners typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, -20 C), with 20 fixed-seed mismatch samples where the row asks for them. Worst is the worst value over the corners and samples that the row covers. The schematic column gives the same row from `signoff sim signoff/mace_driver.toml driver thd openloop loop cmloop noise psrr drift step --schematic`, with the schematic of ota_core in place of its layout, at the same revision. Note that signoff labels every row "on the schematic", because the periphery always is.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Gain after calibration, typical (driver) | 1.96 to 2.04 | 1.997 | typical |
-| Gain after calibration (driver) | 1.96 to 2.04 | 1.995 | fast |
-| Common-mode start-up (driver) | 5 us at most | 0.29 us | slow |
-| Offset after calibration, 20 samples (driver) | 1 mV at most | 0.21 mV | slow, sample 8 |
-| Offset before trim, 20 samples (driver, reported) | | 4.9 mV | |
-| Offset drift, 20 samples (drift, reported) | | 13 uV/C | typical |
-| PSRR at 1 MHz, 20 samples (psrr) | 40 dB at least | 79 dB | slow, sample 5 |
-| PSRR at 10 MHz, 20 samples (psrr, stretch) | 20 dB at least | 68 dB | slow_cold, sample 5 |
-| THD at 1.6 Vpp, 200 kHz (thd) | -66 dBc at most | -104.8 dBc | slow |
-| Open-loop unity-gain frequency (openloop) | 20 MHz at least | 34 MHz | slow |
-| Phase margin, gain-2 loop (loop) | 55 deg at least | 69.9 deg | fast |
-| Phase margin, CMFB loop (cmloop) | 55 deg at least | 61 deg | fast |
-| Input-referred noise, 1 kHz to 1 MHz (noise) | 50 uVrms at most | 28 uVrms | slow |
-| Power, calibration idle (driver) | 3.3 mW at most | 2.18 mW | typical |
+| Row | Limit | Extracted core, worst | Where | Schematic, worst |
+|---|---|---|---|---|
+| Gain after calibration, typical (driver) | 1.96 to 2.04 | 1.997 | typical | 1.997 |
+| Gain after calibration (driver) | 1.96 to 2.04 | 1.995 | fast | 1.995 |
+| Common-mode start-up (driver) | 5 us at most | 0.39 us | slow | 0.39 us |
+| Offset after calibration, 20 samples (driver) | 1 mV at most | 0.19 mV | slow, sample 4 | 0.20 mV |
+| Offset before trim, 20 samples (driver, reported) | | 3.5 mV | fast | 4.9 mV |
+| Offset drift, 20 samples (drift, reported) | | 7.9 uV/C | typical | 13.2 uV/C |
+| PSRR at 1 MHz, 20 samples (psrr) | 40 dB at least | 82.4 dB | slow, sample 18 | 79.5 dB |
+| PSRR at 10 MHz, 20 samples (psrr, stretch) | 20 dB at least | 66.3 dB | slow, sample 8 | 68.3 dB |
+| THD at 1.6 Vpp, 200 kHz (thd) | -66 dBc at most | -105.0 dBc | slow | -104.9 dBc |
+| Open-loop unity-gain frequency (openloop) | 20 MHz at least | 33.8 MHz | slow | 33.7 MHz |
+| Phase margin, gain-2 loop (loop) | 55 deg at least | 73.3 deg | fast | 69.7 deg |
+| Phase margin, CMFB loop (cmloop) | 55 deg at least | 62.5 deg | fast | 61.6 deg |
+| Input-referred noise, 1 kHz to 1 MHz (noise) | 50 uVrms at most | 28.5 uVrms | slow | 28.5 uVrms |
+| Power, calibration idle (driver) | 3.3 mW at most | 2.16 mW | typical | 2.16 mW |
+| Trim step between codes 31 and 32 (step, project row) | 0.5 mV at most | 0.417 mV | slow | 0.417 mV |
+| Trim step, 20 samples at slow (step, project row) | 0.5 mV at most | 0.473 mV | slow, sample 20 | 0.475 mV |
+
+The extraction is capacitance only, so the operating point, the trim step, the power and the noise below 1 MHz do not move. The phase margins rise by 3 to 4 degrees (gain-2 loop) and about 1 degree (CMFB loop). Each drawn unit of the core draws its own mismatch, so the samples of the extracted core are other draws than those of the schematic, and the offset and PSRR figures of the two columns are compared by their spread, not sample by sample. The untrimmed offset sigma at typical is 1.1 mV on the extracted core and 1.4 mV on the schematic.
+
+The drawn core alone, from `signoff run signoff/ota_core.toml` (DRC and LVS passed, 210.4 um by 170.0 um), has an open-loop unity-gain frequency of 33.8 MHz at slow, its worst corner, with 2 pF, the feedback network and the comparator's input on each output. The trim step at typical is 0.364 mV, at slow_cold 0.335 mV and at fast 0.324 mV.
 
 Power covers both supplies, the 10 uA reference, the level shifters, the comparator and the standard-cell buffers behind the logic. The logic's own flops run in Icarus through d_cosim and draw no current in the simulation.
 
-The model rows (Volterra distortion and calibration by the model), the logic rows and the flow rows are not built yet and stand in signoff/pending with the drawn OTA core and the planted faults. The trim step at the driver input, from the DAC unit current and the input pair's gm in the driver bench, is 0.40 mV at typical, 0.46 mV at slow, 0.37 mV at slow_cold and 0.36 mV at fast.
+The model rows (Volterra distortion and calibration by the model), the logic rows and the flow rows are not built yet and stand in signoff/pending with their planted faults.
 
-The rppd feedback network carries most of the noise. With rin and rf replaced by noiseless resistors, the noise bench at typical gave 15.1 uVrms instead of 24.4 uVrms, so the rppd models contribute 19.2 uVrms, close to the 19 uVrms of their thermal noise.
+The rppd feedback network carries most of the noise. With rin and rf replaced by noiseless resistors, the noise bench at typical gave 15.1 uVrms instead of 24.4 uVrms on the first cut's schematic, so the rppd models contribute 19.2 uVrms, close to the 19 uVrms of their thermal noise.
 
-One driver run at typical (power-up, calibration and the gain step, 65 us) takes 50 s of CPU. A whole `signoff run` of signoff/mace_driver.toml takes 9 minutes on 8 cores, and CI as a whole (.ci/run on a clean clone) took 9 minutes.
+Every block bench and the driver, thd, loop, cmloop, openloop, noise and psrr benches were also run once at the four crossings of the supply, temperature and passive ranges (`make crossings`, on the extracted core). Every figure with a limit meets it there, and doc/crossings.rst holds the table.
+
+One driver run at typical (power-up, calibration and the gain step, 65 us) takes 69 s of CPU with the extracted core, against 55 s with its schematic. A whole `signoff run` of signoff/mace_driver.toml took 14 minutes (110 CPU minutes) on 8 cores, and CI as a whole (.ci/run on a clean clone) took CI_MINUTES minutes.
+
+## Layout of ota_core
+
+![ota_core layout](doc/plots/ota_core_layout.png)
+
+ota_core, the OTA with its CMFB, is the one drawn cell. `make layout` runs layout/ota_core.py, which places the kit's PCells (pmosHV, nmosHV, rppd, cmim) with gdstk and writes build/gds/ota_core.gds. The input pair sits on the axis in two common-centroid rows with dummies, in an n-well of its own tied to its tail, and the CMFB's error pair sits below the core in its own well likewise. The Miller capacitors and nulling resistors are mirrored beside the second stages. The extracted netlist has 104 MOS devices. The CMFB output (cmc_fb) and the gates of the first-stage loads (cmc) are separate pins, which mace_driver joins, so that the cmloop bench breaks the common-mode loop outside the drawn cell.
 
 ## Set-up and use
 
-The project needs the machine's ngspice 45 (with the XSPICE d_cosim model and ivlng), Icarus Verilog 13 on PATH, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`. `signoff` is the project's sign-off: only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the machine's ngspice 45 (with the XSPICE d_cosim model and ivlng), Icarus Verilog 13, KLayout, Magic and Netgen on PATH, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`. The Python packages, gdstk among them, are in requirements.txt. `signoff` is the project's sign-off: only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Run the driver bench at typical and print its figures:
 
@@ -67,24 +81,46 @@ Other targets:
 
 | Target | What it does |
 |---|---|
+| `make layout` | draws ota_core into build/gds/ota_core.gds (`python3 layout/ota_core.py --out build/gds/ota_core.gds --png doc/plots/ota_core_layout.png` also redraws the picture) |
+| `make crossings` | runs the block and sign-off benches once at the four crossings of the specification's ranges and writes doc/crossings.rst |
 | `make gmid` | sweeps the sg13_hv devices (benches/gmid.sp) and writes build/gmid/gmid_tt.csv and doc/plots/gmid.png |
 | `make logic` | runs the self-checking Icarus bench of cal_sar |
 | `make review-r3` | the driver bench at slow_cold with an offset that rails the first decision and leaves a quarter step on the next |
 | `make review-r5` | the driver bench with vocm held at 0 V, and with vocm arriving at 30 us |
-| `signoff sim signoff/mace_driver.toml BENCH --corner typical --samples 0` | one bench at one corner; the unit_* benches check single blocks |
+| `signoff sim signoff/mace_driver.toml BENCH --corner typical --samples 0` | one bench at one corner; the unit_* benches check single blocks, and --schematic uses the schematic of ota_core |
+| `signoff extract signoff/ota_core.toml ota_core` | the LVS match of the core in seconds, with its netlist in build/extracted/ota_core.spice |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file (ota, cmfb, ota_core, bias, trim_dac, comparator, level_up, level_down, cal_switches) and the analog top mace_driver |
+| layout/ | the gdstk script of ota_core |
 | rtl/ | cal_sar.sv |
 | tb/ | the d_cosim wrapper and the self-checking logic bench |
 | benches/ | ngspice decks, their post scripts and the block benches in benches/unit/ |
 | scripts/ | the gm/ID table and the review-case runner |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | design review table, design notes and plots |
-| tests/ | pytest suite of the post scripts |
+| signoff/ | the configurations of the driver (kind models) and of the drawn core (kind analog), the copies of the locked limits and the pending list |
+| doc/ | design review table, design notes, the crossings table and plots |
+| tests/ | pytest suite of the post scripts and the crossings table, its inputs in tests/cases/, and the planted faults in tests/faults/ |
+
+## Blocks
+
+| Block | File | Ports |
+|---|---|---|
+| OTA | spice/ota.spice | gate_p gate_n outp outn cmc trimp trimn eq eqb vbp vbpc vdd vss |
+| CMFB | spice/cmfb.spice | outp outn vocm cmc_fb vbp vbpc vdd vss |
+| OTA core, drawn | spice/ota_core.spice, layout/ota_core.py | gate_p gate_n outp outn vocm trimp trimn cmc cmc_fb eq eqb vbp vbpc vdd vss |
+| Bias | spice/bias.spice | iref vbp vbpc vbdac vdd vss |
+| Trim DAC | spice/trim_dac.spice | d5 .. d0 d5b .. d0b round roundb trimp trimn vbdac vdd vss |
+| Comparator | spice/comparator.spice | inp inn clk out vdd vss |
+| Level shifter up | spice/level_up.spice | in out outb vddl vdd vss |
+| Level shifter down | spice/level_down.spice | in out vddl vss |
+| Calibration switches | spice/cal_switches.spice | sum_p sum_n gate_p gate_n vocm outp outn cal calb eq eqb vdd vss |
+| Analog top | spice/mace_driver.spice | the ports below |
+| Calibration logic | rtl/cal_sar.sv | clk rst_n comp trim[5:0] cal eq strobe done saturated |
+
+mace_driver.spice also holds mace_driver_loops, the same driver with the switch side of each OTA gate and the CMFB output brought out as ports, which the loop, openloop and cmloop benches cut.
 
 ## Ports of the analog top
 
@@ -95,7 +131,7 @@ Other targets:
 | vocm | in | output common mode from the ADC, 1.2 V |
 | iref | in | 10 uA reference current, flowing into the pin |
 | trim5 .. trim0, cal, eq, strobe | in | logic outputs, 1.2 V levels |
-| comp | out | comparator decision at 1.2 V, high when outp is above outn |
+| comp | out | comparator decision at 1.2 V, high when outp is above outn, low from power-up until the first strobe |
 | vdd, vddl, vss | supply | 3.0 to 3.6 V analog, 1.08 to 1.32 V logic, ground |
 
 rst_n of the logic must rise only once vdd, vddl and vocm are valid. With vocm missing during the search, the code runs to a rail and saturated rises (make review-r5), but vocm arriving part-way through gives a wrong code that is not flagged.
