@@ -74,8 +74,9 @@ simulates since the core was drawn. The other blocks stay schematic.
      - Serious
      - Shorter timeline (rst_n at 6.25 us, stop at 65 us), binary DAC weights with m, drift
        by op, planted circuit faults aimed at rows without samples.
-     - One driver run at typical takes 50 s. A whole ``signoff run`` takes 9 minutes on
-       8 cores (README).
+     - One driver run at typical takes 69 s of CPU with the extracted core (55 s with its
+       schematic), inside the 90 s budget. CI on a clean clone (.ci/run, 8 cores) took
+       707 s, of which ``signoff run signoff/mace_driver.toml`` took 680 s.
    * - R7
      - calb and eqb had no driver.
      - Minor

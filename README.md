@@ -53,7 +53,7 @@ The rppd feedback network carries most of the noise. With rin and rf replaced by
 
 Every block bench and the driver, thd, loop, cmloop, openloop, noise and psrr benches were also run once at the four crossings of the supply, temperature and passive ranges (`make crossings`, on the extracted core). Every figure with a limit meets it there, and doc/crossings.rst holds the table.
 
-One driver run at typical (power-up, calibration and the gain step, 65 us) takes 69 s of CPU with the extracted core, against 55 s with its schematic. A whole `signoff run` of signoff/mace_driver.toml took 14 minutes (110 CPU minutes) on 8 cores, and CI as a whole (.ci/run on a clean clone) took CI_MINUTES minutes.
+One driver run at typical (power-up, calibration and the gain step, 65 us) takes 69 s of CPU with the extracted core, against 55 s with its schematic. A whole `signoff run` of signoff/mace_driver.toml took 14 minutes (110 CPU minutes) on 8 cores, and CI as a whole (.ci/run on a clean clone, with empty HOME) took 12 minutes (707 s), within its 30-minute aim.
 
 ## Layout of ota_core
 
