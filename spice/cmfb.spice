@@ -12,8 +12,8 @@ xmt tail_c vbp vdd vdd sg13_hv_pmos w=12u l=1u m=4          ; 40 uA
 xmtc tail vbpc tail_c vdd sg13_hv_pmos w=12u l=0.5u m=4
 
 * error amplifier
-xm1 cmc_fb vcm tail tail sg13_hv_pmos w=10u l=1u m=4            ; gm/ID 12 at 20 uA, sense side drives cmc
+xm1 cmc_fb vcm tail tail sg13_hv_pmos w=10u l=1u m=4         ; gm/ID 12 at 20 uA, sense side drives cmc_fb
 xm2 dummy vocm tail tail sg13_hv_pmos w=10u l=1u m=4
-xm3 cmc_fb cmc_fb vss vss sg13_hv_nmos w=4u l=1u m=2               ; diode, 20 uA, mirrors 1:5.31 into the OTA loads (106 uA each)
+xm3 cmc_fb cmc_fb vss vss sg13_hv_nmos w=4u l=1u m=2            ; diode, 20 uA, mirrors 1:5.31 into the OTA loads (106 uA each)
 xm4 dummy dummy vss vss sg13_hv_nmos w=4u l=1u m=2
 .ends cmfb

@@ -24,7 +24,6 @@ cw_cmc cmc vss 30f                                       ; CMFB output to the lo
 .ends mace_driver_loops
 
 * Everything around the OTA core
-* Loop-gain benches place it beside the OTA and CMFB to cut the loops.
 .subckt driver_periphery inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl vss
 + gate_p gate_n trimp trimn eq_h eqb_h vbp vbpc
 
