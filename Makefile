@@ -2,10 +2,9 @@
 
 BUILD := build
 IVERILOG := iverilog
-VVP := vvp
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: all deps rtl logic clean-logic layout gmid driver crossings test signoff pytest review-r3 review-r5 clean
+.PHONY: all deps rtl logic flow clean-logic layout gmid driver crossings test signoff pytest review-r3 review-r5 clean
 
 all: rtl layout
 
@@ -14,21 +13,21 @@ all: rtl layout
 # 13, so the iverilog 13 on PATH must compile it.
 CAL_SAR_RTL := rtl/cal_sar.sv
 CAL_SAR_COSIM := $(BUILD)/cal_sar_cosim.vvp
-CAL_SAR_TB := $(BUILD)/cal_sar_tb.vvp
 
 rtl: $(CAL_SAR_COSIM)
 
 $(CAL_SAR_COSIM): tb/cal_sar_cosim.sv $(CAL_SAR_RTL) | $(BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s cal_sar_cosim -o $@ $^
 
-$(CAL_SAR_TB): tb/cal_sar_tb.sv $(CAL_SAR_RTL) | $(BUILD)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s cal_sar_tb -o $@ $^
+logic:
+	python3 benches/logic.py --require-pass
 
-logic: $(CAL_SAR_TB)
-	$(VVP) -n $<
+# Stock OpenROAD flow of the logic, in build/flow
+flow:
+	python3 flow/run.py
 
 clean-logic:
-	rm -f $(CAL_SAR_COSIM) $(CAL_SAR_TB)
+	rm -rf $(CAL_SAR_COSIM) $(BUILD)/logic
 
 $(BUILD):
 	mkdir -p $@
