@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""Calibrated offset of mace-driver by the model, from seven operating points of the driver."""
+
+import argparse
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from model import ngspice, offset  # noqa: E402
+
+POINTS_FILE = "offset_points.txt"
+
+DECK = """\
+.param ripple=0 code=0
+
+* input at vocm through 50 ohm
+rsp vcm_src inp 50
+rsn vcm_src inn 50
+
+* spare buffers for the logic's done and saturated outputs
+* The kit draws mismatch in netlist order. The fixture's nine buffers and these two stand ahead
+* of the driver as the logic's eleven do in the driver bench, so each sample gets the same draws.
+xspare_done spare_done 0 vddl 0 sg13g2_buf_2
+xspare_saturated spare_saturated 0 vddl 0 sg13g2_buf_2
+
+xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl 0 mace_driver
+
+.control
+set num_threads=1
+
+* output offset at code 0 and at each single-bit code
+foreach code {codes}
+  alterparam code = $code
+  reset
+  op
+  let offset_code_$code = v(outp)-v(outn)
+  print offset_code_$code >> {points}
+end
+.endc
+"""
+
+
+def simulate():
+    """Run the seven operating points in one ngspice run and return the offsets by code."""
+    header, netlist, folder = ngspice.environment()
+    points = folder / POINTS_FILE
+    points.unlink(missing_ok=True)
+    deck = "\n".join([
+        ngspice.deck_head("mace-driver offset at the trim DAC's single-bit codes", header, netlist),
+        DECK.format(codes=" ".join(map(str, offset.POINT_CODES)), points=POINTS_FILE),
+    ])
+    ngspice.run(deck, folder, "model_offset")
+    return offset.read_points(points)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--points", help="read the offsets of an earlier run instead of simulating")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.points:
+            offsets = offset.read_points(args.points)
+        else:
+            offsets = simulate()
+    except ngspice.SimulationError as error:
+        print(f"model_offset: {error}", file=sys.stderr)
+        return 1
+
+    transfer = offset.Transfer.from_points(offsets)
+    result = offset.calibrate(transfer)
+    step_mv = offset.input_mv(transfer.weights[0])
+    print(f"code = {result.code}")
+    print(f"saturated = {int(result.saturated)}")
+    print(f"step_mv = {step_mv:.6f}")
+    print(f"untrimmed_mv = {result.untrimmed_mv:.6f}")
+    print(f"offset_mv = {result.offset_mv:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

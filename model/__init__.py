@@ -1,0 +1,1 @@
+"""Python model of mace-driver: distortion, calibration and noise."""
