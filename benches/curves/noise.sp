@@ -1,0 +1,25 @@
+mace-driver input-referred noise density
+.include spice/mace_driver.spice
+.include benches/fixture.inc
+.param ripple=0 code=32
+
+* differential source, 50 ohm each side
+vin ind vcm_src dc 0 ac 1
+rsp ind inp 50
+rsn vcm_src inn 50
+
+xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl 0 mace_driver
+
+.control
+set num_threads=1
+noise v(outp,outn) vin dec 40 1k 10meg
+
+* density for datasheet_curves.py
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
+
+setplot noise2
+let noise_10mhz_uvrms = inoise_total*1e6
+print noise_10mhz_uvrms
+.endc
+.end

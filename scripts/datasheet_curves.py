@@ -1,0 +1,515 @@
+#!/usr/bin/env python3
+"""Datasheet curves of mace-driver."""
+
+import argparse
+import concurrent.futures
+import dataclasses
+import glob
+import math
+import os
+import resource
+import subprocess
+import sys
+import time
+import tomllib
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import loop_gain  # noqa: E402
+import thd_fft  # noqa: E402
+from wrdata import DataError, read_table  # noqa: E402
+
+CONFIG = "signoff/mace_driver.toml"
+OUT = "build/datasheet"
+PLOTS = "doc/plots"
+CORNER = "typical"
+CORNER_TEXT = "typical (tt, 3.3 V, 27 C)"
+PARALLEL = 3
+
+FREQUENCIES = [20e3, 50e3, 100e3, 200e3, 500e3, 1e6, 2e6, 5e6]
+AMPLITUDES_VPP = [0.4, 0.8, 1.2, 1.6, 2.0, 2.4]
+NOMINAL_VPP = 1.6
+AMPLITUDE_FREQUENCY = 200e3
+THD_PERIODS = 2
+PSRR_SAMPLES = 20
+NOISE_BAND = (1e3, 1e6)
+
+CURVE_BENCHES = {
+    "curve_thd": "benches/curves/thd.sp",
+    "curve_noise": "benches/curves/noise.sp",
+    "curve_psrr": "benches/curves/psrr.sp",
+    "curve_calibration": "benches/curves/calibration.sp",
+}
+SIGNOFF_BENCHES = ["loop", "cmloop"]
+
+CALIBRATION_COLUMNS = ["vdd", "vddl", "vocm", "rst_n", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0",
+                       "cal", "eq", "strobe", "comp", "done", "saturated", "outp", "outn"]
+
+WIDTH_IN, HEIGHT_IN, DPI = 6.0, 4.0, 100
+
+
+@dataclasses.dataclass
+class Run:
+    name: str
+    bench: str
+    options: list
+    samples: int = 0
+
+
+# Measurements
+
+def integrated_noise(frequency, density, start, stop):
+    """RMS of a density in V/sqrt(Hz) over [start, stop], trapezoidal in power."""
+    if not frequency[0] <= start < stop <= frequency[-1]:
+        raise DataError(f"the band {start:g} to {stop:g} Hz lies outside the sweep")
+    inside = (frequency > start) & (frequency < stop)
+    grid = np.concatenate(([start], frequency[inside], [stop]))
+    power = np.interp(np.log10(grid), np.log10(frequency), np.log10(density ** 2))
+    return math.sqrt(np.trapezoid(10 ** power, grid))
+
+
+def trim_code(bits, vddl):
+    """The trim code at each time point from the six bit voltages, trim5 first."""
+    if len(bits) != 6:
+        raise DataError(f"expected 6 trim bits, got {len(bits)}")
+    code = np.zeros(len(vddl), dtype=int)
+    for bit in bits:
+        code = 2 * code + (np.asarray(bit) > np.asarray(vddl) / 2)
+    return code
+
+
+def rising_edges(time, value, level):
+    """Times at which value rises through level, interpolated."""
+    value = np.asarray(value)
+    above = value > level
+    found = []
+    for k in np.nonzero(~above[:-1] & above[1:])[0]:
+        v0, v1 = value[k] - level, value[k + 1] - level
+        found.append(time[k] + (time[k + 1] - time[k]) * (-v0) / (v1 - v0))
+    return np.array(found)
+
+
+def first_rise_after(time, value, level, after):
+    edges = rising_edges(time, value, level)
+    later = edges[edges > after]
+    if len(later) == 0:
+        raise DataError(f"no rising edge after {after * 1e6:.2f} us")
+    return later[0]
+
+
+def worst_sample(values):
+    """The sample number (from 1) with the lowest value."""
+    if not values:
+        raise DataError("no samples")
+    return min(values, key=lambda sample: (values[sample], sample))
+
+
+# Runs
+
+def curve_runs():
+    """Every simulation, the longest first."""
+    runs = [Run("calibration", "curve_calibration", []), Run("psrr", "curve_psrr", [], PSRR_SAMPLES)]
+    runs += [thd_run(frequency, NOMINAL_VPP) for frequency in sorted(FREQUENCIES, reverse=True)]
+    runs += [thd_run(AMPLITUDE_FREQUENCY, amplitude) for amplitude in AMPLITUDES_VPP if amplitude != NOMINAL_VPP]
+    runs += [Run("loop", "loop", []), Run("cmloop", "cmloop", []), Run("noise", "curve_noise", []),
+             Run("psrr_nominal", "curve_psrr", [])]
+    return runs
+
+
+def thd_run(frequency, amplitude_vpp):
+    name = f"thd_{frequency / 1e3:g}k_{amplitude_vpp:g}vpp"
+    return Run(name, "curve_thd", ["--at", f"fsig={frequency:g}", "--at", f"apk={amplitude_vpp / 8:g}"])
+
+
+def command(config, run, out):
+    return ["signoff", "sim", config, run.bench, "--corner", CORNER, "--samples", str(run.samples),
+            *run.options, "-j", "1", "--out", os.path.join(out, run.name)]
+
+
+def simulate(config, run, out):
+    """One signoff sim, its output kept beside its run folder."""
+    started = time.monotonic()
+    try:
+        result = subprocess.run(command(config, run, out), cwd=ROOT, capture_output=True, text=True)
+        text, code = result.stdout + result.stderr, result.returncode
+    except OSError as error:
+        text, code = f"{error}\n", 127
+    with open(os.path.join(ROOT, out, run.name + ".log"), "w") as handle:
+        handle.write(text)
+    return code, time.monotonic() - started
+
+
+def simulate_all(config, runs, out, parallel):
+    """Run every simulation and return the names of those that failed."""
+    os.makedirs(os.path.join(ROOT, out), exist_ok=True)
+    failed = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=parallel) as pool:
+        jobs = {pool.submit(simulate, config, run, out): run for run in runs}
+        for count, job in enumerate(concurrent.futures.as_completed(jobs), 1):
+            run = jobs[job]
+            code, seconds = job.result()
+            state = "done" if code == 0 else f"FAILED (exit {code}, see {out}/{run.name}.log)"
+            print(f"curves: [{count}/{len(runs)}] {run.name}: {state} in {seconds:.0f} s", flush=True)
+            if code != 0:
+                failed.append(run.name)
+    return failed
+
+
+def run_folders(out, run):
+    """The ngspice run folders of one signoff sim, by sample number (0 without samples)."""
+    found = sorted(glob.glob(os.path.join(ROOT, out, run.name, "spec", run.bench, f"{CORNER}*")))
+    if run.samples:
+        folders = {}
+        for folder in found:
+            tail = os.path.basename(folder).rsplit("_sample_", 1)
+            if len(tail) == 2 and tail[1].isdigit():
+                folders[int(tail[1])] = folder
+        if sorted(folders) != list(range(1, run.samples + 1)):
+            raise DataError(f"{run.name}: expected samples 1 to {run.samples}, found {sorted(folders)}")
+        return folders
+    if len(found) != 1:
+        raise DataError(f"{run.name}: expected one run folder, found {len(found)}")
+    return {0: found[0]}
+
+
+# Curves
+
+def read_thd(out, run, frequency):
+    folder = run_folders(out, run)[0]
+    data = read_table(os.path.join(folder, "thd_wave.txt"), 2, 64)
+    amplitudes = thd_fft.harmonics(data[:, 0], data[:, 1], frequency, THD_PERIODS)
+    figures = thd_fft.distortion(amplitudes)
+    figures["vout_vpp"] = 2 * figures["fund_vpk"]
+    return figures
+
+
+def read_loop(out, run, probe):
+    folder = run_folders(out, run)[0]
+    frequency, vectors = loop_gain.read_complex(os.path.join(folder, probe), 3)
+    gain = loop_gain.tian(*vectors)
+    crossing, phase = loop_gain.unity_crossing(frequency, gain)
+    return frequency, gain, crossing, 180 + phase
+
+
+def read_noise(out, run):
+    folder = run_folders(out, run)[0]
+    data = read_table(os.path.join(folder, "noise_density.txt"), 2, 10)
+    if np.any(data[:, 1] <= 0):
+        raise DataError("noise_density.txt: a density is not positive")
+    return data[:, 0], data[:, 1]
+
+
+def read_psrr(out, run):
+    curves = {}
+    for sample, folder in run_folders(out, run).items():
+        frequency, (rejection,) = loop_gain.read_complex(os.path.join(folder, "psrr_curve.txt"), 1)
+        curves[sample] = (frequency, rejection)
+    return curves
+
+
+def read_calibration(out, run):
+    folder = run_folders(out, run)[0]
+    data = read_table(os.path.join(folder, "calibration_wave.txt"), len(CALIBRATION_COLUMNS) + 1, 100)
+    waves = {name: data[:, k + 1] for k, name in enumerate(CALIBRATION_COLUMNS)}
+    waves["time"] = data[:, 0]
+    return waves
+
+
+# Plots
+
+def new_figure(rows=1, height=HEIGHT_IN, sharex=True):
+    plt.rcParams.update({"font.size": 8, "axes.titlesize": 8, "legend.fontsize": 7})
+    figure, axes = plt.subplots(rows, 1, figsize=(WIDTH_IN, height), dpi=DPI, sharex=sharex, squeeze=False)
+    return figure, axes[:, 0]
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"curves: wrote {os.path.relpath(path, ROOT)} ({os.path.getsize(path) / 1e3:.0f} kB)", flush=True)
+
+
+def plot_thd_frequency(points, source, path):
+    figure, (axis,) = new_figure()
+    frequency = [point["frequency"] for point in points]
+    axis.semilogx(frequency, [point["thd_dbc"] for point in points], "o-", markersize=9, markerfacecolor="none", label="THD")
+    axis.semilogx(frequency, [point["hd3_dbc"] for point in points], "s--", markersize=4, label="HD3")
+    axis.semilogx(frequency, [point["hd2_dbc"] for point in points], "^:", markersize=4, label="HD2")
+    axis.plot([AMPLITUDE_FREQUENCY], [-66], "kv", label="THD limit at 200 kHz")
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("dBc")
+    axis.set_title(f"Distortion at {NOMINAL_VPP:g} Vpp differential output, {CORNER_TEXT}, {source}")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(loc="upper left")
+    save(figure, path)
+
+
+def plot_thd_amplitude(points, source, path):
+    figure, (axis,) = new_figure()
+    amplitude = [point["vout_vpp"] for point in points]
+    axis.plot(amplitude, [point["thd_dbc"] for point in points], "o-", markersize=9, markerfacecolor="none", label="THD")
+    axis.plot(amplitude, [point["hd3_dbc"] for point in points], "s--", markersize=4, label="HD3")
+    axis.plot([NOMINAL_VPP], [-66], "kv", label="THD limit at 1.6 Vpp")
+    axis.set_xlabel("Output amplitude (Vpp differential)")
+    axis.set_ylabel("dBc")
+    axis.set_title(f"Distortion at {AMPLITUDE_FREQUENCY / 1e3:g} kHz, {CORNER_TEXT}, {source}")
+    axis.grid(True, alpha=0.3)
+    axis.legend(loc="upper left")
+    save(figure, path)
+
+
+def plot_loops(loops, source, path):
+    figure, (magnitude, phase) = new_figure(2)
+    for (label, (frequency, gain, crossing, margin)), style, offset in zip(loops.items(), ("-", "--"), ((10, 8), (-10, -16))):
+        line, = magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), style, label=label)
+        unwrapped = np.degrees(np.unwrap(np.angle(gain)))
+        phase.semilogx(frequency, unwrapped, style, color=line.get_color(), label=label)
+        at = np.interp(math.log10(crossing), np.log10(frequency), unwrapped)
+        phase.plot([crossing], [at], "o", color=line.get_color())
+        phase.annotate(f"PM {margin:.1f} deg at {crossing / 1e6:.1f} MHz", (crossing, at), xytext=offset,
+                       textcoords="offset points", ha="left" if offset[0] > 0 else "right", color=line.get_color())
+        magnitude.axvline(crossing, color=line.get_color(), linestyle=":", linewidth=0.8)
+    magnitude.axhline(0, color="k", linewidth=0.6)
+    phase.axhline(-180, color="k", linewidth=0.6)
+    magnitude.set_ylabel("Loop gain (dB)")
+    phase.set_ylabel("Phase (deg)")
+    phase.set_xlabel("Frequency (Hz)")
+    magnitude.set_title(f"Loop gain with full load, {CORNER_TEXT}, {source}")
+    magnitude.grid(True, which="both", alpha=0.3)
+    phase.grid(True, which="both", alpha=0.3)
+    magnitude.legend(loc="lower left")
+    save(figure, path)
+
+
+def plot_noise(frequency, density, band_uvrms, total_uvrms, source, path):
+    figure, (axis,) = new_figure()
+    axis.loglog(frequency, density * 1e9)
+    low, high = NOISE_BAND
+    axis.axvspan(low, high, alpha=0.1, color="tab:blue")
+    axis.text(0.03, 0.08, f"{band_uvrms:.1f} uVrms from 1 kHz to 1 MHz\n{total_uvrms:.1f} uVrms from 1 kHz to 10 MHz",
+              transform=axis.transAxes)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Input-referred noise (nV/sqrt(Hz))")
+    ticks = [20, 30, 50, 100, 150]
+    axis.set_yticks(ticks, [str(tick) for tick in ticks])
+    axis.set_yticks([], minor=True)
+    axis.set_title(f"Input-referred noise density, {CORNER_TEXT}, {source}")
+    axis.grid(True, which="both", alpha=0.3)
+    save(figure, path)
+
+
+def plot_psrr(curves, shown, nominal, source, path):
+    figure, (axis,) = new_figure()
+    axis.semilogx(nominal[0], 20 * np.log10(np.abs(nominal[1])), "k--", linewidth=0.8, label="no mismatch")
+    for sample, (frequency, rejection) in sorted(curves.items()):
+        if sample != shown:
+            axis.semilogx(frequency, 20 * np.log10(np.abs(rejection)), color="0.75", linewidth=0.6)
+    frequency, rejection = curves[shown]
+    level = 20 * np.log10(np.abs(rejection))
+    axis.semilogx(frequency, level, color="tab:blue", linewidth=1.5, label=f"sample {shown}")
+    axis.semilogx([], [], color="0.75", linewidth=0.6, label=f"the other {len(curves) - 1} samples")
+    for at in (1e6, 1e7):
+        value = loop_gain.gain_db_at(frequency, rejection, at)
+        axis.plot([at], [value], "o", color="tab:blue")
+        axis.annotate(f"{value:.1f} dB", (at, value), xytext=(6, 6), textcoords="offset points")
+    axis.plot([1e6, 1e7], [40, 20], "kv", label="limits at 1 and 10 MHz")
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Differential PSRR, input-referred (dB)")
+    axis.set_title(f"PSRR from vdd, {len(curves)} mismatch samples, {CORNER_TEXT}, {source}")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(loc="lower left")
+    save(figure, path)
+
+
+def plot_calibration(waves, code, release, done, source, path):
+    figure, (supplies, logic, trim, output) = new_figure(4, height=4.8)
+    microseconds = waves["time"] * 1e6
+    for name in ("vdd", "vddl", "vocm", "rst_n"):
+        supplies.plot(microseconds, waves[name], label=name)
+    supplies.set_ylabel("V")
+    supplies.legend(loc="center right", ncol=4)
+
+    # stack the logic signals, each scaled to vddl
+    names = ["cal", "eq", "strobe", "comp", "done"]
+    scale = np.maximum(waves["vddl"], 0.1)
+    for k, name in enumerate(names):
+        logic.plot(microseconds, 1.5 * (len(names) - 1 - k) + waves[name] / scale, linewidth=0.8)
+    logic.set_yticks([1.5 * (len(names) - 1 - k) + 0.5 for k in range(len(names))], names)
+    logic.set_ylim(-0.3, 1.5 * len(names))
+
+    trim.step(microseconds, code, where="post")
+    trim.set_ylabel("trim code")
+    trim.set_ylim(-2, 65)
+    trim.set_yticks([0, 16, 32, 48, 63])
+
+    output.plot(microseconds, waves["outp"] - waves["outn"])
+    output.set_ylabel("outp - outn (V)")
+    output.set_xlabel("Time (us)")
+    for axis in (supplies, logic, trim, output):
+        axis.axvline(release * 1e6, color="k", linestyle=":", linewidth=0.8)
+        axis.axvline(done * 1e6, color="k", linestyle="--", linewidth=0.8)
+        axis.grid(True, alpha=0.3)
+    supplies.set_title(f"Power-up, calibration and a 0.4 V input step, {CORNER_TEXT}, {source}")
+    output.set_xlim(0, microseconds[-1])
+    save(figure, path)
+
+
+# Outputs
+
+def write_thd_points(points, path, run_text):
+    with open(path, "w") as handle:
+        handle.write(f"# Generated by scripts/datasheet_curves.py from {run_text}\n")
+        handle.write("frequency_hz,vout_vpp,thd_dbc,hd2_dbc,hd3_dbc\n")
+        for point in points:
+            handle.write(f"{point['frequency']:.0f},{point['vout_vpp']:.4f},{point['thd_dbc']:.2f},"
+                         f"{point['hd2_dbc']:.2f},{point['hd3_dbc']:.2f}\n")
+    print(f"curves: wrote {os.path.relpath(path, ROOT)}", flush=True)
+
+
+def check_config(path):
+    """The netlist of ota_core that the configuration simulates, once every bench is there."""
+    try:
+        with open(os.path.join(ROOT, path), "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"curves: can't read {path}: {error}")
+    benches = {bench.get("name"): bench for bench in config.get("bench", [])}
+    missing = [name for name in [*CURVE_BENCHES, *SIGNOFF_BENCHES] if name not in benches]
+    if missing:
+        lines = ["# Datasheet curves, run by scripts/datasheet_curves.py"]
+        lines += [f'[[bench]]\nname = "{name}"\ndeck = "{CURVE_BENCHES[name]}"\n' for name in missing if name in CURVE_BENCHES]
+        raise SystemExit(f"curves: {path} has no bench {', '.join(missing)}; it needs these lines:\n\n" + "\n".join(lines))
+    for name, deck in CURVE_BENCHES.items():
+        if benches[name].get("deck") != deck:
+            raise SystemExit(f"curves: bench {name} of {path} must run {deck}")
+    drawn = any(cell.get("name") == "ota_core" and "layout" in cell for cell in config.get("cell", []))
+    return "extracted ota_core" if drawn else "schematic"
+
+
+def check_build(source):
+    if source == "extracted ota_core" and not os.path.isfile(os.path.join(ROOT, "build/gds/ota_core.gds")):
+        raise SystemExit("curves: build/gds/ota_core.gds is missing; run make layout first")
+    if not os.path.isfile(os.path.join(ROOT, "build/cal_sar_cosim.vvp")):
+        raise SystemExit("curves: build/cal_sar_cosim.vvp is missing; run make rtl first")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default=CONFIG, help="signoff configuration with the curve benches")
+    parser.add_argument("--out", default=OUT, help="folder of the signoff sim runs")
+    parser.add_argument("--plots", default=PLOTS, help="folder of the plots and thd_points.csv")
+    parser.add_argument("-j", "--parallel", type=int, default=PARALLEL, choices=range(1, PARALLEL + 1),
+                        help="simulations at once")
+    parser.add_argument("--replot", action="store_true", help="plot the runs already in --out, simulating nothing")
+    args = parser.parse_args(argv)
+
+    source = check_config(args.config)
+    runs = {run.name: run for run in curve_runs()}
+    started = time.monotonic()
+    failed = []
+    if not args.replot:
+        check_build(source)
+        print(f"curves: {len(runs)} signoff sim runs of {args.config} at {CORNER}, {args.parallel} at once", flush=True)
+        failed = simulate_all(args.config, list(runs.values()), args.out, args.parallel)
+    plots = os.path.join(ROOT, args.plots)
+    os.makedirs(plots, exist_ok=True)
+    errors = [f"{name}: signoff sim failed" for name in failed]
+
+    def curve(name, needs, make):
+        if broken := [run for run in needs if run in failed]:
+            errors.append(f"{name}: not drawn, because {', '.join(broken)} failed")
+            return
+        try:
+            make()
+        except DataError as error:
+            errors.append(f"{name}: {error}")
+
+    def distortion():
+        frequency_points, amplitude_points = [], []
+        for frequency in FREQUENCIES:
+            run = thd_run(frequency, NOMINAL_VPP)
+            frequency_points.append({"frequency": frequency, **read_thd(args.out, run, frequency)})
+        for amplitude in AMPLITUDES_VPP:
+            run = thd_run(AMPLITUDE_FREQUENCY, amplitude)
+            amplitude_points.append({"frequency": AMPLITUDE_FREQUENCY, **read_thd(args.out, run, AMPLITUDE_FREQUENCY)})
+        for point in frequency_points:
+            print(f"curves: {point['frequency'] / 1e3:g} kHz, {point['vout_vpp']:.3f} Vpp: THD {point['thd_dbc']:.1f} dBc, "
+                  f"HD2 {point['hd2_dbc']:.1f} dBc, HD3 {point['hd3_dbc']:.1f} dBc", flush=True)
+        for point in amplitude_points:
+            print(f"curves: 200 kHz, {point['vout_vpp']:.3f} Vpp: THD {point['thd_dbc']:.1f} dBc, "
+                  f"HD3 {point['hd3_dbc']:.1f} dBc", flush=True)
+        run_text = (f"signoff sim {args.config} curve_thd --corner {CORNER} --samples 0 --at fsig=F --at apk=0.2, "
+                    f"one run for each frequency, {source}")
+        write_thd_points(frequency_points, os.path.join(plots, "thd_points.csv"), run_text)
+        plot_thd_frequency(frequency_points, source, os.path.join(plots, "thd_vs_frequency.png"))
+        plot_thd_amplitude(amplitude_points, source, os.path.join(plots, "thd_vs_amplitude.png"))
+
+    def loops():
+        found = {"gain-2 loop": read_loop(args.out, runs["loop"], "loop_probe.txt"),
+                 "CMFB loop": read_loop(args.out, runs["cmloop"], "cmloop_probe.txt")}
+        for label, (_, _, crossing, margin) in found.items():
+            print(f"curves: {label}: unity gain at {crossing / 1e6:.2f} MHz, phase margin {margin:.1f} deg", flush=True)
+        plot_loops(found, source, os.path.join(plots, "loop_gain.png"))
+
+    def noise():
+        frequency, density = read_noise(args.out, runs["noise"])
+        band = integrated_noise(frequency, density, *NOISE_BAND) * 1e6
+        total = integrated_noise(frequency, density, NOISE_BAND[0], frequency[-1]) * 1e6
+        spots = ", ".join(f"{np.interp(math.log10(at), np.log10(frequency), density) * 1e9:.1f} nV/sqrt(Hz) at {at:g} Hz"
+                          for at in (1e3, 1e4, 1e5, 1e6))
+        print(f"curves: noise {spots}; {band:.2f} uVrms from 1 kHz to 1 MHz, {total:.2f} uVrms to 10 MHz", flush=True)
+        plot_noise(frequency, density, band, total, source, os.path.join(plots, "noise_density.png"))
+
+    def psrr():
+        curves = read_psrr(args.out, runs["psrr"])
+        nominal = read_psrr(args.out, runs["psrr_nominal"])[0]
+        at_1mhz = {sample: loop_gain.gain_db_at(frequency, rejection, 1e6) for sample, (frequency, rejection) in curves.items()}
+        at_10mhz = {sample: loop_gain.gain_db_at(frequency, rejection, 1e7) for sample, (frequency, rejection) in curves.items()}
+        shown = worst_sample(at_1mhz)
+        print(f"curves: PSRR of sample {shown}, the lowest at 1 MHz of {len(curves)}: {at_1mhz[shown]:.1f} dB at 1 MHz, "
+              f"{at_10mhz[shown]:.1f} dB at 10 MHz; lowest at 10 MHz {min(at_10mhz.values()):.1f} dB "
+              f"(sample {worst_sample(at_10mhz)})", flush=True)
+        print(f"curves: PSRR without mismatch: {loop_gain.gain_db_at(*nominal, 1e6):.1f} dB at 1 MHz, "
+              f"{loop_gain.gain_db_at(*nominal, 1e7):.1f} dB at 10 MHz", flush=True)
+        plot_psrr(curves, shown, nominal, source, os.path.join(plots, "psrr.png"))
+
+    def calibration():
+        waves = read_calibration(args.out, runs["calibration"])
+        bits = [waves[f"trim{k}"] for k in range(5, -1, -1)]
+        code = trim_code(bits, waves["vddl"])
+        release = first_rise_after(waves["time"], waves["rst_n"] - waves["vddl"] / 2, 0, 1e-6)
+        done = first_rise_after(waves["time"], waves["done"] - waves["vddl"] / 2, 0, release)
+        strobes = rising_edges(waves["time"], waves["strobe"] - waves["vddl"] / 2, 0)
+        final = code[np.searchsorted(waves["time"], 60e-6)]
+        print(f"curves: calibration: rst_n at {release * 1e6:.2f} us, {len(strobes)} strobes, done at {done * 1e6:.2f} us "
+              f"({(done - release) * 1e6:.2f} us after rst_n), final code {final}", flush=True)
+        plot_calibration(waves, code, release, done, source, os.path.join(plots, "calibration.png"))
+
+    thd_names = [thd_run(f, NOMINAL_VPP).name for f in FREQUENCIES] + [thd_run(AMPLITUDE_FREQUENCY, a).name for a in AMPLITUDES_VPP]
+    curve("distortion", thd_names, distortion)
+    curve("loop gain", ["loop", "cmloop"], loops)
+    curve("noise", ["noise"], noise)
+    curve("psrr", ["psrr", "psrr_nominal"], psrr)
+    curve("calibration", ["calibration"], calibration)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"curves: {time.monotonic() - started:.0f} s wall, {(usage.ru_utime + usage.ru_stime) / 60:.1f} CPU minutes "
+          "in simulations", flush=True)
+    if errors:
+        for error in errors:
+            print(f"curves: FAILED {error}", file=sys.stderr)
+        return 1
+    print("curves: every curve drawn", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

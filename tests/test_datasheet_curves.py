@@ -1,0 +1,179 @@
+"""Tests of the datasheet curve measurements."""
+
+import importlib.util
+import math
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+CASES = os.path.join(HERE, "cases", "curves")
+
+spec = importlib.util.spec_from_file_location("datasheet_curves", os.path.join(ROOT, "scripts", "datasheet_curves.py"))
+curves = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(curves)
+DataError = curves.DataError
+
+
+def runs():
+    return {run.name: run for run in curves.curve_runs()}
+
+
+def place(out, run, file_name, case, folder="typical"):
+    """Put a case file where signoff sim leaves a run's output."""
+    target = os.path.join(out, run.name, "spec", run.bench, folder)
+    os.makedirs(target, exist_ok=True)
+    shutil.copy(os.path.join(CASES, case), os.path.join(target, file_name))
+
+
+# Noise
+
+def test_noise_of_white_and_flicker_parts(tmp_path):
+    place(str(tmp_path), runs()["noise"], "noise_density.txt", "noise_two_slopes.txt")
+    frequency, density = curves.read_noise(str(tmp_path), runs()["noise"])
+    # (10 nV)^2 over 999 kHz plus (100 nV)^2 x 1 kHz x ln(1000)
+    expected = math.sqrt(1e-16 * 999e3 + 1e-14 * 1e3 * math.log(1000))
+    assert curves.integrated_noise(frequency, density, 1e3, 1e6) == pytest.approx(expected, rel=0.002)
+    assert expected == pytest.approx(13.00e-6, rel=1e-3)
+
+
+def test_noise_band_edges_between_points(tmp_path):
+    frequency = np.logspace(3, 7, 161)
+    density = np.full_like(frequency, 20e-9)
+    assert curves.integrated_noise(frequency, density, 1.5e3, 2.5e5) == pytest.approx(20e-9 * math.sqrt(2.485e5), rel=1e-6)
+
+
+def test_noise_band_outside_sweep_fails():
+    frequency = np.logspace(3, 6, 121)
+    with pytest.raises(DataError):
+        curves.integrated_noise(frequency, np.full_like(frequency, 1e-8), 1e3, 1e7)
+
+
+def test_garbled_noise_file_fails(tmp_path):
+    place(str(tmp_path), runs()["noise"], "noise_density.txt", "noise_garbled.txt")
+    with pytest.raises(DataError):
+        curves.read_noise(str(tmp_path), runs()["noise"])
+
+
+def test_missing_noise_file_fails(tmp_path):
+    os.makedirs(os.path.join(tmp_path, "noise", "spec", "curve_noise", "typical"))
+    with pytest.raises(DataError, match="no such file"):
+        curves.read_noise(str(tmp_path), runs()["noise"])
+
+
+# Calibration
+
+def calibration(tmp_path, case="calibration_wave.txt"):
+    place(str(tmp_path), runs()["calibration"], "calibration_wave.txt", case)
+    return curves.read_calibration(str(tmp_path), runs()["calibration"])
+
+
+def test_trim_code_msb_first(tmp_path):
+    waves = calibration(tmp_path)
+    code = curves.trim_code([waves[f"trim{k}"] for k in range(5, -1, -1)], waves["vddl"])
+    at = lambda seconds: code[np.argmin(abs(waves["time"] - seconds))]
+    # 48 read LSB first would be 3, and 41 would be 37
+    assert [at(5e-6), at(15e-6), at(25e-6), at(35e-6)] == [32, 48, 40, 41]
+
+
+def test_trim_code_needs_six_bits():
+    with pytest.raises(DataError):
+        curves.trim_code([np.zeros(3)] * 5, np.full(3, 1.2))
+
+
+def test_done_is_the_rise_after_reset(tmp_path):
+    waves = calibration(tmp_path)
+    half = waves["vddl"] / 2
+    release = curves.first_rise_after(waves["time"], waves["rst_n"] - half, 0, 1e-6)
+    done = curves.first_rise_after(waves["time"], waves["done"] - half, 0, release)
+    assert release == pytest.approx(5.125e-6, abs=1e-12)
+    # neither the power-up pulse (0.375 to 1.875 us) nor its fall may count
+    assert done == pytest.approx(30.125e-6, abs=1e-12)
+
+
+def test_strobes_are_counted_once(tmp_path):
+    waves = calibration(tmp_path)
+    edges = curves.rising_edges(waves["time"], waves["strobe"] - waves["vddl"] / 2, 0)
+    assert edges * 1e6 == pytest.approx([8.875, 18.875])
+
+
+def test_no_rise_fails():
+    time = np.linspace(0, 1e-5, 11)
+    with pytest.raises(DataError):
+        curves.first_rise_after(time, 1.2 - time / 1e-5, 0.6, 0)
+
+
+def test_short_calibration_row_fails(tmp_path):
+    with pytest.raises(DataError):
+        calibration(tmp_path, "calibration_short_row.txt")
+
+
+# PSRR samples
+
+@pytest.mark.parametrize("values, worst", [({1: 83.6, 2: 91.2}, 1), ({1: 91.2, 2: 83.6}, 2)])
+def test_worst_sample_is_the_lowest(values, worst):
+    assert curves.worst_sample(values) == worst
+
+
+def test_no_samples_fail():
+    with pytest.raises(DataError):
+        curves.worst_sample({})
+
+
+def test_missing_sample_folder_fails(tmp_path):
+    run = runs()["psrr"]
+    for sample in (1, 2, 4):
+        os.makedirs(os.path.join(tmp_path, run.name, "spec", run.bench, f"typical_sample_{sample}"))
+    with pytest.raises(DataError, match="samples 1 to"):
+        curves.run_folders(str(tmp_path), run)
+
+
+# Distortion
+
+def test_thd_amplitude_is_peak_to_peak(tmp_path):
+    run = curves.thd_run(200e3, 1.6)
+    folder = os.path.join(tmp_path, run.name, "spec", run.bench, "typical_fsig_200000.0_apk_0.2")
+    os.makedirs(folder)
+    time = np.linspace(0, 15e-6, 7501)
+    phase = 2 * np.pi * 200e3 * time
+    np.savetxt(os.path.join(folder, "thd_wave.txt"),
+               np.column_stack((time, 0.8 * np.sin(phase) + 0.8e-4 * np.sin(3 * phase))))
+    figures = curves.read_thd(str(tmp_path), run, 200e3)
+    assert figures["vout_vpp"] == pytest.approx(1.6, rel=1e-3)
+    assert figures["hd3_dbc"] == pytest.approx(-80, abs=0.1)
+
+
+def test_two_thd_folders_fail(tmp_path):
+    run = curves.thd_run(200e3, 1.6)
+    for name in ("typical_fsig_200000.0", "typical_fsig_100000.0"):
+        os.makedirs(os.path.join(tmp_path, run.name, "spec", run.bench, name))
+    with pytest.raises(DataError, match="one run folder"):
+        curves.read_thd(str(tmp_path), run, 200e3)
+
+
+# Configuration
+
+def test_config_without_curve_benches_fails(tmp_path):
+    config = tmp_path / "plain.toml"
+    config.write_text('[[bench]]\nname = "loop"\ndeck = "benches/loop.sp"\n')
+    with pytest.raises(SystemExit, match="curve_thd"):
+        curves.check_config(str(config))
+
+
+def test_missing_config_fails(tmp_path):
+    with pytest.raises(SystemExit, match="can't read"):
+        curves.check_config(str(tmp_path / "absent.toml"))
+
+
+def test_replot_without_runs_fails(tmp_path):
+    config = tmp_path / "curves.toml"
+    lines = [f'[[bench]]\nname = "{name}"\ndeck = "{deck}"\n' for name, deck in curves.CURVE_BENCHES.items()]
+    lines += [f'[[bench]]\nname = "{name}"\ndeck = "benches/{name}.sp"\n' for name in curves.SIGNOFF_BENCHES]
+    config.write_text("\n".join(lines))
+    plots = tmp_path / "plots"
+    code = curves.main(["--config", str(config), "--out", str(tmp_path / "runs"), "--plots", str(plots), "--replot"])
+    assert code == 1
+    assert not any(name.endswith(".png") for name in os.listdir(plots))
