@@ -96,7 +96,7 @@ def read_raw(path):
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         start = lines.index("Variables:") + 1
-        names = [lines[start + k].split()[1].lower() for k in range(count)]
+        names = [lines[start + k].strip().split("\t")[1].lower() for k in range(count)]
         values_at = lines.index("Values:") + 1
     except (StopIteration, ValueError, IndexError):
         raise SimulationError(f"{path} is not an ASCII raw file") from None

@@ -1,0 +1,201 @@
+"""Small-signal parameters and nonlinearity coefficients of the kit's devices.
+
+Every device of the circuit is copied alone into one characterisation deck,
+its terminals held at their operating-point voltages by sources. A 4-port AC
+analysis gives the device's admittance matrix Y = G + jwC, and DC sweeps of
+its terminal voltages around the operating point give the power series of its
+main current, whose second- and third-order terms are the nonlinearity
+coefficients of High-Frequency Distortion Analysis of Analog Integrated
+Circuits (Wambacq et al.), Section II.
+"""
+
+import itertools
+import math
+import pathlib
+import re
+
+import numpy as np
+
+from . import ngspice
+from .netlist import KIT_DEVICES, MOS, orient
+
+# main current and reference terminal of each kind: the current flows into the
+# first terminal and out of the reference, controlled by the others' voltages
+MAIN_TERMINAL = {kind: 0 for kind in KIT_DEVICES}
+REFERENCE = {kind: (2 if kind in MOS else 1) for kind in KIT_DEVICES}
+
+# perturbation source of each terminal: p0 and p1 are swept, p3 is stepped and
+# p2, which holds the reference, moves only in AC
+DRIVE = {kind: ((0, 1, 2, 3) if kind in MOS else (0, 2, 3)) for kind in KIT_DEVICES}
+DRIVE["cap_cmim"] = (0, 1)
+COLUMN = {0: 0, 1: 1, 3: 2}
+CONTROL_NAMES = {"mos": {0: "vds", 1: "vgs", 3: "vbs"}, "res": {0: "v", 2: "vbn"}}
+CHARACTERISATION_FREQUENCY = 1e6
+NOISE_SWEEP = (10, 1e3, 1e6)            # points a decade, start, stop
+STEP = 0.02
+POINTS = 5
+ORDER = 4
+
+
+def control_names(kind):
+    names = CONTROL_NAMES["mos" if kind in MOS else "res"]
+    return [names[j] for j in controls(kind)]
+
+
+def controls(kind):
+    """Terminals whose voltage, against the reference, controls the main current."""
+    if kind == "cap_cmim":
+        return []
+    return [j for j in range(len(KIT_DEVICES[kind])) if j != REFERENCE[kind]]
+
+
+def monomials(count, order):
+    """Exponent tuples of every monomial of count variables up to the given order."""
+    return [powers for total in range(order + 1)
+            for powers in itertools.product(range(total + 1), repeat=count) if sum(powers) == total]
+
+
+def fit_power_series(offsets, currents, order=ORDER):
+    """Coefficients K of i = sum K * prod(x ** powers) by least squares, by exponent tuple."""
+    offsets = np.asarray(offsets, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    terms = monomials(offsets.shape[1], order)
+    if len(currents) < len(terms):
+        raise ngspice.SimulationError("too few sweep points for the power series")
+    if not np.all(np.isfinite(currents)):
+        raise ngspice.SimulationError("a swept current is not a number")
+    basis = np.column_stack([np.prod(offsets ** np.array(powers), axis=1) for powers in terms])
+    scale = np.max(np.abs(basis), axis=0)
+    solution, *_ = np.linalg.lstsq(basis / scale, currents, rcond=None)
+    return dict(zip(terms, solution / scale))
+
+
+def term_name(kind, powers):
+    """Readable name of a coefficient, such as vgs^2*vds."""
+    parts = []
+    for name, power in zip(control_names(kind), powers):
+        if power:
+            parts.append(name if power == 1 else f"{name}^{power}")
+    return "*".join(parts)
+
+
+class Characterisation:
+    """Deck and results of the devices of one circuit at one corner."""
+
+    def __init__(self, elements, operating_point):
+        self.voltage = operating_point
+        self.elements = orient(elements, self.terminal_voltage)
+        self.devices = [element for element in self.elements if element.kind in KIT_DEVICES]
+        self.admittance = {}
+        self.coefficients = {}
+        self.noise_frequency = None
+        self.noise = {}
+
+    def terminal_voltage(self, node):
+        if node == "0":
+            return 0.0
+        try:
+            return float(np.real(self.voltage[f"v({node})"][0]))
+        except KeyError:
+            raise ngspice.SimulationError(f"the operating point has no node {node}") from None
+
+    def deck(self, title, header):
+        lines = [title, f".include {header}", ".options reltol=1e-6 abstol=1e-15 vntol=1e-9"]
+        for terminal in range(4):
+            lines.append(f"vp{terminal} p{terminal} 0 dc 0 ac 0")
+        for k, device in enumerate(self.devices):
+            terminals = []
+            for j, node in enumerate(device.nodes):
+                voltage = self.terminal_voltage(node)
+                lines.append(f"vt{k}_{j} t{k}_{j} e{k}_{j} dc {voltage:.12g}")
+                lines.append(f"ee{k}_{j} e{k}_{j} 0 p{DRIVE[device.kind][j]} 0 1")
+                terminals.append(f"t{k}_{j}")
+            params = " ".join(f"{key}={value}" for key, value in device.params.items())
+            lines.append(f"xd{k} {' '.join(terminals)} {device.kind} {params}")
+
+        # noise of each main current, summed to ns0 through a 1-ohm chain
+        for k, device in enumerate(self.devices):
+            following = f"ns{k + 1}" if k + 1 < len(self.devices) else "0"
+            lines.append(f"hs{k} ns{k} {following} vt{k}_{MAIN_TERMINAL[device.kind]} 1")
+
+        # AC with one terminal of every device driven at a time
+        control = [".control", "set filetype=ascii", "op"]
+        for terminal in range(4):
+            for other in range(4):
+                control.append(f"alter @vp{other}[acmag] = {1 if other == terminal else 0}")
+            control.append(f"ac lin 1 {CHARACTERISATION_FREQUENCY:g} {CHARACTERISATION_FREQUENCY:g}")
+            control.append(f"write ac{terminal}.raw")
+
+        # DC grid of drain, gate and body offsets (terminals 0, 1 and 3)
+        for terminal in range(4):
+            control.append(f"alter @vp{terminal}[acmag] = 0")
+        span = STEP * (POINTS - 1) / 2
+        for step in range(POINTS):
+            control.append(f"alter vp3 dc = {-span + step * STEP:.6g}")
+            control.append(f"dc vp1 {-span:.6g} {span:.6g} {STEP:.6g} vp0 {-span:.6g} {span:.6g} {STEP:.6g}")
+            control.append(f"write dc{step}.raw")
+
+        # noise of every generator, which a summary interval of 1 keeps apart
+        points, start, stop = NOISE_SWEEP
+        control += [f"noise v(ns0) vp0 dec {points} {start:g} {stop:g} 1", "setplot previous", "write noise.raw"]
+        control.append(".endc")
+        return "\n".join(lines + control)
+
+    def run(self, title, header, folder):
+        folder = pathlib.Path(folder)
+        ngspice.run(self.deck(title, header), folder, "devices")
+        self.read(folder)
+
+    def read(self, folder):
+        folder = pathlib.Path(folder)
+        omega = 2 * math.pi * CHARACTERISATION_FREQUENCY
+        ac = [ngspice.read_raw(folder / f"ac{terminal}.raw") for terminal in range(4)]
+        for k, device in enumerate(self.devices):
+            count = len(device.nodes)
+            y = np.zeros((count, count), dtype=complex)
+            for j in range(count):
+                for i in range(count):
+                    # current into the device is the negative of the source's branch current
+                    y[i, j] = -ac[DRIVE[device.kind][j]][f"i(vt{k}_{i})"][0]
+            self.admittance[device.name] = (y.real, y.imag / omega)
+
+        # noise current density of each main current, in A^2/Hz
+        table = ngspice.read_raw(folder / "noise.raw")
+        if "frequency" not in table:
+            raise ngspice.SimulationError("noise.raw has no frequency")
+        self.noise_frequency = np.real(table["frequency"])
+        # ngspice gives each primitive's total and then its generators, named
+        # after it with a suffix, so only the totals are summed
+        names = {}
+        for name in table:
+            found = re.match(r"onoise_.*?\bxd(\d+)\b", name)
+            if found:
+                names.setdefault(int(found.group(1)), []).append(name)
+        for k, device in enumerate(self.devices):
+            own = names.get(k, [])
+            totals = [name for name in own if not any(name.startswith(other + "_") for other in own)]
+            self.noise[device.name] = sum((np.real(table[name]) ** 2 for name in totals),
+                                          np.zeros(len(self.noise_frequency)))
+
+        # power series of the main current
+        span = STEP * (POINTS - 1) / 2
+        offsets, currents = [], {}
+        for step in range(POINTS):
+            table = ngspice.read_raw(folder / f"dc{step}.raw")
+            sweep_gate = table.get("v(p1)")
+            sweep_drain = table.get("v(p0)")
+            if sweep_gate is None or sweep_drain is None or len(sweep_gate) != POINTS * POINTS:
+                raise ngspice.SimulationError(f"dc{step}.raw does not hold the {POINTS} x {POINTS} grid")
+            body = -span + step * STEP
+            for point in range(len(sweep_gate)):
+                offsets.append((np.real(sweep_drain[point]), np.real(sweep_gate[point]), body))
+            for k, device in enumerate(self.devices):
+                main = MAIN_TERMINAL[device.kind]
+                currents.setdefault(k, []).extend(-np.real(table[f"i(vt{k}_{main})"]))
+        offsets = np.array(offsets)
+        for k, device in enumerate(self.devices):
+            terms = controls(device.kind)
+            if not terms:
+                continue
+            grid = offsets[:, [COLUMN[DRIVE[device.kind][j]] for j in terms]]
+            self.coefficients[device.name] = fit_power_series(grid, currents[k])
