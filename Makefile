@@ -4,7 +4,7 @@ BUILD := build
 IVERILOG := iverilog
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: all deps rtl logic flow clean-logic layout gmid driver crossings test signoff pytest review-r3 review-r5 clean
+.PHONY: all deps rtl logic flow clean-logic layout gmid driver crossings curves model-plots test signoff pytest review-r3 review-r5 clean
 
 all: rtl layout
 
@@ -73,6 +73,13 @@ review-r3: rtl
 
 review-r5: rtl
 	python3 scripts/review_cases.py r5
+
+# Datasheet curves and the model's plots, at typical
+curves: rtl layout
+	python3 scripts/datasheet_curves.py
+
+model-plots: layout
+	python3 scripts/model_plots.py
 
 # Crossings of the specification's ranges
 crossings: rtl layout

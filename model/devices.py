@@ -62,12 +62,19 @@ def fit_power_series(offsets, currents, order=ORDER):
     terms = monomials(offsets.shape[1], order)
     if len(currents) < len(terms):
         raise ngspice.SimulationError("too few sweep points for the power series")
-    if not np.all(np.isfinite(currents)):
-        raise ngspice.SimulationError("a swept current is not a number")
+    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(offsets))):
+        raise ngspice.SimulationError("a swept current or voltage is not a number")
     basis = np.column_stack([np.prod(offsets ** np.array(powers), axis=1) for powers in terms])
     scale = np.max(np.abs(basis), axis=0)
     solution, *_ = np.linalg.lstsq(basis / scale, currents, rcond=None)
     return dict(zip(terms, solution / scale))
+
+
+def vector(table, name, file):
+    try:
+        return table[name]
+    except KeyError:
+        raise ngspice.SimulationError(f"{file} has no vector {name}") from None
 
 
 def term_name(kind, powers):
@@ -156,7 +163,7 @@ class Characterisation:
             for j in range(count):
                 for i in range(count):
                     # current into the device is the negative of the source's branch current
-                    y[i, j] = -ac[DRIVE[device.kind][j]][f"i(vt{k}_{i})"][0]
+                    y[i, j] = -vector(ac[DRIVE[device.kind][j]], f"i(vt{k}_{i})", f"ac{DRIVE[device.kind][j]}.raw")[0]
             self.admittance[device.name] = (y.real, y.imag / omega)
 
         # noise current density of each main current, in A^2/Hz
@@ -191,7 +198,7 @@ class Characterisation:
                 offsets.append((np.real(sweep_drain[point]), np.real(sweep_gate[point]), body))
             for k, device in enumerate(self.devices):
                 main = MAIN_TERMINAL[device.kind]
-                currents.setdefault(k, []).extend(-np.real(table[f"i(vt{k}_{main})"]))
+                currents.setdefault(k, []).extend(-np.real(vector(table, f"i(vt{k}_{main})", f"dc{step}.raw")))
         offsets = np.array(offsets)
         for k, device in enumerate(self.devices):
             terms = controls(device.kind)
@@ -199,3 +206,22 @@ class Characterisation:
                 continue
             grid = offsets[:, [COLUMN[DRIVE[device.kind][j]] for j in terms]]
             self.coefficients[device.name] = fit_power_series(grid, currents[k])
+            self.check_first_order(device)
+
+    def check_first_order(self, device):
+        """The fitted first-order terms must be the AC conductances of the main current.
+
+        A switch held at zero VDS departs from a polynomial within a few kT/q, so
+        its fitted conductance can differ by some percent. The check is there to
+        catch a swapped terminal or a lost factor, and allows 10 %.
+        """
+        conductance = self.admittance[device.name][0][MAIN_TERMINAL[device.kind]]
+        terms = controls(device.kind)
+        tolerance = 0.1 * np.max(np.abs(conductance)) + 1e-9
+        for position, terminal in enumerate(terms):
+            powers = tuple(int(index == position) for index in range(len(terms)))
+            fitted = self.coefficients[device.name][powers]
+            if abs(fitted - conductance[terminal]) > tolerance:
+                raise ngspice.SimulationError(
+                    f"{device.name}: the swept {term_name(device.kind, powers)} term {fitted:.4g} differs "
+                    f"from the AC conductance {conductance[terminal]:.4g}")

@@ -90,7 +90,10 @@ def read_raw(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise SimulationError(f"{path} was not written")
-    lines = path.read_text().splitlines()
+    text = path.read_text()
+    if not text.endswith("\n"):
+        raise SimulationError(f"{path} is cut short")
+    lines = text.splitlines()
     try:
         flags = next(line for line in lines if line.startswith("Flags:")).split(":", 1)[1]
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
@@ -117,4 +120,6 @@ def read_raw(path):
                     table[point, k] = float(field)
     except ValueError:
         raise SimulationError(f"{path} holds a value that is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path} holds a value that is not finite")
     return {name: table[:, k] for k, name in enumerate(names)}

@@ -1,0 +1,471 @@
+"""Tests of the Volterra distortion model."""
+
+import itertools
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, ROOT)
+
+from model import devices  # noqa: E402
+from model.devices import Characterisation, fit_power_series  # noqa: E402
+from model.netlist import Element  # noqa: E402
+from model.ngspice import SimulationError, read_raw  # noqa: E402
+from model.volterra import Distortion, LinearCircuit, ModelError, error_db  # noqa: E402
+
+# Common-source stage near its output pole, 28.9 MHz
+G1, GO = 2e-3, 1e-4
+G2, G3, A2 = 5e-3, -2e-2, 1e-4
+LOAD_R, LOAD_C, CGD = 10e3, 1e-12, 0.1e-12
+FREQUENCY = 20e6
+AMPLITUDE = 0.01 * np.exp(0.4j)
+TOLERANCE = 1e-9
+
+VDS, VGS, VBS = (1, 0, 0), (0, 1, 0), (0, 0, 1)
+
+
+def stage(g2=G2, g3=G3, a2=A2, load_c=LOAD_C, cgd=CGD, extra=None):
+    """Distortion of the stage, its device current given by its power series."""
+    conductance = np.zeros((4, 4))
+    conductance[0] = [GO, G1, -(G1 + GO), 0]
+    conductance[2] = -conductance[0]
+    capacitance = np.zeros((4, 4))
+    capacitance[0, :2] = [cgd, -cgd]
+    capacitance[1, :2] = [-cgd, cgd]
+    elements = [Element("vin", "v", ("in", "0")),
+                Element("xm1", "sg13_hv_nmos", ("out", "in", "0", "0")),
+                Element("rload", "r", ("out", "0"), LOAD_R)]
+    if load_c:
+        elements.append(Element("cload", "c", ("out", "0"), load_c))
+    circuit = LinearCircuit(elements, {"xm1": (conductance, capacitance)}, {"vin": AMPLITUDE})
+    coefficients = {VDS: GO, VGS: G1, (0, 2, 0): g2, (0, 3, 0): g3, (2, 0, 0): a2}
+    coefficients.update(extra or {})
+    return Distortion(circuit, {"xm1": coefficients}, ("out", "0"))
+
+
+def node_admittance(frequency):
+    return GO + 1 / LOAD_R + 2j * math.pi * frequency * (LOAD_C + CGD)
+
+
+def harmonics(frequency=FREQUENCY, variant=""):
+    """Output phasors at w, 2w and 3w by hand, and those of a few wrong derivations.
+
+    The gate is held by the source, so vgs is A at w alone and vds is the output.
+    With Y(w) = go + 1/R + jw(CL + Cgd) at the drain:
+      V1 = -(g1 - jw Cgd) A / Y(w)
+      I2 = g2 A^2 / 2 + a2 V1^2 / 2,   V2 = -I2 / Y(2w)
+      I3 = g3 A^3 / 4 + a2 V1 V2,      V3 = -I3 / Y(3w)
+    """
+    def admittance(n):
+        return node_admittance(n * frequency)
+
+    second_at, third_at = (3, 2) if variant == "transfers exchanged" else (2, 3)
+    if variant == "memoryless":
+        second_at = third_at = 1
+    square = 1.0 if variant == "square without 1/2" else 0.5
+    cube = 0.75 if variant == "cube with 3/4" else 0.25
+    mixing = {"no mixing": 0.0, "mixing halved": 0.5}.get(variant, 1.0)
+
+    v1 = -(G1 - 2j * math.pi * frequency * CGD) * AMPLITUDE / admittance(1)
+    v2 = -square * (G2 * AMPLITUDE ** 2 + A2 * v1 ** 2) / admittance(second_at)
+    v3 = -(cube * G3 * AMPLITUDE ** 3 + mixing * A2 * v1 * v2) / admittance(third_at)
+    return v1, v2, v3
+
+
+def ratios(first, second, third):
+    return second / first, third / first
+
+
+def agrees(model, expected):
+    """Both harmonics within the relative tolerance, in magnitude and phase."""
+    return all(abs(m - e) <= TOLERANCE * abs(e) for m, e in zip(model, expected))
+
+
+def db_change(model, expected):
+    return max(abs(20 * math.log10(abs(m) / abs(e))) for m, e in zip(model, expected))
+
+
+# Harmonics of the stage
+def test_stage_harmonics():
+    result = stage().analyse(FREQUENCY)
+    v1, v2, v3 = harmonics()
+    assert result.fundamental == pytest.approx(v1, rel=TOLERANCE)
+    assert agrees(ratios(result.fundamental, result.second, result.third), ratios(v1, v2, v3))
+    assert result.hd2_dbc == pytest.approx(20 * math.log10(abs(v2 / v1)), abs=1e-8)
+    assert result.hd3_dbc == pytest.approx(20 * math.log10(abs(v3 / v1)), abs=1e-8)
+
+
+@pytest.mark.parametrize("name, changes", [
+    ("g2 negated", {"g2": -G2}),
+    ("g3 negated", {"g3": -G3}),
+    ("a2 negated", {"a2": -A2}),
+    ("g2 and g3 exchanged", {"g2": G3, "g3": G2}),
+    ("vgs^2 and vds^2 exchanged", {"g2": A2, "a2": G2}),
+])
+def test_wrong_coefficients_are_caught(name, changes):
+    result = stage(**changes).analyse(FREQUENCY)
+    model = ratios(result.fundamental, result.second, result.third)
+    expected = ratios(*harmonics())
+    assert not agrees(model, expected)
+    assert db_change(model, expected) > 1.0
+
+
+@pytest.mark.parametrize("variant", ["transfers exchanged", "memoryless", "square without 1/2", "cube with 3/4",
+                                     "no mixing", "mixing halved"])
+def test_wrong_derivations_are_caught(variant):
+    result = stage().analyse(FREQUENCY)
+    model = ratios(result.fundamental, result.second, result.third)
+    wrong = ratios(*harmonics(variant=variant))
+    assert not agrees(model, wrong)
+    assert db_change(wrong, ratios(*harmonics())) > 1.0
+
+
+def test_stage_shares():
+    result = stage().analyse(FREQUENCY)
+    v1, v2, _ = harmonics()
+    by_term = dict(result.shares(3, key=lambda c: (c.term, c.mixing)))
+
+    # sums against the totals
+    for order, total in ((2, result.second), (3, result.third)):
+        for key in (lambda c: c.device, lambda c: c.term):
+            assert sum(phasor for _, phasor in result.shares(order, key)) == pytest.approx(total, rel=1e-12)
+
+    # each source alone
+    third_admittance = node_admittance(3 * FREQUENCY)
+    assert by_term[("vgs^3", False)] == pytest.approx(-G3 * AMPLITUDE ** 3 / 4 / third_admittance, rel=TOLERANCE)
+    assert by_term[("vds^2", True)] == pytest.approx(-A2 * v1 * v2 / third_admittance, rel=TOLERANCE)
+    assert abs(by_term[("vgs^2", True)]) <= 1e-12 * abs(result.third)
+    assert dict(result.shares(2, key=lambda c: c.term))["vds^2"] == pytest.approx(
+        -A2 * v1 ** 2 / 2 / node_admittance(2 * FREQUENCY), rel=TOLERANCE)
+
+
+def test_orders_outside_two_and_three_not_injected():
+    # a fitted series also holds a constant, the body term and fourth-order terms
+    extra = {(0, 0, 0): 3e-5, VBS: 4e-4, (0, 4, 0): 0.5, (2, 2, 0): -0.3, (1, 0, 3): 0.2}
+    plain = stage().analyse(FREQUENCY)
+    fitted = stage(extra=extra).analyse(FREQUENCY)
+    assert fitted.second == pytest.approx(plain.second, rel=1e-12)
+    assert fitted.third == pytest.approx(plain.third, rel=1e-12)
+
+
+# Two tones
+LOW, HIGH = FREQUENCY, 1.05 * FREQUENCY
+
+
+def intermodulation(low=LOW, high=HIGH, variant=""):
+    """Output phasors at w1 and at 2 w1 - w2 by hand, for tones A at w1 and B = A at w2, and wrong ones.
+
+    With the second-order outputs S at 2 w1 and D at w1 - w2:
+      S = -(g2 A^2 / 2 + a2 V1a^2 / 2) / Y(2 w1)
+      D = -(g2 A B* + a2 V1a V1b*) / Y(w1 - w2)
+      V3 = -(3/4 g3 A^2 B* + a2 (S V1b* + D V1a)) / Y(2 w1 - w2)
+    """
+    def first(frequency):
+        return -(G1 - 2j * math.pi * frequency * CGD) * AMPLITUDE / node_admittance(frequency)
+
+    def conjugate(value):
+        return value if variant == "B not conjugated" else np.conj(value)
+
+    low_out, high_out = first(low), conjugate(first(high))
+    tone = conjugate(AMPLITUDE)
+    difference = high - low if variant == "difference at w2 - w1" else low - high
+    at_sum = -(G2 * AMPLITUDE ** 2 + A2 * low_out ** 2) / 2 / node_admittance(2 * low)
+    at_difference = -(G2 * AMPLITUDE * tone + A2 * low_out * high_out) / node_admittance(difference)
+    if variant == "sum left out":
+        at_sum = 0
+    if variant == "difference left out":
+        at_difference = 0
+    current = 0.75 * G3 * AMPLITUDE ** 2 * tone + A2 * (at_sum * high_out + at_difference * low_out)
+    return low_out, -current / node_admittance(2 * low - high)
+
+
+def test_two_tones():
+    result = stage().intermodulation(LOW, HIGH)
+    fundamental, third = intermodulation()
+    assert result.fundamental == pytest.approx(fundamental, rel=TOLERANCE)
+    assert result.third / result.fundamental == pytest.approx(third / fundamental, rel=TOLERANCE)
+
+
+@pytest.mark.parametrize("variant", ["B not conjugated", "difference at w2 - w1", "sum left out",
+                                     "difference left out"])
+def test_two_tone_wrong_derivations_are_caught(variant):
+    result = stage().intermodulation(LOW, HIGH)
+    fundamental, wrong = intermodulation(variant=variant)
+    assert abs(result.third / result.fundamental - wrong / fundamental) > TOLERANCE * abs(wrong / fundamental)
+
+
+def test_two_tones_cubic_is_three_times_hd3():
+    # pure cubic on a resistive load: 3/4 g3 A^2 B* against 1/4 g3 A^3
+    circuit = stage(g2=0, a2=0, load_c=0, cgd=0)
+    harmonic = circuit.analyse(FREQUENCY)
+    tones = circuit.intermodulation(LOW, HIGH)
+    assert harmonic.third / harmonic.fundamental == pytest.approx(G3 * AMPLITUDE ** 2 / 4 / G1, rel=TOLERANCE)
+    assert tones.third / tones.fundamental == pytest.approx(3 * G3 * abs(AMPLITUDE) ** 2 / 4 / G1, rel=TOLERANCE)
+    assert tones.hd3_dbc - harmonic.hd3_dbc == pytest.approx(20 * math.log10(3), abs=1e-8)
+
+
+# Source-degenerated stage
+# The source node moves, so vgs carries the second-order response back into
+# the third order, and the output and injection nodes differ.
+SOURCE_G = 2e-3
+K11, K12 = -4e-4, 3e-3
+
+
+def degenerated():
+    conductance = np.zeros((4, 4))
+    conductance[0] = [GO, G1, -(G1 + GO), 0]
+    conductance[2] = -conductance[0]
+    elements = [Element("vin", "v", ("in", "0")),
+                Element("xm1", "sg13_hv_nmos", ("out", "in", "src", "0")),
+                Element("rsource", "r", ("src", "0"), 1 / SOURCE_G),
+                Element("rload", "r", ("out", "0"), LOAD_R),
+                Element("cload", "c", ("out", "0"), LOAD_C)]
+    circuit = LinearCircuit(elements, {"xm1": (conductance, np.zeros((4, 4)))}, {"vin": AMPLITUDE})
+    coefficients = {VDS: GO, VGS: G1, (0, 2, 0): G2, (0, 3, 0): G3, (2, 0, 0): A2,
+                    (1, 1, 0): K11, (1, 2, 0): K12}
+    return Distortion(circuit, {"xm1": coefficients}, ("out", "0"))
+
+
+def degenerated_response(frequency, gate, current):
+    """Output, vgs and vds at one frequency for a gate phasor and a current from drain to source.
+
+    With the load YL = 1/R + jwC and Gs at the source, the device current is
+    Gs Vs and the drain is at -Gs Vs / YL, so
+      Vs (Gs + g1 + go + go Gs / YL) = g1 Vg + I
+    """
+    load = 1 / LOAD_R + 2j * math.pi * frequency * LOAD_C
+    source = (G1 * gate + current) / (SOURCE_G + G1 + GO + GO * SOURCE_G / load)
+    drain = -SOURCE_G * source / load
+    return drain, gate - source, drain - source
+
+
+def degenerated_harmonics():
+    """Output phasors at w, 2w and 3w by hand.
+
+    I2 = (g2 vgs1^2 + a2 vds1^2 + k11 vds1 vgs1) / 2
+    I3 = g3 vgs1^3 / 4 + k12 vds1 vgs1^2 / 4 + g2 vgs1 vgs2 + a2 vds1 vds2
+         + k11 (vds1 vgs2 + vds2 vgs1) / 2
+    """
+    v1, gs1, ds1 = degenerated_response(FREQUENCY, AMPLITUDE, 0)
+    current = (G2 * gs1 ** 2 + A2 * ds1 ** 2 + K11 * ds1 * gs1) / 2
+    v2, gs2, ds2 = degenerated_response(2 * FREQUENCY, 0, current)
+    current = (G3 * gs1 ** 3 / 4 + K12 * ds1 * gs1 ** 2 / 4 + G2 * gs1 * gs2 + A2 * ds1 * ds2
+               + K11 * (ds1 * gs2 + ds2 * gs1) / 2)
+    v3, _, _ = degenerated_response(3 * FREQUENCY, 0, current)
+    return v1, v2, v3
+
+
+def degenerated_intermodulation(low, high):
+    """Output phasors at w1 and at 2 w1 - w2 by hand, for tones A at w1 and B = A at w2.
+
+    With first-order controls a at w1 and b* (conjugated) at w2, and the
+    second-order ones S at 2 w1 and D at w1 - w2:
+      I_S = (g2 ga^2 + a2 da^2 + k11 da ga) / 2
+      I_D = g2 ga gb* + a2 da db* + k11 (da gb* + db* ga) / 2
+      I3 = 3/4 g3 ga^2 gb* + k12 (db* ga^2 + 2 da ga gb*) / 4
+           + g2 (gS gb* + gD ga) + a2 (dS db* + dD da)
+           + k11 (dS gb* + db* gS + dD ga + da gD) / 2
+    """
+    fundamental, ga, da = degenerated_response(low, AMPLITUDE, 0)
+    _, gb, db = degenerated_response(high, AMPLITUDE, 0)
+    gb, db = np.conj(gb), np.conj(db)
+    current = (G2 * ga ** 2 + A2 * da ** 2 + K11 * da * ga) / 2
+    _, g_sum, d_sum = degenerated_response(2 * low, 0, current)
+    current = G2 * ga * gb + A2 * da * db + K11 * (da * gb + db * ga) / 2
+    _, g_difference, d_difference = degenerated_response(low - high, 0, current)
+    current = (0.75 * G3 * ga ** 2 * gb + K12 * (db * ga ** 2 + 2 * da * ga * gb) / 4
+               + G2 * (g_sum * gb + g_difference * ga) + A2 * (d_sum * db + d_difference * da)
+               + K11 * (d_sum * gb + db * g_sum + d_difference * ga + da * g_difference) / 2)
+    third, _, _ = degenerated_response(2 * low - high, 0, current)
+    return fundamental, third
+
+
+def test_degenerated_stage_harmonics():
+    result = degenerated().analyse(FREQUENCY)
+    v1, v2, v3 = degenerated_harmonics()
+    assert result.fundamental == pytest.approx(v1, rel=TOLERANCE)
+    assert agrees(ratios(result.fundamental, result.second, result.third), ratios(v1, v2, v3))
+
+
+def test_degenerated_stage_two_tones():
+    result = degenerated().intermodulation(LOW, HIGH)
+    fundamental, third = degenerated_intermodulation(LOW, HIGH)
+    assert result.fundamental == pytest.approx(fundamental, rel=TOLERANCE)
+    assert result.third / result.fundamental == pytest.approx(third / fundamental, rel=TOLERANCE)
+
+
+# Power series fit
+SERIES = {(0, 0, 0): 2e-4, VDS: 1e-4, VGS: 2e-3, VBS: 3e-4,
+          (2, 0, 0): 1e-4, (0, 2, 0): 5e-3, (0, 0, 2): -4e-4, (1, 1, 0): 2e-3, (0, 1, 1): -1e-3,
+          (3, 0, 0): -2e-4, (0, 3, 0): -2e-2, (1, 2, 0): 6e-3, (2, 1, 0): -3e-3, (1, 1, 1): 8e-4,
+          (0, 2, 1): 1.5e-3}
+GRID = np.arange(-2, 3) * devices.STEP
+
+
+def series(offsets, coefficients=SERIES):
+    offsets = np.atleast_2d(offsets)
+    return sum(value * np.prod(offsets ** np.array(powers), axis=1) for powers, value in coefficients.items())
+
+
+def grid():
+    return np.array(list(itertools.product(GRID, GRID, GRID)))
+
+
+@pytest.mark.parametrize("order", [3, 4])
+def test_fit_recovers_series(order):
+    offsets = grid()
+    fitted = fit_power_series(offsets, series(offsets), order=order)
+    assert len(fitted) == len(devices.monomials(3, order))
+    for powers, value in fitted.items():
+        # a term's worth is its size at the edge of the grid
+        scale = 1e-9 * np.max(np.abs(series(offsets))) / GRID[-1] ** sum(powers)
+        assert value == pytest.approx(SERIES.get(powers, 0.0), rel=1e-7, abs=scale), powers
+
+
+@pytest.mark.parametrize("column", ["current", "vds", "vgs", "vbs"])
+def test_fit_with_nan_fails(column):
+    offsets = grid()
+    currents = series(offsets)
+    if column == "current":
+        currents[17] = np.nan
+    else:
+        offsets[17, ["vds", "vgs", "vbs"].index(column)] = np.nan
+    with pytest.raises(SimulationError):
+        fit_power_series(offsets, currents)
+
+
+# Model error
+def test_error_db_either_side():
+    assert error_db(-75.0, -70.0) == pytest.approx(5.0)
+    assert error_db(-65.0, -70.0) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("model_dbc, transistor_dbc", [(np.nan, -70.0), (-70.0, np.nan), (-np.inf, -70.0)])
+def test_error_db_with_nan_fails(model_dbc, transistor_dbc):
+    with pytest.raises(ModelError):
+        error_db(model_dbc, transistor_dbc)
+
+
+# Characterisation files
+DEVICE_G = np.array([[1e-4, 2e-3, -2.4e-3, 3e-4],
+                     [0, 0, 0, 0],
+                     [-1e-4, -2e-3, 2.4e-3, -3e-4],
+                     [0, 0, 0, 0]])
+DEVICE_C = np.array([[8e-15, -2e-15, -1e-15, -5e-15],
+                     [-2e-15, 30e-15, -25e-15, -3e-15],
+                     [-1e-15, -25e-15, 32e-15, -6e-15],
+                     [-5e-15, -3e-15, -6e-15, 14e-15]])
+OPERATING_POINT = {"v(d)": np.array([1.2]), "v(g)": np.array([0.9]), "v(s)": np.array([0.2]),
+                   "v(b)": np.array([0.0])}
+CURRENTS = [f"i(vt0_{terminal})" for terminal in range(4)]
+
+
+def raw_text(plot, names, rows, complex_values):
+    """An ASCII raw file as ngspice writes it, the scale first."""
+    lines = ["Title: mace-driver model devices", f"Plotname: {plot}",
+             f"Flags: {'complex' if complex_values else 'real'}",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    for k, name in enumerate(names):
+        lines.append(f"\t{k}\t{name}\t{'current' if name.startswith('i(') else 'voltage'}")
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        for k, value in enumerate(row):
+            text = f"{value.real:.15e},{value.imag:.15e}" if complex_values else f"{value:.15e}"
+            lines.append(f" {point}\t{text}" if k == 0 else f"\t{text}")
+    return "\n".join(lines) + "\n\n"
+
+
+def write_sweeps(folder):
+    """The AC, DC and noise files of one sg13_hv_nmos whose current is SERIES."""
+    frequency = devices.CHARACTERISATION_FREQUENCY
+    admittance = DEVICE_G + 2j * math.pi * frequency * DEVICE_C
+    for terminal in range(4):
+        row = [complex(frequency)] + [-admittance[i, terminal] for i in range(4)]
+        (folder / f"ac{terminal}.raw").write_text(raw_text("AC Analysis", ["frequency"] + CURRENTS, [row], True))
+
+    for step in range(devices.POINTS):
+        rows = []
+        for drain, gate in itertools.product(GRID, GRID):
+            current = series([(drain, gate, GRID[step])])[0]
+            rows.append([gate, drain, gate, -current, -2e-9, current, 0.0])
+        names = ["v(v-sweep)", "v(p0)", "v(p1)"] + CURRENTS
+        (folder / f"dc{step}.raw").write_text(raw_text("DC transfer characteristic", names, rows, False))
+
+    # noise density of the device alone, flat
+    frequencies = np.logspace(3, 6, 31)
+    rows = [[f, 2e-9, 2e-9] for f in frequencies]
+    names = ["frequency", "onoise_spectrum", "onoise_n.xd0.nsg13_hv_nmos"]
+    (folder / "noise.raw").write_text(raw_text("Noise Spectral Density Curves", names, rows, False))
+
+
+def characterisation():
+    device = Element("xm1", "sg13_hv_nmos", ("d", "g", "s", "b"), params={"w": "1u", "l": "0.45u"})
+    return Characterisation([device], OPERATING_POINT)
+
+
+def replace_value(path, point, vector, text):
+    lines = path.read_text().splitlines()
+    start = lines.index("Variables:") + 1
+    values = lines.index("Values:") + 1
+    names = [line.split()[1] for line in lines[start:values - 1]]
+    variable = names.index(vector)
+    lines[values + point * len(names) + variable] = f" {point}\t{text}" if variable == 0 else f"\t{text}"
+    path.write_text("\n".join(lines) + "\n\n")
+
+
+def test_read_sweeps(tmp_path):
+    write_sweeps(tmp_path)
+    reader = characterisation()
+    reader.read(tmp_path)
+    conductance, capacitance = reader.admittance["xm1"]
+    assert conductance == pytest.approx(DEVICE_G, rel=1e-9, abs=1e-15)
+    assert capacitance == pytest.approx(DEVICE_C, rel=1e-9, abs=1e-24)
+    for powers, value in reader.coefficients["xm1"].items():
+        scale = 1e-9 * 1e-4 / GRID[-1] ** sum(powers)
+        assert value == pytest.approx(SERIES.get(powers, 0.0), rel=1e-6, abs=scale), powers
+
+
+def test_missing_sweep_fails(tmp_path):
+    write_sweeps(tmp_path)
+    (tmp_path / "dc2.raw").unlink()
+    with pytest.raises(SimulationError, match="dc2.raw"):
+        characterisation().read(tmp_path)
+
+
+@pytest.mark.parametrize("name, keep", [
+    ("dc2.raw", lambda text: text[:text.index("i(vt0_1)")]),
+    ("dc2.raw", lambda text: text[:text.rindex("\n", 0, len(text) - 2) + 1]),
+    ("ac3.raw", lambda text: text.rstrip()[:-8]),
+], ids=["in the header", "last line lost", "inside the last number"])
+def test_truncated_sweep_fails(tmp_path, name, keep):
+    write_sweeps(tmp_path)
+    path = tmp_path / name
+    path.write_text(keep(path.read_text()))
+    with pytest.raises(SimulationError, match=name):
+        characterisation().read(tmp_path)
+
+
+@pytest.mark.parametrize("name, point, vector, text", [
+    ("dc3.raw", 11, "i(vt0_0)", "1.2e-4x"),
+    ("ac1.raw", 0, "i(vt0_1)", "3.0e-4,1.2e-O6"),
+    ("dc3.raw", 11, "i(vt0_0)", "nan"),
+    ("ac1.raw", 0, "i(vt0_1)", "nan,nan"),
+], ids=["dc letter", "ac letter", "dc nan", "ac nan"])
+def test_value_not_a_number_fails(tmp_path, name, point, vector, text):
+    write_sweeps(tmp_path)
+    replace_value(tmp_path / name, point, vector, text)
+    with pytest.raises(SimulationError):
+        characterisation().read(tmp_path)
+
+
+def test_raw_file_vectors(tmp_path):
+    write_sweeps(tmp_path)
+    table = read_raw(tmp_path / "dc0.raw")
+    assert sorted(table) == sorted(["v(v-sweep)", "v(p0)", "v(p1)"] + CURRENTS)
+    assert len(table["v(p0)"]) == devices.POINTS ** 2
+    assert table["v(p1)"][:devices.POINTS] == pytest.approx(GRID)
