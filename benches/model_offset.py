@@ -2,6 +2,7 @@
 """Calibrated offset of mace-driver by the model, from seven operating points of the driver."""
 
 import argparse
+import os
 import pathlib
 import sys
 
@@ -30,15 +31,23 @@ xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq stro
 set num_threads=1
 
 * output offset at code 0 and at each single-bit code
-foreach code {codes}
-  alterparam code = $code
-  reset
-  op
-  let offset_code_$code = v(outp)-v(outn)
-  print offset_code_$code >> {points}
-end
+{steps}
 .endc
 """
+
+
+def code_steps(codes, vddl):
+    """Control lines that set each code on the logic sources and print the output offset.
+
+    The sources are altered in place, because an alterparam needs a reset, which
+    parses the whole netlist again and took most of a run's time.
+    """
+    lines = []
+    for code in codes:
+        for bit in range(offset.BITS):
+            lines.append(f"alter vlogic{bit} dc = {vddl * ((code >> bit) & 1):g}")
+        lines += ["op", f"let offset_code_{code} = v(outp)-v(outn)", f"print offset_code_{code} >> {{points}}"]
+    return "\n".join(lines)
 
 
 def simulate():
@@ -46,9 +55,14 @@ def simulate():
     header, netlist, folder = ngspice.environment()
     points = folder / POINTS_FILE
     points.unlink(missing_ok=True)
+    try:
+        vddl = float(os.environ["SIGNOFF_VDDL"])
+    except (KeyError, ValueError):
+        raise ngspice.SimulationError("SIGNOFF_VDDL is not set to a number") from None
+    steps = code_steps(offset.POINT_CODES, vddl).replace("{points}", POINTS_FILE)
     deck = "\n".join([
         ngspice.deck_head("mace-driver offset at the trim DAC's single-bit codes", header, netlist),
-        DECK.format(codes=" ".join(map(str, offset.POINT_CODES)), points=POINTS_FILE),
+        DECK.format(steps=steps),
     ])
     ngspice.run(deck, folder, "model_offset")
     return offset.read_points(points)
