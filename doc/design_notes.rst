@@ -195,3 +195,43 @@ schematic, the worst calibrated offset 0.19 mV against 0.20 mV, and the worst PS
 
 An extracted driver run at typical takes 69 s of CPU, against 55 s with the schematic core,
 with 104 MOS devices in the drawn core after its units were regrouped into wider fingers.
+
+Model
+-----
+
+The Volterra model (``benches/volterra_model.py`` with the package ``model/``) copies every kit
+device of the THD bench's circuit alone into one deck, its terminals held at their operating
+point by sources. A 4-port AC analysis gives the device's admittance, DC sweeps of drain, gate
+and body by ±40 mV in 20 mV steps give a power series of order four, of which the second- and
+third-order coefficients are injected, and a .noise analysis gives the noise of its main
+current. Three failures were met on the way.
+
+The characterisation deck's operating point failed ("timestep too small") with reltol=1e-9,
+abstol=1e-18 and vntol=1e-12, although each device converged on its own. It converges with
+reltol=1e-6, abstol=1e-15 and vntol=1e-9, which still resolve the third-order terms.
+
+Magic writes a drawn unit's drain and source in the order of the drawing, so two of the four
+output-stage units had their source on outp or outn. Their power series in vgs and vds then
+held cross terms about 70 dB above their sum, which cancelled only to the accuracy of the fit,
+and the model read HD3 at 200 kHz 5 dB low (-111.2 against -106.2 dBc). Every MOS is now turned
+so that its source is the terminal nearer its bulk's rail (lower for NMOS, higher for PMOS),
+with as, ad, ps and pd swapped to suit. The model then read -106.7 dBc.
+
+ngspice lists each noise primitive's total and then its generators under longer names, some with
+spaces. Reading names up to the first space merged generators, and summing every name counted
+each source twice, so the model gave 34.5 uVrms against 24.5 uVrms from .noise. The raw file's
+names are now split at tabs and only each primitive's total is summed, which gives 24.4 uVrms.
+
+What the model finds
+~~~~~~~~~~~~~~~~~~~~
+
+Below 500 kHz HD3 is held by the output-stage NMOS xota.xm7 and xota.xm8. Their second-order
+transconductance mixes the differential gate swing with the even-order (common-mode) response
+at 2f, and their output conductance adds a cubic term. In the model at typical their part rises
+only from -110.6 dBc at 20 kHz to -105.9 dBc at 200 kHz, while the loop gain falls from
+53.4 to 36.8 dB (loop bench at typical). The input pair xota.xm1 and xota.xm2 rise faster, because the error voltage at the OTA
+input grows as the loop gain falls and the pair's second-order term mixes it with the tail's
+common-mode response at 2f. At 500 kHz the two parts are -99.4 and -100.4 dBc in nearly
+opposite phase, so the total stays at -107.0 dBc, and above 1 MHz the input pair takes over
+and HD3 rises by about 20 dB an octave. The rppd resistors give about -175 dBc each at 200 kHz,
+and the switches and the comparator less.

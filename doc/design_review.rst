@@ -150,8 +150,11 @@ sign-off.
        gives -13.9 dB against a maximum of 3).
      - Serious
      - hd3_error_db is the magnitude of the difference.
-     - Not yet covered. The model and its test with a model that reads 5 dB low are not
-       built yet (signoff/pending, model_agreement).
+     - tests/test_volterra_model.py, test_error_db_either_side: a model 5 dB low and one
+       5 dB high both give 5. Passed. ``signoff run signoff/mace_driver.toml``, row
+       model_agreement: the magnitude of the error is 0.52, 0.72, 0.53 and
+       0.42 dB at typical, slow, slow_cold and fast (model HD3 0.4 to 0.7 dB below the
+       transistors). Met.
    * - L3
      - The drawn core's configuration included a locked file that did not exist, so its
        run ended in an error.
@@ -175,4 +178,8 @@ sign-off.
      - Minor
      - The model groups extracted devices by model and by their four nets and reports each
        share under the schematic device's name.
-     - Not yet covered. The model is not built yet (signoff/pending).
+     - tests/test_netlist.py, test_units_named_after_schematic_devices: drawn units written
+       drain or source first are named after their schematic device and a dummy after none.
+       Passed. The model bench in ``signoff run signoff/mace_driver.toml``: the 104 units of
+       the extracted core fall under 29 schematic devices, each with as many units as its m,
+       and 6 dummies, and the shares are printed under names such as xcore.xota.xm7. Passed.

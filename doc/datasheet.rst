@@ -1,0 +1,654 @@
+mace-driver datasheet
+=====================
+
+mace-driver is a fully differential ADC driver on IHP SG13G2. It drives 1.6 Vpp differential
+into the 2 pF sampling capacitor on each input of an ADC, with a closed-loop gain of 2, from a
+3.0 to 3.6 V supply over -20 to 85 C. At power-up it trims its own input offset. The analog
+part is built from sg13_hv devices and the kit's rppd resistors and cap_cmim capacitors. The
+calibration is a successive-approximation search in SystemVerilog (cal_sar), which runs from
+a 1.2 V supply on the sg13g2 standard cells.
+
+The IP has two parts, the analog top mace_driver and the calibration logic cal_sar. The
+logic supply vddl is separate from vdd, and level shifters inside mace_driver cross between
+the two.
+
+Block diagram
+-------------
+
+::
+
+                 rf 15k                                   eq
+       rin 7.45k  ┌──/\/\── outn               ┌──────┴──────┐
+ inp ───/\/\──────┤ sum_p ──[series]── gate_p ┐│             │
+                  │        [short] to vocm     ├┤  ota_core   ├── outp ──┬── 2 pF
+ inn ───/\/\──────┤ sum_n ──[series]── gate_n ┘│ (ota, cmfb) ├── outn ──┼── 2 pF
+                  └──/\/\── outp               └─┬────┬────┬─┘          │
+                                             trimp/trimn  bias  vocm   comparator (StrongARM)
+                                                  │        │              │
+ trim[5:0] ── level_up x6 ── trim_dac ────────────┘    iref 10 uA    level_down ── comp
+ cal, eq, strobe ── level_up x3 ── switches, equalisers, rounding unit, comparator clock
+ cal_sar (1.2 V): clk 1 MHz, rst_n, comp -> trim[5:0], cal, eq, strobe, done, saturated
+
+The core (ota_core) is a two-stage OTA with a PMOS input pair and RC Miller compensation,
+together with a continuous-time CMFB that senses the output common mode through rppd
+resistors. A 6-bit binary current DAC trims the first-stage loads, and a StrongARM comparator
+reads the sign of the residual offset during calibration.
+
+Pins
+----
+
+These pins of the IP connect to the rest of the chip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - inp, inn
+     - in
+     - Differential input. Its common mode must be at vocm.
+   * - outp, outn
+     - out
+     - Differential output, outp - outn = 2 (inp - inn), with its common mode at vocm
+   * - vocm
+     - in
+     - Output common mode from the ADC, 1.2 V
+   * - iref
+     - in
+     - 10 uA reference current, flowing into the pin
+   * - clk
+     - in
+     - 1 MHz calibration clock at vddl levels
+   * - rst_n
+     - in
+     - Asynchronous reset of the logic, active low. Its release starts the calibration.
+   * - done
+     - out
+     - High once the calibration has ended, at vddl levels
+   * - saturated
+     - out
+     - High with done when the search ended at code 0 or 63
+   * - vdd
+     - supply
+     - Analog supply, 3.0 to 3.6 V
+   * - vddl
+     - supply
+     - Logic supply, 1.08 to 1.32 V
+   * - vss
+     - supply
+     - Ground
+
+The logic and the analog top are joined by these nets, all at vddl levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Net
+     - From
+     - Description
+   * - trim[5:0]
+     - cal_sar
+     - Trim DAC code, MSB first (trim5 .. trim0 on mace_driver)
+   * - cal
+     - cal_sar
+     - Opens the gain loop and ties both OTA gates to vocm during the search
+   * - eq
+     - cal_sar
+     - Shorts outp to outn and the two first-stage outputs to each other at the start of
+       each bit
+   * - strobe
+     - cal_sar
+     - Clocks the comparator
+   * - comp
+     - mace_driver
+     - Comparator decision, high when outp is above outn, low from power-up until the first
+       strobe
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Range
+     - Simulated at
+   * - vdd
+     - 3.0 to 3.6 V
+     - 3.0, 3.3 and 3.6 V
+   * - vddl
+     - 1.08 to 1.32 V
+     - 1.08, 1.2 and 1.32 V
+   * - Temperature
+     - -20 to 85 C
+     - -20, 27 and 85 C
+   * - vocm
+     - 1.2 V
+     - 1.2 V through 1 kOhm
+   * - iref
+     - 10 uA
+     - 10 uA with a 10 MOhm shunt
+   * - Source resistance
+     - 50 Ohm on each input
+     - 50 Ohm
+   * - Load
+     - 2 pF on each output
+     - 2 pF
+   * - clk
+     - 1 MHz
+     - 1 MHz, 2 ns edges
+
+The input resistors are 7.45 kOhm and the feedback resistors 15 kOhm, so the gain is
+15 kOhm / (7.45 kOhm + Rs) for a source resistance Rs on each side. The gain of 2 assumes
+the 50 Ohm source. Every bench feeds its supplies through 1 Ohm and its signals through the
+source resistances above.
+
+The corners of the sign-off are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 15 15 20
+
+   * - Corner
+     - Process
+     - vdd
+     - vddl
+     - Temperature
+     - rppd, cap_cmim
+   * - typical
+     - tt
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - slow_cold
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - -20 C
+     - wcs
+   * - fast
+     - ff
+     - 3.6 V
+     - 1.32 V
+     - -20 C
+     - bcs
+
+At the fast corner the kit's hv models are used above the 3.3 V that they state, for the
+devices that see the whole supply. Those devices are listed in Design notes, section Devices
+above 3.3 V at the fast corner.
+
+Power-up
+--------
+
+Bring up vdd, vddl, vocm and iref with rst_n held low. You must release rst_n only once vdd,
+vddl and vocm are valid, because the search reads the offset against vocm. With vocm missing
+for the whole search, every decision agrees, the code runs to a rail and saturated rises with
+done. If vocm arrives part-way through the search, the code is wrong and nothing flags it.
+``make review-r5`` at typical on the extracted core, with vocm arriving at 30 us, ended on
+code 15 with 6.0 mV at the input.
+
+While rst_n is low the logic holds trim at 100000 with cal, eq and strobe low, so the driver
+already amplifies with gain 2 and its untrimmed offset. Its output common mode settles within
+10 mV of vocm in well under a microsecond after the supplies (see the common-mode start-up
+below), and the driver bench releases rst_n 5.25 us after the end of a 1 us supply ramp.
+
+Normal operation
+----------------
+
+Once done is high, the driver is a fixed-gain amplifier and the logic holds its code. The
+input common mode must be at vocm, which sets the output common mode as well. The
+comparator's input stays on outp and outn, and every figure below includes it beside the
+2 pF load.
+
+Calibration
+-----------
+
+The release of rst_n passes through a two-flop synchroniser. On the next clock edge cal
+rises: the series switches open the gain loop, both OTA gates are tied to vocm, and the OTA
+amplifies its own residual offset into the outputs. Each of the six bits then takes eight
+clock cycles, MSB first. eq is high for the first two cycles, the comparator is strobed in
+the first half of the eighth and its decision is sampled on the falling edge, and the next
+rising edge keeps or clears the bit under test and sets the next one. While cal is high a
+rounding unit shifts every comparison by half a step, so the search ends on the nearest code
+rather than the one below. After the sixth bit cal falls, the loop closes and done rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Event
+     - Clock edges after the release of rst_n
+     - In the driver bench at typical
+   * - rst_n rises
+     - 0
+     - 6.25 us
+   * - cal rises, trim 100000 under test
+     - 3
+     - 9.00 us
+   * - strobe rises for bit k (5 .. 0), for half a period
+     - 10 + 8 (5 - k)
+     - 16.0, 24.0 .. 56.0 us
+   * - Bit k kept or cleared
+     - 11 + 8 (5 - k)
+     - 17.0, 25.0 .. 57.0 us
+   * - cal falls, done rises
+     - 51
+     - 57.00 us
+
+Because rst_n is asynchronous, done rises 50 to 51 clock periods after its release, which is
+50.75 us in the bench. The outputs swing to the rails during the search (see the calibration
+figure below), so the ADC must ignore them until done is high. A new search starts each
+time rst_n is released. Only the search at power-up was simulated with the whole driver.
+
+The trim reaches 31.5 steps from mid-scale, about 10 mV at the input at the fast corner,
+which is well beyond the largest untrimmed offset in the table below. The offset drifts with
+temperature after the calibration, so at the drift in the table a driver calibrated at 27 C
+and used at 85 C may have moved by up to 0.46 mV.
+
+Electrical characteristics
+--------------------------
+
+Every figure in this table comes from ``signoff run signoff/mace_driver.toml``, in which
+ota_core is the extracted layout (capacitance only) and every other block is its schematic,
+and is read from the values that the run writes for each corner and sample.
+Typical is the typical corner, or for a row with mismatch samples the worst of its 20 samples
+at typical. Worst is the worst over the corners and samples that the row covers, with the
+corner and sample where it fell. The AC, noise, PSRR and distortion benches hold the trim code
+at 32 through the kit's standard-cell buffers, with cal, eq and strobe low. Note that
+signoff labels every row "on the schematic", because the periphery is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 10 16 10 8
+
+   * - Parameter
+     - Conditions
+     - Typical
+     - Worst
+     - Limit
+     - Bench
+   * - Gain after calibration
+     - Whole driver with its logic, 0.4 V differential input step
+     - 1.997
+     - 1.995 (fast)
+     - 1.96 to 2.04
+     - driver
+   * - Common-mode start-up
+     - From the end of a 1 us supply ramp into 10 mV of vocm
+     - 0.27 us
+     - 0.39 us (slow)
+     - 5 us at most
+     - driver
+   * - Offset after calibration
+     - Input-referred, 20 mismatch samples at each corner
+     - 0.17 mV
+     - 0.19 mV (slow, sample 4)
+     - 1 mV at most
+     - driver
+   * - Offset before trim
+     - Input-referred, trim at 100000, 20 samples at each corner
+     - 3.5 mV
+     - 3.5 mV (fast, sample 19)
+     - reported
+     - driver
+   * - Offset drift
+     - From calibration at 27 C to -20 C and 85 C, typical process, 20 samples
+     - 7.9 uV/C
+     - 7.9 uV/C (typical, sample 16)
+     - reported
+     - drift
+   * - PSRR at 1 MHz
+     - Differential, from vdd, input-referred, 20 samples at each corner
+     - 83.6 dB
+     - 82.4 dB (slow, sample 18)
+     - 40 dB at least
+     - psrr
+   * - PSRR at 10 MHz
+     - As above
+     - 66.6 dB
+     - 66.3 dB (slow, sample 8)
+     - 20 dB at least (stretch)
+     - psrr
+   * - THD
+     - 1.6 Vpp differential output, 200 kHz
+     - -106.2 dBc
+     - -105.0 dBc (slow)
+     - -66 dBc at most
+     - thd
+   * - Open-loop unity-gain frequency
+     - Full load, DC loop closed through an inductor
+     - 43.1 MHz
+     - 33.8 MHz (slow)
+     - 20 MHz at least
+     - openloop
+   * - Phase margin, gain-2 loop
+     - Full load, loop cut at both OTA gates
+     - 76.0 deg
+     - 73.3 deg (fast)
+     - 55 deg at least
+     - loop
+   * - Phase margin, CMFB loop
+     - Full load, loop cut between cmc_fb and cmc
+     - 65.6 deg
+     - 62.5 deg (fast)
+     - 55 deg at least
+     - cmloop
+   * - Input-referred noise
+     - 1 kHz to 1 MHz, .noise of the closed loop with rin and rf
+     - 24.5 uVrms
+     - 28.5 uVrms (slow)
+     - 50 uVrms at most
+     - noise
+   * - Power
+     - vdd and vddl, calibration idle, 58 to 61 us of the driver bench
+     - 2.16 mW
+     - typical only
+     - 3.3 mW at most
+     - driver
+   * - Trim step
+     - At the driver input, between codes 31 and 32
+     - 0.364 mV
+     - 0.417 mV (slow)
+     - 0.5 mV at most (project row)
+     - step
+   * - Trim step, 20 samples
+     - As above, 20 mismatch samples at slow
+     - slow only
+     - 0.473 mV (slow, sample 20)
+     - 0.5 mV at most (project row)
+     - step
+
+The Results section of the README compares each row with the schematic of ota_core, from
+``signoff sim signoff/mace_driver.toml driver thd openloop loop cmloop noise psrr drift step
+--schematic``. Power covers both supplies, the 10 uA reference, the level shifters, the
+comparator and the standard-cell buffers behind the logic. The logic's own flip-flops run in
+Icarus through d_cosim and draw no current in the simulation. The noise is from .noise with
+the logic outputs held, as they are once the calibration has ended.
+
+Model, logic and flow rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These rows come from the same run. The model's rows simulate the extracted core too. The
+logic and flow rows run once, with no analog corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 22 20
+
+   * - Row
+     - Limit
+     - Worst
+     - Bench
+   * - Model HD3 against its own transistor transient, 200 kHz, 1.6 Vpp differential
+     - 3 dB at most
+     - 0.72 dB (slow)
+     - model
+   * - Model HD3 at 2 MHz, 1.6 Vpp differential
+     - -55 dBc at most (stretch)
+     - -59.5 dBc (slow)
+     - model
+   * - Offset after calibration by the model, 20 samples at each corner
+     - 1 mV at most
+     - 0.20 mV (slow, sample 4)
+     - model_offset
+   * - Failed checks of the logic testbench
+     - 0
+     - 0
+     - logic
+   * - Outputs unknown after reset in Icarus
+     - 0
+     - 0
+     - logic
+   * - Worst setup slack, slow and fast corners, 5% derate
+     - 0 ns at least
+     - 299.0 ns (slow)
+     - flow
+   * - Worst hold slack, slow and fast corners, 5% derate
+     - 0 ns at least
+     - 0.146 ns (fast)
+     - flow
+   * - Routing violations
+     - 0
+     - 0
+     - flow
+
+Typical curves
+--------------
+
+The curves are made by ``python3 scripts/datasheet_curves.py``, which runs ``signoff sim
+signoff/mace_driver.toml BENCH --corner typical --samples 0`` once for each point (the PSRR
+also with ``--samples 20``), one ngspice thread a run and three runs at once, and writes the
+plots into doc/plots. A whole run took 2.4 minutes on three cores and 7.3 CPU minutes in simulations. Like
+the sign-off, the curves simulate the extracted ota_core with the schematics of the other
+blocks. They are at the typical corner alone, and signoff judges nothing in them. Where a
+curve passes through a point that the sign-off also measures at typical (THD at 200 kHz, both
+phase margins, the noise from 1 kHz to 1 MHz, and PSRR of the same sample), it gives the same
+figure as the sign-off run.
+
+Distortion against frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: plots/thd_vs_frequency.png
+
+   THD, HD2 and HD3 at typical with 0.8 Vpp differential at the input (bench curve_thd, one
+   run for each frequency), extracted ota_core.
+
+Each point is a transient of 5 us to settle and two periods, whose coherent FFT gives the
+harmonics up to the ninth. The input amplitude is fixed, so the output falls from 1.6 Vpp
+to 1.59 Vpp at 2 MHz and 1.53 Vpp at 5 MHz as the closed-loop gain rolls off. The points are
+in doc/plots/thd_points.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - 20 kHz
+     - 50 kHz
+     - 100 kHz
+     - 200 kHz
+     - 500 kHz
+     - 1 MHz
+     - 2 MHz
+     - 5 MHz
+   * - HD3, dBc
+     - -109.5
+     - -109.2
+     - -108.2
+     - -106.2
+     - -106.5
+     - -82.6
+     - -62.8
+     - -38.2
+   * - THD, dBc
+     - -109.5
+     - -109.2
+     - -108.2
+     - -106.2
+     - -106.3
+     - -82.6
+     - -62.8
+     - -38.1
+
+HD3 stays near -106 dBc up to 500 kHz and then rises by about 20 dB an octave as the loop gain
+falls. THD is below -66 dBc up to 1 MHz and reaches -62.8 dBc at 2 MHz at typical, so the
+specification's -66 dBc, which it sets at 200 kHz, does not extend to 2 MHz. Without mismatch
+the two halves are nearly equal and HD2 stays far below HD3. Two mismatch samples at 200 kHz
+(``signoff sim signoff/mace_driver.toml curve_thd --corner typical --samples 2 --at
+fsig=200e3``, each waveform read by benches/thd_fft.py) gave HD2 of -126.9 and -128.2 dBc
+and THD of -105.6 and -105.4 dBc.
+
+Distortion against amplitude
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: plots/thd_vs_amplitude.png
+
+   THD and HD3 at 200 kHz and typical against the differential output amplitude, from 0.4 to
+   2.4 Vpp (bench curve_thd), extracted ota_core.
+
+HD3 rises by about 12 dB for each doubling of the amplitude, from -131.0 dBc at 0.4 Vpp to
+-118.8 dBc at 0.8 Vpp and -98.0 dBc at 2.4 Vpp.
+
+Loop gain
+~~~~~~~~~
+
+.. figure:: plots/loop_gain.png
+
+   Loop gain of the gain-2 loop (bench loop, Tian probe at both OTA gates) and of the CMFB
+   loop (bench cmloop, Tian probe between cmc_fb and cmc) at typical with full load,
+   extracted ota_core.
+
+The gain-2 loop crosses unity at 13.5 MHz with a phase margin of 76.0 deg, and the CMFB loop
+at 11.2 MHz with 65.6 deg.
+
+Noise
+~~~~~
+
+.. figure:: plots/noise_density.png
+
+   Input-referred noise density from 1 kHz to 10 MHz at typical (bench curve_noise, .noise of
+   the closed loop with the feedback resistors), extracted ota_core.
+
+The density is 155 nV/sqrt(Hz) at 1 kHz, 51 nV/sqrt(Hz) at 10 kHz, 25.6 nV/sqrt(Hz) at
+100 kHz and 21.8 nV/sqrt(Hz) at 1 MHz. Integrated from 1 kHz, it gives 24.5 uVrms to 1 MHz
+and about 69 uVrms to 10 MHz. Most of the noise from 1 kHz to 1 MHz is the thermal noise of
+the rppd input and feedback resistors, as the Results section of the README shows.
+
+PSRR
+~~~~
+
+.. figure:: plots/psrr.png
+
+   Differential PSRR from vdd, input-referred, at typical for the 20 mismatch samples of the
+   sign-off's draw (bench curve_psrr, ``--samples 20``) and without mismatch, extracted
+   ota_core. Sample 18, the lowest at 1 MHz, is drawn in colour.
+
+Without mismatch (dashed, ``--samples 0``) only the small asymmetries of the extracted
+layout and of the periphery turn the ripple into a differential output, which gives 98.3 dB
+at 1 MHz and 85.0 dB at 10 MHz. Mismatch lowers it. Sample 18 gives 83.6 dB at 1 MHz and
+67.5 dB at 10 MHz, and the lowest of the 20 at 10 MHz is sample 8 with 66.6 dB. The sign-off
+rows hold the worst of 20 samples at each corner, which the table above gives.
+
+Calibration waveforms
+~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: plots/calibration.png
+
+   Power-up, calibration and a 0.4 V differential input step at typical, without mismatch
+   (bench curve_calibration, the driver bench's timeline), extracted ota_core. The dotted
+   line marks the release of rst_n and the dashed line the rise of done.
+
+The search tries 32, 48, 40, 36, 34 and 33 and ends on code 32, where this driver without
+mismatch has 0.18 mV of offset at the input. The output rails while the MSB is decided and
+comes back closer to zero with each bit. The input step at 61 us moves the output by 0.80 V.
+
+Distortion model
+----------------
+
+.. figure:: plots/model_harmonics.png
+
+   HD2 and HD3 at 1.6 Vpp differential from the model (lines, model bench at typical,
+   ``make model-plots``) and from the transistors (points, bench curve_thd), extracted
+   ota_core.
+
+The model bench predicts the distortion by the nonlinear current method of High-Frequency
+Distortion Analysis of Analog Integrated Circuits (Wambacq et al., Sections II and III). Each
+kit device is characterised alone in ngspice at its operating point, the linearised driver is
+solved at the fundamental, and the second- and third-order currents of every device are
+injected at twice and three times the frequency. The model runs its own THD transient at
+200 kHz and reports its error against it. The table comes from the model bench of
+``signoff run signoff/mace_driver.toml`` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model HD3, 200 kHz
+     - Transistors, 200 kHz
+     - Error
+     - Model HD3, 2 MHz
+     - Model noise
+     - .noise
+   * - typical
+     - -106.7 dBc
+     - -106.2 dBc
+     - 0.52 dB
+     - -63.3 dBc
+     - 24.4 uVrms
+     - 24.5 uVrms
+   * - slow
+     - -105.8 dBc
+     - -105.0 dBc
+     - 0.72 dB
+     - -59.5 dBc
+     - 28.4 uVrms
+     - 28.5 uVrms
+   * - slow_cold
+     - -109.4 dBc
+     - -108.9 dBc
+     - 0.53 dB
+     - -62.2 dBc
+     - 23.1 uVrms
+     - 23.1 uVrms
+   * - fast
+     - -106.7 dBc
+     - -106.3 dBc
+     - 0.42 dB
+     - -67.3 dBc
+     - 21.1 uVrms
+     - 21.1 uVrms
+
+The noise columns integrate the input-referred noise from 1 kHz to 1 MHz, once by the model
+(each device's own noise times its transfer to the output) and once by .noise in the same
+deck.
+
+.. figure:: plots/model_hd3_shares.png
+
+   The six largest shares of the HD3 phasor at 200 kHz and 2 MHz by device and coefficient,
+   model bench at typical, extracted ota_core. A term marked mixed is a second-order
+   coefficient that mixes the first- and second-order responses.
+
+Below 500 kHz HD3 comes from the output-stage NMOS xota.xm7 and xota.xm8, whose second-order
+transconductance mixes the differential gate swing with the common-mode response at 2f. Their
+part rises only from -110.6 dBc at 20 kHz to -105.9 dBc at 200 kHz, while the loop gain falls
+from 53.4 to 36.8 dB (loop bench at typical). The input pair's part rises faster, because the error voltage at the OTA input
+grows as the loop gain falls. At 500 kHz the two parts are nearly equal and in nearly opposite
+phase, which keeps HD3 near -107 dBc, and above 1 MHz the input pair xota.xm1 and xota.xm2
+take over and HD3 rises by about 20 dB an octave. If your ADC needs the driver above 1 MHz,
+budget the distortion from the curve, not from the 200 kHz figure.
+
+The model_offset bench reads the trim transfer of each mismatch sample from seven operating
+points of the closed-loop driver (code 0 and each single-bit code), and runs the logic's
+search with the rounding unit on it. In the sign-off run it ends on the same code as the whole
+driver's calibration on all 80 samples, and the two calibrated offsets differ by 9 uV at most.
+
+Calibration logic
+-----------------
+
+The logic bench compiles cal_sar with its self-checking testbench in Icarus. The testbench
+runs the search against a reference model for every offset code, for offsets just below and
+above each half step, beyond both rails, with the comparator stuck at either level, and with
+a reset asserted in the middle of a search, and it counts every unknown output after reset.
+The flow bench runs the stock OpenROAD flow on cal_sar with the sg13g2 standard cells at the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 1 MHz clock and a 5%
+derate on cells and nets. cal_sar has 108 cells after synthesis, 21 of them flip-flops, on a
+140 um by 140 um die.
+
+Layout
+------
+
+ota_core is the one drawn cell, 210.4 um by 170.0 um, with DRC and LVS passed in
+``signoff run signoff/ota_core.toml``. Its input pair is a common-centroid array with dummies
+in an n-well of its own. ``make layout`` writes build/gds/ota_core.gds from the kit's PCells.
+The other analog blocks are not drawn yet. The logic is placed and routed by the flow bench, whose
+layout is not joined to the analog cells.
