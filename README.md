@@ -47,13 +47,49 @@ The drawn core alone, from `signoff run signoff/ota_core.toml` (DRC and LVS pass
 
 Power covers both supplies, the 10 uA reference, the level shifters, the comparator and the standard-cell buffers behind the logic. The logic's own flops run in Icarus through d_cosim and draw no current in the simulation.
 
-The model rows (Volterra distortion and calibration by the model), the logic rows and the flow rows are not built yet and stand in signoff/pending with their planted faults.
+The rows of the model, the logic and the flow come from the same run. The model's rows simulate the extracted core as well, and the logic and flow rows run once, with no analog corner.
+
+| Row | Limit | Value, worst | Where |
+|---|---|---|---|
+| Model HD3 against its own transistor transient, 200 kHz, 1.6 Vpp (model) | 3 dB at most | 0.72 dB | slow |
+| Model HD3 at 2 MHz, 1.6 Vpp (model, stretch) | -55 dBc at most | -59.5 dBc | slow |
+| Offset after calibration by the model, 20 samples (model_offset) | 1 mV at most | 0.20 mV | slow, sample 4 |
+| Failed checks of the logic testbench (logic) | 0 | 0 | Icarus |
+| Outputs unknown after reset (logic) | 0 | 0 | Icarus |
+| Worst setup slack, slow and fast, 5% derate (flow) | 0 ns at least | 299.0 ns | slow |
+| Worst hold slack, slow and fast, 5% derate (flow) | 0 ns at least | 0.146 ns | fast |
+| Routing violations (flow) | 0 | 0 | |
+
+The signoff/pending list is empty: every row of the specification is built and met, and every planted fault is caught.
 
 The rppd feedback network carries most of the noise. With rin and rf replaced by noiseless resistors, the noise bench at typical gave 15.1 uVrms instead of 24.4 uVrms on the first cut's schematic, so the rppd models contribute 19.2 uVrms, close to the 19 uVrms of their thermal noise.
 
 Every block bench and the driver, thd, loop, cmloop, openloop, noise and psrr benches were also run once at the four crossings of the supply, temperature and passive ranges (`make crossings`, on the extracted core). Every figure with a limit meets it there, and doc/crossings.rst holds the table.
 
-One driver run at typical (power-up, calibration and the gain step, 65 us) takes 69 s of CPU with the extracted core, against 55 s with its schematic. A whole `signoff run` of signoff/mace_driver.toml took 14 minutes (110 CPU minutes) on 8 cores, and CI as a whole (.ci/run on a clean clone, with empty HOME) took 12 minutes (707 s), within its 30-minute aim.
+One driver run at typical (power-up, calibration and the gain step, 65 us) takes 69 s of CPU with the extracted core, against 55 s with its schematic. A model run takes about 32 s of CPU (its own THD transient included), a model_offset run about 7 s and the flow about 1 minute on 3 cores. In CI (.ci/run on a clean clone of 21e3f81, with empty HOME, on 8 cores) the whole `signoff run` of signoff/mace_driver.toml took 20.4 minutes (912 s for the rows and 310 s for the planted faults), and CI as a whole took 20.8 minutes (1245 s), within its 30-minute aim. The fault dac_bit4_weight reruns the 80 model_offset runs on two cores and sets the faults' time.
+
+## Distortion model
+
+![Model harmonics](doc/plots/model_harmonics.png)
+
+The model bench (`benches/volterra_model.py` with the package model/) predicts the driver's distortion by the nonlinear current method of High-Frequency Distortion Analysis of Analog Integrated Circuits (Wambacq et al., Sections II and III). Every kit device of the THD bench's circuit is characterised alone at its operating point in ngspice: an AC analysis gives its admittance, DC sweeps of its terminal voltages give the power series of its main current with every cross term, and .noise gives the noise of that current. The linearised circuit is then solved at the fundamental, the second-order currents of every device are injected at twice the frequency, and the third-order currents (the third-order terms, and the second-order terms mixing the first- and second-order responses) at three times the frequency. The output is a sum over the injected currents, so each device and each coefficient gets its share. The drawn units of the extracted core are reported under the schematic device that they belong to.
+
+| Corner | Model HD3, 200 kHz | Transistors, 200 kHz | Error | Model HD3, 2 MHz | Model noise | .noise |
+|---|---|---|---|---|---|---|
+| typical | -106.7 dBc | -106.2 dBc | 0.52 dB | -63.3 dBc | 24.4 uVrms | 24.5 uVrms |
+| slow | -105.8 dBc | -105.0 dBc | 0.72 dB | -59.5 dBc | 28.4 uVrms | 28.5 uVrms |
+| slow_cold | -109.4 dBc | -108.9 dBc | 0.53 dB | -62.2 dBc | 23.1 uVrms | 23.1 uVrms |
+| fast | -106.7 dBc | -106.3 dBc | 0.42 dB | -67.3 dBc | 21.1 uVrms | 21.1 uVrms |
+
+Below 500 kHz HD3 is held by the output-stage NMOS (xota.xm7, xota.xm8), mostly their second-order transconductance mixing the differential gate swing with the common-mode response at twice the frequency, with their output conductance's cubic term behind it. In the model at typical their part rises only from -110.6 dBc at 20 kHz to -105.9 dBc at 200 kHz, while the loop gain falls from 53.4 to 36.8 dB (loop bench at typical). The input pair's part (xota.xm1, xota.xm2) rises faster, because the error voltage at the OTA input grows as the loop gain falls and the pair's second-order term mixes it with the tail's common-mode response. At 500 kHz the two parts are -99.4 and -100.4 dBc in nearly opposite phase, which keeps HD3 at -107.0 dBc, and above 1 MHz the input pair takes over and HD3 rises by about 20 dB an octave. The conductances alone reach the transistors within 1 dB at every corner, so the devices' nonlinear charges are not injected. `make model-plots` redraws the two plots of the model at typical (doc/plots/model_harmonics.png and doc/plots/model_hd3_shares.png).
+
+![HD3 shares](doc/plots/model_hd3_shares.png)
+
+The model_offset bench takes seven operating points of the closed-loop driver for each mismatch sample (code 0 and each single-bit code), forms the trim transfer as the sum of the bits' weights, and runs the logic's search with the rounding unit on it. It ends on the same code as the driver bench's real calibration on all 80 samples of the sign-off run, and the two calibrated offsets differ by 9 uV at most.
+
+## Calibration logic
+
+The logic bench (`benches/logic.py`) compiles rtl/cal_sar.sv with its self-checking testbench in Icarus. The testbench runs the search against a reference model for every offset code, for offsets just below and above each half step, for offsets beyond both rails, with the comparator stuck at either level, and with a reset asserted in the middle of a search, and counts every unknown output after reset. The flow script (flow/run.py) runs the stock OpenROAD flow of $FLOW_HOME on cal_sar with the sg13g2 standard cells, at the slow and fast Liberty corners with a 5% derate and a 1 MHz clock, and reads the worst slacks and the router's violations. cal_sar has 108 cells after synthesis (21 flip-flops) on a 140 um by 140 um die, and the flow's GDS, DEF and ODB stay in build/flow.
 
 ## Layout of ota_core
 
@@ -84,7 +120,10 @@ Other targets:
 | `make layout` | draws ota_core into build/gds/ota_core.gds (`python3 layout/ota_core.py --out build/gds/ota_core.gds --png doc/plots/ota_core_layout.png` also redraws the picture) |
 | `make crossings` | runs the block and sign-off benches once at the four crossings of the specification's ranges and writes doc/crossings.rst |
 | `make gmid` | sweeps the sg13_hv devices (benches/gmid.sp) and writes build/gmid/gmid_tt.csv and doc/plots/gmid.png |
-| `make logic` | runs the self-checking Icarus bench of cal_sar |
+| `make logic` | runs the self-checking Icarus bench of cal_sar (the logic bench) |
+| `make flow` | runs the stock OpenROAD flow on cal_sar into build/flow (the flow bench) |
+| `make curves` | runs the datasheet's curves at typical (scripts/datasheet_curves.py) and redraws their plots |
+| `make model-plots` | runs the model bench at typical and redraws the model's plots |
 | `make review-r3` | the driver bench at slow_cold with an offset that rails the first decision and leaves a quarter step on the next |
 | `make review-r5` | the driver bench with vocm held at 0 V, and with vocm arriving at 30 us |
 | `signoff sim signoff/mace_driver.toml BENCH --corner typical --samples 0` | one bench at one corner; the unit_* benches check single blocks, and --schematic uses the schematic of ota_core |
@@ -98,11 +137,13 @@ Other targets:
 | layout/ | the gdstk script of ota_core |
 | rtl/ | cal_sar.sv |
 | tb/ | the d_cosim wrapper and the self-checking logic bench |
-| benches/ | ngspice decks, their post scripts and the block benches in benches/unit/ |
-| scripts/ | the gm/ID table and the review-case runner |
+| model/ | the Python model: flat netlist, device characterisation, Volterra distortion, noise and the calibration search |
+| flow/ | the OpenROAD configuration, SDC and flow script of cal_sar |
+| benches/ | ngspice decks, their post scripts, the command benches (model, model_offset, logic), the block benches in benches/unit/ and the datasheet's curves in benches/curves/ |
+| scripts/ | the gm/ID table, the review-case runner, the crossings, the datasheet's curves and the model's plots |
 | signoff/ | the configurations of the driver (kind models) and of the drawn core (kind analog), the copies of the locked limits and the pending list |
-| doc/ | design review table, design notes, the crossings table and plots |
-| tests/ | pytest suite of the post scripts and the crossings table, its inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | datasheet, design review table, design notes, the crossings table and plots |
+| tests/ | pytest suite of the post scripts, the model, the logic and flow readers and the crossings table, its inputs in tests/cases/, and the planted faults in tests/faults/ |
 
 ## Blocks
 
