@@ -36,7 +36,7 @@ set num_threads=1
 """
 
 
-def code_steps(codes, vddl):
+def code_steps(codes, vddl, points):
     """Control lines that set each code on the logic sources and print the output offset.
 
     The sources are altered in place, because an alterparam needs a reset, which
@@ -46,7 +46,7 @@ def code_steps(codes, vddl):
     for code in codes:
         for bit in range(offset.BITS):
             lines.append(f"alter vlogic{bit} dc = {vddl * ((code >> bit) & 1):g}")
-        lines += ["op", f"let offset_code_{code} = v(outp)-v(outn)", f"print offset_code_{code} >> {{points}}"]
+        lines += ["op", f"let offset_code_{code} = v(outp)-v(outn)", f"print offset_code_{code} >> {points}"]
     return "\n".join(lines)
 
 
@@ -59,7 +59,7 @@ def simulate():
         vddl = float(os.environ["SIGNOFF_VDDL"])
     except (KeyError, ValueError):
         raise ngspice.SimulationError("SIGNOFF_VDDL is not set to a number") from None
-    steps = code_steps(offset.POINT_CODES, vddl).replace("{points}", POINTS_FILE)
+    steps = code_steps(offset.POINT_CODES, vddl, POINTS_FILE)
     deck = "\n".join([
         ngspice.deck_head("mace-driver offset at the trim DAC's single-bit codes", header, netlist),
         DECK.format(steps=steps),

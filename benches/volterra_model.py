@@ -75,9 +75,8 @@ print spice_noise_uvrms
 
 def transistor_distortion(header, netlist, folder):
     """HD3 of the sign-off THD deck, run here because benches share no results."""
-    text = (ROOT / "benches" / "thd.sp").read_text().splitlines()
-    body = [line for line in text[1:] if not line.lower().startswith((".include", ".end"))
-            or line.lower().startswith(".endc")]
+    text = ngspice.without_includes(ROOT / "benches" / "thd.sp").splitlines()
+    body = [line for line in text[1:] if not line.lower().startswith(".end") or line.lower().startswith(".endc")]
     deck = ngspice.deck_head("mace-driver THD for the model", header, netlist) + "\n" + "\n".join(body)
     ngspice.run(deck, folder, "thd")
     data = read_table(folder / "thd_wave.txt", 2, 64)
@@ -92,20 +91,20 @@ def unit_names(netlist_text):
     extracted = flatten(netlist_text + "\nxcell " + " ".join(cells["ota_core"].ports) + " ota_core\n")
     extracted = [e for e in extracted if e.kind in KIT_DEVICES]
     schematic_text = "\n".join((ROOT / "spice" / name).read_text() for name in ("ota.spice", "cmfb.spice"))
-    schematic_text += "\n" + "\n".join(line for line in (ROOT / "spice" / "ota_core.spice").read_text().splitlines()
-                                       if not line.lower().startswith(".include"))
+    schematic_text += "\n" + ngspice.without_includes(ROOT / "spice" / "ota_core.spice")
     schematic = flatten(schematic_text + "\nxcell " + " ".join(cells["ota_core"].ports) + " ota_core\n")
     schematic = [e for e in schematic if e.kind in KIT_DEVICES]
     for device in schematic:
         device.name = device.name.removeprefix("xcell.")
         device.nodes = tuple(node.removeprefix("xcell.") for node in device.nodes)
+    schematic_names = {device.name for device in schematic}
     names = {}
     for unit in extracted:
         local = unit.name.removeprefix("xcell.")
-        if local in {device.name for device in schematic}:
+        if local in schematic_names:
             names[local] = local
-            continue
-        names[local] = schematic_name(unit, schematic, "xcell.") or "dummies"
+        else:
+            names[local] = schematic_name(unit, schematic, "xcell.") or "dummies"
     return names
 
 
@@ -157,13 +156,14 @@ def main(argv=None):
             print(f"model: {label}: fundamental {abs(result.fundamental):.4f} V, "
                   f"HD2 {result.hd2_dbc:.1f} dBc, HD3 {result.hd3_dbc:.1f} dBc")
             for title, key in (("device", grouped), ("term", by_term)):
+                shares = result.shares(3, key)
                 with open(folder / f"shares_{title}_{label.replace(' ', '')}.csv", "w", newline="") as handle:
                     writer = csv.writer(handle)
                     writer.writerow(["source", "hd3_dbc", "fraction"])
-                    for name, phasor in result.shares(3, key):
+                    for name, phasor in shares:
                         writer.writerow([name, f"{dbc(phasor, result.fundamental):.2f}",
                                          f"{abs(phasor) / abs(result.third):.4f}"])
-                for name, phasor in result.shares(3, key)[:SHOWN]:
+                for name, phasor in shares[:SHOWN]:
                     print(f"model: {label} HD3 share of {name}: {dbc(phasor, result.fundamental):.1f} dBc, "
                           f"{abs(phasor) / abs(result.third):.2f} of the total")
 

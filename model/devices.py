@@ -34,6 +34,7 @@ CHARACTERISATION_FREQUENCY = 1e6
 NOISE_SWEEP = (10, 1e3, 1e6)            # points a decade, start, stop
 STEP = 0.02
 POINTS = 5
+SPAN = STEP * (POINTS - 1) / 2
 ORDER = 4
 
 
@@ -136,10 +137,9 @@ class Characterisation:
         # DC grid of drain, gate and body offsets (terminals 0, 1 and 3)
         for terminal in range(4):
             control.append(f"alter @vp{terminal}[acmag] = 0")
-        span = STEP * (POINTS - 1) / 2
         for step in range(POINTS):
-            control.append(f"alter vp3 dc = {-span + step * STEP:.6g}")
-            control.append(f"dc vp1 {-span:.6g} {span:.6g} {STEP:.6g} vp0 {-span:.6g} {span:.6g} {STEP:.6g}")
+            control.append(f"alter vp3 dc = {-SPAN + step * STEP:.6g}")
+            control.append(f"dc vp1 {-SPAN:.6g} {SPAN:.6g} {STEP:.6g} vp0 {-SPAN:.6g} {SPAN:.6g} {STEP:.6g}")
             control.append(f"write dc{step}.raw")
 
         # noise of every generator, which a summary interval of 1 keeps apart
@@ -185,7 +185,6 @@ class Characterisation:
                                           np.zeros(len(self.noise_frequency)))
 
         # power series of the main current
-        span = STEP * (POINTS - 1) / 2
         offsets, currents = [], {}
         for step in range(POINTS):
             table = ngspice.read_raw(folder / f"dc{step}.raw")
@@ -193,7 +192,7 @@ class Characterisation:
             sweep_drain = table.get("v(p0)")
             if sweep_gate is None or sweep_drain is None or len(sweep_gate) != POINTS * POINTS:
                 raise ngspice.SimulationError(f"dc{step}.raw does not hold the {POINTS} x {POINTS} grid")
-            body = -span + step * STEP
+            body = -SPAN + step * STEP
             for point in range(len(sweep_gate)):
                 offsets.append((np.real(sweep_drain[point]), np.real(sweep_gate[point]), body))
             for k, device in enumerate(self.devices):

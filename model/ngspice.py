@@ -39,10 +39,15 @@ def pdk_root():
     return pathlib.Path(root)
 
 
+def without_includes(path):
+    """A deck's text without its .include lines, whose files the caller supplies."""
+    text = pathlib.Path(path).read_text()
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
 def analog_top():
     """spice/mace_driver.spice without its includes, whose cells the sign-off netlist supplies."""
-    text = (ROOT / "spice" / "mace_driver.spice").read_text()
-    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+    return without_includes(ROOT / "spice" / "mace_driver.spice")
 
 
 def deck_head(title, header, netlist):
