@@ -8,7 +8,7 @@ rsp vcm_src inp 50
 rsn vcm_src inn 50
 
 * driver with the CM loop cut between the core's pins
-xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl 0
+xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p comp vdd vddl 0
 + gate_p gate_n gate_p gate_n ret cmc mace_driver_loops
 
 * Tian probe: voltage run u=1, current run u=0

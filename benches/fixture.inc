@@ -34,3 +34,13 @@ xb0 trim0 logic0 vddl 0 sg13g2_buf_2
 xbc cal 0 vddl 0 sg13g2_buf_2
 xbe eq 0 vddl 0 sg13g2_buf_2
 xbs strobe 0 vddl 0 sg13g2_buf_2
+
+* rounding element dumped, sources for benches that steer it
+vlround_n lround_n 0 0
+vlround_p lround_p 0 0
+vlhalf_n lhalf_n 0 0
+vlhalf_p lhalf_p 0 0
+xbrn round_n lround_n vddl 0 sg13g2_buf_2
+xbrp round_p lround_p vddl 0 sg13g2_buf_2
+xbhn half_n lhalf_n vddl 0 sg13g2_buf_2
+xbhp half_p lhalf_p vddl 0 sg13g2_buf_2

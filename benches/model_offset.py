@@ -19,13 +19,14 @@ DECK = """\
 rsp vcm_src inp 50
 rsn vcm_src inn 50
 
-* spare buffers for the logic's done and saturated outputs
-* The kit draws mismatch in netlist order. The fixture's nine buffers and these two stand ahead
-* of the driver as the logic's eleven do in the driver bench, so each sample gets the same draws.
+* spare buffers for the logic's done, saturated and busy outputs
+* The kit draws mismatch in netlist order. The fixture's thirteen buffers and these three stand
+* ahead of the driver as the logic's sixteen do in the driver bench, so each sample gets the same draws.
 xspare_done spare_done 0 vddl 0 sg13g2_buf_2
 xspare_saturated spare_saturated 0 vddl 0 sg13g2_buf_2
+xspare_busy spare_busy 0 vddl 0 sg13g2_buf_2
 
-xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl 0 mace_driver
+xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p comp vdd vddl 0 mace_driver
 
 .control
 set num_threads=1

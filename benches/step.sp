@@ -1,4 +1,4 @@
-mace-driver trim step at the DAC's major carry
+mace-driver trim step and tracking deadband at the DAC's major carry
 .include spice/mace_driver.spice
 .include benches/fixture.inc
 .param ripple=0 code=31
@@ -7,7 +7,7 @@ mace-driver trim step at the DAC's major carry
 rsp vcm_src inp 50
 rsn vcm_src inn 50
 
-xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl 0 mace_driver
+xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p comp vdd vddl 0 mace_driver
 
 .control
 set num_threads=1
@@ -17,14 +17,34 @@ set num_threads=1
 op
 let vd = v(outp)-v(outn)
 set below = "$&vd"
+let vl = v(vddl)
+set logic_high = "$&vl"
+
+* tracking rounding current into trimn and then into trimp, at code 31
+alter vlround_n dc = $logic_high
+alter vlhalf_n dc = $logic_high
+op
+let vd = v(outp)-v(outn)
+set track_n = "$&vd"
+alter vlround_n dc = 0
+alter vlhalf_n dc = 0
+alter vlround_p dc = $logic_high
+alter vlhalf_p dc = $logic_high
+op
+let vd = v(outp)-v(outn)
+set track_p = "$&vd"
+alter vlround_p dc = 0
+alter vlhalf_p dc = 0
+
 alterparam code = 32
 reset
 op
 let vd = v(outp)-v(outn)
 set above = "$&vd"
 
-* step at the driver input, gain 2
+* step at the driver input, gain 2, and the tracking deadband in carry steps
 let step_mv = abs(($above)-($below))/2*1e3
-print step_mv
+let deadband_steps = abs(($track_n)-($track_p))/abs(($above)-($below))
+print step_mv deadband_steps
 .endc
 .end

@@ -19,7 +19,7 @@ xmp_ref pref vbp vdd vdd sg13_hv_pmos w=12u l=1u ; replica of the PMOS unit sour
 * Trim DAC reference
 xmn_d_src nsink_d vbn vss vss sg13_hv_nmos w=4u l=1u ; NMOS unit, sinks 10 uA
 xmn_d_cas vbdac vbnc nsink_d vss sg13_hv_nmos w=4u l=0.5u ; NMOS unit cascode
-xmp_dac vbdac vbdac vdd vdd sg13_hv_pmos w=2u l=20u m=56 ; 56 trim DAC units, 0.18 uA each, keeps the step at the major carry under 0.5 mV hot
+xmp_dac vbdac vbdac vdd vdd sg13_hv_pmos w=2u l=27u m=75 ; 75 trim DAC units, 0.133 uA each, keeps the step under 0.5 mV at gain 1; long as the units for their Vov
 
 * Wire capacitance
 cw_nref nref vss 2f

@@ -27,8 +27,10 @@ vrst rst_src 0 pwl(0 0 6.25u 0 6.252u {vddl})
 rrst rst_src rst_n 100
 
 * logic and driver
-xlogic clk rst_n comp trim5 trim4 trim3 trim2 trim1 trim0 cal eq_l strobe done saturated vddl 0 cal_logic
-xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq_l strobe comp vdd vddl 0 mace_driver
+xlogic clk rst_n comp low low low low low low low low trim5 trim4 trim3 trim2 trim1 trim0 cal eq_l strobe done saturated busy
++ round_n round_p half_n half_p vddl 0 cal_logic
+vlow low 0 0
+xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq_l strobe round_n round_p half_n half_p comp vdd vddl 0 mace_driver
 cadc_p outp 0 2p
 cadc_n outn 0 2p
 

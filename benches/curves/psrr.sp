@@ -7,7 +7,7 @@ mace-driver differential PSRR against frequency
 rsp vcm_src inp 50
 rsn vcm_src inn 50
 
-xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe comp vdd vddl 0 mace_driver
+xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p comp vdd vddl 0 mace_driver
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 Trim DAC unit bench
 
-.param period=250n code=0 round_on=0
+.param period=250n code=0 rn=0 rp=0 hn=0 hp=0
 
 * Supply and reference
 vsupply vdd_source 0 dc {vdd}
@@ -9,7 +9,7 @@ iref vdd iref dc 10u
 rref_shunt vdd iref 10meg
 
 xbias iref vbp vbpc vbdac vdd 0 bias
-xdac d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b round roundb trimp trimn vbdac vdd 0 trim_dac
+xdac d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b rn rnb rp rpb hn hnb hp hpb trimp trimn vbdac vdd 0 trim_dac
 
 * OTA first-stage nodes held at 0.8 V
 vtrimp trimp 0 0.8
@@ -43,11 +43,23 @@ rd3b d3b_source d3b 500
 rd4b d4b_source d4b 500
 rd5b d5b_source d5b 500
 
-* Rounding unit, set by the parameter round_on
-vround round_source 0 dc {vdd*round_on}
-vroundb roundb_source 0 dc {vdd*(1-round_on)}
-rround round_source round 500
-rroundb roundb_source roundb 500
+* Rounding element, set by the parameters rn, rp, hn and hp
+vrn rn_source 0 dc {vdd*rn}
+vrnb rnb_source 0 dc {vdd*(1-rn)}
+vrp rp_source 0 dc {vdd*rp}
+vrpb rpb_source 0 dc {vdd*(1-rp)}
+vhn hn_source 0 dc {vdd*hn}
+vhnb hnb_source 0 dc {vdd*(1-hn)}
+vhp hp_source 0 dc {vdd*hp}
+vhpb hpb_source 0 dc {vdd*(1-hp)}
+rrn rn_source rn 500
+rrnb rnb_source rnb 500
+rrp rp_source rp 500
+rrpb rpb_source rpb 500
+rhn hn_source hn 500
+rhnb hnb_source hnb 500
+rhp hp_source hp 500
+rhpb hpb_source hpb 500
 
 .control
 set num_threads=1
@@ -66,18 +78,33 @@ dowhile index lt 64
   let index = index + 1
 end
 
-* Assert the rounding unit at code 31
+* Steer the rounding element at code 31
+* Each current is the change at its node against the element dumped.
 alterparam code = 31
 reset
 op
-let itrimn_round_low = i(vtrimn)
-set round_low = $&itrimn_round_low
-alterparam round_on = 1
+set trimn_dumped = $&i(vtrimn)
+set trimp_dumped = $&i(vtrimp)
+alterparam rn = 1
 reset
 op
-let round_ua = (i(vtrimn) - $round_low) * 1e6
+let round_ua = (i(vtrimn) - $trimn_dumped) * 1e6
 set round_value = $&round_ua
-alterparam round_on = 0
+alterparam hn = 1
+reset
+op
+let track_n_ua = (i(vtrimn) - $trimn_dumped) * 1e6
+set track_n_value = $&track_n_ua
+alterparam rn = 0
+alterparam hn = 0
+alterparam rp = 1
+alterparam hp = 1
+reset
+op
+let track_p_ua = (i(vtrimp) - $trimp_dumped) * 1e6
+set track_p_value = $&track_p_ua
+alterparam rp = 0
+alterparam hp = 0
 alterparam code = 0
 reset
 
@@ -115,6 +142,10 @@ echo "dnl_31_32_lsb = $&dnl_31_32_lsb"
 echo "dnl_15_16_lsb = $&dnl_15_16_lsb"
 echo "inl_max_lsb = $&inl_max_lsb"
 echo "round_ua = $round_value"
+echo "track_n_ua = $track_n_value"
+echo "track_p_ua = $track_p_value"
+let track_units = $track_n_value / iu_ua
+echo "track_units = $&track_units"
 
 * Sweep the output node at code 0, where all 63 units flow into trimn
 dc vtrimn 0.3 2.0 0.1

@@ -1,0 +1,304 @@
+#!/usr/bin/env python3
+"""Background recalibration of mace-driver from a displaced code, on transistors."""
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from model import ngspice  # noqa: E402
+
+ROOT = ngspice.ROOT
+WINDOWS = 6
+START_DISPLACEMENT = 2
+GAIN = 2.0
+RELEASE = 3.25e-6
+TRACK_DELAY = 0.5e-6
+WINDOW_PERIOD = 20.5e-6
+FINAL_FROM = 1.0e-6
+FINAL_TO = 1.5e-6
+RAW_FILE = "track.raw"
+BITS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
+
+SEARCH_DECK = """\
+.param ripple=0 code=32
+
+* input at vocm through 50 ohm
+rsp vcm_src inp 50
+rsn vcm_src inn 50
+
+xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p
++ comp vdd vddl 0 mace_driver
+
+.control
+set num_threads=1
+
+* search the corner's own code, MSB first, keeping a bit while the output stays positive
+set found = 0
+foreach weight 32 16 8 4 2 1
+  let trial = $found+$weight
+{set_trial}
+  op
+  let vd = v(outp)-v(outn)
+  if vd gt 0
+    set found = "$&trial"
+  end
+end
+
+* round to the nearer of the two codes around the crossing
+let trial = $found
+{set_trial}
+op
+let vd = v(outp)-v(outn)
+set below = "$&vd"
+set above = "$&vd"
+if $found lt 63
+  let trial = $found+1
+{set_trial}
+  op
+  let vd = v(outp)-v(outn)
+  set above = "$&vd"
+end
+let own_code = $found+(abs($above) lt abs($below))
+print own_code
+.endc
+"""
+
+TRACK_DECK = """\
+.param vocm_drop={vocm_drop}
+
+* supplies and reference ramp in 1 us
+vsup vdd_src 0 pwl(0 0 1u {vdd})
+rsup vdd_src vdd 1
+vsupl vddl_src 0 pwl(0 0 1u {vddl})
+rsupl vddl_src vddl 1
+iref vdd iref pwl(0 0 1u 10u)
+rref vdd iref 10meg
+
+* vocm from the ADC through 1 kOhm, dropped to 0 V at vocm_drop in the review case
+vcm vcm_src 0 pwl(0 0 1u 1.2 {{vocm_drop}} 1.2 {{vocm_drop+10n}} 0)
+rcm vcm_src vocm 1k
+
+* input at vocm through 50 ohm
+rsp vcm_src inp 50
+rsn vcm_src inn 50
+
+* 1 MHz clock, reset release off the clock edges, a stored code loaded at release
+vclk clk_src 0 pulse(0 {vddl} 0 2n 2n 498n 1u)
+rclk clk_src clk 100
+vrst rst_src 0 pwl(0 0 {release} 0 {release_end} {vddl})
+rrst rst_src rst_n 100
+vload load 0 {vddl}
+{code_sources}
+
+* track request, raised {track_delay_us} us after busy falls while done is high
+abridge [%vd(busy 0) %vd(done 0)] [dbusy ddone] track_in
+.model track_in adc_bridge in_low={vddl_half} in_high={vddl_half}
+atrack [~dbusy ddone] dtrack track_gate
+.model track_gate d_and rise_delay={track_delay} fall_delay=10n
+aout [dtrack] [%vd(track_src 0)] track_out
+.model track_out dac_bridge out_low=0 out_high={vddl} t_rise=2n t_fall=2n
+rtrack track_src track 100
+
+* logic and driver
+xlogic clk rst_n comp track load code5 code4 code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0
++ cal eq_l strobe done saturated busy round_n round_p half_n half_p vddl 0 cal_logic
+xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq_l strobe round_n round_p half_n half_p
++ comp vdd vddl 0 mace_driver
+cadc_p outp 0 2p
+cadc_n outn 0 2p
+
+.options method=gear maxord=2
+.control
+set num_threads=1
+save outp outn busy done trim5 trim4 trim3 trim2 trim1 trim0
+tran 5n {stop} 0 20n
+echo "progress: transient done"
+set filetype=ascii
+write {raw} v(outp) v(outn) v(busy) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.endc
+"""
+
+
+class TrackError(Exception):
+    pass
+
+
+def corner_value(name):
+    try:
+        return float(os.environ[f"SIGNOFF_{name}"])
+    except (KeyError, ValueError):
+        raise TrackError(f"SIGNOFF_{name} is not set to a number") from None
+
+
+def trial_lines(vddl):
+    """Control lines that set the fixture's logic sources from the vector trial."""
+    lines = []
+    for bit in range(6):
+        lines += [f"  let level = {vddl:g}*(floor(trial/{2**bit})-2*floor(trial/{2**(bit + 1)}))",
+                  '  set level = "$&level"',
+                  f"  alter vlogic{bit} dc = $level"]
+    return "\n".join(lines)
+
+
+def read_own_code(log):
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "own_code" and words[1] == "=":
+            try:
+                value = float(words[2])
+            except ValueError:
+                break
+            if value == int(value) and 0 <= value <= 63:
+                return int(value)
+            break
+    raise TrackError("the search printed no own_code between 0 and 63")
+
+
+def edges(time, level, threshold):
+    """Rising and falling crossing times of a logic waveform, interpolated."""
+    high = level > threshold
+    rising, falling = [], []
+    for k in np.nonzero(high[1:] != high[:-1])[0]:
+        t0, t1 = time[k], time[k + 1]
+        v0, v1 = level[k], level[k + 1]
+        at = t0 + (threshold - v0) / (v1 - v0) * (t1 - t0)
+        (rising if high[k + 1] else falling).append(at)
+    return np.array(rising), np.array(falling)
+
+
+def code_at(time, bits, threshold, at):
+    """The trim code that the six logic lines hold at a time."""
+    code = 0
+    for level in bits:
+        code = 2 * code + int(np.interp(at, time, level) > threshold)
+    return code
+
+
+def windows(time, busy, threshold, count=WINDOWS):
+    """(start, end) of the first count busy pulses, each of which must end."""
+    rising, falling = edges(time, busy, threshold)
+    pairs = []
+    for start in rising:
+        later = falling[falling > start]
+        if len(later) == 0:
+            break
+        pairs.append((start, later[0]))
+    if len(pairs) < count:
+        raise TrackError(f"{len(pairs)} tracking windows ended in the run, {count} needed")
+    return pairs[:count]
+
+
+def figures(time, vd, busy, bits, threshold, own_code):
+    """Tracking figures of one run: codes, settling, final offset."""
+    pairs = windows(time, busy, threshold)
+    rising, _ = edges(time, busy, threshold)
+    start_code = code_at(time, bits, threshold, pairs[0][0] - 0.1e-6)
+    codes = [start_code]
+    settle = []
+    finals = []
+    for index, (_, end) in enumerate(pairs):
+        codes.append(code_at(time, bits, threshold, end))
+
+        # final value before anything else starts
+        upto = end + FINAL_TO
+        if upto > time[-1]:
+            raise TrackError(f"the run ends {(upto - time[-1]) * 1e6:.2f} us before window {index + 1} settles")
+        if np.any((rising > end) & (rising < upto)):
+            raise TrackError(f"window {index + 2} starts before window {index + 1} settles")
+        span = (time >= end + FINAL_FROM) & (time <= upto)
+        if np.count_nonzero(span) < 2:
+            raise TrackError(f"too few points after window {index + 1}")
+        final = float(np.mean(vd[span]))
+        finals.append(final)
+        settle.append(abs(np.interp(end, time, vd) - final))
+
+    changes = [k for k in range(1, WINDOWS + 1) if codes[k] != codes[k - 1]]
+    return {
+        "own_code": own_code,
+        "start_code": start_code,
+        "final_code": codes[-1],
+        "code_distance": abs(codes[-1] - own_code),
+        "offset_mv": abs(finals[-1]) / GAIN * 1e3,
+        "settled_window": max(changes, default=0),
+        "late_changes": sum(1 for k in changes if k > 4),
+        "settle_mv": max(settle) / GAIN * 1e3,
+        "codes": codes[1:],
+    }
+
+
+def read_run(path):
+    table = ngspice.read_raw(path)
+    try:
+        time = table["time"]
+        vd = table["v(outp)"] - table["v(outn)"]
+        busy = table["v(busy)"]
+        bits = [table[f"v({name})"] for name in BITS]
+    except KeyError as missing:
+        raise TrackError(f"{path} has no vector {missing.args[0]}") from None
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise TrackError(f"{path}: the time vector must rise")
+    return time, vd, busy, bits
+
+
+def simulate(vocm_drop):
+    header, netlist, folder = ngspice.environment()
+    vdd = corner_value("VDD")
+    vddl = corner_value("VDDL")
+
+    # find the corner's own code by operating points
+    search = "\n".join([ngspice.deck_head("mace-driver own trim code", header, netlist),
+                        SEARCH_DECK.format(set_trial=trial_lines(vddl))])
+    own_code = read_own_code(ngspice.run(search, folder, "track_search"))
+    start = min(own_code + START_DISPLACEMENT, 63)
+    print(f"track: own code {own_code}, loading {start}", flush=True)
+
+    # load the displaced code and run the windows
+    logic = (ROOT / "benches" / "cal_logic.inc").read_text().replace("$ROOT", str(ROOT))
+    code_sources = "\n".join(f"vcode{bit} code{bit} 0 {vddl * ((start >> bit) & 1):g}" for bit in range(6))
+    stop = RELEASE + 4e-6 + WINDOWS * WINDOW_PERIOD + FINAL_TO + 1e-6
+    head = "\n".join(["mace-driver tracking windows", f".include {header}", f".include {netlist}",
+                      f".include {ngspice.pdk_root() / ngspice.STANDARD_CELLS}", ngspice.analog_top(), logic])
+    deck = TRACK_DECK.format(vdd=vdd, vddl=vddl, vddl_half=vddl / 2, vocm_drop=vocm_drop,
+                             release=RELEASE, release_end=RELEASE + 2e-9, code_sources=code_sources,
+                             track_delay=TRACK_DELAY, track_delay_us=f"{TRACK_DELAY * 1e6:g}",
+                             stop=stop, raw=RAW_FILE)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / RAW_FILE).unlink(missing_ok=True)
+    ngspice.run(head + "\n" + deck, folder, "track")
+    return own_code, vddl, folder / RAW_FILE
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--raw", help="read an earlier run's raw file instead of simulating")
+    parser.add_argument("--own-code", type=int, help="the corner's own code, with --raw")
+    parser.add_argument("--vddl", type=float, help="the logic supply, with --raw")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.raw:
+            if args.own_code is None or args.vddl is None:
+                raise TrackError("--raw needs --own-code and --vddl")
+            own_code, vddl, raw = args.own_code, args.vddl, args.raw
+        else:
+            vocm_drop = float(os.environ.get("SIGNOFF_VOCM_DROP", "1"))
+            own_code, vddl, raw = simulate(vocm_drop)
+        time, vd, busy, bits = read_run(raw)
+        result = figures(time, vd, busy, bits, vddl / 2, own_code)
+    except (TrackError, ngspice.SimulationError) as error:
+        print(f"track: {error}", file=sys.stderr)
+        return 1
+
+    print("track: codes after each window " + " ".join(map(str, result.pop("codes"))), flush=True)
+    for name, value in result.items():
+        print(f"{name} = {value:.6f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
