@@ -48,7 +48,7 @@ SIGNOFF := signoff
 gmid:
 	python3 scripts/gmid_table.py --plot doc/plots/gmid.png
 
-driver: rtl
+driver: deps rtl layout
 	$(SIGNOFF) sim signoff/mace_driver.toml driver --corner typical --samples 0
 
 # Tests and sign-off

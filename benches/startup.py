@@ -10,29 +10,38 @@ from wrdata import DataError as StartupError
 from wrdata import in_run_folder, read_table
 
 
-def startup_time(time, error, ramp_end, release, band):
-    """Time from ramp_end to the last entry into |error| <= band before release.
+def startup_time(time, error, ramp_end, release, band, settle_span):
+    """Start-up time and the settled common-mode error.
 
-    Returns None when the error is outside the band at release.
+    The settled error is the mean over settle_span before release, and start-up runs from
+    ramp_end to the last entry into band around it. A waveform that still moves by more than
+    band over settle_span has not settled, and raises StartupError.
     """
-    if not time[0] <= ramp_end < release <= time[-1]:
-        raise StartupError("the record does not span the ramp end and the release")
+    if not time[0] <= ramp_end < release - settle_span < release <= time[-1]:
+        raise StartupError("the record does not span the ramp end, the settling span and the release")
     window = (time >= ramp_end) & (time <= release)
     if not np.any(window):
         raise StartupError("no sample between the ramp end and the release")
-    at_release = np.interp(release, time, error)
-    if abs(at_release) > band:
-        return None
-    outside = np.nonzero(window & (np.abs(error) > band))[0]
-    if len(outside) == 0:
-        return 0.0
 
-    # interpolate the entry between the last sample outside and the next one
+    # settled error over the span before release
+    span = (time >= release - settle_span) & (time <= release)
+    if np.count_nonzero(span) < 2:
+        raise StartupError("too few samples in the settling span")
+    settled = float(np.mean(error[span]))
+    if np.ptp(error[span]) > band:
+        raise StartupError(f"the output common mode still moves by {np.ptp(error[span]) * 1e3:.1f} mV "
+                           f"in the {settle_span * 1e6:g} us before release")
+
+    # last entry into the band around it
+    deviation = np.abs(error - settled)
+    outside = np.nonzero(window & (deviation > band))[0]
+    if len(outside) == 0:
+        return 0.0, settled
     k = outside[-1]
     t0, t1 = time[k], time[k + 1]
-    e0, e1 = abs(error[k]), abs(error[k + 1])
+    e0, e1 = deviation[k], deviation[k + 1]
     entry = t0 + (e0 - band) / (e0 - e1) * (t1 - t0) if e0 != e1 else t1
-    return max(entry, ramp_end) - ramp_end
+    return max(entry, ramp_end) - ramp_end, settled
 
 
 def main(argv=None):
@@ -41,20 +50,18 @@ def main(argv=None):
     parser.add_argument("--ramp-end", type=float, default=1e-6)
     parser.add_argument("--release", type=float, default=6.25e-6)
     parser.add_argument("--band", type=float, default=0.01)
+    parser.add_argument("--settle-span", type=float, default=1e-6)
     args = parser.parse_args(argv)
 
     try:
         data = read_table(in_run_folder(args.file), 2, 2)
         time, error = data[:, 0], data[:, 1]
-        result = startup_time(time, error, args.ramp_end, args.release, args.band)
+        startup, settled = startup_time(time, error, args.ramp_end, args.release, args.band, args.settle_span)
     except StartupError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-    if result is None:
-        print(f"startup: the output common mode is outside {args.band * 1e3:g} mV of vocm at release",
-              file=sys.stderr)
-        return 0
-    print(f"startup_us = {result * 1e6:.4f}")
+    print(f"startup_us = {startup * 1e6:.4f}")
+    print(f"cm_error_mv = {abs(settled) * 1e3:.4f}")
     return 0
 
 

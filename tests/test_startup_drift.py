@@ -49,13 +49,33 @@ def test_inside_from_the_start(tmp_path):
     assert values["startup_us"] == 0
 
 
-def test_outside_at_release_gives_no_figure(tmp_path):
-    time = np.linspace(0, 8e-6, 801)
-    error = np.where(time < 6e-6, 0.001, 0.02)
-    result = run("startup.py", "--file", write_error(tmp_path / "cm.txt", time, error))
-    assert result.returncode == 0
+def test_static_error_beyond_the_band(tmp_path):
+    # settles at +15 mV from 2 us, so the band is taken around 15 mV and the entry is 1 us
+    time = np.linspace(0, 8e-6, 8001)
+    error = np.where(time < 2e-6, -0.3, 0.015)
+    values = figures(run("startup.py", "--file", write_error(tmp_path / "cm.txt", time, error)).stdout)
+    assert values["startup_us"] == pytest.approx(1.0, abs=0.005)
+    assert values["cm_error_mv"] == pytest.approx(15.0, rel=1e-6)
+    values = figures(run("startup.py", "--file", write_error(tmp_path / "cm.txt", time, -error)).stdout)
+    assert values["cm_error_mv"] == pytest.approx(15.0, rel=1e-6)
+
+
+def test_late_entry(tmp_path):
+    # -11 mV of static error, reached only at 5.2 us: the entry is 4.2 us after the ramp end
+    time = np.linspace(0, 8e-6, 8001)
+    error = np.where(time < 5.2e-6, 0.2, -0.011)
+    values = figures(run("startup.py", "--file", write_error(tmp_path / "cm.txt", time, error)).stdout)
+    assert values["startup_us"] == pytest.approx(4.2, abs=0.005)
+    assert values["cm_error_mv"] == pytest.approx(11.0, rel=1e-6)
+
+
+def test_never_settles_fails(tmp_path):
+    # a ramp of 20 mV/us still moves by 20 mV in the last microsecond before release
+    time = np.linspace(0, 8e-6, 8001)
+    result = run("startup.py", "--file", write_error(tmp_path / "cm.txt", time, 0.02e6 * time))
+    assert result.returncode != 0
     assert "startup_us" not in result.stdout
-    assert "outside" in result.stderr
+    assert "still moves" in result.stderr
 
 
 def test_startup_missing_and_garbled_fail(tmp_path):
