@@ -4,7 +4,7 @@ BUILD := build
 IVERILOG := iverilog
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: all deps rtl logic flow clean-logic layout gmid driver crossings curves model-plots test signoff pytest review-r3 review-r5 clean
+.PHONY: all deps rtl logic flow clean-logic layout gmid driver crossings curves model-plots test signoff pytest review-r3 review-r5 review-b5 clean
 
 all: rtl layout
 
@@ -73,6 +73,9 @@ review-r3: rtl
 
 review-r5: rtl
 	python3 scripts/review_cases.py r5
+
+review-b5: rtl layout
+	python3 scripts/review_cases.py b5
 
 # Datasheet curves and the model's plots, at typical
 curves: rtl layout

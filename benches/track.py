@@ -18,7 +18,9 @@ START_DISPLACEMENT = 2
 GAIN = 2.0
 RELEASE = 3.25e-6
 TRACK_DELAY = 0.5e-6
-WINDOW_PERIOD = 20.5e-6
+FIRST_WINDOW = 9e-6
+WINDOW_PERIOD = 21e-6
+BUSY_CYCLES = 18
 FINAL_FROM = 1.0e-6
 FINAL_TO = 1.5e-6
 RAW_FILE = "track.raw"
@@ -260,7 +262,9 @@ def simulate(vocm_drop):
     # load the displaced code and run the windows
     logic = (ROOT / "benches" / "cal_logic.inc").read_text().replace("$ROOT", str(ROOT))
     code_sources = "\n".join(f"vcode{bit} code{bit} 0 {vddl * ((start >> bit) & 1):g}" for bit in range(6))
-    stop = RELEASE + 4e-6 + WINDOWS * WINDOW_PERIOD + FINAL_TO + 1e-6
+    # The load takes three clock edges after release, and each track request two more to pass
+    # the synchroniser, so windows open at 9 us and every 21 us after.
+    stop = FIRST_WINDOW + (WINDOWS - 1) * WINDOW_PERIOD + BUSY_CYCLES * 1e-6 + FINAL_TO + 1e-6
     head = "\n".join(["mace-driver tracking windows", f".include {header}", f".include {netlist}",
                       f".include {ngspice.pdk_root() / ngspice.STANDARD_CELLS}", ngspice.analog_top(), logic])
     deck = TRACK_DECK.format(vdd=vdd, vddl=vddl, vddl_half=vddl / 2, vocm_drop=vocm_drop,

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Driver-bench runs of the design review's cases."""
+"""Driver and track bench runs of the design review's cases."""
 
 import argparse
 import os
@@ -10,15 +10,19 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/mace_driver.toml"
 
-# cases: name, corner, parameters, what is expected
+# cases: name, bench, corner, parameters, what is expected
 CASES = {
     "r3": [
         # 15.75 codes of offset rail the MSB decision and leave a quarter step on the next bit
-        ("r3_rail_then_quarter", "slow_cold", {"offset_ua": "{offset}"}, "code near 16, offset_mv under 1"),
+        ("r3_rail_then_quarter", "driver", "slow_cold", {"offset_ua": "{offset}"}, "code near 16, offset_mv under 1"),
     ],
     "r5": [
-        ("r5_vocm_absent", "typical", {"vocm_delay": "1"}, "saturated_flag = 1"),
-        ("r5_vocm_at_30us", "typical", {"vocm_delay": "29u"}, "recorded"),
+        ("r5_vocm_absent", "driver", "typical", {"vocm_delay": "1"}, "saturated_flag = 1"),
+        ("r5_vocm_at_30us", "driver", "typical", {"vocm_delay": "29u"}, "recorded"),
+    ],
+    "b5": [
+        # vocm falls to 0 V after the code is loaded and before the first window opens
+        ("b5_vocm_absent_in_windows", "track", "typical", {"vocm_drop": "7.5e-6"}, "recorded"),
     ],
 }
 
@@ -55,10 +59,11 @@ def main():
         offset = 15.75 * 2 * unit
         print(f"review: slow_cold Iu = {unit:.4f} uA, offset current {offset:.3f} uA", flush=True)
 
-    for name, corner, parameters, expected in CASES[args.case]:
+    for name, bench, corner, parameters, expected in CASES[args.case]:
         values = {key: value.format(offset=offset) for key, value in parameters.items()}
-        figures, line = run_bench("driver", name, corner, values)
-        keep = ("code", "offset_mv", "saturated_flag", "done_flag", "startup_us", "gain")
+        figures, line = run_bench(bench, name, corner, values)
+        keep = ("code", "offset_mv", "saturated_flag", "done_flag", "startup_us", "gain",
+                "own_code", "start_code", "final_code")
         summary = ", ".join(f"{key} = {figures[key]}" for key in keep if key in figures)
         print(f"review: {name} at {corner} with {values}: {summary or line} (expected {expected})", flush=True)
 
