@@ -5,20 +5,28 @@
 // The first node of each d_cosim port list is the vector's MSB, so the bits
 // below read in the order of the nodes in benches/cal_logic.inc.
 module cal_sar_cosim (
-    input  logic [2:0]  inputs,   // clk rst_n comp
-    output logic [10:0] outputs   // trim[5:0] cal eq strobe done saturated
+    input  logic [10:0] inputs,   // clk rst_n comp track load code_in[5:0]
+    output logic [15:0] outputs   // trim[5:0] cal eq strobe done saturated busy round_n round_p half_n half_p
 );
 
     cal_sar logic_core (
-        .clk      (inputs[2]),
-        .rst_n    (inputs[1]),
-        .comp     (inputs[0]),
-        .trim     (outputs[10:5]),
-        .cal      (outputs[4]),
-        .eq       (outputs[3]),
-        .strobe   (outputs[2]),
-        .done     (outputs[1]),
-        .saturated(outputs[0])
+        .clk      (inputs[10]),
+        .rst_n    (inputs[9]),
+        .comp     (inputs[8]),
+        .track    (inputs[7]),
+        .load     (inputs[6]),
+        .code_in  (inputs[5:0]),
+        .trim     (outputs[15:10]),
+        .cal      (outputs[9]),
+        .eq       (outputs[8]),
+        .strobe   (outputs[7]),
+        .done     (outputs[6]),
+        .saturated(outputs[5]),
+        .busy     (outputs[4]),
+        .round_n  (outputs[3]),
+        .round_p  (outputs[2]),
+        .half_n   (outputs[1]),
+        .half_p   (outputs[0])
     );
 
 endmodule

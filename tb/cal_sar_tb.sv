@@ -1,26 +1,44 @@
-// Calibration search testbench
+// Calibration search and tracking testbench
 
 `timescale 1ns / 1ps
 
 module cal_sar_tb;
 
     localparam time HALF_PERIOD = 500ns;
+    localparam time PERIOD = 2 * HALF_PERIOD;
     localparam int DONE_EDGES = 51;
+    localparam int LOAD_EDGES = 3;
+    localparam int SEARCH_CAL_CYCLES = 48;
+    localparam int WINDOW_CAL_CYCLES = 16;
+    localparam int SETTLE_CYCLES = 2;
+    localparam int ROUNDING_CENTI = 75;
     localparam int OFFSET_MODEL = 0;
     localparam int ALWAYS_HIGH = 1;
     localparam int ALWAYS_LOW = 2;
     localparam int ROUNDED = 3;
+    localparam int TRACK_NONE = 0;
+    localparam int TRACK_PULSE = 1;
+    localparam int TRACK_HELD = 2;
+    localparam int TRACK_TOGGLED = 3;
     localparam time TIME_LIMIT = 50ms;
 
     logic       clk = 1'b1;
     logic       rst_n = 1'b1;
     logic       comp;
+    logic       track = 1'b0;
+    logic       load = 1'b0;
+    logic [5:0] code_in = 6'd0;
     logic [5:0] trim;
     logic       cal;
     logic       eq;
     logic       strobe;
     logic       done;
     logic       saturated;
+    logic       busy;
+    logic       round_n;
+    logic       round_p;
+    logic       half_n;
+    logic       half_p;
 
     int  comparator = OFFSET_MODEL;
     int  target = 0;
@@ -38,6 +56,28 @@ module cal_sar_tb;
     logic [5:0] kept;
     int  rail_steps[3] = '{1, 4, 12};
 
+    time  cal_rise = 0;
+    time  cal_fall = 0;
+    time  busy_rise = 0;
+    time  trim_change = 0;
+    time  track_raised = 0;
+    int   cal_rises = 0;
+    int   busy_rises = 0;
+    bit   cal_in_window = 1'b0;
+    bit   toggle_track = 1'b0;
+    logic [5:0] window_code;
+    logic [3:0] lines_expected;
+    int   window_decisions = 0;
+    logic decisions[2];
+    int   model_code = 0;
+    int   model_kept = 0;
+    int   searches = 0;
+    int   windows = 0;
+    int   loads = 0;
+    int   line_checks = 0;
+    int   busy_checks = 0;
+    int   codes[];
+
     cal_sar dut (.*);
 
     always #HALF_PERIOD clk = ~clk;
@@ -46,12 +86,16 @@ module cal_sar_tb;
     // The residual crosses zero between target and target + 1, so the search
     // must end exactly on the target code.
     // ROUNDED places the zero crossing at position_centi hundredths of a step and adds
-    // the half step of the analog rounding unit, so the search ends on the nearest code.
+    // the rounding element as the logic drives it. One unit moves the residual by half
+    // a step, so the search ends on the nearest code and a tracking decision sees the
+    // residual shifted by 0.75 of a step.
     always_comb begin
         case (comparator)
             ALWAYS_HIGH: comp = 1'b1;
             ALWAYS_LOW:  comp = 1'b0;
-            ROUNDED:     comp = (position_centi + 50 - 100 * int'(trim) > 0);
+            ROUNDED:     comp = (position_centi - 100 * int'(trim)
+                                 + 50 * (int'(round_n) - int'(round_p))
+                                 + 25 * (int'(half_n) - int'(half_p)) > 0);
             default:     comp = (int'(trim) <= target);
         endcase
     end
@@ -59,14 +103,18 @@ module cal_sar_tb;
     // Count edges since reset release
     always @(posedge clk) if (rst_n) edges_since_release++;
 
-    // Check the trial code of every bit
+    // Check the trial code of every bit, and the held code of a window
     always @(posedge eq) if (rst_n) begin
         eq_pulses++;
         eq_start = $time;
-        if (trim != (kept | (6'b1 << bit_under_test))) begin
+        if (!done && trim != (kept | (6'b1 << bit_under_test))) begin
             trial_errors++;
             $display("  trial code %06b at bit %0d, expected %06b", trim, bit_under_test,
                      kept | (6'b1 << bit_under_test));
+        end
+        if (done && trim !== window_code) begin
+            trial_errors++;
+            $display("  window code %06b, expected %06b", trim, window_code);
         end
     end
 
@@ -92,8 +140,82 @@ module cal_sar_tb;
             trial_errors++;
             $display("  strobe lasted %0t", $time - strobe_start);
         end
-        if (comp) kept[bit_under_test] = 1'b1;
-        bit_under_test--;
+        if (!done) begin
+            if (comp) kept[bit_under_test] = 1'b1;
+            bit_under_test--;
+        end else begin
+            if (window_decisions < 2) decisions[window_decisions] = comp;
+            window_decisions++;
+        end
+    end
+
+    // Time cal and busy
+    always @(posedge cal) if (rst_n) begin
+        cal_rise = $time;
+        cal_rises++;
+        cal_in_window = done;
+    end
+
+    always @(negedge cal) if (rst_n) begin
+        cal_fall = $time;
+        check($sformatf("cal lasted %0t", $time - cal_rise),
+              $time - cal_rise == (cal_in_window ? WINDOW_CAL_CYCLES : SEARCH_CAL_CYCLES) * PERIOD);
+    end
+
+    always @(posedge busy) if (rst_n) begin
+        busy_rise = $time;
+        busy_rises++;
+        #1ps check("busy rises with cal", cal === 1'b1 && cal_rise == busy_rise);
+    end
+
+    always @(negedge busy) if (rst_n) begin
+        busy_checks++;
+        check($sformatf("busy lasted %0t", $time - busy_rise),
+              $time - busy_rise == ((cal_in_window ? WINDOW_CAL_CYCLES : SEARCH_CAL_CYCLES)
+                                    + SETTLE_CYCLES) * PERIOD);
+        check($sformatf("busy fell %0t after cal", $time - cal_fall),
+              $time - cal_fall == SETTLE_CYCLES * PERIOD);
+    end
+
+    // Check the rounding lines in every cycle
+    // The order is round_n, round_p, half_n, half_p.
+    always @(negedge clk) if (watching) begin
+        if (cal !== 1'b1)
+            lines_expected = 4'b0000;
+        else if (!cal_in_window)
+            lines_expected = 4'b1000;
+        else if ($time - cal_rise < 8 * PERIOD)
+            lines_expected = 4'b1010;
+        else
+            lines_expected = 4'b0101;
+        line_checks++;
+        check($sformatf("rounding lines %b at %0t, expected %b", {round_n, round_p, half_n, half_p},
+                        $time, lines_expected),
+              {round_n, round_p, half_n, half_p} === lines_expected);
+    end
+
+    always @(round_n, round_p, half_n, half_p) begin
+        #1ps;
+        if (watching)
+            check($sformatf("an _n line with its _p line at %0t", $time),
+                  (round_n & round_p) !== 1'b1 && (half_n & half_p) !== 1'b1);
+    end
+
+    // Keep the code still through a window
+    always @(trim) begin
+        trim_change = $time;
+        #1ps;
+        if (watching && rst_n)
+            check($sformatf("trim moved to %0d at %0t during a window", trim, $time),
+                  !(cal === 1'b1 && done === 1'b1));
+    end
+
+    // Toggle track on request
+    // The flag is read after the delay, so clearing it at a clock edge stops the
+    // toggle of that cycle too.
+    always @(posedge clk) begin
+        #(HALF_PERIOD / 2 + 50ns);
+        if (toggle_track) track = ~track;
     end
 
     // Watch for unknown outputs
@@ -101,12 +223,15 @@ module cal_sar_tb;
     // settle, so an output that never leaves x after reset is counted too. Icarus 13
     // gives $isunknown of a concatenation as 1, so the XOR reduction is compared
     // with x instead.
-    always @(clk, trim, cal, eq, strobe, done, saturated) begin
+    always @(clk, trim, cal, eq, strobe, done, saturated, busy, round_n, round_p, half_n, half_p) begin
         #1ps;
-        if (watching && (^{trim, cal, eq, strobe, done, saturated} === 1'bx)) begin
+        if (watching && (^{trim, cal, eq, strobe, done, saturated, busy,
+                           round_n, round_p, half_n, half_p} === 1'bx)) begin
             unknown_outputs++;
             $display("  unknown output at %0t: trim=%b cal=%b eq=%b strobe=%b done=%b saturated=%b",
                      $time, trim, cal, eq, strobe, done, saturated);
+            $display("    busy=%b round_n=%b round_p=%b half_n=%b half_p=%b",
+                     busy, round_n, round_p, half_n, half_p);
         end
     end
 
@@ -117,11 +242,15 @@ module cal_sar_tb;
     end
 
     task automatic check(input string what, input logic condition);
-        if (!condition) begin
+        if (condition !== 1'b1) begin
             failures++;
             $display("  FAIL %s", what);
         end
     endtask
+
+    function automatic logic at_rail(input int code);
+        return code == 0 || code == 63;
+    endfunction
 
     task automatic expect_reset_values(input string when);
         check({when, ": trim"}, trim === 6'b100000);
@@ -130,6 +259,8 @@ module cal_sar_tb;
         check({when, ": strobe"}, strobe === 1'b0);
         check({when, ": done"}, done === 1'b0);
         check({when, ": saturated"}, saturated === 1'b0);
+        check({when, ": busy"}, busy === 1'b0);
+        check({when, ": rounding lines"}, {round_n, round_p, half_n, half_p} === 4'b0000);
     endtask
 
     task automatic start_search();
@@ -141,22 +272,40 @@ module cal_sar_tb;
         eq_pulses = 0;
         strobe_pulses = 0;
         trial_errors = 0;
+        cal_rises = 0;
+        busy_rises = 0;
         bit_under_test = 5;
         kept = 6'b000000;
         rst_n = 1'b1;
     endtask
 
     task automatic run_search(input string name, input int model, input int code,
-                              input logic [5:0] expected, input logic expect_saturated);
+                              input logic [5:0] expected, input logic expect_saturated,
+                              input int track_mode = TRACK_NONE);
         int failures_before;
+        time done_rise;
         failures_before = failures;
         comparator = model;
         target = code;
+        load = 1'b0;
         start_search();
 
+        // Disturb track during the search
+        if (track_mode == TRACK_TOGGLED) begin
+            @(posedge clk);
+            toggle_track = 1'b1;
+        end
+        if (track_mode == TRACK_HELD) begin
+            repeat (20) @(posedge clk);
+            #(HALF_PERIOD / 2) track = 1'b1;
+        end
+
         @(posedge done);
+        done_rise = $time;
+        toggle_track = 1'b0;
         check($sformatf("done after %0d edges, expected %0d", edges_since_release, DONE_EDGES),
               edges_since_release == DONE_EDGES);
+        #1ps check("done rises as cal falls", cal === 1'b0 && cal_fall == done_rise);
         #(4 * HALF_PERIOD);
         check($sformatf("trim %0d, expected %0d", trim, expected), trim === expected);
         check($sformatf("saturated %b", saturated), saturated === expect_saturated);
@@ -171,8 +320,174 @@ module cal_sar_tb;
         // Hold done while the clock runs on
         repeat (20) @(posedge clk);
         check("done still held", done === 1'b1 && trim === expected && cal === 1'b0);
+        check($sformatf("cal pulses %0d, busy pulses %0d", cal_rises, busy_rises),
+              cal_rises == 1 && busy_rises == 1 && busy === 1'b0);
+        if (track === 1'b1) begin
+            track = 1'b0;
+            repeat (3) @(posedge clk);
+        end
+        model_code = int'(trim);
+        model_kept = 0;
+        searches++;
         $display("%-24s trim = %2d  saturated = %b  %s", name, trim, saturated,
                  failures == failures_before ? "ok" : "FAILED");
+    endtask
+
+    // Load a code at reset release instead of searching
+    task automatic run_load(input string name, input logic [5:0] code);
+        int failures_before;
+        failures_before = failures;
+        load = 1'b1;
+        code_in = code;
+        start_search();
+
+        repeat (LOAD_EDGES - 1) @(posedge clk);
+        #1ps check("done low before the load edge", done === 1'b0);
+        @(posedge clk);
+        #1ps check($sformatf("load at edge %0d: trim %0d, done %b", edges_since_release, trim, done),
+                   trim === code && done === 1'b1);
+
+        // Change the load inputs, which must no longer count
+        load = 1'b0;
+        code_in = ~code;
+        repeat (20) @(posedge clk);
+        check($sformatf("trim %0d, expected %0d", trim, code), trim === code);
+        check($sformatf("saturated %b", saturated), saturated === at_rail(code));
+        check("done held", done === 1'b1);
+        check("no cal, eq, strobe or busy", cal === 1'b0 && eq === 1'b0 && strobe === 1'b0
+              && busy === 1'b0 && cal_rises == 0 && busy_rises == 0 && eq_pulses == 0
+              && strobe_pulses == 0);
+        model_code = int'(code);
+        model_kept = 0;
+        loads++;
+        $display("%-24s trim = %2d  saturated = %b  %s", name, trim, saturated,
+                 failures == failures_before ? "ok" : "FAILED");
+    endtask
+
+    // Predict one window with the reference model of the filter
+    task automatic predict_window(output logic first, output logic second);
+        int residual;
+        int request;
+        residual = position_centi - 100 * model_code;
+        first = (residual + ROUNDING_CENTI > 0);
+        second = (residual - ROUNDING_CENTI > 0);
+        request = (first && second) ? 1 : (!first && !second) ? -1 : 0;
+        if (request != 0 && request == model_kept) begin
+            model_code = model_code + request;
+            if (model_code < 0) model_code = 0;
+            if (model_code > 63) model_code = 63;
+            model_kept = 0;
+        end else begin
+            model_kept = request;
+        end
+    endtask
+
+    // Raise track between two edges and wait for the window
+    // The synchroniser and the edge flop put the window's first cycle on the third
+    // clock edge after track rises.
+    task automatic start_window(output bit started);
+        window_code = trim;
+        eq_pulses = 0;
+        strobe_pulses = 0;
+        trial_errors = 0;
+        window_decisions = 0;
+        @(posedge clk);
+        #(HALF_PERIOD / 2);
+        track = 1'b1;
+        track_raised = $time;
+        for (int edge_count = 0; edge_count < 6 && cal !== 1'b1; edge_count++) @(posedge cal, posedge clk);
+        started = (cal === 1'b1);
+        check("window started", started);
+        if (started)
+            check($sformatf("window started %0t after track", cal_rise - track_raised),
+                  cal_rise - track_raised == 3 * PERIOD - HALF_PERIOD / 2);
+    endtask
+
+    // Run one tracking window and compare it with the model
+    task automatic run_window(input string name, input int track_mode = TRACK_PULSE);
+        int failures_before;
+        int rises_before;
+        int residual;
+        bit started;
+        logic [5:0] start_code;
+        logic first;
+        logic second;
+        failures_before = failures;
+        comparator = ROUNDED;
+        residual = position_centi - 100 * model_code;
+        check("idle before the window", done === 1'b1 && busy === 1'b0 && cal === 1'b0);
+        check($sformatf("trim %0d before the window, model %0d", trim, model_code),
+              trim === 6'(model_code));
+        start_code = trim;
+        rises_before = cal_rises;
+        predict_window(first, second);
+        start_window(started);
+
+        // Drive track through the window
+        if (started) begin
+            case (track_mode)
+                TRACK_PULSE: begin
+                    repeat (2) @(posedge clk);
+                    #(HALF_PERIOD / 2) track = 1'b0;
+                end
+                TRACK_TOGGLED: begin
+                    toggle_track = 1'b1;
+                    #(cal_rise + (WINDOW_CAL_CYCLES - 1) * PERIOD + HALF_PERIOD - $time);
+                    toggle_track = 1'b0;
+                end
+                default: ;
+            endcase
+        end
+
+        // Wait for busy to fall, then check that no other window starts
+        for (int cycle = 0; cycle < 25 && busy === 1'b1; cycle++) @(posedge clk);
+        #1ps check("busy low after the window", busy === 1'b0);
+        repeat (8) @(posedge clk);
+        check($sformatf("%0d windows started", cal_rises - rises_before), cal_rises == rises_before + 1);
+        track = 1'b0;
+        repeat (3) @(posedge clk);
+
+        check($sformatf("trim %0d, model %0d", trim, model_code), trim === 6'(model_code));
+        check($sformatf("saturated %b", saturated), saturated === at_rail(model_code));
+        check("done held, cal, eq and strobe low", done === 1'b1 && cal === 1'b0 && eq === 1'b0
+              && strobe === 1'b0);
+        check($sformatf("eq pulses %0d, strobe pulses %0d", eq_pulses, strobe_pulses),
+              eq_pulses == 2 && strobe_pulses == 2);
+        check("held code, eq and strobe placement", trial_errors == 0);
+        check($sformatf("decisions %b %b, model %b %b", decisions[0], decisions[1], first, second),
+              window_decisions == 2 && decisions[0] === first && decisions[1] === second);
+        if (trim !== start_code)
+            check("code moved as cal fell", trim_change == cal_fall);
+        windows++;
+        $display("%-24s residual = %5d  trim = %2d  saturated = %b  %s", name, residual, trim,
+                 saturated, failures == failures_before ? "ok" : "FAILED");
+    endtask
+
+    // Run windows at one position and check the code after each
+    // Icarus 13 crashes on an array literal passed straight to a task, so the
+    // expected codes are given through a variable.
+    task automatic run_windows(input string name, input int position, input int expected[]);
+        position_centi = position;
+        foreach (expected[i]) begin
+            run_window($sformatf("%s %0d", name, i + 1));
+            check($sformatf("%s %0d: trim %0d, expected %0d", name, i + 1, trim, expected[i]),
+                  trim === 6'(expected[i]));
+        end
+    endtask
+
+    // Assert reset in the middle of a window
+    task automatic reset_window(input string name, input int cycle);
+        bit started;
+        comparator = ROUNDED;
+        start_window(started);
+        #(cal_rise + cycle * PERIOD + HALF_PERIOD / 2 + 130ns - $time);
+        check($sformatf("%s: cal high", name), cal === 1'b1 && busy === 1'b1);
+        rst_n = 1'b0;
+        #1ns expect_reset_values(name);
+        track = 1'b0;
+        repeat (3) @(posedge clk);
+        #1ns expect_reset_values({name, ", reset held"});
+        $display("%-24s reset values ok", name);
     endtask
 
     initial begin
@@ -226,6 +541,112 @@ module cal_sar_tb;
         $display("%-24s reset values ok", "reset mid-search");
         run_search("after mid-search reset", OFFSET_MODEL, 20, 6'd20, 1'b0);
 
+        // Disturb track during a search
+        run_search("track toggled in search", OFFSET_MODEL, 20, 6'd20, 1'b0, TRACK_TOGGLED);
+        run_search("track held in search", OFFSET_MODEL, 45, 6'd45, 1'b0, TRACK_HELD);
+
+        // Load every code
+        for (int code = 0; code < 64; code++)
+            run_load($sformatf("load %0d", code), 6'(code));
+        track = 1'b1;
+        run_load("load, track held", 6'd40);
+        track = 1'b0;
+        repeat (3) @(posedge clk);
+
+        // Track inside the deadband
+        position_centi = 3712;
+        run_search("tracking start", ROUNDED, 0, 6'd37, 1'b0);
+        codes = '{37, 37, 37, 37};
+        run_windows("deadband -74", 3626, codes);
+        codes = '{37, 37, 37, 37};
+        run_windows("deadband -50", 3650, codes);
+        codes = '{37, 37, 37, 37, 37, 37};
+        run_windows("deadband 0", 3700, codes);
+        codes = '{37, 37, 37, 37};
+        run_windows("deadband +50", 3750, codes);
+        codes = '{37, 37, 37, 37};
+        run_windows("deadband +75", 3775, codes);
+
+        // Track beyond the deadband on both sides
+        codes = '{37, 38, 38, 38};
+        run_windows("beyond +76", 3776, codes);
+        codes = '{38, 37, 37, 37};
+        run_windows("beyond -75", 3725, codes);
+        codes = '{37, 38, 38, 39, 39, 39};
+        run_windows("beyond +250", 3950, codes);
+        codes = '{39, 38, 38, 37, 37, 37};
+        run_windows("beyond -250", 3650, codes);
+
+        // Put one contrary or still window between two agreeing ones
+        codes = '{37};
+        run_windows("up", 3800, codes);
+        codes = '{37};
+        run_windows("contrary down", 3600, codes);
+        codes = '{37, 38};
+        run_windows("up again", 3800, codes);
+        codes = '{38};
+        run_windows("up", 3900, codes);
+        codes = '{38};
+        run_windows("still", 3800, codes);
+        codes = '{38, 39};
+        run_windows("up again", 3900, codes);
+        codes = '{39};
+        run_windows("down", 3800, codes);
+        codes = '{39};
+        run_windows("contrary up", 4000, codes);
+        codes = '{39, 38};
+        run_windows("down again", 3800, codes);
+
+        // Disturb track during a window
+        codes = '{38};
+        run_windows("up", 3900, codes);
+        position_centi = 3900;
+        run_window("track held in window", TRACK_HELD);
+        check("held track, one move", trim === 6'd39);
+        position_centi = 4000;
+        run_window("track toggled in window", TRACK_TOGGLED);
+        run_window("track toggled in window", TRACK_TOGGLED);
+        check("toggled track, one move", trim === 6'd40);
+
+        // Stop at both rails
+        run_load("load 62", 6'd62);
+        codes = '{62, 63, 63, 63, 63};
+        run_windows("top rail", 7000, codes);
+        codes = '{63, 62};
+        run_windows("off top rail", 6200, codes);
+        run_load("load 1", 6'd1);
+        codes = '{1, 0, 0, 0, 0};
+        run_windows("bottom rail", -1000, codes);
+        codes = '{0, 1};
+        run_windows("off bottom rail", 100, codes);
+        position_centi = -400;
+        run_search("search to bottom rail", ROUNDED, 0, 6'd0, 1'b1);
+        codes = '{0, 0, 0, 0};
+        run_windows("bottom rail", -400, codes);
+        position_centi = 6700;
+        run_search("search to top rail", ROUNDED, 0, 6'd63, 1'b1);
+        codes = '{63, 63, 63, 63};
+        run_windows("top rail", 6700, codes);
+
+        // Assert reset in the middle of a window, then search
+        position_centi = 2513;
+        run_search("before window reset", ROUNDED, 0, 6'd25, 1'b0);
+        reset_window("reset mid-window", 10);
+        run_search("after mid-window reset", ROUNDED, 0, 6'd25, 1'b0);
+
+        // Assert reset in the middle of a window, then load
+        // The kept request must be cleared, so the first window after the load
+        // cannot move the code.
+        run_load("load 30", 6'd30);
+        codes = '{30};
+        run_windows("kept up", 3100, codes);
+        reset_window("reset in decision 1", 4);
+        run_load("load 30 after reset", 6'd30);
+        codes = '{30, 31};
+        run_windows("kept cleared", 3100, codes);
+
+        $display("searches = %0d, loads = %0d, windows = %0d", searches, loads, windows);
+        $display("line checks = %0d, busy checks = %0d", line_checks, busy_checks);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
