@@ -18,10 +18,10 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # Floorplan
-# The power ring needs a core of about 100 um, 20 um inside the die, so the
-# core is mostly empty.
-export DIE_AREA = 0 0 140 140
-export CORE_AREA = 20 20 120 120
+# The power ring sits 20 um inside the die. The core of 120 um keeps the cells
+# below the placement density, which the placer would otherwise raise.
+export DIE_AREA = 0 0 160 160
+export CORE_AREA = 20 20 140 140
 export PLACE_DENSITY = 0.4
 
 # Routing tracks and global routing
@@ -47,5 +47,5 @@ export OR_SEED = 1
 # Write each corner's worst slack after the final report
 export POST_FINAL_REPORT_TCL = $(FLOW_SOURCES)/corner_slack.tcl
 
-# Share the machine
-export NUM_CORES = 3
+# Share the machine, unless the environment sets its own count
+export NUM_CORES ?= 3
