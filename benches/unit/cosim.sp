@@ -21,7 +21,9 @@ ccomp comp 0 1p
 
 * Logic under test
 * The eq output is wired to net eq_ctl, because ngspice reads eq as an operator.
-xlogic clk rst_n comp trim5 trim4 trim3 trim2 trim1 trim0 cal eq_ctl strobe done saturated vddl 0 cal_logic
+xlogic clk rst_n comp low low low low low low low low trim5 trim4 trim3 trim2 trim1 trim0 cal eq_ctl strobe done
++ saturated busy round_n round_p half_n half_p vddl 0 cal_logic
+vlow low 0 0
 
 * Load the outputs
 * Each output carries 5 fF, about a trim DAC switch gate and its routing.
@@ -36,6 +38,11 @@ cloadeq eq_ctl 0 5f
 cloadstrobe strobe 0 5f
 cloaddone done 0 5f
 cloadsaturated saturated 0 5f
+cloadbusy busy 0 5f
+cloadround_n round_n 0 5f
+cloadround_p round_p 0 5f
+cloadhalf_n half_n 0 5f
+cloadhalf_p half_p 0 5f
 
 .control
 set num_threads=1
