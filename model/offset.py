@@ -1,4 +1,4 @@
-"""Offset trim transfer and calibration search."""
+"""Offset trim transfer, calibration search and tracking."""
 
 import math
 import pathlib
@@ -15,6 +15,14 @@ RESET_CODE = 32
 FULL_SCALE = 2**BITS - 1
 POINT_CODES = (0, 1, 2, 4, 8, 16, 32)
 POINT_LINE = re.compile(r"^offset_code_(\d+)\s*=\s*(\S+)\s*$")
+
+# Tracking windows
+TRACK_UNITS = 1.5
+SETTLE_WINDOWS = 2 * (FULL_SCALE + 1)
+CARRY_CODE = 31
+CARRY_WINDOWS = 8
+CARRY_FROM_WINDOW = 3
+CARRY_RESIDUALS = np.linspace(-1.5, 1.5, 61)
 
 
 @dataclass
@@ -47,6 +55,13 @@ class Calibration:
     untrimmed_mv: float
 
 
+@dataclass
+class Tracking:
+    code: int
+    windows: int
+    settled: bool
+
+
 def bits(code):
     return np.array([(code >> k) & 1 for k in range(BITS)], dtype=float)
 
@@ -56,12 +71,21 @@ def input_mv(output_volts):
     return abs(output_volts) / GAIN * 1e3
 
 
+def clamp(code):
+    return min(max(code, 0), FULL_SCALE)
+
+
+def unit_rounding(transfer):
+    """Output shift of one DAC unit Iu into trimn."""
+    # The unit is taken as drawn, because the operating points run with the rounding element
+    # dumped and never see it. Bit 0 moves Iu from trimn to trimp, a change of 2 Iu, so one unit
+    # into trimn shifts the output by half of bit 0's weight against the bits.
+    return -transfer.weights[0] / 2
+
+
 def search(transfer):
     """Final code of the logic's successive approximation, MSB first."""
-    # The rounding unit is taken as one DAC unit Iu into trimn, as drawn, because the operating
-    # points run with cal low and never see it. Bit 0 moves Iu from trimn to trimp, a change of
-    # 2 Iu, so every comparison is shifted by half of bit 0's weight against the bits.
-    rounding = -transfer.weights[0] / 2
+    rounding = unit_rounding(transfer)
 
     # Keep each trial bit while comp is high, as cal_sar does
     code = 0
@@ -79,6 +103,70 @@ def calibrate(transfer):
                        saturated=code in (0, FULL_SCALE),
                        offset_mv=input_mv(transfer.output(code)),
                        untrimmed_mv=input_mv(transfer.output(RESET_CODE)))
+
+
+def request(transfer, code, units=TRACK_UNITS):
+    """Move that one tracking window asks for at code: 1 up, -1 down or 0."""
+    rounding = units * unit_rounding(transfer)
+
+    # two decisions, the rounding current in trimn and then in trimp
+    first = transfer.output(code) + rounding > 0
+    second = transfer.output(code) - rounding > 0
+    if first and second:
+        return 1
+    if not first and not second:
+        return -1
+    return 0
+
+
+def filtered(asked, kept):
+    """Move made by a window's request against the kept one, and the request kept after it."""
+    if asked and asked == kept:
+        return asked, 0
+    return 0, asked
+
+
+def track(transfer, code, windows, units=TRACK_UNITS):
+    """Codes after each of a number of tracking windows from a start code."""
+    codes = []
+    kept = 0
+    for _ in range(windows):
+        move, kept = filtered(request(transfer, code, units), kept)
+        code = clamp(code + move)
+        codes.append(code)
+    return codes
+
+
+def settle(transfer, code, limit=SETTLE_WINDOWS, units=TRACK_UNITS):
+    """Track from a start code until a window asks for no move that the code can make."""
+    # The transfer holds still between windows, so a code that one window leaves
+    # where it is stays there in every later window.
+    kept = 0
+    for count in range(1, limit + 1):
+        asked = request(transfer, code, units)
+        if clamp(code + asked) == code:
+            return Tracking(code=code, windows=count, settled=True)
+        move, kept = filtered(asked, kept)
+        code = clamp(code + move)
+    return Tracking(code=code, windows=limit, settled=False)
+
+
+def carry_count(transfer, start, residual, units=TRACK_UNITS):
+    """Code changes in windows 3 to 8 from a start code that leaves residual steps."""
+    step = -transfer.weights[0]
+    shifted = Transfer(transfer.code_zero + residual * step - transfer.output(start), transfer.weights)
+    codes = [start] + track(shifted, start, CARRY_WINDOWS, units)
+    return sum(codes[k] != codes[k - 1] for k in range(CARRY_FROM_WINDOW, CARRY_WINDOWS + 1))
+
+
+def carry_changes(transfer, units=TRACK_UNITS, residuals=CARRY_RESIDUALS):
+    """Most code changes in windows 3 to 8 from either side of the major carry."""
+    # The residual is swept at the start code itself. Swept at code 31 alone, a start at 32
+    # with more than 0.75 steps below zero at 31 needs two moves down, and the second one
+    # would count as a change although the code never comes back.
+    return max(carry_count(transfer, start, residual, units)
+               for start in (CARRY_CODE, CARRY_CODE + 1)
+               for residual in residuals)
 
 
 def read_points(path):

@@ -24,6 +24,22 @@ def binary(position, step=STEP):
     return offset.Transfer(position * step, -step * 2.0 ** np.arange(offset.BITS))
 
 
+def wide_carry(position=31.5):
+    """A binary DAC whose step from code 31 to 32 is 1.1 steps wide."""
+    weights = -STEP * np.array([1.0, 2.0, 4.0, 8.0, 16.0, 32.1])
+    return offset.Transfer(position * STEP, weights)
+
+
+def moves(requests):
+    """Moves that the tracking filter makes for a run of window requests."""
+    made = []
+    kept = 0
+    for asked in requests:
+        move, kept = offset.filtered(asked, kept)
+        made.append(move)
+    return made
+
+
 def run_bench(*args):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "model_offset.py"), *args],
@@ -108,6 +124,130 @@ def test_transfer_from_points():
 def test_transfer_needs_every_point():
     with pytest.raises(ValueError):
         offset.Transfer.from_points({0: 0.02, 1: 0.019, 2: 0.018, 4: 0.016, 8: 0.012, 16: 0.004})
+
+
+# Tracking window against hand-worked residuals
+@pytest.mark.parametrize("residual, asked", [(0.74, 0), (-0.74, 0), (0.0, 0), (0.76, 1), (-0.76, -1), (5.0, 1)])
+def test_window_deadband(residual, asked):
+    # 1.5 units put the thresholds at 0.75 steps either side of zero
+    assert offset.request(binary(31 + residual), 31) == asked
+
+
+@pytest.mark.parametrize("residual, asked", [(0.49, 0), (0.51, 1), (-0.51, -1)])
+def test_window_with_one_unit(residual, asked):
+    assert offset.request(binary(31 + residual), 31, units=1.0) == asked
+
+
+@pytest.mark.parametrize("residual", [0.7, -0.7, 0.0])
+def test_inside_the_deadband_never_moves(residual):
+    assert offset.track(binary(31 + residual), 31, 20) == [31] * 20
+    assert offset.settle(binary(31 + residual), 31) == offset.Tracking(code=31, windows=1, settled=True)
+
+
+@pytest.mark.parametrize("residual, codes", [(0.8, [31, 32, 32, 32]), (-0.8, [31, 30, 30, 30])])
+def test_beyond_the_deadband_moves_after_two_windows(residual, codes):
+    # the first window only keeps its request, the second one moves the code
+    assert offset.track(binary(31 + residual), 31, 4) == codes
+
+
+# Filter against hand-worked requests
+def test_two_agreeing_windows_move_once():
+    assert moves([1, 1, 1, 1]) == [0, 1, 0, 1]
+    assert moves([-1, -1, -1]) == [0, -1, 0]
+
+
+def test_contrary_window_between_agreeing_ones():
+    assert moves([1, -1, 1]) == [0, 0, 0]
+    assert moves([-1, 1, -1]) == [0, 0, 0]
+
+
+def test_contrary_window_replaces_the_kept_request():
+    assert moves([1, -1, -1]) == [0, 0, -1]
+    assert moves([-1, 1, 1]) == [0, 0, 1]
+
+
+def test_window_asking_nothing_clears_the_kept_request():
+    assert moves([1, 0, 1]) == [0, 0, 0]
+    assert moves([1, 0, 1, 1]) == [0, 0, 0, 1]
+
+
+# Rails
+def test_bottom_rail_does_not_wrap():
+    # 3 steps below zero at code 0: down is asked in every window
+    assert offset.track(binary(-3), 1, 8) == [1, 0, 0, 0, 0, 0, 0, 0]
+    assert offset.settle(binary(-3), 1) == offset.Tracking(code=0, windows=3, settled=True)
+
+
+def test_top_rail_does_not_wrap():
+    assert offset.track(binary(80), 62, 8) == [62, 63, 63, 63, 63, 63, 63, 63]
+    assert offset.settle(binary(80), 62) == offset.Tracking(code=63, windows=3, settled=True)
+
+
+# Settling from a displaced code
+def test_settles_down_to_the_deadband_edge():
+    # From 26 at 20.3 steps the code moves every second window and stops at 21, whose
+    # residual of -0.7 steps is inside the deadband, although 20 would leave 0.3.
+    assert offset.track(binary(20.3), 26, 11) == [26, 25, 25, 24, 24, 23, 23, 22, 22, 21, 21]
+    result = offset.settle(binary(20.3), 26)
+    assert result == offset.Tracking(code=21, windows=11, settled=True)
+    assert offset.input_mv(binary(20.3).output(result.code)) == pytest.approx(0.7 * 0.4, rel=1e-9)
+
+
+def test_settles_up_into_the_deadband():
+    # from 36 at 40.5 steps: 37, 38, 39 and 40 after windows 2, 4, 6 and 8, and window 9 asks nothing
+    assert offset.settle(binary(40.5), 36) == offset.Tracking(code=40, windows=9, settled=True)
+
+
+def test_settle_reports_a_code_that_keeps_moving():
+    # one unit against the 1.1-step carry cycles between 31 and 32
+    result = offset.settle(wide_carry(31.55), 31, limit=40, units=1.0)
+    assert not result.settled
+    assert result.windows == 40
+
+
+# Carry sweep
+def test_carry_cycles_with_a_half_step_deadband():
+    # 0.55 steps at 31 ask up, and 32 then leaves -0.55 and asks down
+    assert offset.track(wide_carry(31.55), 31, 8, units=1.0) == [31, 32, 32, 31, 31, 32, 32, 31]
+    assert offset.carry_count(wide_carry(), 31, 0.55, units=1.0) == 3
+
+
+def test_carry_holds_with_the_tracking_deadband():
+    assert offset.track(wide_carry(31.8), 31, 8) == [31, 32, 32, 32, 32, 32, 32, 32]
+    assert offset.carry_count(wide_carry(), 31, 0.8) == 0
+
+
+def test_carry_sweep():
+    assert offset.carry_changes(wide_carry()) == 0
+    assert offset.carry_changes(wide_carry(), units=1.0) > 0
+
+
+def test_carry_sweep_on_an_exact_binary_dac():
+    # With one unit, 0.5 steps at 31 sit exactly on both thresholds, so the sweep's point there
+    # is a tie that rounding decides, and only the points beside it are checked.
+    assert offset.carry_changes(binary(31.5)) == 0
+    assert offset.carry_changes(binary(31.5), units=1.0, residuals=[-0.55, -0.45, 0.45, 0.55]) == 0
+
+
+@pytest.mark.parametrize("residuals", [[0.55, 0.0], [0.0, 0.55], [-0.55, 0.0], [0.0, -0.55]])
+def test_carry_sweep_takes_the_worst_residual(residuals):
+    assert offset.carry_changes(wide_carry(), units=1.0, residuals=residuals) == 3
+
+
+def test_carry_sweep_takes_the_worst_start():
+    # From 31, 0.55 steps cycle and -0.55 steps settle at 30 (0.45). From 32 it is the reverse:
+    # -0.55 steps cycle through 31 (0.55), and 0.55 steps settle at 33 (-0.45).
+    assert offset.carry_count(wide_carry(), 31, 0.55, units=1.0) == 3
+    assert offset.carry_count(wide_carry(), 32, 0.55, units=1.0) == 0
+    assert offset.carry_count(wide_carry(), 31, -0.55, units=1.0) == 0
+    assert offset.carry_count(wide_carry(), 32, -0.55, units=1.0) == 3
+    assert offset.carry_changes(wide_carry(), units=1.0, residuals=[0.55]) == 3
+    assert offset.carry_changes(wide_carry(), units=1.0, residuals=[-0.55]) == 3
+
+
+def test_two_moves_from_32_count_once():
+    # -2.6 steps at 32 is -1.5 at 31: 31 after window 2 and 30 (-0.5) after window 4
+    assert offset.carry_count(wide_carry(), 32, -2.6) == 1
 
 
 # Simulation output
