@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Calibrated offset of mace-driver by the model, from seven operating points of the driver."""
+"""Calibrated and tracked offset of mace-driver by the model, from seven operating points of the driver."""
 
 import argparse
 import os
@@ -33,11 +33,18 @@ set num_threads=1
 
 * output offset at code 0 and at each single-bit code
 {steps}
+{steps_27c}
 .endc
 """
 
+STEPS_27C = """
+* the same points at 27 C, for the code of the power-up search
+* The temperature is changed without a reset, which would restore the corner's temperature.
+option temp={temp:g}
+{steps}"""
 
-def code_steps(codes, vddl, points):
+
+def code_steps(codes, vddl, points, name=offset.AT_CORNER):
     """Control lines that set each code on the logic sources and print the output offset.
 
     The sources are altered in place, because an alterparam needs a reset, which
@@ -47,12 +54,28 @@ def code_steps(codes, vddl, points):
     for code in codes:
         for bit in range(offset.BITS):
             lines.append(f"alter vlogic{bit} dc = {vddl * ((code >> bit) & 1):g}")
-        lines += ["op", f"let offset_code_{code} = v(outp)-v(outn)", f"print offset_code_{code} >> {points}"]
+        lines += ["op", f"let {name}_code_{code} = v(outp)-v(outn)", f"print {name}_code_{code} >> {points}"]
     return "\n".join(lines)
 
 
+def corner_temperature(given=None):
+    if given is not None:
+        return given
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise ngspice.SimulationError("SIGNOFF_TEMP is not set to a number; give --temp with --points") from None
+
+
+def point_names(temperature):
+    """The sets of points that a run at this temperature holds."""
+    if temperature > offset.SEARCH_TEMP:
+        return (offset.AT_CORNER, offset.AT_27C)
+    return (offset.AT_CORNER,)
+
+
 def simulate():
-    """Run the seven operating points in one ngspice run and return the offsets by code."""
+    """Run the operating points in one ngspice run and return the offsets by name and code."""
     header, netlist, folder = ngspice.environment()
     points = folder / POINTS_FILE
     points.unlink(missing_ok=True)
@@ -60,30 +83,39 @@ def simulate():
         vddl = float(os.environ["SIGNOFF_VDDL"])
     except (KeyError, ValueError):
         raise ngspice.SimulationError("SIGNOFF_VDDL is not set to a number") from None
+    names = point_names(corner_temperature())
+
+    # add the 27 C points at a hot corner
     steps = code_steps(offset.POINT_CODES, vddl, POINTS_FILE)
+    steps_27c = ""
+    if offset.AT_27C in names:
+        steps_27c = STEPS_27C.format(temp=offset.SEARCH_TEMP,
+                                     steps=code_steps(offset.POINT_CODES, vddl, POINTS_FILE, offset.AT_27C))
     deck = "\n".join([
         ngspice.deck_head("mace-driver offset at the trim DAC's single-bit codes", header, netlist),
-        DECK.format(steps=steps),
+        DECK.format(steps=steps, steps_27c=steps_27c),
     ])
     ngspice.run(deck, folder, "model_offset")
-    return offset.read_points(points)
+    return offset.read_points(points, names)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--points", help="read the offsets of an earlier run instead of simulating")
+    parser.add_argument("--temp", type=float, help="the corner's temperature in C, with --points")
     args = parser.parse_args(argv)
 
     try:
         if args.points:
-            offsets = offset.read_points(args.points)
+            offsets = offset.read_points(args.points, point_names(corner_temperature(args.temp)))
         else:
             offsets = simulate()
     except ngspice.SimulationError as error:
         print(f"model_offset: {error}", file=sys.stderr)
         return 1
 
-    transfer = offset.Transfer.from_points(offsets)
+    # power-up search at the corner
+    transfer = offset.Transfer.from_points(offsets[offset.AT_CORNER])
     result = offset.calibrate(transfer)
     step_mv = offset.input_mv(transfer.weights[0])
     print(f"code = {result.code}")
@@ -91,6 +123,23 @@ def main(argv=None):
     print(f"step_mv = {step_mv:.6f}")
     print(f"untrimmed_mv = {result.untrimmed_mv:.6f}")
     print(f"offset_mv = {result.offset_mv:.6f}")
+
+    # tracking windows across the major carry
+    print(f"carry_changes = {offset.carry_changes(transfer)}")
+
+    # tracking at a hot corner from the 27 C code
+    if offset.AT_27C in offsets:
+        code_27c = offset.search(offset.Transfer.from_points(offsets[offset.AT_27C]))
+        tracking = offset.settle(transfer, code_27c)
+        if not tracking.settled:
+            print(f"model_offset: tracking from code {code_27c} still moves after {tracking.windows} windows",
+                  file=sys.stderr)
+            return 1
+        print(f"model_offset: tracked from code {code_27c} to {tracking.code} in {tracking.windows} windows")
+        print(f"code_27c = {code_27c}")
+        print(f"tracked_code = {tracking.code}")
+        print(f"untracked_offset_mv = {offset.input_mv(transfer.output(code_27c)):.6f}")
+        print(f"tracked_offset_mv = {offset.input_mv(transfer.output(tracking.code)):.6f}")
     return 0
 
 

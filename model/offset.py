@@ -14,7 +14,10 @@ BITS = 6
 RESET_CODE = 32
 FULL_SCALE = 2**BITS - 1
 POINT_CODES = (0, 1, 2, 4, 8, 16, 32)
-POINT_LINE = re.compile(r"^offset_code_(\d+)\s*=\s*(\S+)\s*$")
+POINT_LINE = re.compile(r"^(\w+?)_code_(\d+)\s*=\s*(\S+)\s*$")
+AT_CORNER = "offset"
+AT_27C = "offset_27c"
+SEARCH_TEMP = 27.0
 
 # Tracking windows
 TRACK_UNITS = 1.5
@@ -169,33 +172,35 @@ def carry_changes(transfer, units=TRACK_UNITS, residuals=CARRY_RESIDUALS):
                for residual in residuals)
 
 
-def read_points(path):
-    """Output offsets by code from the lines 'offset_code_N = VALUE' that the deck prints."""
+def read_points(path, names=(AT_CORNER,)):
+    """Output offsets by code for each name of the lines 'NAME_code_N = VALUE' that the deck prints."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise SimulationError(f"{path} was not written")
 
-    offsets = {}
+    offsets = {name: {} for name in names}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         if not line.strip():
             continue
         found = POINT_LINE.match(line)
-        if not found:
+        if not found or found.group(1) not in offsets:
             raise SimulationError(f"{path}:{number}: unreadable line '{line.strip()}'")
-        code = int(found.group(1))
+        points = offsets[found.group(1)]
+        code = int(found.group(2))
         try:
-            value = float(found.group(2))
+            value = float(found.group(3))
         except ValueError:
-            raise SimulationError(f"{path}:{number}: '{found.group(2)}' is not a number") from None
+            raise SimulationError(f"{path}:{number}: '{found.group(3)}' is not a number") from None
         if not math.isfinite(value):
             raise SimulationError(f"{path}:{number}: offset at code {code} is {value}")
-        if code in offsets:
+        if code in points:
             raise SimulationError(f"{path}:{number}: code {code} given twice")
         if code not in POINT_CODES:
             raise SimulationError(f"{path}:{number}: code {code} is not code 0 or a single-bit code")
-        offsets[code] = value
+        points[code] = value
 
-    missing = [code for code in POINT_CODES if code not in offsets]
-    if missing:
-        raise SimulationError(f"{path}: no output offset at code {', '.join(map(str, missing))}")
+    for name, points in offsets.items():
+        missing = [code for code in POINT_CODES if code not in points]
+        if missing:
+            raise SimulationError(f"{path}: no {name}_code line for code {', '.join(map(str, missing))}")
     return offsets

@@ -253,20 +253,36 @@ def test_two_moves_from_32_count_once():
 # Simulation output
 def test_read_points():
     points = offset.read_points(os.path.join(CASES, "typical_sample_1.txt"))
-    assert sorted(points) == list(offset.POINT_CODES)
-    assert points[32] == pytest.approx(-5.32429096770448e-03, rel=1e-12)
+    assert list(points) == [offset.AT_CORNER]
+    assert sorted(points[offset.AT_CORNER]) == list(offset.POINT_CODES)
+    assert points[offset.AT_CORNER][32] == pytest.approx(-5.32429096770448e-03, rel=1e-12)
 
 
-@pytest.mark.parametrize("case", ["missing_code.txt", "nan.txt", "truncated.txt", "garbled.txt", "absent.txt"])
+def test_read_points_at_two_temperatures():
+    points = offset.read_points(os.path.join(CASES, "slow_sample_1.txt"), (offset.AT_CORNER, offset.AT_27C))
+    assert points[offset.AT_CORNER][16] == pytest.approx(6.064272316619990e-03, rel=1e-12)
+    assert points[offset.AT_27C][16] == pytest.approx(4.986519706643655e-03, rel=1e-12)
+
+
+@pytest.mark.parametrize("case", ["missing_code.txt", "nan.txt", "truncated.txt", "garbled.txt", "absent.txt",
+                                  "slow_sample_1.txt"])
 def test_bad_points_fail(case):
+    # the 27 C lines of a slow sample are unreadable where only the corner's points are expected
     with pytest.raises(SimulationError):
         offset.read_points(os.path.join(CASES, case))
+
+
+@pytest.mark.parametrize("case", ["typical_sample_1.txt", "slow_missing_27c_code.txt", "slow_garbled_27c.txt",
+                                  "absent.txt"])
+def test_bad_points_at_two_temperatures_fail(case):
+    with pytest.raises(SimulationError):
+        offset.read_points(os.path.join(CASES, case), (offset.AT_CORNER, offset.AT_27C))
 
 
 # Bench on stored points
 def test_bench_on_a_sample():
     # code 24 is bits 4 and 3, so its offset is the sum of their weights above code 0
-    result = run_bench("--points", os.path.join(CASES, "typical_sample_1.txt"))
+    result = run_bench("--points", os.path.join(CASES, "typical_sample_1.txt"), "--temp", "27")
     print(result.stdout, result.stderr)
     assert result.returncode == 0
     values = figures(result.stdout)
@@ -275,13 +291,56 @@ def test_bench_on_a_sample():
     at_24 = 5.737250105926739e-03 + 1.122288094231960e-02 - 1.674968994582748e-02
     assert values["offset_mv"] == pytest.approx(abs(at_24) / 2 * 1e3, abs=2e-6)
     assert values["untrimmed_mv"] == pytest.approx(5.32429096770448 / 2, abs=2e-6)
+    assert values["carry_changes"] == 0
+    assert "tracked_offset_mv" not in values
+    assert "untracked_offset_mv" not in values
+
+
+def test_bench_on_a_hot_sample():
+    # At 27 C the search ends at 25 (16, 8 and 1), which leaves 1.06 steps at 85 C, beyond the
+    # deadband. Tracking moves to 26 (16, 8 and 2) by window 2, and window 3 asks nothing.
+    result = run_bench("--points", os.path.join(CASES, "slow_sample_1.txt"), "--temp", "85")
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    values = figures(result.stdout)
+    assert values["code"] == 26
+    assert values["code_27c"] == 25
+    assert values["tracked_code"] == 26
+    assert values["carry_changes"] == 0
+    zero, one, two, eight, sixteen = (1.568672845952523e-02, 1.508323933767164e-02, 1.448050579827642e-02,
+                                      1.086410446099362e-02, 6.064272316619990e-03)
+    at_25 = sixteen + eight + one - 2 * zero
+    at_26 = sixteen + eight + two - 2 * zero
+    assert values["untracked_offset_mv"] == pytest.approx(abs(at_25) / 2 * 1e3, abs=2e-6)
+    assert values["tracked_offset_mv"] == pytest.approx(abs(at_26) / 2 * 1e3, abs=2e-6)
+    assert values["offset_mv"] == pytest.approx(abs(at_26) / 2 * 1e3, abs=2e-6)
 
 
 @pytest.mark.parametrize("case", ["missing_code.txt", "nan.txt", "truncated.txt", "garbled.txt", "absent.txt"])
 def test_bench_fails_on_bad_points(case):
-    result = run_bench("--points", os.path.join(CASES, case))
+    result = run_bench("--points", os.path.join(CASES, case), "--temp", "27")
     assert result.returncode != 0
     assert "offset_mv" not in result.stdout
+
+
+@pytest.mark.parametrize("case", ["typical_sample_1.txt", "slow_missing_27c_code.txt", "slow_garbled_27c.txt"])
+def test_bench_fails_without_the_27c_points_when_hot(case):
+    result = run_bench("--points", os.path.join(CASES, case), "--temp", "85")
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout
+
+
+def test_bench_fails_on_27c_points_at_27c():
+    result = run_bench("--points", os.path.join(CASES, "slow_sample_1.txt"), "--temp", "27")
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout
+
+
+def test_bench_needs_a_temperature_with_points():
+    result = run_bench("--points", os.path.join(CASES, "typical_sample_1.txt"))
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout
+    assert "SIGNOFF_TEMP" in result.stderr
 
 
 def test_bench_fails_outside_signoff():
