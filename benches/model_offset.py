@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Calibrated and tracked offset of mace-driver by the model, from seven operating points of the driver."""
+"""Calibrated and tracked offset of mace-driver by the model, from operating points at the trim DAC's single-bit codes."""
 
 import argparse
 import os
