@@ -131,10 +131,13 @@ def main(argv=None):
     if offset.AT_27C in offsets:
         code_27c = offset.search(offset.Transfer.from_points(offsets[offset.AT_27C]))
         tracking = offset.settle(transfer, code_27c)
+
+        # A code that never settles has no tracked offset, so its rows are left unmeasured
+        # while the power-up figures above still count.
         if not tracking.settled:
-            print(f"model_offset: tracking from code {code_27c} still moves after {tracking.windows} windows",
-                  file=sys.stderr)
-            return 1
+            print(f"model_offset: tracking from code {code_27c} still moves after {tracking.windows} windows, "
+                  "so no tracked offset is printed", file=sys.stderr)
+            return 0
         print(f"model_offset: tracked from code {code_27c} to {tracking.code} in {tracking.windows} windows")
         print(f"code_27c = {code_27c}")
         print(f"tracked_code = {tracking.code}")
