@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from model import ngspice                                              # noqa: E402
-from model.devices import Characterisation                             # noqa: E402
+from model.devices import OWN_TOLERANCE, Characterisation              # noqa: E402
 from model.netlist import KIT_DEVICES, NetlistError, flatten, parse, schematic_name  # noqa: E402
 from model.noise import NoiseError, input_noise, integrated_uvrms      # noqa: E402
 from model.volterra import Distortion, LinearCircuit, ModelError, dbc, error_db  # noqa: E402
@@ -117,6 +117,26 @@ def display_name(name, units):
     return short
 
 
+def report_notes(notes, units, path):
+    """Print the largest first-order departures that the fit check let pass, and write them all."""
+    notes = sorted(notes, key=lambda note: -abs(note.fitted - note.conductance))
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["device", "term", "fitted_s", "ac_s", "node_admittance_s", "share"])
+        for note in notes:
+            writer.writerow([note.device, note.term, f"{note.fitted:.6g}", f"{note.conductance:.6g}",
+                             f"{note.node_admittance:.6g}", f"{note.share:.3g}"])
+    if not notes:
+        return
+    largest = max(note.share for note in notes)
+    print(f"model: note: {len(notes)} first-order terms depart from the AC conductance by over "
+          f"{OWN_TOLERANCE:.0%} of their device's, by at most {largest:.2g} of the admittance "
+          f"at their nodes ({path.name})", flush=True)
+    for note in notes[:SHOWN]:
+        print(f"model: note: {display_name(note.device, units)} {note.term} term {note.fitted:.4g} S against "
+              f"{note.conductance:.4g} S from AC, {note.share:.2g} of the admittance at its nodes", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--no-transient", action="store_true", help="skip the transistor THD transient")
@@ -136,6 +156,7 @@ def main(argv=None):
         devices = Characterisation(elements, op)
         devices.run("mace-driver model devices", header, folder)
         print(f"model: {len(devices.devices)} devices characterised", flush=True)
+        report_notes(devices.notes, units, folder / "fit_notes.csv")
         inputs = {"vsp": AMPLITUDE, "vsn": -AMPLITUDE}
         circuit = LinearCircuit(devices.elements, devices.admittance, inputs)
         model = Distortion(circuit, devices.coefficients, ("outp", "outn"))

@@ -13,6 +13,7 @@ import itertools
 import math
 import pathlib
 import re
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -36,6 +37,24 @@ STEP = 0.02
 POINTS = 5
 SPAN = STEP * (POINTS - 1) / 2
 ORDER = 4
+
+# First-order fit check, of the device's own conductance and of its node's admittance
+OWN_TOLERANCE = 0.1
+NODE_TOLERANCE = 0.01
+
+
+@dataclass
+class FitNote:
+    """A first-order term off its AC conductance, negligible at the device's nodes."""
+    device: str
+    term: str
+    fitted: float
+    conductance: float
+    node_admittance: float
+
+    @property
+    def share(self):
+        return abs(self.fitted - self.conductance) / self.node_admittance
 
 
 def control_names(kind):
@@ -98,6 +117,7 @@ class Characterisation:
         self.coefficients = {}
         self.noise_frequency = None
         self.noise = {}
+        self.notes = []
 
     def terminal_voltage(self, node):
         if node == "0":
@@ -199,28 +219,65 @@ class Characterisation:
                 main = MAIN_TERMINAL[device.kind]
                 currents.setdefault(k, []).extend(-np.real(vector(table, f"i(vt{k}_{main})", f"dc{step}.raw")))
         offsets = np.array(offsets)
+        node_admittance = self.node_admittance()
+        self.notes = []
         for k, device in enumerate(self.devices):
             terms = controls(device.kind)
             if not terms:
                 continue
             grid = offsets[:, [COLUMN[DRIVE[device.kind][j]] for j in terms]]
             self.coefficients[device.name] = fit_power_series(grid, currents[k])
-            self.check_first_order(device)
+            self.check_first_order(device, node_admittance)
 
-    def check_first_order(self, device):
+    def node_admittance(self):
+        """Magnitude of each node's own entry of the nodal matrix at the characterisation frequency."""
+        omega = 2 * math.pi * CHARACTERISATION_FREQUENCY
+        total = {}
+        for element in self.elements:
+            if element.kind == "r":
+                entries = [1 / element.value] * 2
+            elif element.kind == "c":
+                entries = [1j * omega * element.value] * 2
+            elif element.kind in KIT_DEVICES:
+                conductance, capacitance = self.admittance[element.name]
+                entries = np.diag(conductance) + 1j * omega * np.diag(capacitance)
+            else:
+                continue
+            for node, entry in zip(element.nodes, entries):
+                total[node] = total.get(node, 0) + entry
+        return {node: abs(value) for node, value in total.items() if node != "0"}
+
+    def check_first_order(self, device, node_admittance):
         """The fitted first-order terms must be the AC conductances of the main current.
 
-        A switch held at zero VDS departs from a polynomial within a few kT/q, so
-        its fitted conductance can differ by some percent. The check is there to
-        catch a swapped terminal or a lost factor, and allows 10 %.
+        A switch held at zero VDS departs from a polynomial within a few kT/q by
+        some percent, and a swapped terminal or a lost factor by far more. A term
+        off by over 10 % of the device's own conductance is judged at the weaker
+        node of its main current (ground excluded) and fails beyond 1 % of that
+        node's admittance, which moves the node's response by about 0.1 dB. A
+        nearly-off switch beside a conducting one is only noted, while a broken
+        fit of any device that carries a tenth of its node still fails.
+
+        The admittance includes the node's capacitance at 1 MHz, because the
+        comparator's inner nodes sit below 1 pS with its clock low, where the
+        sweep's femtoamperes are at the solver's abstol.
         """
         conductance = self.admittance[device.name][0][MAIN_TERMINAL[device.kind]]
         terms = controls(device.kind)
-        tolerance = 0.1 * np.max(np.abs(conductance)) + 1e-9
+        own = np.max(np.abs(conductance))
+        ends = (device.nodes[MAIN_TERMINAL[device.kind]], device.nodes[REFERENCE[device.kind]])
+        weaker = min((node_admittance[node] for node in ends if node != "0"), default=math.inf)
         for position, terminal in enumerate(terms):
             powers = tuple(int(index == position) for index in range(len(terms)))
             fitted = self.coefficients[device.name][powers]
-            if abs(fitted - conductance[terminal]) > tolerance:
+            departure = abs(fitted - conductance[terminal])
+            if departure <= OWN_TOLERANCE * own:
+                continue
+            share = departure / weaker if weaker > 0 else math.inf
+            if not share <= NODE_TOLERANCE:
                 raise ngspice.SimulationError(
                     f"{device.name}: the swept {term_name(device.kind, powers)} term {fitted:.4g} differs "
-                    f"from the AC conductance {conductance[terminal]:.4g}")
+                    f"from the AC conductance {conductance[terminal]:.4g} by {share:.2g} of the admittance "
+                    f"at its nodes")
+            self.notes.append(FitNote(device.name, term_name(device.kind, powers), fitted,
+                                      conductance[terminal], weaker))

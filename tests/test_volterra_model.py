@@ -380,10 +380,15 @@ def raw_text(plot, names, rows, complex_values):
     return "\n".join(lines) + "\n\n"
 
 
-def write_sweeps(folder):
-    """The AC, DC and noise files of one sg13_hv_nmos whose current is SERIES."""
+def write_sweeps(folder, scale=1.0, changes=None):
+    """The AC, DC and noise files of one sg13_hv_nmos whose current is SERIES.
+
+    scale sizes the whole device, and changes replaces terms of the swept series only.
+    """
     frequency = devices.CHARACTERISATION_FREQUENCY
-    admittance = DEVICE_G + 2j * math.pi * frequency * DEVICE_C
+    admittance = scale * (DEVICE_G + 2j * math.pi * frequency * DEVICE_C)
+    swept = {powers: scale * value for powers, value in SERIES.items()}
+    swept.update(changes or {})
     for terminal in range(4):
         row = [complex(frequency)] + [-admittance[i, terminal] for i in range(4)]
         (folder / f"ac{terminal}.raw").write_text(raw_text("AC Analysis", ["frequency"] + CURRENTS, [row], True))
@@ -391,7 +396,7 @@ def write_sweeps(folder):
     for step in range(devices.POINTS):
         rows = []
         for drain, gate in itertools.product(GRID, GRID):
-            current = series([(drain, gate, GRID[step])])[0]
+            current = series([(drain, gate, GRID[step])], swept)[0]
             rows.append([gate, drain, gate, -current, -2e-9, current, 0.0])
         names = ["v(v-sweep)", "v(p0)", "v(p1)"] + CURRENTS
         (folder / f"dc{step}.raw").write_text(raw_text("DC transfer characteristic", names, rows, False))
@@ -403,9 +408,9 @@ def write_sweeps(folder):
     (folder / "noise.raw").write_text(raw_text("Noise Spectral Density Curves", names, rows, False))
 
 
-def characterisation():
+def characterisation(neighbours=()):
     device = Element("xm1", "sg13_hv_nmos", ("d", "g", "s", "b"), params={"w": "1u", "l": "0.45u"})
-    return Characterisation([device], OPERATING_POINT)
+    return Characterisation([device, *neighbours], OPERATING_POINT)
 
 
 def replace_value(path, point, vector, text):
@@ -469,3 +474,65 @@ def test_raw_file_vectors(tmp_path):
     assert sorted(table) == sorted(["v(v-sweep)", "v(p0)", "v(p1)"] + CURRENTS)
     assert len(table["v(p0)"]) == devices.POINTS ** 2
     assert table["v(p1)"][:devices.POINTS] == pytest.approx(GRID)
+
+
+# First-order fit against the device's nodes
+# A device a millionth of the size, 2.4 nS at most, whose swept gm reads
+# 1 nS low, as a nearly-off switch does.
+SMALL = 1e-6
+LOW_GM = {VGS: SMALL * SERIES[VGS] - 1e-9}
+
+
+def partners(resistance):
+    """Resistors from the drain and the source to ground, the conducting side of a switch."""
+    return [Element("rd", "r", ("d", "0"), resistance), Element("rs", "r", ("s", "0"), resistance)]
+
+
+def test_fit_within_own_tolerance_gives_no_note(tmp_path):
+    write_sweeps(tmp_path)
+    reader = characterisation()
+    reader.read(tmp_path)
+    assert reader.notes == []
+
+
+def test_departure_at_strong_nodes_is_noted(tmp_path):
+    write_sweeps(tmp_path, SMALL, LOW_GM)
+    reader = characterisation(partners(330.0))
+    reader.read(tmp_path)
+    assert len(reader.notes) == 1
+    note = reader.notes[0]
+    assert (note.device, note.term) == ("xm1", "vgs")
+    assert note.fitted == pytest.approx(SMALL * SERIES[VGS] - 1e-9, rel=1e-6)
+    assert note.conductance == pytest.approx(SMALL * DEVICE_G[0, 1], rel=1e-9)
+    assert note.node_admittance == pytest.approx(1 / 330.0 + SMALL * DEVICE_G[0, 0], rel=1e-3)
+    assert note.share == pytest.approx(1e-9 * 330.0, rel=1e-3)
+    assert "xm1" in reader.coefficients
+
+
+@pytest.mark.parametrize("resistance", [None, 100e6], ids=["device alone", "100 MOhm at its nodes"])
+def test_same_departure_on_a_device_that_matters_fails(tmp_path, resistance):
+    write_sweeps(tmp_path, SMALL, LOW_GM)
+    reader = characterisation(partners(resistance) if resistance else ())
+    with pytest.raises(SimulationError, match=r"xm1: the swept vgs term .* of the admittance at its nodes"):
+        reader.read(tmp_path)
+
+
+def test_swapped_terminal_of_a_full_device_fails(tmp_path):
+    # gm read as gds, with the 330-ohm partners still there
+    write_sweeps(tmp_path, changes={VGS: SERIES[VDS], VDS: SERIES[VGS]})
+    with pytest.raises(SimulationError, match="xm1: the swept"):
+        characterisation(partners(330.0)).read(tmp_path)
+
+
+@pytest.mark.parametrize("name, damage", [
+    ("dc1.raw", lambda path: path.unlink()),
+    ("ac0.raw", lambda path: path.unlink()),
+    ("dc4.raw", lambda path: path.write_text(path.read_text()[:-40])),
+    ("ac2.raw", lambda path: replace_value(path, 0, "i(vt0_0)", "1.0e-9,x")),
+    ("dc0.raw", lambda path: replace_value(path, 7, "i(vt0_0)", "nan")),
+], ids=["dc missing", "ac missing", "dc cut", "ac garbled", "dc nan"])
+def test_broken_file_fails_beside_strong_nodes(tmp_path, name, damage):
+    write_sweeps(tmp_path, SMALL, LOW_GM)
+    damage(tmp_path / name)
+    with pytest.raises(SimulationError):
+        characterisation(partners(330.0)).read(tmp_path)
