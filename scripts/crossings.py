@@ -37,7 +37,7 @@ CROSSING_ABOUT = {
     "slow_bcs": "slow MOS with bcs resistors and capacitors",
 }
 
-SIGNOFF_BENCHES = ["driver", "thd", "loop", "cmloop", "openloop", "noise", "psrr"]
+SIGNOFF_BENCHES = ["driver", "thd", "loop", "cmloop", "openloop", "noise", "psrr", "model"]
 
 # Pass flags of the block benches
 # These benches have no rows, so the flags that each deck computes for itself stand in
@@ -52,6 +52,8 @@ FLAGS = {
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 BARE_KEY = re.compile(r"[A-Za-z0-9_-]+$")
+SOURCE_LINE = re.compile(r"Run at (revision .+)\.$")
+MISS = " **miss**"
 
 
 class FigureError(Exception):
@@ -160,6 +162,23 @@ def bench_list(project):
     return [name for name in names if name.startswith("unit_")] + SIGNOFF_BENCHES
 
 
+def left_out_benches(project, benches):
+    """Benches of the configuration that bear on a corner and were not run here."""
+    return [bench["name"] for bench in project.get("bench", [])
+            if bench["name"] not in benches and "no_corners" not in bench and not bench["name"].startswith("curve_")]
+
+
+def selected_benches(requested, benches, known):
+    """The benches named by --bench, each given once or with commas between them."""
+    if not requested:
+        return [bench for bench in benches if bench in known]
+    names = [name.strip() for item in requested for name in item.split(",") if name.strip()]
+    unknown = [name for name in names if name not in benches or name not in known]
+    if unknown:
+        raise FigureError(f"not a crossings bench: {', '.join(unknown)}; the benches are {', '.join(benches)}")
+    return [bench for bench in benches if bench in names]
+
+
 def uses_layout(project, cell="ota_core"):
     library = project.get("library", {})
     if "layout" in library and cell in library.get("cells", []):
@@ -216,6 +235,26 @@ def read_run(folder, bench, corner):
     return parse_figures(text, bench, corner)
 
 
+def read_source(folder):
+    """Revision and ota_core netlist of one run, as run_one recorded them."""
+    try:
+        with open(os.path.join(folder, "source.json")) as handle:
+            source = json.load(handle)
+        return f"revision {source['revision']} on the {source['ota_core']}"
+    except (OSError, ValueError, KeyError, TypeError):
+        return None
+
+
+def bench_source(runs, bench, corners):
+    """The revision line of a bench's saved runs, or None where no run recorded one."""
+    found = []
+    for corner in corners:
+        source = read_source(os.path.join(runs, bench, corner))
+        if source and source not in found:
+            found.append(source)
+    return ", ".join(found) if found else None
+
+
 def collect(runs, benches, corners):
     """Figures or the reason of the failure, for every bench and corner."""
     results = {}
@@ -226,6 +265,81 @@ def collect(runs, benches, corners):
             except FigureError as error:
                 results[bench, corner] = str(error)
     return results
+
+
+# Tables of the page already written
+
+def sections(text):
+    """Lines of each bench's section of a crossings page, by bench."""
+    lines = text.splitlines()
+    found = {}
+    heads = [k for k in range(len(lines) - 1)
+             if lines[k] and NAME.match(lines[k]) and lines[k + 1] == "~" * len(lines[k])]
+    for k, head in enumerate(heads):
+        end = heads[k + 1] if k + 1 < len(heads) else len(lines)
+        body = lines[head + 2:end]
+        for stop, line in enumerate(body):
+            if line and set(line) <= {"-"} and stop > 0 and body[stop - 1]:
+                body = body[:stop - 1]
+                break
+        found[lines[head]] = body
+    return found
+
+
+def table_columns(lines):
+    """Header and rows of the first simple table in lines, split at the border's columns."""
+    borders = [k for k, line in enumerate(lines) if line and set(line) <= {"=", " "}]
+    if len(borders) < 3:
+        raise FigureError("no simple table")
+    border = lines[borders[0]]
+    starts = [k for k, char in enumerate(border) if char == "=" and (k == 0 or border[k - 1] == " ")]
+
+    def cells(line):
+        return [line[start:end].strip() for start, end in zip(starts, starts[1:] + [None])]
+
+    rows = [cells(line) for line in lines[borders[1] + 1:borders[2]] if line.strip()]
+    return cells(lines[borders[0] + 1]), rows
+
+
+def saved_tables(text, corners):
+    """Figures, failures and revision line of every bench on a crossings page."""
+    saved = {}
+    for bench, lines in sections(text).items():
+        source = next((found.group(1) for found in map(SOURCE_LINE.match, lines) if found), None)
+        reasons = {}
+        for line in lines:
+            corner, colon, reason = line.removeprefix("- ").partition(": ")
+            if line.startswith("- ") and colon and corner in corners:
+                reasons[corner] = reason
+        try:
+            header, rows = table_columns(lines)
+        except FigureError:
+            header, rows = [], []
+        results = {}
+        for corner in corners:
+            if corner in reasons:
+                results[corner] = reasons[corner]
+            elif corner in header:
+                column = header.index(corner)
+                results[corner] = {row[0]: row[column].removesuffix(MISS) for row in rows
+                                   if row[column] and not row[column].startswith("not printed")}
+            else:
+                results[corner] = f"no saved run, and {DOC} has no {corner} column"
+        saved[bench] = {"results": results, "source": source}
+    return saved
+
+
+def carry_over(results, sources, saved, runs, benches, corners):
+    """Take the tables of the page for the benches that have no saved runs."""
+    carried = []
+    for bench in benches:
+        if os.path.isdir(os.path.join(runs, bench)) or bench not in saved:
+            continue
+        for corner in corners:
+            results[bench, corner] = saved[bench]["results"][corner]
+        sources[bench] = saved[bench]["source"]
+        carried.append(bench)
+    return carried
 
 
 # Table
@@ -257,7 +371,7 @@ def cell_text(result, name, bounds):
         return "not printed **miss**" if bounds else "not printed"
     value = result[name]
     if bounds and misses(value, bounds):
-        return f"{value} **miss**"
+        return f"{value}{MISS}"
     return value
 
 
@@ -272,8 +386,8 @@ def simple_table(header, rows):
     return [border, line(header), border] + [line(row) for row in rows] + [border, ""]
 
 
-def bench_table(bench, corners, results, limits):
-    """One bench's figures at each corner, and the reasons of its failed runs."""
+def bench_table(bench, corners, results, limits, source=None):
+    """One bench's figures at each corner, the revision of its runs and the reasons of its failed runs."""
     names = []
     for corner in corners:
         result = results[bench, corner]
@@ -282,6 +396,8 @@ def bench_table(bench, corners, results, limits):
     names += [name for name in limits if name not in names]
 
     lines = [bench, "~" * len(bench), ""]
+    if source:
+        lines += [f"Run at {source}.", ""]
     if names:
         rows = [[name, limit_text(limits.get(name, {}))]
                 + [cell_text(results[bench, corner], name, limits.get(name, {})) for corner in corners]
@@ -322,11 +438,12 @@ def corner_table(corners):
     return simple_table(header, rows)
 
 
-def document(project, corners, benches, results, limits):
+def document(project, corners, benches, results, limits, sources=None):
+    sources = sources or {}
     names = [corner["name"] for corner in corners]
     unit_benches = [bench for bench in benches if bench.startswith("unit_")]
     other_benches = [bench for bench in benches if not bench.startswith("unit_")]
-    left_out = [bench["name"] for bench in project.get("bench", []) if bench["name"] not in benches]
+    left_out = left_out_benches(project, benches)
     found = miss_list(benches, names, results, limits)
     if uses_layout(project):
         netlist = ("on the extracted ota_core, whose layout the configuration gives, and on the schematics"
@@ -352,7 +469,8 @@ def document(project, corners, benches, results, limits):
         "The locked limits stand beside the figures of the rows that hold at every sign-off",
         "corner. The block benches have no rows, so their own pass flags are given with the",
         "value of a working block instead. A figure outside its limit is marked **miss**, and a",
-        "bench that failed to run is marked failed, with the reason below its table.",
+        "bench that failed to run is marked failed, with the reason below its table. Each",
+        "bench's table names the revision of the project that its runs simulated.",
         "",
     ]
     if left_out:
@@ -362,8 +480,9 @@ def document(project, corners, benches, results, limits):
     else:
         lines += ["The mismatch samples were not run at the crossings.", ""]
     lines += [
-        "You can rerun a single bench with ``python3 scripts/crossings.py --bench NAME``, which",
-        "rewrites this page from the saved runs in build/crossings/runs.",
+        "You can rerun some benches with ``python3 scripts/crossings.py --bench NAME,NAME``, which",
+        "rewrites this page from the saved runs in build/crossings/runs. A bench with no saved",
+        "runs keeps the table that this page already gives it.",
         "",
     ]
     if found:
@@ -375,14 +494,28 @@ def document(project, corners, benches, results, limits):
     for heading, group in (("Block benches", unit_benches), ("Sign-off benches", other_benches)):
         lines += [heading, "-" * len(heading), ""]
         for bench in group:
-            lines += bench_table(bench, names, results, limits.get(bench, {}))
+            lines += bench_table(bench, names, results, limits.get(bench, {}), sources.get(bench))
     return "\n".join(lines).rstrip() + "\n"
 
 
 # Runs
 
-def run_one(bench, corner, out):
-    """One signoff sim run in its own folder, with its output and exit code saved beside it."""
+def project_source(project):
+    """Revision of the working copy, and the netlist of ota_core that the configuration simulates."""
+    def git(*arguments):
+        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+        return result.stdout.strip() if result.returncode == 0 else None
+
+    # Leave doc/ out of the check, because this script rewrites its page there and no bench reads it
+    revision = git("rev-parse", "--short=7", "HEAD") or "unknown"
+    if git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"):
+        revision += " with local changes"
+    ota_core = "extracted ota_core" if uses_layout(project) else "schematic of ota_core"
+    return {"revision": revision, "ota_core": ota_core}
+
+
+def run_one(bench, corner, out, source=None):
+    """One signoff sim run in its own folder, with its output, exit code and source saved beside it."""
     folder = os.path.join(ROOT, out)
     shutil.rmtree(folder, ignore_errors=True)
     command = ["signoff", "sim", SCRATCH, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", out]
@@ -396,9 +529,12 @@ def run_one(bench, corner, out):
         handle.write(text)
     with open(os.path.join(folder, "exit_code"), "w") as handle:
         handle.write(f"{code}\n")
+    if source:
+        with open(os.path.join(folder, "source.json"), "w") as handle:
+            json.dump(source, handle)
 
 
-def run_all(jobs, parallel):
+def run_all(jobs, parallel, source=None):
     """Run the jobs, a few at a time, and print each as it ends."""
     pending = list(jobs)
     lock = threading.Lock()
@@ -412,7 +548,7 @@ def run_all(jobs, parallel):
                 bench, corner = pending.pop(0)
                 print(f"crossings: start {bench} at {corner}", flush=True)
             out = os.path.join(RUNS, bench, corner)
-            run_one(bench, corner, out)
+            run_one(bench, corner, out, source)
             try:
                 status = f"{len(read_run(os.path.join(ROOT, out), bench, corner))} figures"
             except FigureError as error:
@@ -431,7 +567,8 @@ def run_all(jobs, parallel):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table-only", action="store_true", help="rewrite the document from the saved runs")
-    parser.add_argument("--bench", action="append", help="run only this bench (repeatable)")
+    parser.add_argument("--bench", action="append",
+                        help="run only these benches, with commas between them (repeatable)")
     args = parser.parse_args()
 
     project = load_toml(PROJECT)
@@ -439,6 +576,10 @@ def main():
     benches = bench_list(project)
     known = {bench["name"] for bench in project.get("bench", [])}
     names = [corner["name"] for corner in CROSSINGS]
+    try:
+        selected = selected_benches(args.bench, benches, known)
+    except FigureError as error:
+        sys.exit(f"crossings: {error}")
 
     # Write and validate the scratch configuration
     os.makedirs(os.path.join(ROOT, os.path.dirname(SCRATCH)), exist_ok=True)
@@ -460,20 +601,27 @@ def main():
                 with open(os.path.join(out, "exit_code"), "w") as handle:
                     handle.write("2\n")
 
-    # Run every bench at every crossing
+    # Run the selected benches at every crossing
     if not args.table_only:
-        selected = [bench for bench in benches if bench in known and (not args.bench or bench in args.bench)]
         jobs = [(bench, corner) for bench in selected for corner in names]
         print(f"crossings: {len(jobs)} runs, {PARALLEL} at a time", flush=True)
-        run_all(jobs, PARALLEL)
+        run_all(jobs, PARALLEL, project_source(project))
 
     # Write the tables
     limits = flag_limits()
     for bench, bounds in crossing_limits(project, limits_files).items():
         limits.setdefault(bench, {}).update(bounds)
-    results = collect(os.path.join(ROOT, RUNS), benches, names)
-    with open(os.path.join(ROOT, DOC), "w") as handle:
-        handle.write(document(project, CROSSINGS, benches, results, limits))
+    runs = os.path.join(ROOT, RUNS)
+    results = collect(runs, benches, names)
+    sources = {bench: bench_source(runs, bench, names) for bench in benches}
+    page = os.path.join(ROOT, DOC)
+    if os.path.isfile(page):
+        with open(page) as handle:
+            saved = saved_tables(handle.read(), names)
+        for bench in carry_over(results, sources, saved, runs, benches, names):
+            print(f"crossings: {bench} has no saved runs, so its table stays as {DOC} gives it", flush=True)
+    with open(page, "w") as handle:
+        handle.write(document(project, CROSSINGS, benches, results, limits, sources))
     found = miss_list(benches, names, results, limits)
     print(f"crossings: wrote {DOC}, {len(found)} misses or failures", flush=True)
     for item in found:

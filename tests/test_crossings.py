@@ -195,3 +195,93 @@ def test_layout_key_read_from_the_configuration():
     assert crossings.uses_layout({"library": dict(library, layout="build/gds/{cell}.gds")})
     assert crossings.uses_layout({"library": library, "cell": [{"name": "ota_core", "layout": "build/gds/ota_core.gds"}]})
     assert not crossings.uses_layout({"library": library, "cell": [{"name": "bias", "layout": "build/gds/bias.gds"}]})
+
+
+# Benches
+
+def test_model_bench_runs_at_the_crossings():
+    project, _ = project_limits()
+    benches = crossings.bench_list(project)
+    assert benches[-1] == "model"
+    assert {"driver", "thd", "psrr", "unit_ota", "unit_cosim"} <= set(benches)
+
+
+def test_left_out_benches_bear_on_a_corner():
+    project, _ = project_limits()
+    left_out = crossings.left_out_benches(project, crossings.bench_list(project))
+    assert left_out == ["step", "drift", "model_offset"]
+
+
+def test_selected_benches_by_commas_and_repeats():
+    benches = ["unit_ota", "driver", "thd", "model"]
+    known = set(benches)
+    assert crossings.selected_benches(None, benches, known) == benches
+    assert crossings.selected_benches(["model"], benches, known) == ["model"]
+    assert crossings.selected_benches(["model,driver", "thd"], benches, known) == ["driver", "thd", "model"]
+
+
+@pytest.mark.parametrize("requested", [["modle"], ["model,step"], ["thd", "curve_thd"]])
+def test_unknown_bench_is_refused(requested):
+    benches = ["driver", "thd", "model"]
+    with pytest.raises(crossings.FigureError, match="not a crossings bench"):
+        crossings.selected_benches(requested, benches, set(benches) | {"step", "curve_thd"})
+
+
+# Merging into the page
+
+BENCHES = ["unit_level_up", "driver", "loop"]
+SOURCES = {"driver": "revision 1234567 on the extracted ota_core", "loop": None,
+           "unit_level_up": "revision 89abcde on the schematic of ota_core"}
+
+
+def case_page():
+    project, _ = project_limits()
+    corners = [corner for corner in crossings.CROSSINGS if corner["name"] in CORNERS]
+    results = crossings.collect(os.path.join(CASES, "runs"), BENCHES, CORNERS)
+    return project, corners, crossings.document(project, corners, BENCHES, results, case_limits(), SOURCES)
+
+
+def test_page_read_back_gives_the_same_page(tmp_path):
+    project, corners, page = case_page()
+    saved = crossings.saved_tables(page, CORNERS)
+    assert saved["driver"]["results"]["fast_hot"]["gain"] == "1.9971"
+    assert saved["driver"]["results"]["slow_bcs"]["gain"] == "2.0512"
+    assert "startup_us" not in saved["driver"]["results"]["slow_bcs"]
+    assert saved["loop"]["results"]["slow_bcs"].startswith("signoff sim exited 1: ngspice: Error: no convergence")
+    assert saved["driver"]["source"] == SOURCES["driver"]
+    assert saved["loop"]["source"] is None
+
+    results, sources = {}, {}
+    carried = crossings.carry_over(results, sources, saved, str(tmp_path), BENCHES, CORNERS)
+    assert carried == BENCHES
+    assert sources == SOURCES
+    assert crossings.document(project, corners, BENCHES, results, case_limits(), sources) == page
+
+
+def test_benches_with_saved_runs_are_not_carried_over(tmp_path):
+    _, _, page = case_page()
+    saved = crossings.saved_tables(page, CORNERS)
+    (tmp_path / "driver").mkdir()
+    results = {("driver", corner): "no such file" for corner in CORNERS}
+    sources = {"driver": None}
+    assert crossings.carry_over(results, sources, saved, str(tmp_path), BENCHES, CORNERS) == ["unit_level_up", "loop"]
+    assert results["driver", "fast_hot"] == "no such file"
+    assert sources["driver"] is None
+    assert results["loop", "fast_hot"]["pm_deg"] == "54.2"
+
+
+def test_missing_corner_column_is_a_failure():
+    _, _, page = case_page()
+    saved = crossings.saved_tables(page, CORNERS + ["fast_wcs"])
+    assert "has no fast_wcs column" in saved["driver"]["results"]["fast_wcs"]
+
+
+def test_source_of_saved_runs(tmp_path):
+    for corner, revision in (("fast_hot", "1234567"), ("slow_bcs", "1234567")):
+        folder = tmp_path / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "source.json").write_text(f'{{"revision": "{revision}", "ota_core": "extracted ota_core"}}')
+    assert crossings.bench_source(str(tmp_path), "model", CORNERS) == "revision 1234567 on the extracted ota_core"
+    (tmp_path / "model" / "slow_bcs" / "source.json").write_text("{garbled")
+    assert crossings.bench_source(str(tmp_path), "model", CORNERS) == "revision 1234567 on the extracted ota_core"
+    assert crossings.bench_source(str(tmp_path), "thd", CORNERS) is None
