@@ -26,6 +26,7 @@ AMPLITUDE = 0.2          # peak at each input, 1.6 Vpp differential at the outpu
 SIGNAL = 200e3
 HIGH = 2e6
 SWEEP = np.logspace(4, np.log10(40e6), 27)      # 10 kHz to past the unity-gain frequency
+AMPLITUDES_VPP = np.round(np.arange(0.4, 2.01, 0.2), 1)     # differential output, 8 times the peak at an input
 DRIVER = "xdut.xopen."
 CORE = "xcore"
 SHOWN = 4
@@ -171,6 +172,16 @@ def main(argv=None):
                 result = model.analyse(frequency)
                 writer.writerow([f"{frequency:.6g}", f"{result.hd2_dbc:.3f}", f"{result.hd3_dbc:.3f}",
                                  f"{abs(result.fundamental):.6g}"])
+        # HD3 at 200 kHz against the amplitude
+        with open(folder / "model_amplitude.csv", "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["output_vpp", "apk_v", "fundamental_vpp", "hd2_dbc", "hd3_dbc"])
+            for vpp in AMPLITUDES_VPP:
+                peak = vpp / 8
+                scaled = LinearCircuit(devices.elements, devices.admittance, {"vsp": peak, "vsn": -peak})
+                result = Distortion(scaled, devices.coefficients, ("outp", "outn")).analyse(SIGNAL)
+                writer.writerow([f"{vpp:g}", f"{peak:g}", f"{2 * abs(result.fundamental):.6g}",
+                                 f"{result.hd2_dbc:.3f}", f"{result.hd3_dbc:.3f}"])
         at_signal = model.analyse(SIGNAL)
         at_high = model.analyse(HIGH)
         for label, result in (("200 kHz", at_signal), ("2 MHz", at_high)):

@@ -177,3 +177,86 @@ def test_replot_without_runs_fails(tmp_path):
     code = curves.main(["--config", str(config), "--out", str(tmp_path / "runs"), "--plots", str(plots), "--replot"])
     assert code == 1
     assert not any(name.endswith(".png") for name in os.listdir(plots))
+
+
+# Model against the transistors over amplitude
+
+def model_points(errors):
+    """Comparison points at MODEL_AMPLITUDES_VPP with the given model errors in dB."""
+    return [{"vpp": vpp, "vout_vpp": vpp, "model_dbc": -100.0 + error, "transistor_dbc": -100.0, "error_db": error}
+            for vpp, error in zip(curves.MODEL_AMPLITUDES_VPP, errors)]
+
+
+def test_model_amplitude_runs():
+    found = curves.model_amplitude_runs()
+    assert (found[0].name, found[0].bench) == ("model", "model")
+    assert [run.name for run in found[1:]] == [curves.thd_run(200e3, vpp).name for vpp in curves.MODEL_AMPLITUDES_VPP]
+    assert curves.MODEL_AMPLITUDES_VPP[0] == 0.4 and curves.MODEL_AMPLITUDES_VPP[-1] == 2.0
+    assert curves.NOMINAL_VPP in curves.MODEL_AMPLITUDES_VPP
+
+
+@pytest.mark.parametrize("errors, limit, expected", [
+    ([0.1, 0.1, 0.0, 0.1, 0.2, 0.3, 0.5, 0.8, 1.1], 1, (0.4, 1.8)),
+    ([0.1, 0.1, 0.0, 0.1, 0.2, 0.3, 0.5, 0.8, 1.1], 3, (0.4, 2.0)),
+    ([1.5, 0.9, 0.0, 0.1, 0.2, 0.3, 0.5, 0.8, 0.9], 1, (0.6, 2.0)),
+    ([0.1, 4.0, 0.0, 0.1, 0.2, 0.3, 0.5, -3.5, 0.9], 3, (0.8, 1.6)),
+    ([0.1, 0.1, 0.0, 0.1, 0.2, 0.3, -1.2, 0.8, 0.9], 1, None),
+], ids=["1 dB lost at the top", "3 dB everywhere", "1 dB lost at the bottom", "gaps on both sides", "nominal misses"])
+def test_agreement_range_around_the_nominal(errors, limit, expected):
+    assert curves.agreement_range(model_points(errors), limit) == expected
+
+
+def test_agreement_range_with_nan_error():
+    errors = [0.1, 0.1, 0.0, 0.1, 0.2, 0.3, 0.5, float("nan"), 0.9]
+    assert curves.agreement_range(model_points(errors), 3) == (0.4, 1.6)
+
+
+def place_model_amplitude(out, text):
+    run = curves.model_amplitude_runs()[0]
+    folder = os.path.join(out, run.name, "spec", run.bench, "typical")
+    os.makedirs(folder)
+    with open(os.path.join(folder, "model_amplitude.csv"), "w") as handle:
+        handle.write(text)
+    return run
+
+
+def test_model_amplitude_file_read(tmp_path):
+    rows = "".join(f"{vpp:g},{vpp / 8:g},{vpp:g},-140.0,{-106.7 + 40 * math.log10(vpp / 1.6):.3f}\n"
+                   for vpp in curves.MODEL_AMPLITUDES_VPP)
+    run = place_model_amplitude(str(tmp_path), "output_vpp,apk_v,fundamental_vpp,hd2_dbc,hd3_dbc\n" + rows)
+    model = curves.read_model_amplitude(str(tmp_path), run)
+    assert sorted(model) == curves.MODEL_AMPLITUDES_VPP
+    assert model[1.6] == pytest.approx(-106.7)
+    assert model[0.8] == pytest.approx(-106.7 - 12.04, abs=0.01)
+
+
+@pytest.mark.parametrize("text", [
+    "output_vpp,apk_v,fundamental_vpp,hd2_dbc,hd3_dbc\n1.6,0.2,1.6,-140.0,-10x6.7\n",
+    "output_vpp,apk_v,fundamental_vpp,hd2_dbc,hd3_dbc\n1.6,0.2,1.6,-140.0,nan\n",
+    "output_vpp,apk_v,fundamental_vpp,hd2_dbc\n1.6,0.2,1.6,-140.0\n",
+], ids=["letter", "nan", "column missing"])
+def test_garbled_model_amplitude_file_fails(tmp_path, text):
+    run = place_model_amplitude(str(tmp_path), text)
+    with pytest.raises(DataError):
+        curves.read_model_amplitude(str(tmp_path), run)
+
+
+def test_missing_model_amplitude_file_fails(tmp_path):
+    run = curves.model_amplitude_runs()[0]
+    os.makedirs(os.path.join(tmp_path, run.name, "spec", run.bench, "typical"))
+    with pytest.raises(DataError, match="no such file"):
+        curves.read_model_amplitude(str(tmp_path), run)
+
+
+def test_model_missing_an_amplitude_fails():
+    model = {vpp: -100.0 for vpp in curves.MODEL_AMPLITUDES_VPP if vpp != 1.2}
+    transistors = {vpp: {"hd3_dbc": -100.0, "vout_vpp": vpp} for vpp in curves.MODEL_AMPLITUDES_VPP}
+    with pytest.raises(DataError, match="1.2 Vpp"):
+        curves.model_comparison(model, transistors)
+
+
+def test_model_error_is_model_less_transistors():
+    model = {vpp: -100.0 for vpp in curves.MODEL_AMPLITUDES_VPP}
+    transistors = {vpp: {"hd3_dbc": -99.0, "vout_vpp": vpp} for vpp in curves.MODEL_AMPLITUDES_VPP}
+    points = curves.model_comparison(model, transistors)
+    assert all(point["error_db"] == pytest.approx(-1.0) for point in points)
