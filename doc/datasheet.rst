@@ -612,6 +612,69 @@ The noise columns integrate the input-referred noise from 1 kHz to 1 MHz, once b
 (each device's own noise times its transfer to the output) and once by .noise in the same
 deck.
 
+At the four crossings of the supply, temperature and passive ranges the model's error is
+0.51 to 0.56 dB, except at fast_wcs, where it reads 6.2 dB pessimistic (Crossings of the
+specification's ranges, section model). Its cause is given in Design notes, section Fit check
+of a nearly-off switch.
+
+.. figure:: plots/model_amplitude.png
+
+   HD3 of the model and of the transistors at 200 kHz and typical against the differential
+   output amplitude, from ``python3 scripts/datasheet_curves.py --model-amplitude`` at revision
+   4b0b526 (model bench, and bench curve_thd with one run for each amplitude). Both simulate
+   the extracted ota_core with the schematics of the other blocks.
+
+The model holds its 1 dB agreement, and so its 3 dB agreement, over the whole range that was
+compared, from 0.4 to 2.0 Vpp. Its HD3 rises by exactly 12 dB for each doubling of the
+amplitude, because the model stops at the third order, while the transistors' higher orders
+add a little more as the swing grows. The model therefore reads optimistic above 1 Vpp, by
+0.52 dB at 1.6 Vpp and 0.98 dB at 2.0 Vpp. It was not compared above 2.0 Vpp, where you must
+expect it to leave its 1 dB agreement first. The points are in doc/plots/model_amplitude.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output, Vpp
+     - 0.4
+     - 0.6
+     - 0.8
+     - 1.0
+     - 1.2
+     - 1.4
+     - 1.6
+     - 1.8
+     - 2.0
+   * - Model HD3, dBc
+     - -130.8
+     - -123.8
+     - -118.8
+     - -114.9
+     - -111.7
+     - -109.0
+     - -106.7
+     - -104.7
+     - -102.8
+   * - Transistors, dBc
+     - -131.0
+     - -123.9
+     - -118.8
+     - -114.8
+     - -111.5
+     - -108.7
+     - -106.2
+     - -103.9
+     - -101.9
+   * - Model less transistors, dB
+     - 0.16
+     - 0.10
+     - 0.03
+     - -0.07
+     - -0.19
+     - -0.34
+     - -0.52
+     - -0.73
+     - -0.98
+
 .. figure:: plots/model_hd3_shares.png
 
    The six largest shares of the HD3 phasor at 200 kHz and 2 MHz by device and coefficient,
