@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from model import ngspice                                              # noqa: E402
-from model.devices import Characterisation                             # noqa: E402
+from model.devices import OWN_TOLERANCE, Characterisation              # noqa: E402
 from model.netlist import KIT_DEVICES, NetlistError, flatten, parse, schematic_name  # noqa: E402
 from model.noise import NoiseError, input_noise, integrated_uvrms      # noqa: E402
 from model.volterra import Distortion, LinearCircuit, ModelError, dbc, error_db  # noqa: E402
@@ -26,6 +26,7 @@ AMPLITUDE = 0.2          # peak at each input, 1.6 Vpp differential at the outpu
 SIGNAL = 200e3
 HIGH = 2e6
 SWEEP = np.logspace(4, np.log10(40e6), 27)      # 10 kHz to past the unity-gain frequency
+AMPLITUDES_VPP = np.round(np.arange(0.4, 2.01, 0.2), 1)     # differential output, 8 times the peak at an input
 DRIVER = "xdut.xopen."
 CORE = "xcore"
 SHOWN = 4
@@ -117,6 +118,26 @@ def display_name(name, units):
     return short
 
 
+def report_notes(notes, units, path):
+    """Print the largest first-order departures that the fit check let pass, and write them all."""
+    notes = sorted(notes, key=lambda note: -abs(note.fitted - note.conductance))
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["device", "term", "fitted_s", "ac_s", "node_admittance_s", "share"])
+        for note in notes:
+            writer.writerow([note.device, note.term, f"{note.fitted:.6g}", f"{note.conductance:.6g}",
+                             f"{note.node_admittance:.6g}", f"{note.share:.3g}"])
+    if not notes:
+        return
+    largest = max(note.share for note in notes)
+    print(f"model: note: {len(notes)} first-order terms depart from the AC conductance by over "
+          f"{OWN_TOLERANCE:.0%} of their device's, by at most {largest:.2g} of the admittance "
+          f"at their nodes ({path.name})", flush=True)
+    for note in notes[:SHOWN]:
+        print(f"model: note: {display_name(note.device, units)} {note.term} term {note.fitted:.4g} S against "
+              f"{note.conductance:.4g} S from AC, {note.share:.2g} of the admittance at its nodes", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--no-transient", action="store_true", help="skip the transistor THD transient")
@@ -136,6 +157,7 @@ def main(argv=None):
         devices = Characterisation(elements, op)
         devices.run("mace-driver model devices", header, folder)
         print(f"model: {len(devices.devices)} devices characterised", flush=True)
+        report_notes(devices.notes, units, folder / "fit_notes.csv")
         inputs = {"vsp": AMPLITUDE, "vsn": -AMPLITUDE}
         circuit = LinearCircuit(devices.elements, devices.admittance, inputs)
         model = Distortion(circuit, devices.coefficients, ("outp", "outn"))
@@ -150,6 +172,16 @@ def main(argv=None):
                 result = model.analyse(frequency)
                 writer.writerow([f"{frequency:.6g}", f"{result.hd2_dbc:.3f}", f"{result.hd3_dbc:.3f}",
                                  f"{abs(result.fundamental):.6g}"])
+        # HD3 at 200 kHz against the amplitude
+        with open(folder / "model_amplitude.csv", "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["output_vpp", "apk_v", "fundamental_vpp", "hd2_dbc", "hd3_dbc"])
+            for vpp in AMPLITUDES_VPP:
+                peak = vpp / 8
+                scaled = LinearCircuit(devices.elements, devices.admittance, {"vsp": peak, "vsn": -peak})
+                result = Distortion(scaled, devices.coefficients, ("outp", "outn")).analyse(SIGNAL)
+                writer.writerow([f"{vpp:g}", f"{peak:g}", f"{2 * abs(result.fundamental):.6g}",
+                                 f"{result.hd2_dbc:.3f}", f"{result.hd3_dbc:.3f}"])
         at_signal = model.analyse(SIGNAL)
         at_high = model.analyse(HIGH)
         for label, result in (("200 kHz", at_signal), ("2 MHz", at_high)):
