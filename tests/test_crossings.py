@@ -209,7 +209,7 @@ def test_model_bench_runs_at_the_crossings():
 def test_left_out_benches_bear_on_a_corner():
     project, _ = project_limits()
     left_out = crossings.left_out_benches(project, crossings.bench_list(project))
-    assert left_out == ["step", "drift", "model_offset"]
+    assert left_out == ["step", "drift", "model_offset", "track"]
 
 
 def test_selected_benches_by_commas_and_repeats():
