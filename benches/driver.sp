@@ -39,10 +39,13 @@ cadc_n outn 0 2p
 ioffset 0 xdut.xopen.trimp dc {offset_ua*1e-6}
 
 .options method=gear maxord=2
+* A 1 TOhm shunt on every node carries the kit's PSP models through the supply ramp, where
+* fast mismatch sample 3 stopped at 0.26 us with a timestep too small and no node recorded.
+.options rshunt=1e12
 .control
 set num_threads=1
 save outp outn vocm vdd vdd_src vddl vddl_src trim5 trim4 trim3 trim2 trim1 trim0 done saturated cal
-tran 5n 65u 0 20n
+tran 5n 65u 0 50n
 echo "progress: transient done"
 
 * output offset and gain at the driver input

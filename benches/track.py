@@ -115,10 +115,12 @@ cadc_p outp 0 2p
 cadc_n outn 0 2p
 
 .options method=gear maxord=2
+* the same shunt as the driver bench, for its supply ramp
+.options rshunt=1e12
 .control
 set num_threads=1
 save outp outn busy done trim5 trim4 trim3 trim2 trim1 trim0
-tran 5n {stop} 0 20n
+tran 5n {stop} 0 50n
 echo "progress: transient done"
 set filetype=ascii
 write {raw} v(outp) v(outn) v(busy) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

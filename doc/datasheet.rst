@@ -69,7 +69,20 @@ These pins of the IP connect to the rest of the chip.
      - High once the calibration has ended, at vddl levels
    * - saturated
      - out
-     - High with done when the search ended at code 0 or 63
+     - High with done when the code is 0 or 63, after a search, a load or a tracking window
+   * - track
+     - in
+     - A rising edge while done is high and busy is low opens one tracking window
+   * - busy
+     - out
+     - High through a search or a tracking window until the loop has closed and settled.
+       The ADC must not sample while it is high.
+   * - load
+     - in
+     - Sampled when rst_n is released. When high, the logic takes code_in and skips the search.
+   * - code_in[5:0]
+     - in
+     - Stored trim code, read only when load is high
    * - vdd
      - supply
      - Analog supply, 3.0 to 3.6 V
@@ -102,6 +115,12 @@ The logic and the analog top are joined by these nets, all at vddl levels.
    * - strobe
      - cal_sar
      - Clocks the comparator
+   * - round_n, round_p
+     - cal_sar
+     - Steer the rounding element's one unit into trimn or trimp, dumped while both are low
+   * - half_n, half_p
+     - cal_sar
+     - Steer the rounding element's half unit into trimn or trimp, dumped while both are low
    * - comp
      - mace_driver
      - Comparator decision, high when outp is above outn, low from power-up until the first
@@ -219,9 +238,10 @@ rises: the series switches open the gain loop, both OTA gates are tied to vocm, 
 amplifies its own residual offset into the outputs. Each of the six bits then takes eight
 clock cycles, MSB first. eq is high for the first two cycles, the comparator is strobed in
 the first half of the eighth and its decision is sampled on the falling edge, and the next
-rising edge keeps or clears the bit under test and sets the next one. While cal is high a
-rounding unit shifts every comparison by half a step, so the search ends on the nearest code
-rather than the one below. After the sixth bit cal falls, the loop closes and done rises.
+rising edge keeps or clears the bit under test and sets the next one. While cal is high
+round_n puts one DAC unit into trimn, which shifts every comparison by half a step, so the
+search ends on the nearest code rather than the one below. After the sixth bit cal falls, the
+loop closes and done rises, and busy falls two cycles later.
 
 .. list-table::
    :header-rows: 1
@@ -245,16 +265,77 @@ rather than the one below. After the sixth bit cal falls, the loop closes and do
    * - cal falls, done rises
      - 51
      - 57.00 us
+   * - busy falls
+     - 53
+     - 59.00 us
 
 Because rst_n is asynchronous, done rises 50 to 51 clock periods after its release, which is
 50.75 us in the bench. The outputs swing to the rails during the search (see the calibration
 figure below), so the ADC must ignore them until done is high. A new search starts each
 time rst_n is released. Only the search at power-up was simulated with the whole driver.
 
-The trim reaches 31.5 steps from mid-scale, about 10 mV at the input at the fast corner,
-which is well beyond the largest untrimmed offset in the table below. The offset drifts with
-temperature after the calibration, so at the drift in the table a driver calibrated at 27 C
-and used at 85 C may have moved by up to 0.46 mV.
+The trim reaches 31.5 steps from mid-scale. The step at the driver input is 0.272 mV at
+typical, 0.311 mV at slow, 0.250 mV at slow_cold and 0.242 mV at fast, so the range is about
+8.6, 9.8, 7.9 and 7.6 mV (step bench of ``signoff run signoff/mace_driver.toml`` on the
+extracted core, without mismatch), well beyond the largest untrimmed offset in the table below.
+The step was cut by a quarter from the first design, so that it stays under 0.5 mV at the
+input at a gain of 1 as well, where an OTA offset reaches the input 4/3 as large.
+
+Background recalibration
+------------------------
+
+The offset drifts with temperature after the power-up search. Tracking follows the drift in
+the ADC's idle windows, such as frame blanking. Each rising edge of track after done opens one
+window, which decides twice at the present code, each time like one search bit with the loop
+open. The trim DAC's rounding element puts 1.5 units into trimn for the first decision and
+1.5 units into trimp for the second, so the two thresholds sit 0.75 of a step either side of a
+zero residual. When both decisions find the residual beyond the same threshold, the window asks
+for one step toward zero. The code moves only when two consecutive windows ask for the same
+step, so a single wrong decision never moves it. It stops at 000000 and 111111 without
+wrapping, and saturated is high there. The deadband is 1.5 steps wide, wider than the widest
+step of the DAC (the major carry), so the code never moves back and forth across a wide step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Cycle of a window
+     - Action
+   * - -3 to -1
+     - track rises and passes the two-flop synchroniser
+   * - 0
+     - cal, eq, round_n and half_n rise, busy rises
+   * - 2
+     - eq falls
+   * - 7
+     - strobe for half a cycle, comp sampled on its falling edge
+   * - 8
+     - eq rises, round_p and half_p replace round_n and half_n
+   * - 10
+     - eq falls
+   * - 15
+     - strobe for half a cycle, comp sampled on its falling edge
+   * - 16
+     - cal and the rounding lines fall, the code moves if the filter allows it, the loop closes
+   * - 18
+     - busy falls
+
+A window keeps busy high for 18 cycles, so a window can open every 21 cycles when track is
+raised again each time busy falls. A track edge during a search or a window is ignored, and a
+reset ends either at once and clears the filter. vdd, vddl and vocm must stay valid from the
+track edge until busy falls. With vocm missing, the CMFB pulls both outputs low and the
+comparator no longer sees the offset, so the code walks without a flag (``make review-b5``,
+below).
+
+Code restore
+------------
+
+When load is high as rst_n is released, the logic takes code_in as the trim code, raises done
+on the third clock edge and skips the search, so a code stored from an earlier search or a
+tester is restored in 3 us. saturated follows the code as after a search. Tracking then starts
+from the restored code.
+
+@@DATASHEET_TRACK@@
 
 Electrical characteristics
 --------------------------

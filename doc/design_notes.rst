@@ -95,6 +95,17 @@ comp starts low. With that change the same sample runs through the ramp without 
 offset at typical, slow_cold and fast, and the driver bench no longer sets rshunt. The 20
 slow_cold samples of the current netlist also ran without the shunt before the change.
 
+With the tracking rounding element, its four level shifters and the new mismatch draws that
+they bring, fast sample 3 stopped the same way at 0.2587 us, with vdd at 0.93 V and vddl at
+0.34 V (``signoff run signoff/mace_driver.toml`` at revision e14af3b). Every node was written
+up to the stop. The fastest were the input inverters of the level shifters of trim4 and eq,
+whose outputs rose 12 times faster than vddl as their lv PMOS turned on, and the level
+shifters' outputs rising with vdd. No latch regenerated and no node moved apart from its
+supply. The sample ran through with a 1 TOhm rshunt, with an abstol of 10 pA or with a reltol
+of 5e-5, each alone. The driver and track benches now set rshunt=1e12, which costs no run
+time. At typical it moved the calibrated offset by 10 nV and the settled common-mode error by
+0.1 uV, and the sample ended on code 30 with 0.017 mV at the input.
+
 Trim step at the major carry
 ----------------------------
 
@@ -195,6 +206,32 @@ schematic, the worst calibrated offset 0.19 mV against 0.20 mV, and the worst PS
 
 An extracted driver run at typical takes 69 s of CPU, against 55 s with the schematic core,
 with 104 MOS devices in the drawn core after its units were regrouped into wider fingers.
+
+Start-up with a static common-mode error
+----------------------------------------
+
+The driver bench took start-up as the last entry of the output common mode into 10 mV of vocm
+before rst_n rises. In a second mismatch draw at slow (another seed), two of 20 samples held a
+static common-mode error of +10.2 and -11.0 mV from 6 us to 61 us, so they never entered the
+band and the bench printed no figure. The start-up row is judged at nominal only, so nothing
+failed, but the figure was not defined for such parts. Start-up is now the last entry into
+10 mV of the settled common mode, which is the mean over the microsecond before rst_n rises,
+and the settled error against vocm is printed apart as cm_error_mv and reported over 20
+samples at every corner. A common mode that still moves by more than 10 mV in that microsecond
+fails the bench. At typical without mismatch the settled error is 3.5 mV and start-up 0.05 us
+(``signoff sim signoff/mace_driver.toml driver --corner typical``), against 0.27 us measured
+from vocm before.
+
+Tracking that never settles in the model
+----------------------------------------
+
+With the planted DAC fault in which bit 4 weighs 88 units, the model's tracking from the 27 C
+code at slow moved between codes 47 and 48 for all of its 128 windows, because the offset jumps
+from about +20 to -53 steps across that carry. model_offset stopped with exit code 1, which
+voided the run and with it the power-up figures of the same sample. It now prints the power-up
+figures and leaves only the tracked offset unmeasured, with the reason on its error output, so
+the fault is caught by the calibrated offset at every corner and a part whose tracking never
+settles still fails the tracked-offset row.
 
 Model
 -----

@@ -16,7 +16,7 @@ mace-driver is a fully differential ADC driver on IHP SG13G2. It drives 1.6 Vpp 
  cal_sar (1.2 V): clk 1 MHz, rst_n, comp -> trim[5:0], cal, eq, strobe, done, saturated
 ```
 
-The input resistors (7.45 kOhm, 7.5 kOhm with the 50 Ohm source) and feedback resistors (15 kOhm) are rppd, so outp - outn = 2 (inp - inn). The output common mode follows vocm, which the ADC supplies at 1.2 V. At power-up the logic opens the loop, ties both OTA gates to vocm and searches the 6-bit trim DAC code, MSB first, 8 cycles of the 1 MHz clock a bit. The search ends within about 57 us of the supply ramp, with done raised, and with saturated raised too when the code ends at a rail.
+The input resistors (7.45 kOhm, 7.5 kOhm with the 50 Ohm source) and feedback resistors (15 kOhm) are rppd, so outp - outn = 2 (inp - inn). The output common mode follows vocm, which the ADC supplies at 1.2 V. At power-up the logic opens the loop, ties both OTA gates to vocm and searches the 6-bit trim DAC code, MSB first, 8 cycles of the 1 MHz clock a bit. cal rises on the third rising clock edge after rst_n is released, and done rises on the 51st, with saturated raised too when the code ends at a rail. busy falls two cycles after done rises. The host must wait for done, and for busy to fall, before it uses the output, because the search takes its time in clock cycles and not from the supply ramp. After the search the logic can track the offset's drift in the ADC's idle windows, and it can restore a stored code instead of searching (see Background recalibration and code restore).
 
 ## Results
 
@@ -89,7 +89,36 @@ The model_offset bench takes seven operating points of the closed-loop driver fo
 
 ## Calibration logic
 
-The logic bench (`benches/logic.py`) compiles rtl/cal_sar.sv with its self-checking testbench in Icarus. The testbench runs the search against a reference model for every offset code, for offsets just below and above each half step, for offsets beyond both rails, with the comparator stuck at either level, and with a reset asserted in the middle of a search, and counts every unknown output after reset. The flow script (flow/run.py) runs the stock OpenROAD flow of $FLOW_HOME on cal_sar with the sg13g2 standard cells, at the slow and fast Liberty corners with a 5% derate and a 1 MHz clock, and reads the worst slacks and the router's violations. cal_sar has 108 cells after synthesis (21 flip-flops) on a 140 um by 140 um die, and the flow's GDS, DEF and ODB stay in build/flow.
+The logic bench (`benches/logic.py`) compiles rtl/cal_sar.sv with its self-checking testbench in Icarus. The testbench runs the search against a reference model for every offset code, for offsets just below and above each half step, for offsets beyond both rails, with the comparator stuck at either level, and with a reset asserted in the middle of a search. It runs tracking windows against a reference model of the window, its deadband and its filter (residuals inside the deadband and beyond it on either side, a contrary window between two agreeing ones, both rails, track edges during a search and during a window, a reset in the middle of a window), loads every one of the 64 codes, checks the rounding lines and busy on every cycle, and counts every unknown output after reset. The flow script (flow/run.py) runs the stock OpenROAD flow of $FLOW_HOME on cal_sar with the sg13g2 standard cells, at the slow and fast Liberty corners with a 5% derate and a 1 MHz clock, and reads the worst slacks and the router's violations. cal_sar has 265 cells after synthesis (34 flip-flops) on a 160 um by 160 um die, and the flow's GDS, DEF and ODB stay in build/flow.
+
+## Background recalibration and code restore
+
+The power-up search trims the offset at the temperature of the power-up, and the offset then drifts. Tracking follows that drift in the ADC's idle windows (frame blanking, for example). Each rising edge of track after done opens one window, which makes two decisions at the present code like two search bits, with the loop open. The DAC's rounding element puts 1.5 units into trimn for the first decision and into trimp for the second, so the two thresholds sit 0.75 of a step either side of zero. When both decisions find the residual beyond the same threshold, the window asks for one step toward zero. The code moves only when two consecutive windows ask for the same step, so one wrong decision never moves it, and it stops at 000000 and 111111 without wrapping (saturated is high there). The deadband of 1.5 steps is wider than the widest step of the DAC, the major carry included, so the code never moves back and forth across a wide step.
+
+| Pin | Direction | Function |
+|---|---|---|
+| track | in | A rising edge while done is high and busy is low opens one window. Edges during a search or a window are ignored. |
+| busy | out | High from the first cycle of a search or a window until two cycles after cal falls. The ADC must not sample while busy is high. |
+| load | in | Sampled when reset is released. When high, trim takes code_in, done rises on the third clock edge and the search is skipped. |
+| code_in[5:0] | in | A stored code, from an earlier search or a tester, read only when load is high |
+| round_n, round_p | out | The rounding element's unit into trimn or trimp, dumped while both are low |
+| half_n, half_p | out | The rounding element's half unit into trimn or trimp, dumped while both are low |
+
+| Cycle of a window | Action |
+|---|---|
+| -3 to -1 | track rises and passes the two-flop synchroniser |
+| 0 | cal, eq, round_n and half_n rise (1.5 units into trimn), busy rises |
+| 2 | eq falls |
+| 7 | strobe for half a cycle, comp sampled on the falling edge |
+| 8 | eq rises, round_p and half_p replace round_n and half_n (1.5 units into trimp) |
+| 10 | eq falls |
+| 15 | strobe for half a cycle, comp sampled on the falling edge |
+| 16 | cal and the rounding lines fall, the code moves if the filter allows it, the loop closes |
+| 18 | busy falls |
+
+A window therefore keeps busy high for 18 cycles, and a window can open every 21 cycles when track follows busy. vdd, vddl and vocm must stay valid from the track edge until busy falls. With vocm missing, the CMFB pulls both outputs low, the comparator repeats its last decision, and the code walks without a flag (`make review-b5`). A reset ends a search or a window at once and clears the filter.
+
+@@TRACK_FIGURES@@
 
 ## Layout of ota_core
 
@@ -101,13 +130,13 @@ ota_core, the OTA with its CMFB, is the one drawn cell. `make layout` runs layou
 
 The project needs the machine's ngspice 45 (with the XSPICE d_cosim model and ivlng), Icarus Verilog 13, KLayout, Magic and Netgen on PATH, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`. The Python packages, gdstk among them, are in requirements.txt. `signoff` is the project's sign-off: only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Run the driver bench at typical and print its figures:
+Run the driver bench at typical and print its figures. The target first installs the Python packages of requirements.txt and builds the logic and the layout of ota_core:
 
 ```
 make driver
 ```
 
-Run the tests, which install the Python packages of requirements.txt, build the logic, run the pytest suite and run `signoff run` on every configuration in signoff/:
+Run the tests, which install the Python packages of requirements.txt, build the logic and the layout, run the pytest suite and run `signoff run` on every configuration in signoff/:
 
 ```
 make test
@@ -126,6 +155,7 @@ Other targets:
 | `make model-plots` | runs the model bench at typical and redraws the model's plots |
 | `make review-r3` | the driver bench at slow_cold with an offset that rails the first decision and leaves a quarter step on the next |
 | `make review-r5` | the driver bench with vocm held at 0 V, and with vocm arriving at 30 us |
+| `make review-b5` | the track bench at typical with vocm at 0 V through the six windows |
 | `signoff sim signoff/mace_driver.toml BENCH --corner typical --samples 0` | one bench at one corner; the unit_* benches check single blocks, and --schematic uses the schematic of ota_core |
 | `signoff extract signoff/ota_core.toml ota_core` | the LVS match of the core in seconds, with its netlist in build/extracted/ota_core.spice |
 
@@ -153,13 +183,13 @@ Other targets:
 | CMFB | spice/cmfb.spice | outp outn vocm cmc_fb vbp vbpc vdd vss |
 | OTA core, drawn | spice/ota_core.spice, layout/ota_core.py | gate_p gate_n outp outn vocm trimp trimn cmc cmc_fb eq eqb vbp vbpc vdd vss |
 | Bias | spice/bias.spice | iref vbp vbpc vbdac vdd vss |
-| Trim DAC | spice/trim_dac.spice | d5 .. d0 d5b .. d0b round roundb trimp trimn vbdac vdd vss |
+| Trim DAC | spice/trim_dac.spice | d5 .. d0 d5b .. d0b round_n round_nb round_p round_pb half_n half_nb half_p half_pb trimp trimn vbdac vdd vss |
 | Comparator | spice/comparator.spice | inp inn clk out vdd vss |
 | Level shifter up | spice/level_up.spice | in out outb vddl vdd vss |
 | Level shifter down | spice/level_down.spice | in out vddl vss |
 | Calibration switches | spice/cal_switches.spice | sum_p sum_n gate_p gate_n vocm outp outn cal calb eq eqb vdd vss |
 | Analog top | spice/mace_driver.spice | the ports below |
-| Calibration logic | rtl/cal_sar.sv | clk rst_n comp trim[5:0] cal eq strobe done saturated |
+| Calibration logic | rtl/cal_sar.sv | clk rst_n comp track load code_in[5:0] trim[5:0] cal eq strobe done saturated busy round_n round_p half_n half_p |
 
 mace_driver.spice also holds mace_driver_loops, the same driver with the switch side of each OTA gate and the CMFB output brought out as ports, which the loop, openloop and cmloop benches cut.
 
@@ -172,6 +202,7 @@ mace_driver.spice also holds mace_driver_loops, the same driver with the switch 
 | vocm | in | output common mode from the ADC, 1.2 V |
 | iref | in | 10 uA reference current, flowing into the pin |
 | trim5 .. trim0, cal, eq, strobe | in | logic outputs, 1.2 V levels |
+| round_n, round_p, half_n, half_p | in | rounding element of the trim DAC from the logic, 1.2 V levels |
 | comp | out | comparator decision at 1.2 V, high when outp is above outn, low from power-up until the first strobe |
 | vdd, vddl, vss | supply | 3.0 to 3.6 V analog, 1.08 to 1.32 V logic, ground |
 
