@@ -183,3 +183,83 @@ sign-off.
        Passed. The model bench in ``signoff run signoff/mace_driver.toml``: the 104 units of
        the extracted core fall under 29 schematic devices, each with as many units as its m,
        and 6 dummies, and the shares are printed under names such as xcore.xota.xm7. Passed.
+
+Third round: beyond the specification
+-------------------------------------
+
+Background recalibration, programmable gain and the drawn periphery were reviewed in the same
+way once every row of the specification was met on the extracted core. The figures below come
+from ``signoff run signoff/mace_driver.toml`` at the revision named in the README's Results
+section, on the extracted ota_core with the other blocks as schematics, unless a row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - B1
+     - Slow, a carry step 10 % wide and a residual of +0.220 mV at code 31. With thresholds at
+       half a step the code moves 31, 32, 31 every four windows, a 0.46 mV jump every second
+       frame.
+     - Serious
+     - The tracking rounding current is 1.5 units, so the thresholds sit at 0.75 of a step
+       and the deadband is wider than the widest step.
+     - Rows track_deadband and track_deadband_slow (step bench, the deadband over the step
+       between codes 31 and 32): @@B1_DEADBAND@@. Row carry_changes_model (model_offset, code
+       changes in windows 3 to 8 with the residual swept from -1.5 to +1.5 steps at codes 31
+       and 32): 0 in all 80 samples. Met. tests/test_offset_model.py: the same sweep with one
+       unit of rounding on a DAC whose carry step is 10 % wide gives 3 changes. Row
+       track_late_changes (track bench): 0 at every corner. Met. The planted fault
+       track_round_one_unit (the half unit's gate on vdd) brings the deadband to
+       1.00 carry steps at slow (step bench on a patched copy) and is caught by track_deadband.
+   * - B2
+     - Nominal devices have no offset at any temperature, so a tracker that never moves
+       passes every row of a bench that starts from the corner's own code.
+     - Serious
+     - The track bench loads the corner's own code plus two and holds the final code within
+       one of the own code, settled by window 4.
+     - Rows track_code and track_settled (track bench): @@B2_TRACK@@. Met.
+       tests/test_track.py, test_frozen_tracker_stays_two_away: a code held at its start
+       gives a distance of 2, which fails track_code. Passed.
+   * - B3
+     - Slow, gain 1: an OTA step that gives 0.417 mV at gain 2 gives 0.556 mV at the input,
+       and the worst slow sample 0.631 mV.
+     - Serious
+     - The DAC unit current is cut by a quarter, with the units lengthened from 20 um to
+       27 um so that their current matching holds, and the step bench runs at gain 1 as a
+       row.
+     - Not yet covered: gain 1 does not exist yet. At gain 2 the step is now
+       @@B3_STEP@@ (rows trim_step and trim_step_slow), so about 4/3 of that is expected at
+       gain 1.
+   * - B4
+     - The CPU table left out the drawn DAC's cost in the short benches, which takes CI to
+       about 30.6 minutes.
+     - Minor
+     - The CPU table is rebased on measured runs, the track bench runs six windows from two
+       codes off, and the new faults aim at the logic bench and at short rows.
+     - The README records one track run, one driver run and CI's wall time on a clean
+       clone: @@B4_CI@@. The DAC fault that moved a model figure now aims at the model's
+       calibration without mismatch (4 runs instead of 80).
+   * - B5
+     - vocm missing during a window: the CMFB pulls both outputs low, the comparator
+       repeats its decision, and the code walks one step every two windows without a flag.
+     - Minor
+     - The datasheet states that vdd, vddl and vocm stay valid from the track edge until
+       busy falls.
+     - Recorded case, not a row: ``make review-b5`` (track bench at typical, vocm at 0 V
+       from 7.5 us, before the first window) loaded code 33 and ended on 30 after the six
+       windows (33, 32, 32, 31, 31, 30), one step down every two windows with saturated low,
+       so it passed the corner's own code (31) in window 6, as the review found.
+   * - B6
+     - A perfect DAC reads 2 in units of the step between codes 31 and 32, so a window of
+       0.5 to 1.5 would fail it.
+     - Minor
+     - The drawn DAC's figure is the change of differential current divided by two unit
+       currents, held to 0.8 to 1.2 over 20 samples.
+     - Not yet covered: the DAC is not drawn yet, and its own configuration does not exist.
+

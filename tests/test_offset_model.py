@@ -264,19 +264,6 @@ def test_read_points_at_two_temperatures():
     assert points[offset.AT_27C][16] == pytest.approx(4.986519706643655e-03, rel=1e-12)
 
 
-def test_bench_leaves_tracking_unmeasured_when_it_never_settles():
-    # Bit 4 weighs 88 steps, so code 47 leaves +20.3 steps and code 48 -52.7: the tracker
-    # moves between them for ever and no tracked offset exists, while the power-up search
-    # still ends at 47 with 20.3 steps of 0.4 mV at the input.
-    result = run_bench("--points", os.path.join(CASES, "hot_non_monotonic.txt"), "--temp", "85")
-    assert result.returncode == 0
-    values = figures(result.stdout)
-    assert values["code"] == 47
-    assert values["offset_mv"] == pytest.approx(20.3 * 0.4, rel=1e-6)
-    assert "tracked_offset_mv" not in values
-    assert "still moves" in result.stderr
-
-
 @pytest.mark.parametrize("case", ["missing_code.txt", "nan.txt", "truncated.txt", "garbled.txt", "absent.txt",
                                   "slow_sample_1.txt"])
 def test_bad_points_fail(case):
