@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from model import ngspice                                              # noqa: E402
-from model.devices import OWN_TOLERANCE, Characterisation              # noqa: E402
+from model.devices import OWN_TOLERANCE, RESOLUTION_FACTOR, Characterisation  # noqa: E402
 from model.netlist import KIT_DEVICES, NetlistError, flatten, parse, schematic_name  # noqa: E402
 from model.noise import NoiseError, input_noise, integrated_uvrms      # noqa: E402
 from model.volterra import Distortion, LinearCircuit, ModelError, dbc, error_db  # noqa: E402
@@ -158,6 +158,8 @@ def main(argv=None):
         devices.run("mace-driver model devices", header, folder)
         print(f"model: {len(devices.devices)} devices characterised", flush=True)
         report_notes(devices.notes, units, folder / "fit_notes.csv")
+        print(f"model: {devices.unresolved} second- and third-order terms within {RESOLUTION_FACTOR} times "
+              f"their sweep's resolution are not injected", flush=True)
         inputs = {"vsp": AMPLITUDE, "vsn": -AMPLITUDE}
         circuit = LinearCircuit(devices.elements, devices.admittance, inputs)
         model = Distortion(circuit, devices.coefficients, ("outp", "outn"))

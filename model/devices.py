@@ -6,7 +6,8 @@ analysis gives the device's admittance matrix Y = G + jwC, and DC sweeps of
 its terminal voltages around the operating point give the power series of its
 main current, whose second- and third-order terms are the nonlinearity
 coefficients of High-Frequency Distortion Analysis of Analog Integrated
-Circuits (Wambacq et al.), Section II.
+Circuits (Wambacq et al.), Section II. A term that the sweep does not resolve
+above the solver's noise is set to zero.
 """
 
 import itertools
@@ -37,6 +38,15 @@ STEP = 0.02
 POINTS = 5
 SPAN = STEP * (POINTS - 1) / 2
 ORDER = 4
+
+# Resolution of a sweep
+# A term of second or higher order is kept only if its largest current over the
+# sweep exceeds RESOLUTION_FACTOR times the sweep's resolution, because below that
+# the fit follows the solver's noise. The resolution comes from a fit NOISE_ORDERS
+# higher, because the residual at ORDER holds a MOS device's fifth and sixth
+# orders and would hide real cubic terms.
+RESOLUTION_FACTOR = 10
+NOISE_ORDERS = 2
 
 # First-order fit check, of the device's own conductance and of its node's admittance
 OWN_TOLERANCE = 0.1
@@ -75,19 +85,50 @@ def monomials(count, order):
             for powers in itertools.product(range(total + 1), repeat=count) if sum(powers) == total]
 
 
-def fit_power_series(offsets, currents, order=ORDER):
-    """Coefficients K of i = sum K * prod(x ** powers) by least squares, by exponent tuple."""
+def least_squares(offsets, currents, terms):
+    """Coefficients of the given monomials by exponent tuple, each term's largest current over the sweep,
+    the residual and the rank."""
     offsets = np.asarray(offsets, dtype=float)
     currents = np.asarray(currents, dtype=float)
-    terms = monomials(offsets.shape[1], order)
     if len(currents) < len(terms):
         raise ngspice.SimulationError("too few sweep points for the power series")
     if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(offsets))):
         raise ngspice.SimulationError("a swept current or voltage is not a number")
     basis = np.column_stack([np.prod(offsets ** np.array(powers), axis=1) for powers in terms])
     scale = np.max(np.abs(basis), axis=0)
-    solution, *_ = np.linalg.lstsq(basis / scale, currents, rcond=None)
-    return dict(zip(terms, solution / scale))
+    solution, _, rank, _ = np.linalg.lstsq(basis / scale, currents, rcond=None)
+    residual = currents - (basis / scale) @ solution
+    return dict(zip(terms, solution / scale)), dict(zip(terms, np.abs(solution))), residual, rank
+
+
+def sweep_resolution(offsets, currents, order=ORDER):
+    """Smallest current that the sweep resolves, the largest residual of a fit NOISE_ORDERS above order."""
+    # Keep every voltage's own power within order. A higher one would follow the
+    # solver's scatter of some 1e-14 V in the swept voltages at one of its points.
+    count = np.shape(offsets)[1]
+    terms = [powers for powers in monomials(count, order + NOISE_ORDERS) if max(powers, default=0) <= order]
+    _, _, residual, rank = least_squares(offsets, currents, terms)
+    if rank >= len(currents):
+        raise ngspice.SimulationError("too few sweep points to judge the power series' resolution")
+    return float(np.max(np.abs(residual)))
+
+
+def fit_power_series(offsets, currents, order=ORDER, resolution=None):
+    """Coefficients K of i = sum K * prod(x ** powers) by least squares, by exponent tuple.
+
+    A term of second or higher order whose largest current over the sweep is
+    within RESOLUTION_FACTOR times the resolution is set to zero. The resolution
+    is the sweep's own unless given.
+    """
+    coefficients, largest, _, _ = least_squares(offsets, currents, monomials(np.shape(offsets)[1], order))
+    if resolution is None:
+        resolution = sweep_resolution(offsets, currents, order)
+    if not (np.isfinite(resolution) and resolution >= 0):
+        raise ngspice.SimulationError("the sweep's resolution is not a current")
+    for powers in coefficients:
+        if sum(powers) >= 2 and not largest[powers] > RESOLUTION_FACTOR * resolution:
+            coefficients[powers] = 0.0
+    return coefficients
 
 
 def vector(table, name, file):
@@ -118,6 +159,7 @@ class Characterisation:
         self.noise_frequency = None
         self.noise = {}
         self.notes = []
+        self.unresolved = 0
 
     def terminal_voltage(self, node):
         if node == "0":
@@ -221,12 +263,15 @@ class Characterisation:
         offsets = np.array(offsets)
         node_admittance = self.node_admittance()
         self.notes = []
+        self.unresolved = 0
         for k, device in enumerate(self.devices):
             terms = controls(device.kind)
             if not terms:
                 continue
             grid = offsets[:, [COLUMN[DRIVE[device.kind][j]] for j in terms]]
-            self.coefficients[device.name] = fit_power_series(grid, currents[k])
+            fitted = fit_power_series(grid, currents[k])
+            self.coefficients[device.name] = fitted
+            self.unresolved += sum(1 for powers, value in fitted.items() if sum(powers) in (2, 3) and value == 0)
             self.check_first_order(device, node_admittance)
 
     def node_admittance(self):
