@@ -339,6 +339,122 @@ def test_fit_with_nan_fails(column):
         fit_power_series(offsets, currents)
 
 
+# Resolution of the sweep
+# A linear device as the feedback rppd at fast_wcs, and the solver's noise there:
+# steps of 1.16 pA between repeats of one point, whose drain voltage then also
+# reads 40 fV off, or white noise at the deck's reltol.
+LINEAR = {(0, 0, 0): 2.4e-6, VDS: 6.1e-5, VGS: 0.0, VBS: -2.6e-12}
+RELTOL = 1e-6
+STEP_NOISE = 1.16e-12
+VOLTAGE_SCATTER = 4e-14
+FOURTH_DIFFERENCE = np.array([1, -4, 6, -4, 1])
+
+
+def stepped(offsets):
+    drain, gate, body = offsets.T
+    return (body == GRID[0]) & (drain == GRID[0]) & (gate >= GRID[3])
+
+
+def step_noise(offsets):
+    return np.where(stepped(offsets), STEP_NOISE, 0.0)
+
+
+def white_noise(offsets, size, seed=7):
+    return size * np.random.default_rng(seed).standard_normal(len(offsets))
+
+
+def unfollowable(offsets, size):
+    """A pattern of largest value size that no term of either fit can follow.
+
+    It is the fourth difference along each of the three axes, which only a
+    term holding every voltage to the fourth power would reach.
+    """
+    index = np.rint(offsets / devices.STEP).astype(int) + 2
+    pattern = np.prod(FOURTH_DIFFERENCE[index], axis=1)
+    return size * pattern / np.max(np.abs(pattern))
+
+
+def higher_terms(fitted):
+    return {powers: value for powers, value in fitted.items() if sum(powers) >= 2}
+
+
+@pytest.mark.parametrize("noise", [0.0, 1e-12], ids=["exact", "1 pA white"])
+def test_real_terms_survive(noise):
+    offsets = grid()
+    currents = series(offsets) + white_noise(offsets, noise)
+    fitted = fit_power_series(offsets, currents)
+    for powers, value in SERIES.items():
+        assert fitted[powers] == pytest.approx(value, rel=1e-4), powers
+    if noise:
+        assert all(fitted[powers] == 0 for powers in devices.monomials(3, 4) if sum(powers) == 4)
+
+
+def test_fifth_and_sixth_orders_do_not_hide_a_cubic_term():
+    # as the output stage's vds^3, 35 pA over the sweep under 1 nA of fifth and sixth orders
+    offsets = grid()
+    cubic = 3.5e-11 / devices.SPAN ** 3
+    higher = {(1, 4, 0): 1e-9 / devices.SPAN ** 5, (2, 4, 0): -1e-9 / devices.SPAN ** 6}
+    currents = series(offsets, {**SERIES, (3, 0, 0): cubic, **higher})
+    _, _, residual, _ = devices.least_squares(offsets, currents, devices.monomials(3, devices.ORDER))
+    assert np.max(np.abs(residual)) > 3.5e-11
+    assert fit_power_series(offsets, currents)[(3, 0, 0)] == pytest.approx(cubic, rel=1e-4)
+
+
+@pytest.mark.parametrize("columns", [[0, 1, 2], [0, 2]], ids=["mos", "resistor"])
+@pytest.mark.parametrize("kind", ["steps", "steps and scattered voltage", "white at reltol"])
+def test_noise_at_the_resolution_is_not_injected(kind, columns):
+    offsets = grid()
+    currents = series(offsets, LINEAR)
+    if kind.startswith("steps"):
+        currents += step_noise(offsets)
+    else:
+        currents += white_noise(offsets, RELTOL * np.max(np.abs(currents)))
+    if kind.endswith("voltage"):
+        offsets[stepped(offsets), 0] += VOLTAGE_SCATTER
+    fitted = fit_power_series(offsets[:, columns], currents)
+    assert higher_terms(fitted) and all(value == 0 for value in higher_terms(fitted).values())
+    for position, column in enumerate(columns):
+        powers = tuple(int(index == position) for index in range(len(columns)))
+        assert fitted[powers] == pytest.approx(LINEAR[(VDS, VGS, VBS)[column]], abs=1e-9), powers
+
+
+@pytest.mark.parametrize("powers", [(0, 2, 0), (0, 3, 0), (1, 2, 0)], ids=["vgs^2", "vgs^3", "vds*vgs^2"])
+@pytest.mark.parametrize("margin, kept", [(1.01, True), (0.99, False)], ids=["just above", "just below"])
+def test_term_at_the_threshold(powers, margin, kept):
+    offsets = grid()
+    resolution = 1e-10
+    value = -margin * devices.RESOLUTION_FACTOR * resolution / devices.SPAN ** sum(powers)
+    currents = series(offsets, {**LINEAR, powers: value}) + unfollowable(offsets, resolution)
+    assert devices.sweep_resolution(offsets, currents) == pytest.approx(resolution, rel=1e-6)
+    fitted = fit_power_series(offsets, currents)
+    if kept:
+        assert fitted[powers] == pytest.approx(value, rel=1e-6)
+    else:
+        assert fitted[powers] == 0
+    assert all(fitted[other] == 0 for other in higher_terms(fitted) if other != powers)
+
+
+def test_given_resolution_replaces_the_sweeps():
+    offsets = grid()
+    fitted = fit_power_series(offsets, series(offsets), resolution=1.0)
+    assert all(value == 0 for value in higher_terms(fitted).values())
+    assert fitted[VGS] == pytest.approx(SERIES[VGS], rel=1e-9)
+
+
+@pytest.mark.parametrize("resolution", [np.nan, -1e-12, np.inf])
+def test_resolution_not_a_current_fails(resolution):
+    offsets = grid()
+    with pytest.raises(SimulationError, match="resolution"):
+        fit_power_series(offsets, series(offsets), resolution=resolution)
+
+
+def test_sweep_too_small_to_judge_fails():
+    # five points of one voltage leave the fit above the order nothing to judge by
+    offsets = GRID[:, None]
+    with pytest.raises(SimulationError, match="resolution"):
+        fit_power_series(offsets, 1e-6 + 1e-4 * GRID + 1e-3 * GRID ** 3)
+
+
 # Model error
 def test_error_db_either_side():
     assert error_db(-75.0, -70.0) == pytest.approx(5.0)
@@ -380,10 +496,11 @@ def raw_text(plot, names, rows, complex_values):
     return "\n".join(lines) + "\n\n"
 
 
-def write_sweeps(folder, scale=1.0, changes=None):
+def write_sweeps(folder, scale=1.0, changes=None, extra=None):
     """The AC, DC and noise files of one sg13_hv_nmos whose current is SERIES.
 
-    scale sizes the whole device, and changes replaces terms of the swept series only.
+    scale sizes the whole device, changes replaces terms of the swept series only,
+    and extra(offsets) adds a current to the swept points.
     """
     frequency = devices.CHARACTERISATION_FREQUENCY
     admittance = scale * (DEVICE_G + 2j * math.pi * frequency * DEVICE_C)
@@ -397,6 +514,8 @@ def write_sweeps(folder, scale=1.0, changes=None):
         rows = []
         for drain, gate in itertools.product(GRID, GRID):
             current = series([(drain, gate, GRID[step])], swept)[0]
+            if extra:
+                current += extra(np.array([(drain, gate, GRID[step])]))[0]
             rows.append([gate, drain, gate, -current, -2e-9, current, 0.0])
         names = ["v(v-sweep)", "v(p0)", "v(p1)"] + CURRENTS
         (folder / f"dc{step}.raw").write_text(raw_text("DC transfer characteristic", names, rows, False))
@@ -433,6 +552,17 @@ def test_read_sweeps(tmp_path):
     for powers, value in reader.coefficients["xm1"].items():
         scale = 1e-9 * 1e-4 / GRID[-1] ** sum(powers)
         assert value == pytest.approx(SERIES.get(powers, 0.0), rel=1e-6, abs=scale), powers
+
+
+def test_read_drops_the_noise_of_a_linear_device(tmp_path):
+    linear = {powers: 0.0 for powers in SERIES if sum(powers) >= 2}
+    write_sweeps(tmp_path, changes=linear, extra=step_noise)
+    reader = characterisation()
+    reader.read(tmp_path)
+    fitted = reader.coefficients["xm1"]
+    assert all(value == 0 for value in higher_terms(fitted).values())
+    assert reader.unresolved == len([powers for powers in fitted if sum(powers) in (2, 3)]) == 16
+    assert fitted[VGS] == pytest.approx(SERIES[VGS], rel=1e-6)
 
 
 def test_missing_sweep_fails(tmp_path):
