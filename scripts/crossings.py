@@ -569,7 +569,10 @@ def main():
     parser.add_argument("--table-only", action="store_true", help="rewrite the document from the saved runs")
     parser.add_argument("--bench", action="append",
                         help="run only these benches, with commas between them (repeatable)")
+    parser.add_argument("--parallel", type=int, default=PARALLEL, help=f"runs at a time (default {PARALLEL})")
     args = parser.parse_args()
+    if args.parallel < 1:
+        sys.exit("crossings: --parallel must be at least 1")
 
     project = load_toml(PROJECT)
     limits_files = [load_toml(path) for path in includes(project)]
@@ -604,8 +607,8 @@ def main():
     # Run the selected benches at every crossing
     if not args.table_only:
         jobs = [(bench, corner) for bench in selected for corner in names]
-        print(f"crossings: {len(jobs)} runs, {PARALLEL} at a time", flush=True)
-        run_all(jobs, PARALLEL, project_source(project))
+        print(f"crossings: {len(jobs)} runs, {args.parallel} at a time", flush=True)
+        run_all(jobs, args.parallel, project_source(project))
 
     # Write the tables
     limits = flag_limits()
