@@ -203,12 +203,13 @@ The Volterra model (``benches/volterra_model.py`` with the package ``model/``) c
 device of the THD bench's circuit alone into one deck, its terminals held at their operating
 point by sources. A 4-port AC analysis gives the device's admittance, DC sweeps of drain, gate
 and body by ±40 mV in 20 mV steps give a power series of order four, of which the second- and
-third-order coefficients are injected, and a .noise analysis gives the noise of its main
-current. Three failures were met on the way.
+third-order coefficients that the sweep resolves are injected, and a .noise analysis gives
+the noise of its main current. Three failures were met on the way.
 
 The characterisation deck's operating point failed ("timestep too small") with reltol=1e-9,
 abstol=1e-18 and vntol=1e-12, although each device converged on its own. It converges with
-reltol=1e-6, abstol=1e-15 and vntol=1e-9, which still resolve the third-order terms.
+reltol=1e-6, abstol=1e-15 and vntol=1e-9, which still resolve the third-order terms of the
+MOS devices.
 
 Magic writes a drawn unit's drain and source in the order of the drawing, so two of the four
 output-stage units had their source on outp or outn. Their power series in vgs and vds then
@@ -243,27 +244,68 @@ capacitance every noted term stays below 3e-6 of its node's admittance at the fo
 corners (``signoff sim signoff/mace_driver.toml model --corner typical,slow,slow_cold,fast``
 at revision 4b0b526, which gave the model figures of the sign-off run again) and at the crossings.
 
+Resolution of the sweeps
+~~~~~~~~~~~~~~~~~~~~~~~~
+
 The model bench then ran at the four crossings (``python3 scripts/crossings.py --bench
-model`` at revision d90f052, on the extracted ota_core with the schematic periphery):
+model`` at revision d90f052, on the extracted ota_core with the schematic periphery) and
+missed its 3 dB at fast_wcs. There it read HD3 at 200 kHz as -103.1 dBc against -109.3 dBc
+from the transistors, an error of 6.23 dB, with -62.6 dBc at 2 MHz. The errors at the other
+three crossings were 0.51 to 0.56 dB.
+
+The rppd feedback resistors (xperiph.xrf_p and xperiph.xrf_n) gave -111.8 dBc each at
+fast_wcs, against about -175 dBc at typical. Their sweep held steps of about 1.2 pA between
+repeats of one point, on the 2.5 uA of the sweep, which is inside the deck's reltol of 1e-6,
+and the fit's terms above the first order followed these steps. At slow_cold the same fit
+leaves 5e-18 A.
+
+A fitted term of second or higher order is now set to zero unless its largest current over
+the sweep (its coefficient times 40 mV to its order) exceeds ten times the resolution of
+its own device's sweep. The resolution is the largest residual of a fit of order six, which
+adds the cross terms of fifth and sixth order but no power above four in any one voltage,
+because such a power would follow the solver's scatter of some 1e-14 V in the swept
+voltages. Neither the residual of the order-four fit nor the deck's tolerance (reltol times
+the current, plus abstol) can serve as the resolution, because both lie near or above real
+terms of the MOS devices. On the 147 uA of a drawn unit of xota.xm7 at typical, the vds^3
+term carries 35 pA over the sweep, the order-four residual is 25 pA (mostly the unit's fifth
+and sixth orders) and the tolerance is 147 pA, while the order-six residual is 0.07 pA.
+Refitted from the files of the sign-off corners' run at revision 4b0b526, the model at
+typical falls by 3.1 dB when the terms are judged by the order-four residual and by 7.1 dB
+when they are judged by the tolerance, both at the same factor of ten.
+
+Refitted from the files of the d90f052 run, the model gives -109.86 dBc at fast_wcs, 0.53 dB
+from the transistors, and moves the other three crossings by 0.02 dB at most. Every term of
+second and third order of the two rppd is dropped there, the largest carrying 0.51 pA
+against a resolution of 0.69 pA. The factor leaves room on both sides, because any factor
+from 1 to 300 gives HD3 within 0.05 dB of the same figure in the eight runs of revisions
+4b0b526 and d90f052.
+
+The model bench was then run again at the four sign-off corners (``signoff sim
+signoff/mace_driver.toml model --corner NAME``, one corner at a time, at revision a348aa8)
+and at the four crossings (``python3 scripts/crossings.py --bench model --parallel 2`` at
+revision d7bb5bd), on the extracted ota_core with the schematic periphery:
 
 ==============  ==================  ====================  =======  ================
-Crossing        Model HD3, 200 kHz  Transistors, 200 kHz  Error    Model HD3, 2 MHz
+Corner          Model HD3, 200 kHz  Transistors, 200 kHz  Error    Model HD3, 2 MHz
 ==============  ==================  ====================  =======  ================
-fast_hot        -103.1 dBc          -102.6 dBc            0.51 dB  -64.2 dBc
-slow_cold_high  -109.5 dBc          -108.9 dBc            0.56 dB  -62.4 dBc
-fast_wcs        -103.1 dBc          -109.3 dBc            6.23 dB  -62.6 dBc
-slow_bcs        -103.0 dBc          -102.5 dBc            0.56 dB  -64.0 dBc
+typical         -106.8 dBc          -106.3 dBc            0.52 dB  -63.3 dBc
+slow            -105.8 dBc          -105.1 dBc            0.73 dB  -59.5 dBc
+slow_cold       -109.5 dBc          -108.9 dBc            0.54 dB  -62.2 dBc
+fast            -106.7 dBc          -106.3 dBc            0.42 dB  -67.3 dBc
+fast_hot        -103.2 dBc          -102.6 dBc            0.52 dB  -64.2 dBc
+slow_cold_high  -109.6 dBc          -109.0 dBc            0.56 dB  -62.4 dBc
+fast_wcs        -109.9 dBc          -109.4 dBc            0.52 dB  -62.6 dBc
+slow_bcs        -103.1 dBc          -102.5 dBc            0.57 dB  -64.0 dBc
 ==============  ==================  ====================  =======  ================
 
-At fast_wcs the model misses its 3 dB, and this failure is still open. The rppd feedback
-resistors (xperiph.xrf_p and xperiph.xrf_n) give -111.8 dBc each there, against about
--175 dBc at typical. Their terms above the first order are fitted to the solver's residue,
-about 1e-13 A of structured error on the 2.5 uA of the sweep, which is inside the deck's
-reltol of 1e-6, while at slow_cold the same fit leaves 5e-18 A. Recomputed from the files of
-the same run with every rppd held to its first-order terms, the model gives -109.9 dBc, 0.52 dB
-from the transistors, and the other three crossings do not move. A fix can drop every term
-whose current at the sweep's edge lies below the sweep's resolution. It may move the model's
-figures at the sign-off corners, so the model rows must be rerun with it.
+Each run drops 435 to 635 terms of second and third order, and the filter moves no HD3
+figure of these runs by more than 0.02 dB. In these runs the rppd sweeps at fast_wcs were
+clean (a resolution of 4e-18 A on xperiph.xrf_p), so the model gives -109.9 dBc there with
+or without the filter. The deck has held more devices since the trim DAC grew, which
+changes the solver's path through the sweeps, and the steps can come back with any such
+change. The largest shares of HD3 at 200 kHz are those of the output-stage NMOS xota.xm7
+and xota.xm8 at every corner and crossing, as before, and the rppd no longer appear among
+them at fast_wcs.
 
 What the model finds
 ~~~~~~~~~~~~~~~~~~~~
