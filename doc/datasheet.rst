@@ -565,9 +565,11 @@ The model bench predicts the distortion by the nonlinear current method of High-
 Distortion Analysis of Analog Integrated Circuits (Wambacq et al., Sections II and III). Each
 kit device is characterised alone in ngspice at its operating point, the linearised driver is
 solved at the fundamental, and the second- and third-order currents of every device are
-injected at twice and three times the frequency. The model runs its own THD transient at
+injected at twice and three times the frequency. A term that the device's sweep does not
+resolve above the solver's noise is left out. The model runs its own THD transient at
 200 kHz and reports its error against it. The table comes from the model bench of
-``signoff run signoff/mace_driver.toml`` on the extracted core.
+``signoff sim signoff/mace_driver.toml model --corner NAME`` at revision a348aa8, one corner
+at a time, on the extracted ota_core with the schematics of the other blocks.
 
 .. list-table::
    :header-rows: 1
@@ -580,23 +582,23 @@ injected at twice and three times the frequency. The model runs its own THD tran
      - Model noise
      - .noise
    * - typical
-     - -106.7 dBc
-     - -106.2 dBc
+     - -106.8 dBc
+     - -106.3 dBc
      - 0.52 dB
      - -63.3 dBc
      - 24.4 uVrms
-     - 24.5 uVrms
+     - 24.4 uVrms
    * - slow
      - -105.8 dBc
-     - -105.0 dBc
-     - 0.72 dB
+     - -105.1 dBc
+     - 0.73 dB
      - -59.5 dBc
      - 28.4 uVrms
-     - 28.5 uVrms
+     - 28.4 uVrms
    * - slow_cold
-     - -109.4 dBc
+     - -109.5 dBc
      - -108.9 dBc
-     - 0.53 dB
+     - 0.54 dB
      - -62.2 dBc
      - 23.1 uVrms
      - 23.1 uVrms
@@ -613,9 +615,9 @@ The noise columns integrate the input-referred noise from 1 kHz to 1 MHz, once b
 deck.
 
 At the four crossings of the supply, temperature and passive ranges the model's error is
-0.51 to 0.56 dB, except at fast_wcs, where it reads 6.2 dB pessimistic (Crossings of the
-specification's ranges, section model). Its cause is given in Design notes, section Fit check
-of a nearly-off switch.
+0.52 to 0.57 dB (Crossings of the specification's ranges, section model, run at revision
+d7bb5bd). Before the model left out the terms that its sweeps do not resolve, it read 6.2 dB
+pessimistic at fast_wcs, as Design notes, section Resolution of the sweeps, describes.
 
 .. figure:: plots/model_amplitude.png
 

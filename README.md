@@ -72,13 +72,13 @@ One driver run at typical (power-up, calibration and the gain step, 65 us) takes
 
 ![Model harmonics](doc/plots/model_harmonics.png)
 
-The model bench (`benches/volterra_model.py` with the package model/) predicts the driver's distortion by the nonlinear current method of High-Frequency Distortion Analysis of Analog Integrated Circuits (Wambacq et al., Sections II and III). Every kit device of the THD bench's circuit is characterised alone at its operating point in ngspice: an AC analysis gives its admittance, DC sweeps of its terminal voltages give the power series of its main current with every cross term, and .noise gives the noise of that current. The linearised circuit is then solved at the fundamental, the second-order currents of every device are injected at twice the frequency, and the third-order currents (the third-order terms, and the second-order terms mixing the first- and second-order responses) at three times the frequency. The output is a sum over the injected currents, so each device and each coefficient gets its share. The drawn units of the extracted core are reported under the schematic device that they belong to.
+The model bench (`benches/volterra_model.py` with the package model/) predicts the driver's distortion by the nonlinear current method of High-Frequency Distortion Analysis of Analog Integrated Circuits (Wambacq et al., Sections II and III). Every kit device of the THD bench's circuit is characterised alone at its operating point in ngspice: an AC analysis gives its admittance, DC sweeps of its terminal voltages give the power series of its main current with every cross term, and .noise gives the noise of that current. A term of second or higher order is kept only if its largest current over the sweep is more than ten times the sweep's resolution, the largest residual of a fit two orders higher, because below that the fit follows the solver's noise. The linearised circuit is then solved at the fundamental, the second-order currents of every device are injected at twice the frequency, and the third-order currents (the third-order terms, and the second-order terms mixing the first- and second-order responses) at three times the frequency. The output is a sum over the injected currents, so each device and each coefficient gets its share. The drawn units of the extracted core are reported under the schematic device that they belong to. The table comes from `signoff sim signoff/mace_driver.toml model --corner NAME` at revision a348aa8, on the extracted ota_core with the schematics of the other blocks, and the model's error at the four crossings is 0.52 to 0.57 dB (Crossings of the specification's ranges, section model, run at revision d7bb5bd).
 
 | Corner | Model HD3, 200 kHz | Transistors, 200 kHz | Error | Model HD3, 2 MHz | Model noise | .noise |
 |---|---|---|---|---|---|---|
-| typical | -106.7 dBc | -106.2 dBc | 0.52 dB | -63.3 dBc | 24.4 uVrms | 24.5 uVrms |
-| slow | -105.8 dBc | -105.0 dBc | 0.72 dB | -59.5 dBc | 28.4 uVrms | 28.5 uVrms |
-| slow_cold | -109.4 dBc | -108.9 dBc | 0.53 dB | -62.2 dBc | 23.1 uVrms | 23.1 uVrms |
+| typical | -106.8 dBc | -106.3 dBc | 0.52 dB | -63.3 dBc | 24.4 uVrms | 24.4 uVrms |
+| slow | -105.8 dBc | -105.1 dBc | 0.73 dB | -59.5 dBc | 28.4 uVrms | 28.4 uVrms |
+| slow_cold | -109.5 dBc | -108.9 dBc | 0.54 dB | -62.2 dBc | 23.1 uVrms | 23.1 uVrms |
 | fast | -106.7 dBc | -106.3 dBc | 0.42 dB | -67.3 dBc | 21.1 uVrms | 21.1 uVrms |
 
 Below 500 kHz HD3 is held by the output-stage NMOS (xota.xm7, xota.xm8), mostly their second-order transconductance mixing the differential gate swing with the common-mode response at twice the frequency, with their output conductance's cubic term behind it. In the model at typical their part rises only from -110.6 dBc at 20 kHz to -105.9 dBc at 200 kHz, while the loop gain falls from 53.4 to 36.8 dB (loop bench at typical). The input pair's part (xota.xm1, xota.xm2) rises faster, because the error voltage at the OTA input grows as the loop gain falls and the pair's second-order term mixes it with the tail's common-mode response. At 500 kHz the two parts are -99.4 and -100.4 dBc in nearly opposite phase, which keeps HD3 at -107.0 dBc, and above 1 MHz the input pair takes over and HD3 rises by about 20 dB an octave. The conductances alone reach the transistors within 1 dB at every corner, so the devices' nonlinear charges are not injected. `make model-plots` redraws the two plots of the model at typical (doc/plots/model_harmonics.png and doc/plots/model_hd3_shares.png).
