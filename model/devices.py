@@ -86,8 +86,10 @@ def monomials(count, order):
 
 
 def least_squares(offsets, currents, terms):
-    """Coefficients of the given monomials by exponent tuple, each term's largest current over the sweep,
-    the residual and the rank."""
+    """Least-squares coefficients of the given monomials, by exponent tuple.
+
+    Each term's largest current over the sweep, the residual and the rank come with them.
+    """
     offsets = np.asarray(offsets, dtype=float)
     currents = np.asarray(currents, dtype=float)
     if len(currents) < len(terms):
