@@ -14,8 +14,8 @@ iref vdd iref dc 10u
 rref vdd iref 10meg
 xbias iref vbp vbpc vbdac vdd 0 bias
 
-* trim DAC at mid-scale with the rounding unit off
-xdac vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd trimp trimn vbdac vdd 0 trim_dac
+* trim DAC at mid-scale with the rounding element dumped
+xdac vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd 0 vdd 0 vdd 0 vdd trimp trimn vbdac vdd 0 trim_dac
 
 * feedback network from a 50 ohm source at vocm
 rsp vcm_src inp 50

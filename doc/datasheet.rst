@@ -784,11 +784,15 @@ Calibration logic
 The logic bench compiles cal_sar with its self-checking testbench in Icarus. The testbench
 runs the search against a reference model for every offset code, for offsets just below and
 above each half step, beyond both rails, with the comparator stuck at either level, and with
-a reset asserted in the middle of a search, and it counts every unknown output after reset.
+a reset asserted in the middle of a search. It runs tracking windows against a reference model
+of the window, its deadband and its filter (residuals inside and beyond the deadband on either
+side, a contrary window between two agreeing ones, both rails, track edges during a search and
+during a window, a reset in the middle of a window), loads every one of the 64 codes, checks
+the rounding lines and busy on every cycle, and counts every unknown output after reset.
 The flow bench runs the stock OpenROAD flow on cal_sar with the sg13g2 standard cells at the
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 1 MHz clock and a 5%
-derate on cells and nets. cal_sar has 108 cells after synthesis, 21 of them flip-flops, on a
-140 um by 140 um die.
+derate on cells and nets. cal_sar has 265 cells after synthesis, 34 of them flip-flops, on a
+160 um by 160 um die, and its inputs track, load and code_in are timed like comp.
 
 Layout
 ------

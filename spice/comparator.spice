@@ -36,6 +36,13 @@ xmq_n2 q qb vss vss sg13_hv_nmos w=0.5u l=0.45u     ; same
 xmq_p1 q onb sb vdd sg13_hv_pmos w=1u l=0.4u        ; same
 xmq_p2 sb qb vdd vdd sg13_hv_pmos w=1u l=0.4u       ; same
 
+* power-up state of the latch
+* MOS capacitors couple qb to vdd and q to vss while vdd ramps, so the latch does not have to
+* regenerate into its state near 1 V of vdd, where a nearly balanced sample stalled the solver.
+* Each sits near depletion once the latch holds qb high, and both stay off the StrongARM nodes.
+xmcap_qb vdd qb vdd vdd sg13_hv_pmos w=2u l=1u      ; about 4 fF while qb lags vdd, twice the node
+xmcap_q vss q vss vss sg13_hv_nmos w=2u l=1u        ; holds q low while vdd ramps
+
 * output inverter
 xmo_n out qb vss vss sg13_hv_nmos w=1u l=0.45u      ; drives the level_down input and wire
 xmo_p out qb vdd vdd sg13_hv_pmos w=2u l=0.4u       ; twice the nmos width for equal edges
