@@ -335,7 +335,58 @@ on the third clock edge and skips the search, so a code stored from an earlier s
 tester is restored in 3 us. saturated follows the code as after a search. Tracking then starts
 from the restored code.
 
-@@DATASHEET_TRACK@@
+Tracking figures
+~~~~~~~~~~~~~~~~
+
+The track bench finds the corner's own code from operating points with the loop open, releases
+rst_n with load high and the own code plus two on code_in, and raises track 0.5 us after each
+fall of busy for six windows. These figures are from ``signoff run signoff/mace_driver.toml``
+in CI at revision 12bdecd, on the extracted core without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 30 16 14 14
+
+   * - Corner
+     - Own code
+     - Codes after windows 1 to 6
+     - Offset after six windows
+     - Settled by window
+     - Deadband (steps)
+   * - typical
+     - 31
+     - 33 32 32 32 32 32
+     - 0.136 mV
+     - 2
+     - 1.52
+   * - slow
+     - 31
+     - 33 32 32 32 32 32
+     - 0.156 mV
+     - 2
+     - 1.52
+   * - slow_cold
+     - 31
+     - 33 32 32 32 32 32
+     - 0.125 mV
+     - 2
+     - 1.53
+   * - fast
+     - 31
+     - 33 32 32 32 32 32
+     - 0.121 mV
+     - 2
+     - 1.53
+
+The code needs two agreeing windows to move, so it leaves 33 after window 2 and stops at 32,
+whose residual lies inside the deadband. The output has settled when busy falls: the bench
+prints its distance from the final value as 0.000000 mV. Over the 20 mismatch samples at slow
+the deadband spans 1.42 to 1.63 steps (step bench, same run).
+
+The model (model_offset, same run) finds each sample's code at 27 C and tracks at 85 C, at the
+slow process: after tracking the worst offset is 0.220 mV (sample 5), against 0.461 mV
+(sample 6) with the 27 C code alone. With residuals swept across the major carry, no sample at
+any corner changes its code in windows 3 to 8.
 
 Electrical characteristics
 --------------------------
@@ -366,45 +417,52 @@ signoff labels every row "on the schematic", because the periphery is.
      - 1.96 to 2.04
      - driver
    * - Common-mode start-up
-     - From the end of a 1 us supply ramp into 10 mV of vocm
-     - 0.27 us
-     - 0.39 us (slow)
+     - From the end of a 1 us supply ramp to the last entry into 10 mV of the settled
+       output common mode
+     - 0.046 us
+     - 0.078 us (slow)
      - 5 us at most
      - driver
    * - Offset after calibration
      - Input-referred, 20 mismatch samples at each corner
-     - 0.17 mV
-     - 0.19 mV (slow, sample 4)
+     - 0.135 mV
+     - 0.160 mV (slow, sample 6)
      - 1 mV at most
      - driver
    * - Offset before trim
      - Input-referred, trim at 100000, 20 samples at each corner
-     - 3.5 mV
-     - 3.5 mV (fast, sample 19)
+     - 2.57 mV
+     - 2.59 mV (fast, sample 6)
+     - reported
+     - driver
+   * - Settled output common mode against vocm
+     - Mean over 1 us before reset is released, 20 samples at each corner
+     - 20.1 mV
+     - 21.3 mV (slow, sample 1)
      - reported
      - driver
    * - Offset drift
      - From calibration at 27 C to -20 C and 85 C, typical process, 20 samples
-     - 7.9 uV/C
-     - 7.9 uV/C (typical, sample 16)
+     - 7.2 uV/C
+     - 7.2 uV/C (typical, sample 2)
      - reported
      - drift
    * - PSRR at 1 MHz
      - Differential, from vdd, input-referred, 20 samples at each corner
-     - 83.6 dB
-     - 82.4 dB (slow, sample 18)
+     - 83.3 dB
+     - 82.1 dB (slow, sample 2)
      - 40 dB at least
      - psrr
    * - PSRR at 10 MHz
      - As above
-     - 66.6 dB
-     - 66.3 dB (slow, sample 8)
+     - 68.5 dB
+     - 67.9 dB (slow, sample 5)
      - 20 dB at least (stretch)
      - psrr
    * - THD
      - 1.6 Vpp differential output, 200 kHz
      - -106.2 dBc
-     - -105.0 dBc (slow)
+     - -105.1 dBc (slow)
      - -66 dBc at most
      - thd
    * - Open-loop unity-gain frequency
@@ -421,38 +479,81 @@ signoff labels every row "on the schematic", because the periphery is.
      - loop
    * - Phase margin, CMFB loop
      - Full load, loop cut between cmc_fb and cmc
-     - 65.6 deg
-     - 62.5 deg (fast)
+     - 65.5 deg
+     - 62.4 deg (fast)
      - 55 deg at least
      - cmloop
    * - Input-referred noise
      - 1 kHz to 1 MHz, .noise of the closed loop with rin and rf
-     - 24.5 uVrms
-     - 28.5 uVrms (slow)
+     - 24.4 uVrms
+     - 28.4 uVrms (slow)
      - 50 uVrms at most
      - noise
    * - Power
      - vdd and vddl, calibration idle, 58 to 61 us of the driver bench
-     - 2.16 mW
+     - 2.15 mW
      - typical only
      - 3.3 mW at most
      - driver
    * - Trim step
      - At the driver input, between codes 31 and 32
-     - 0.364 mV
-     - 0.417 mV (slow)
+     - 0.271 mV
+     - 0.311 mV (slow)
      - 0.5 mV at most (project row)
      - step
    * - Trim step, 20 samples
      - As above, 20 mismatch samples at slow
      - slow only
-     - 0.473 mV (slow, sample 20)
+     - 0.340 mV (slow, sample 2)
      - 0.5 mV at most (project row)
      - step
+   * - Tracking deadband
+     - At code 31, in steps of the major carry (31 to 32)
+     - 1.52
+     - 1.53 (slow_cold)
+     - 1.25 to 1.75 (project row)
+     - step
+   * - Tracking deadband, 20 samples
+     - As above, 20 mismatch samples at slow
+     - slow only
+     - 1.42 and 1.63 (slow, samples 2 and 14)
+     - 1.25 to 1.75 (project row)
+     - step
+   * - Tracked code
+     - Distance from the corner's own code after six windows, loaded at own code plus 2
+     - 1
+     - 1 (every corner)
+     - 1 at most (project row)
+     - track
+   * - Offset after tracking
+     - Input-referred, after six windows
+     - 0.136 mV
+     - 0.156 mV (slow)
+     - 1 mV at most (project row)
+     - track
+   * - Last window that moved the code
+     - Of six windows
+     - 2
+     - 2 (every corner)
+     - 4 at most (project row)
+     - track
+   * - Code changes in windows 5 and 6
+     -
+     - 0
+     - 0 (every corner)
+     - 0 (project row)
+     - track
+   * - Output from its final value when busy falls
+     - Input-referred, worst of six windows
+     - below 1 nV
+     - below 1 nV (every corner)
+     - 0.5 mV at most (project row)
+     - track
 
-The Results section of the README compares each row with the schematic of ota_core, from
-``signoff sim signoff/mace_driver.toml driver thd openloop loop cmloop noise psrr drift step
---schematic``. Power covers both supplies, the 10 uA reference, the level shifters, the
+The table is from CI's run at revision 12bdecd. The start-up row is judged without mismatch;
+with mismatch, sample 1 holds a settled common-mode error of about 20 mV at every corner and
+the other 76 runs at most 9.0 mV, so the common mode of a part may stay outside 10 mV of vocm,
+which the specification judges at nominal only. Power covers both supplies, the 10 uA reference, the level shifters, the
 comparator and the standard-cell buffers behind the logic. The logic's own flip-flops run in
 Icarus through d_cosim and draw no current in the simulation. The noise is from .noise with
 the logic outputs held, as they are once the calibration has ended.
@@ -473,7 +574,7 @@ logic and flow rows run once, with no analog corner.
      - Bench
    * - Model HD3 against its own transistor transient, 200 kHz, 1.6 Vpp differential
      - 3 dB at most
-     - 0.72 dB (slow)
+     - 0.73 dB (slow)
      - model
    * - Model HD3 at 2 MHz, 1.6 Vpp differential
      - -55 dBc at most (stretch)
@@ -481,7 +582,23 @@ logic and flow rows run once, with no analog corner.
      - model
    * - Offset after calibration by the model, 20 samples at each corner
      - 1 mV at most
-     - 0.20 mV (slow, sample 4)
+     - 0.153 mV (slow, sample 19)
+     - model_offset
+   * - Offset after calibration by the model, without mismatch
+     - 1 mV at most (project row)
+     - 0.156 mV (slow)
+     - model_offset
+   * - Offset at 85 C after tracking from the 27 C code, 20 samples at slow
+     - 1 mV at most (project row)
+     - 0.220 mV (slow, sample 5)
+     - model_offset
+   * - Offset at 85 C with the 27 C code alone, 20 samples at slow
+     - reported
+     - 0.461 mV (slow, sample 6)
+     - model_offset
+   * - Code changes in windows 3 to 8 across the major carry, 20 samples at each corner
+     - 0 (project row)
+     - 0
      - model_offset
    * - Failed checks of the logic testbench
      - 0
@@ -493,11 +610,11 @@ logic and flow rows run once, with no analog corner.
      - logic
    * - Worst setup slack, slow and fast corners, 5% derate
      - 0 ns at least
-     - 299.0 ns (slow)
+     - 298.9 ns (slow)
      - flow
    * - Worst hold slack, slow and fast corners, 5% derate
      - 0 ns at least
-     - 0.146 ns (fast)
+     - 0.133 ns (fast)
      - flow
    * - Routing violations
      - 0
@@ -510,7 +627,7 @@ Typical curves
 The curves are made by ``python3 scripts/datasheet_curves.py``, which runs ``signoff sim
 signoff/mace_driver.toml BENCH --corner typical --samples 0`` once for each point (the PSRR
 also with ``--samples 20``), one ngspice thread a run and three runs at once, and writes the
-plots into doc/plots. A whole run took 2.4 minutes on three cores and 7.3 CPU minutes in simulations. Like
+plots into doc/plots. A whole run at revision 12bdecd took 3.6 minutes on three cores and 10.6 CPU minutes in simulations. Like
 the sign-off, the curves simulate the extracted ota_core with the schematics of the other
 blocks. They are at the typical corner alone, and signoff judges nothing in them. Where a
 curve passes through a point that the sign-off also measures at typical (THD at 200 kHz, both
@@ -543,20 +660,20 @@ in doc/plots/thd_points.csv.
      - 2 MHz
      - 5 MHz
    * - HD3, dBc
-     - -109.5
-     - -109.2
+     - -109.6
+     - -109.3
      - -108.2
-     - -106.2
+     - -106.3
      - -106.5
      - -82.6
      - -62.8
      - -38.2
    * - THD, dBc
-     - -109.5
-     - -109.2
+     - -109.6
+     - -109.3
      - -108.2
      - -106.2
-     - -106.3
+     - -106.4
      - -82.6
      - -62.8
      - -38.1
@@ -566,8 +683,8 @@ falls. THD is below -66 dBc up to 1 MHz and reaches -62.8 dBc at 2 MHz at typica
 specification's -66 dBc, which it sets at 200 kHz, does not extend to 2 MHz. Without mismatch
 the two halves are nearly equal and HD2 stays far below HD3. Two mismatch samples at 200 kHz
 (``signoff sim signoff/mace_driver.toml curve_thd --corner typical --samples 2 --at
-fsig=200e3``, each waveform read by benches/thd_fft.py) gave HD2 of -126.9 and -128.2 dBc
-and THD of -105.6 and -105.4 dBc.
+fsig=200e3``, each waveform read by benches/thd_fft.py, at revision 12bdecd) gave HD2 of -135.5 and
+-109.7 dBc and THD of -105.5 and -103.9 dBc, so mismatch can bring HD2 within 5 dB of HD3.
 
 Distortion against amplitude
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -578,7 +695,7 @@ Distortion against amplitude
    2.4 Vpp (bench curve_thd), extracted ota_core.
 
 HD3 rises by about 12 dB for each doubling of the amplitude, from -131.0 dBc at 0.4 Vpp to
--118.8 dBc at 0.8 Vpp and -98.0 dBc at 2.4 Vpp.
+-118.8 dBc at 0.8 Vpp and -98.1 dBc at 2.4 Vpp.
 
 Loop gain
 ~~~~~~~~~
@@ -590,7 +707,7 @@ Loop gain
    extracted ota_core.
 
 The gain-2 loop crosses unity at 13.5 MHz with a phase margin of 76.0 deg, and the CMFB loop
-at 11.2 MHz with 65.6 deg.
+at 11.2 MHz with 65.5 deg.
 
 Noise
 ~~~~~
@@ -600,8 +717,8 @@ Noise
    Input-referred noise density from 1 kHz to 10 MHz at typical (bench curve_noise, .noise of
    the closed loop with the feedback resistors), extracted ota_core.
 
-The density is 155 nV/sqrt(Hz) at 1 kHz, 51 nV/sqrt(Hz) at 10 kHz, 25.6 nV/sqrt(Hz) at
-100 kHz and 21.8 nV/sqrt(Hz) at 1 MHz. Integrated from 1 kHz, it gives 24.5 uVrms to 1 MHz
+The density is 154 nV/sqrt(Hz) at 1 kHz, 51 nV/sqrt(Hz) at 10 kHz, 25.6 nV/sqrt(Hz) at
+100 kHz and 21.8 nV/sqrt(Hz) at 1 MHz. Integrated from 1 kHz, it gives 24.4 uVrms to 1 MHz
 and about 69 uVrms to 10 MHz. Most of the noise from 1 kHz to 1 MHz is the thermal noise of
 the rppd input and feedback resistors, as the Results section of the README shows.
 
@@ -612,12 +729,12 @@ PSRR
 
    Differential PSRR from vdd, input-referred, at typical for the 20 mismatch samples of the
    sign-off's draw (bench curve_psrr, ``--samples 20``) and without mismatch, extracted
-   ota_core. Sample 18, the lowest at 1 MHz, is drawn in colour.
+   ota_core. Sample 2, the lowest at 1 MHz, is drawn in colour.
 
 Without mismatch (dashed, ``--samples 0``) only the small asymmetries of the extracted
-layout and of the periphery turn the ripple into a differential output, which gives 98.3 dB
-at 1 MHz and 85.0 dB at 10 MHz. Mismatch lowers it. Sample 18 gives 83.6 dB at 1 MHz and
-67.5 dB at 10 MHz, and the lowest of the 20 at 10 MHz is sample 8 with 66.6 dB. The sign-off
+layout and of the periphery turn the ripple into a differential output, which gives 103.3 dB
+at 1 MHz and 84.5 dB at 10 MHz. Mismatch lowers it. Sample 2 gives 83.3 dB at 1 MHz and
+68.5 dB at 10 MHz, and it is also the lowest of the 20 at 10 MHz. The sign-off
 rows hold the worst of 20 samples at each corner, which the table above gives.
 
 Calibration waveforms
@@ -630,7 +747,7 @@ Calibration waveforms
    line marks the release of rst_n and the dashed line the rise of done.
 
 The search tries 32, 48, 40, 36, 34 and 33 and ends on code 32, where this driver without
-mismatch has 0.18 mV of offset at the input. The output rails while the MSB is decided and
+mismatch has 0.136 mV of offset at the input. The output rails while the MSB is decided and
 comes back closer to zero with each bit. The input step at 61 us moves the output by 0.80 V.
 
 Distortion model

@@ -106,6 +106,18 @@ of 5e-5, each alone. The driver and track benches now set rshunt=1e12, which cos
 time. At typical it moved the calibrated offset by 10 nV and the settled common-mode error by
 0.1 uV, and the sample ended on code 30 with 0.017 mV at the input.
 
+The shunt did not carry every sample. In the first clean-clone CI run of the tracking work
+(before revision 505ad0d), slow_cold sample 7 of the driver bench stopped with "timestep too
+small" at 0.357 us, where vdd passes about 1.07 V, and the comparator's NOR latch was again
+the node that moved fastest: the wider qb pull-up had not yet pulled qb up to vdd, and the
+sample's mismatch left it to regenerate. The latch now has two MOS capacitors, one from qb to
+vdd and one from q to vss (2 um by 1 um each), which couple qb up and q down while vdd ramps,
+so the latch starts in its power-up state instead of regenerating into it. Each sits near
+depletion once qb is high and neither loads the StrongARM. With them the same sample ran
+through (code 35, 0.128 mV at the input, gain 2.0017), and the comparator's unit bench gave
+the same decisions and 0.240 mV of offset at typical, slow_cold and fast. The crossing table's
+comparator figures are from the revision before the capacitors.
+
 Trim step at the major carry
 ----------------------------
 

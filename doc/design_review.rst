@@ -210,9 +210,9 @@ another run.
      - The tracking rounding current is 1.5 units, so the thresholds sit at 0.75 of a step
        and the deadband is wider than the widest step.
      - Rows track_deadband and track_deadband_slow (step bench, the deadband over the step
-       between codes 31 and 32): @@B1_DEADBAND@@. Row carry_changes_model (model_offset, code
+       between codes 31 and 32): 1.52 to 1.53 steps at the four corners and 1.42 to 1.63 over the 20 samples at slow (CI at revision 12bdecd), within 1.25 to 1.75. Met. Row carry_changes_model (model_offset, code
        changes in windows 3 to 8 with the residual swept from -1.5 to +1.5 steps at codes 31
-       and 32): 0 in all 80 samples. Met. tests/test_offset_model.py: the same sweep with one
+       and 32): 0 in all 80 samples (CI at revision 12bdecd). Met. tests/test_offset_model.py: the same sweep with one
        unit of rounding on a DAC whose carry step is 10 % wide gives 3 changes. Row
        track_late_changes (track bench): 0 at every corner. Met. The planted fault
        track_round_one_unit (the half unit's gate on vdd) brings the deadband to
@@ -223,7 +223,7 @@ another run.
      - Serious
      - The track bench loads the corner's own code plus two and holds the final code within
        one of the own code, settled by window 4.
-     - Rows track_code and track_settled (track bench): @@B2_TRACK@@. Met.
+     - Rows track_code and track_settled (track bench): loaded at code 33, every corner ends on 32, one from its own code 31, and the code last moves in window 2 (CI at revision 12bdecd). Met.
        tests/test_track.py, test_frozen_tracker_stays_two_away: a code held at its start
        gives a distance of 2, which fails track_code. Passed.
    * - B3
@@ -234,7 +234,7 @@ another run.
        27 um so that their current matching holds, and the step bench runs at gain 1 as a
        row.
      - Not yet covered: gain 1 does not exist yet. At gain 2 the step is now
-       @@B3_STEP@@ (rows trim_step and trim_step_slow), so about 4/3 of that is expected at
+       0.311 mV at slow and 0.340 mV at worst over the 20 samples at slow (CI at revision 12bdecd) (rows trim_step and trim_step_slow), so about 4/3 of that is expected at
        gain 1.
    * - B4
      - The CPU table left out the drawn DAC's cost in the short benches, which takes CI to
@@ -243,7 +243,7 @@ another run.
      - The CPU table is rebased on measured runs, the track bench runs six windows from two
        codes off, and the new faults aim at the logic bench and at short rows.
      - The README records one track run, one driver run and CI's wall time on a clean
-       clone: @@B4_CI@@. The DAC fault that moved a model figure now aims at the model's
+       clone: one track run at typical takes 171 s of CPU and one driver run 75 s (revision 12bdecd), and CI took 1331 s, 22.2 minutes, on a clean clone of 12bdecd. The DAC fault that moved a model figure now aims at the model's
        calibration without mismatch (4 runs instead of 80).
    * - B5
      - vocm missing during a window: the CMFB pulls both outputs low, the comparator

@@ -12,38 +12,47 @@ mace-driver is a fully differential ADC driver on IHP SG13G2. It drives 1.6 Vpp 
                                              trimp/trimn  bias  vocm   comparator (StrongARM)
                                                   │        │              │
  trim[5:0] ── level_up x6 ── trim_dac ────────────┘    iref 10 uA    level_down ── comp
- cal, eq, strobe ── level_up x3 ── switches, equalisers, rounding unit, comparator clock
- cal_sar (1.2 V): clk 1 MHz, rst_n, comp -> trim[5:0], cal, eq, strobe, done, saturated
+ cal, eq, strobe, round_n/p, half_n/p ── level_up x7 ── switches, equalisers, rounding element, comparator clock
+ cal_sar (1.2 V): clk 1 MHz, rst_n, comp, track, load, code_in[5:0] -> trim[5:0], cal, eq, strobe,
+                  round_n/p, half_n/p, done, saturated, busy
 ```
 
 The input resistors (7.45 kOhm, 7.5 kOhm with the 50 Ohm source) and feedback resistors (15 kOhm) are rppd, so outp - outn = 2 (inp - inn). The output common mode follows vocm, which the ADC supplies at 1.2 V. At power-up the logic opens the loop, ties both OTA gates to vocm and searches the 6-bit trim DAC code, MSB first, 8 cycles of the 1 MHz clock a bit. cal rises on the third rising clock edge after rst_n is released, and done rises on the 51st, with saturated raised too when the code ends at a rail. busy falls two cycles after done rises. The host must wait for done, and for busy to fall, before it uses the output, because the search takes its time in clock cycles and not from the supply ramp. After the search the logic can track the offset's drift in the ADC's idle windows, and it can restore a stored code instead of searching (see Background recalibration and code restore).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/mace_driver.toml`, in which ota_core is the extracted layout and every other block is its schematic, at the corners typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, -20 C), with 20 fixed-seed mismatch samples where the row asks for them. Worst is the worst value over the corners and samples that the row covers. The schematic column gives the same row from `signoff sim signoff/mace_driver.toml driver thd openloop loop cmloop noise psrr drift step --schematic`, with the schematic of ota_core in place of its layout, at the same revision. Note that signoff labels every row "on the schematic", because the periphery always is.
+Every figure below comes from `signoff run signoff/mace_driver.toml` in CI (.ci/run on a clean clone of revision 12bdecd, empty HOME, 8 cores), in which ota_core is the extracted layout and every other block is its schematic, at the corners typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, -20 C), with 20 fixed-seed mismatch samples where the row asks for them. Worst is the worst value over the corners and samples that the row covers. Note that signoff labels every row "on the schematic", because the periphery always is.
 
-| Row | Limit | Extracted core, worst | Where | Schematic, worst |
-|---|---|---|---|---|
-| Gain after calibration, typical (driver) | 1.96 to 2.04 | 1.997 | typical | 1.997 |
-| Gain after calibration (driver) | 1.96 to 2.04 | 1.995 | fast | 1.995 |
-| Common-mode start-up (driver) | 5 us at most | 0.39 us | slow | 0.39 us |
-| Offset after calibration, 20 samples (driver) | 1 mV at most | 0.19 mV | slow, sample 4 | 0.20 mV |
-| Offset before trim, 20 samples (driver, reported) | | 3.5 mV | fast | 4.9 mV |
-| Offset drift, 20 samples (drift, reported) | | 7.9 uV/C | typical | 13.2 uV/C |
-| PSRR at 1 MHz, 20 samples (psrr) | 40 dB at least | 82.4 dB | slow, sample 18 | 79.5 dB |
-| PSRR at 10 MHz, 20 samples (psrr, stretch) | 20 dB at least | 66.3 dB | slow, sample 8 | 68.3 dB |
-| THD at 1.6 Vpp, 200 kHz (thd) | -66 dBc at most | -105.0 dBc | slow | -104.9 dBc |
-| Open-loop unity-gain frequency (openloop) | 20 MHz at least | 33.8 MHz | slow | 33.7 MHz |
-| Phase margin, gain-2 loop (loop) | 55 deg at least | 73.3 deg | fast | 69.7 deg |
-| Phase margin, CMFB loop (cmloop) | 55 deg at least | 62.5 deg | fast | 61.6 deg |
-| Input-referred noise, 1 kHz to 1 MHz (noise) | 50 uVrms at most | 28.5 uVrms | slow | 28.5 uVrms |
-| Power, calibration idle (driver) | 3.3 mW at most | 2.16 mW | typical | 2.16 mW |
-| Trim step between codes 31 and 32 (step, project row) | 0.5 mV at most | 0.417 mV | slow | 0.417 mV |
-| Trim step, 20 samples at slow (step, project row) | 0.5 mV at most | 0.473 mV | slow, sample 20 | 0.475 mV |
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Gain after calibration, typical (driver) | 1.96 to 2.04 | 1.997 | typical |
+| Gain after calibration (driver) | 1.96 to 2.04 | 1.995 | fast |
+| Common-mode start-up (driver) | 5 us at most | 0.078 us | slow |
+| Offset after calibration, 20 samples (driver) | 1 mV at most | 0.160 mV | slow, sample 6 |
+| Offset before trim, 20 samples (driver, reported) | | 2.59 mV | fast, sample 6 |
+| Settled output common mode against vocm, 20 samples (driver, reported) | | 21.3 mV | slow, sample 1 |
+| Offset drift, 20 samples (drift, reported) | | 7.2 uV/C | typical, sample 2 |
+| PSRR at 1 MHz, 20 samples (psrr) | 40 dB at least | 82.1 dB | slow, sample 2 |
+| PSRR at 10 MHz, 20 samples (psrr, stretch) | 20 dB at least | 67.9 dB | slow, sample 5 |
+| THD at 1.6 Vpp, 200 kHz (thd) | -66 dBc at most | -105.1 dBc | slow |
+| Open-loop unity-gain frequency (openloop) | 20 MHz at least | 33.8 MHz | slow |
+| Phase margin, gain-2 loop (loop) | 55 deg at least | 73.3 deg | fast |
+| Phase margin, CMFB loop (cmloop) | 55 deg at least | 62.4 deg | fast |
+| Input-referred noise, 1 kHz to 1 MHz (noise) | 50 uVrms at most | 28.4 uVrms | slow |
+| Power, calibration idle (driver) | 3.3 mW at most | 2.15 mW | typical |
+| Trim step between codes 31 and 32 (step, project row) | 0.5 mV at most | 0.311 mV | slow |
+| Trim step, 20 samples at slow (step, project row) | 0.5 mV at most | 0.340 mV | slow, sample 2 |
+| Tracking deadband at code 31, in steps (step, project row) | 1.25 to 1.75 | 1.53 | slow_cold |
+| Tracking deadband, 20 samples at slow (step, project row) | 1.25 to 1.75 | 1.42 to 1.63 | samples 2 and 14 |
+| Tracked code from the corner's own code (track, project row) | 1 at most | 1 | every corner |
+| Offset after six windows (track, project row) | 1 mV at most | 0.156 mV | slow |
+| Last window that moved the code (track, project row) | 4 at most | 2 | every corner |
+| Code changes in windows 5 and 6 (track, project row) | 0 | 0 | every corner |
+| Output from its final value when busy falls (track, project row) | 0.5 mV at most | below 1 nV | every corner |
 
-The extraction is capacitance only, so the operating point, the trim step, the power and the noise below 1 MHz do not move. The phase margins rise by 3 to 4 degrees (gain-2 loop) and about 1 degree (CMFB loop). Each drawn unit of the core draws its own mismatch, so the samples of the extracted core are other draws than those of the schematic, and the offset and PSRR figures of the two columns are compared by their spread, not sample by sample. The untrimmed offset sigma at typical is 1.1 mV on the extracted core and 1.4 mV on the schematic.
+The settled common-mode error is a reported figure: the start-up row is judged without mismatch, where the error is 3.5 mV at typical. Sample 1 holds about 20 mV at every corner and the other 76 runs at most 9.0 mV; the median is 4.3 mV.
 
-The drawn core alone, from `signoff run signoff/ota_core.toml` (DRC and LVS passed, 210.4 um by 170.0 um), has an open-loop unity-gain frequency of 33.8 MHz at slow, its worst corner, with 2 pF, the feedback network and the comparator's input on each output. The trim step at typical is 0.364 mV, at slow_cold 0.335 mV and at fast 0.324 mV.
+The drawn core alone, from `signoff run signoff/ota_core.toml` in the same CI run (DRC and LVS passed, 210.4 um by 170.0 um), has an open-loop unity-gain frequency of 33.8 MHz at slow, its worst corner, with 2 pF, the feedback network and the comparator's input on each output.
 
 Power covers both supplies, the 10 uA reference, the level shifters, the comparator and the standard-cell buffers behind the logic. The logic's own flops run in Icarus through d_cosim and draw no current in the simulation.
 
@@ -51,22 +60,30 @@ The rows of the model, the logic and the flow come from the same run. The model'
 
 | Row | Limit | Value, worst | Where |
 |---|---|---|---|
-| Model HD3 against its own transistor transient, 200 kHz, 1.6 Vpp (model) | 3 dB at most | 0.72 dB | slow |
+| Model HD3 against its own transistor transient, 200 kHz, 1.6 Vpp (model) | 3 dB at most | 0.73 dB | slow |
 | Model HD3 at 2 MHz, 1.6 Vpp (model, stretch) | -55 dBc at most | -59.5 dBc | slow |
-| Offset after calibration by the model, 20 samples (model_offset) | 1 mV at most | 0.20 mV | slow, sample 4 |
+| Offset after calibration by the model, 20 samples (model_offset) | 1 mV at most | 0.153 mV | slow, sample 19 |
+| Offset after calibration by the model, no mismatch (model_offset, project row) | 1 mV at most | 0.156 mV | slow |
+| Offset at 85 C after tracking from the 27 C code, 20 samples at slow (model_offset, project row) | 1 mV at most | 0.220 mV | sample 5 |
+| Offset at 85 C with the 27 C code alone, 20 samples at slow (model_offset, reported) | | 0.461 mV | sample 6 |
+| Code changes in windows 3 to 8 across the major carry, 20 samples (model_offset, project row) | 0 | 0 | every corner |
 | Failed checks of the logic testbench (logic) | 0 | 0 | Icarus |
 | Outputs unknown after reset (logic) | 0 | 0 | Icarus |
-| Worst setup slack, slow and fast, 5% derate (flow) | 0 ns at least | 299.0 ns | slow |
-| Worst hold slack, slow and fast, 5% derate (flow) | 0 ns at least | 0.146 ns | fast |
+| Worst setup slack, slow and fast, 5% derate (flow) | 0 ns at least | 298.9 ns | slow |
+| Worst hold slack, slow and fast, 5% derate (flow) | 0 ns at least | 0.133 ns | fast |
 | Routing violations (flow) | 0 | 0 | |
 
-The signoff/pending list is empty: every row of the specification is built and met, and every planted fault is caught.
+The signoff/pending list is empty: every row of the specification is built and met, and every planted fault is caught (5 of 5 in `signoff run signoff/mace_driver.toml`, 1 of 1 in signoff/ota_core.toml).
+
+The model_offset bench ends on the same code as the driver bench's real calibration on 82 of the 84 runs. On slow sample 6 and slow_cold sample 7 it ends one code lower, and the two calibrated offsets differ by 23 uV and 9 uV there and by 4.6 uV at most on the other runs.
+
+At revision 4020401, before tracking was added, the driver, thd, openloop, loop, cmloop, noise, psrr, drift and step rows were also run with the schematic of ota_core in place of its layout. The extraction is capacitance only, so the operating point, the trim step, the power and the noise below 1 MHz did not move; the phase margins rose by 3 to 4 degrees (gain-2 loop) and about 1 degree (CMFB loop).
 
 The rppd feedback network carries most of the noise. With rin and rf replaced by noiseless resistors, the noise bench at typical gave 15.1 uVrms instead of 24.4 uVrms on the first cut's schematic, so the rppd models contribute 19.2 uVrms, close to the 19 uVrms of their thermal noise.
 
-Every block bench and the driver, thd, loop, cmloop, openloop, noise and psrr benches were also run once at the four crossings of the supply, temperature and passive ranges (`make crossings`, on the extracted core). Every figure with a limit meets it there, and doc/crossings.rst holds the table.
+Every block bench and the driver, thd, loop, cmloop, openloop, noise and psrr benches were also run once at the four crossings of the supply, temperature and passive ranges (`make crossings`, on the extracted core). Every figure with a limit meets it there, and doc/crossings.rst holds the table with the revision of each run.
 
-One driver run at typical (power-up, calibration and the gain step, 65 us) takes 69 s of CPU with the extracted core, against 55 s with its schematic. A model run takes about 32 s of CPU (its own THD transient included), a model_offset run about 7 s and the flow about 1 minute on 3 cores. In CI (.ci/run on a clean clone of 21e3f81, with empty HOME, on 8 cores) the whole `signoff run` of signoff/mace_driver.toml took 20.4 minutes (912 s for the rows and 310 s for the planted faults), and CI as a whole took 20.8 minutes (1245 s), within its 30-minute aim. The fault dac_bit4_weight reruns the 80 model_offset runs on two cores and sets the faults' time.
+One run of each bench at typical without mismatch, timed by /usr/bin/time on this machine at revision 12bdecd, takes this CPU time: driver (power-up, calibration and the gain step, 65 us) 75 s, track (the code search by operating points and six windows, 130 us) 171 s, model 56 s, drift 24 s, model_offset 13 s and step 11 s. The flow takes about 1 minute on 3 cores. The driver bench is the bulk of CI: 84 runs, at every corner and with 20 samples at each. In CI (.ci/run on a clean clone of 12bdecd, with empty HOME, on 8 cores) the whole `signoff run` of signoff/mace_driver.toml took 21.7 minutes (1226 s for the rows and 73 s for the planted faults), and CI as a whole took 22.2 minutes (1331 s), within the architecture's 30-minute aim but with about 8 minutes left for the steps that follow.
 
 ## Distortion model
 
@@ -85,7 +102,7 @@ Below 500 kHz HD3 is held by the output-stage NMOS (xota.xm7, xota.xm8), mostly 
 
 ![HD3 shares](doc/plots/model_hd3_shares.png)
 
-The model_offset bench takes seven operating points of the closed-loop driver for each mismatch sample (code 0 and each single-bit code), forms the trim transfer as the sum of the bits' weights, and runs the logic's search with the rounding unit on it. It ends on the same code as the driver bench's real calibration on all 80 samples of the sign-off run, and the two calibrated offsets differ by 9 uV at most.
+The model_offset bench takes seven operating points of the closed-loop driver for each mismatch sample (code 0 and each single-bit code), forms the trim transfer as the sum of the bits' weights, and runs the logic's search with the rounding unit on it. At the hot corner it takes the same points at 27 C as well, finds the 27 C code, and runs the tracking windows at 85 C from that code with the logic's deadband and filter. It also counts the code changes of windows 3 to 8 with residuals swept across the major carry. It ends on the same code as the driver bench's real calibration on 82 of the 84 runs of the sign-off run at 12bdecd (see Results).
 
 ## Calibration logic
 
@@ -118,7 +135,20 @@ The power-up search trims the offset at the temperature of the power-up, and the
 
 A window therefore keeps busy high for 18 cycles, and a window can open every 21 cycles when track follows busy. vdd, vddl and vocm must stay valid from the track edge until busy falls. With vocm missing, the CMFB pulls both outputs low, the comparator repeats its last decision, and the code walks without a flag (`make review-b5`). A reset ends a search or a window at once and clears the filter.
 
-@@TRACK_FIGURES@@
+The track bench (`benches/track.py`) finds the corner's own code from operating points of the driver with the loop open, releases reset with load high and that code plus two on code_in, and runs six windows, raising track 0.5 us after each fall of busy. In `signoff run signoff/mace_driver.toml` at revision 12bdecd, on the extracted core and without mismatch:
+
+| Corner | Own code | Codes after windows 1 to 6 | Offset after six windows | Settled by window | Output from its final value when busy falls |
+|---|---|---|---|---|---|
+| typical | 31 | 33 32 32 32 32 32 | 0.136 mV | 2 | below 1 nV |
+| slow | 31 | 33 32 32 32 32 32 | 0.156 mV | 2 | below 1 nV |
+| slow_cold | 31 | 33 32 32 32 32 32 | 0.125 mV | 2 | below 1 nV |
+| fast | 31 | 33 32 32 32 32 32 | 0.121 mV | 2 | below 1 nV |
+
+Two windows ask for the same step before the code moves, so the code leaves 33 after window 2 and stops at 32, one from the own code, because the residual at 32 lies inside the deadband. The step bench gives the deadband as 1.52, 1.52, 1.53 and 1.53 steps of the major carry at typical, slow, slow_cold and fast, and 1.42 to 1.63 over the 20 samples at slow. The bench prints the output's distance from its final value as 0.000000 mV, below 1 nV, because busy stays high for 2 us after the loop closes, and the loop settles well within that.
+
+In the same run, model_offset starts each of the 20 samples at slow from the code that it finds at 27 C, and tracks at 85 C: the tracked offset is at most 0.220 mV (sample 5), against at most 0.461 mV (sample 6) with the 27 C code alone. Over windows 3 to 8 with residuals across the major carry, no sample at any corner changes its code.
+
+A track run at typical takes 171 s of CPU (see Results).
 
 ## Layout of ota_core
 
