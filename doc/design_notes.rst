@@ -115,8 +115,9 @@ vdd and one from q to vss (2 um by 1 um each), which couple qb up and q down whi
 so the latch starts in its power-up state instead of regenerating into it. Each sits near
 depletion once qb is high and neither loads the StrongARM. With them the same sample ran
 through (code 35, 0.128 mV at the input, gain 2.0017), and the comparator's unit bench gave
-the same decisions and 0.240 mV of offset at typical, slow_cold and fast. The crossing table's
-comparator figures are from the revision before the capacitors.
+the same decisions and 0.240 mV of offset at typical, slow_cold and fast. The comparator and driver
+benches were rerun at the four crossings with the capacitors (Crossings of the specification's
+ranges, revision 6f7601b), and every figure with a limit meets it there.
 
 Trim step at the major carry
 ----------------------------
