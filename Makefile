@@ -38,7 +38,7 @@ LAYOUT_GDS := $(BUILD)/gds/ota_core.gds
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/ota_core.py
+$(LAYOUT_GDS): layout/ota_core.py layout/pcells.py
 	python3 layout/ota_core.py --out $@
 
 # Analog design
