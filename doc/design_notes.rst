@@ -370,3 +370,73 @@ common-mode response at 2f. At 500 kHz the two parts are -99.4 and -100.4 dBc in
 opposite phase, so the total stays at -107.0 dBc, and above 1 MHz the input pair takes over
 and HD3 rises by about 20 dB an octave. The rppd resistors give about -175 dBc each at 200 kHz,
 and the switches and the comparator less.
+
+Junction capacitance of the input pair's well
+---------------------------------------------
+
+The input pair's n-well is 17.62 um by 67.60 um (1191.1 um2, 170.4 um of perimeter) and is
+tied to the tail, so its junction to the substrate is a capacitance from the tail to vss. The
+CMFB error pair's well (19.10 um by 15.60 um, 298.0 um2) is tied to the CMFB tail in the same
+way, and the five other wells (2868 um2 in all) are tied to vdd.
+
+The extraction cannot give any of these junctions. ``signoff extract signoff/ota_core.toml
+ota_core`` runs Magic with the kit's own tech file, whose extraction section gives poly and
+metal their capacitance to the substrate and to the n-well but gives the n-well itself no area
+or perimeter capacitance. That section notes the reverse-biased well capacitances as still to
+be given, with a diode as the proper model. Magic's output therefore gives every well node no
+capacitance to the substrate, and the extracted netlist has no capacitor from the tail or the
+CMFB tail to vss. Its 77 fF from vdd to vss is wiring over the substrate. The signoff settings
+offer no way to add it, because ``parasitics`` chooses only between "c" and "rc" from the same
+tech file. A netlist of your own under ``extracted`` is accepted only where it still matches
+the schematic, so an added well diode would have to be a device of the schematic too.
+
+The kit has no model of a plain n-well to substrate junction. The nearest data are those of
+the outer junction of the kit's isolation box (ddnwpsub in the kit's ngspice diode library),
+whose bottom is the buried n-layer and whose sidewall is the n-well's edge. At xd = 0 its
+model doutcaparea_mod gives cj = 70.13 aF/um2 (mj 0.3874, vj 0.3357 V) and cjsw = 471.3 aF/um
+(mjsw 0.2843, php 0.6372 V), and doutcapcorner_mod adds 389.8 aF/um over a fixed 14.4 um (mjsw
+0.3029, php 0.51 V). The buried layer lies deeper than the bottom of a plain n-well, so the
+area term is an estimate. The sidewall term carries more than half of the total. Area and
+perimeter were taken from the merged NWell shapes of the drawn GDS.
+
+================================  ============  ================  ==========
+Well                              Reverse bias  Capacitance       Tied to
+================================  ============  ================  ==========
+Input pair (typical, 27 C)        1.868 V       98.2 fF           tail
+Input pair (slow, 85 C)           1.863 V       96.2 fF           tail
+Input pair, no bias               0 V           169.5 fF          tail
+CMFB error pair (typical)         2.009 V       35.1 fF           CMFB tail
+vdd wells                         3.0 to 3.6 V  247 to 234 fF     vdd
+================================  ============  ================  ==========
+
+At typical the input pair's 98.2 fF splits into 40.3 fF of area, 54.4 fF of sidewall and 3.5 fF
+of corners. The vdd wells sit across the supply, which the psrr bench drives through 1 Ohm, so
+they do not enter the figures below.
+
+The psrr bench was then run on the schematic of ota_core at revision 5ac37e5, with the
+junction added as the kit's diode cards (doutcaparea_mod, doutcapcorner_mod and the two
+leakage diodes of ddnwpsub at xd = 0, area 1191.11 um2, perimeter 170.44 um) from xota.tail to
+vss, so that its capacitance follows the bias. The runs used scratch copies under build/ of
+signoff/mace_driver.toml, of the OTA schematic and of the psrr deck, which adds an operating
+point that prints the tail voltage. The same copies without the diode gave the figures
+without it. Each figure comes from ``signoff sim CONFIG psrr --corner CORNER --schematic
+--samples N -j 1`` with the default seed, and the mismatch rows give the worst of the five
+samples (sample 5 in every case).
+
+=====================  ===================  ===================  ====================  ====================
+Run                    1 MHz, without       1 MHz, with          10 MHz, without       10 MHz, with
+=====================  ===================  ===================  ====================  ====================
+typical, no mismatch   106.40 dB            106.40 dB            80.23 dB              80.22 dB
+slow, no mismatch      104.61 dB            104.60 dB            79.27 dB              79.27 dB
+typical, 5 samples     85.97 dB             85.97 dB             72.02 dB              72.02 dB
+slow, 5 samples        84.40 dB             84.40 dB             72.44 dB              72.45 dB
+=====================  ===================  ===================  ====================  ====================
+
+No sample moved by more than 0.02 dB at either frequency. With the CMFB well's junction added
+as well, the worst slow sample gave 84.40 dB and 72.40 dB. A fixed 1 pF from the tail to vss,
+ten times the estimate, moved the slow figures by less than 0.1 dB (79.20 dB at 10 MHz without
+mismatch, 84.39 dB and 72.50 dB for the worst of five samples). At 10 MHz 98 fF is about
+160 kOhm, against some 330 Ohm into the two sources of the pair (gm1 near 1.5 mS each), so the
+well takes about 0.2% of the tail's ripple current. The missing junction therefore leaves the
+extracted PSRR of the sign-off run optimistic by far less than the spread of its samples, and
+the rows need no correction for it.
