@@ -250,16 +250,31 @@ def ring(cell, x0, y0, x1, y1, kind, width=0.6):
         box(cell, PSD, x1 - width - margin, y0 - margin, x1 + margin, y1 + margin)
 
 
-def enclose(cell, rows, kind, clearance=1.0, width=0.6):
+# rings of enclose(): margin past the row's ends, clearance and width, and the oxide and well past the ring
+ROW_MARGIN = 0.2
+RING_CLEARANCE = 1.0
+RING_WIDTH = 0.6
+OXIDE_PAST_RING = 0.4
+WELL_PAST_RING = 0.7
+
+
+def enclose(cell, rows, kind, clearance=RING_CLEARANCE, width=RING_WIDTH):
     """Ring rows with ties (a substrate tie for NMOS, a well tie and the well for PMOS), thick oxide over all."""
-    x0 = min(row.x0 for row in rows) - 0.2 - clearance - width
-    x1 = max(row.x1 for row in rows) + 0.2 + clearance + width
+    x0 = min(row.x0 for row in rows) - ROW_MARGIN - clearance - width
+    x1 = max(row.x1 for row in rows) + ROW_MARGIN + clearance + width
     y0 = min(row.y0 for row in rows) - GATE_REACH - clearance - width
     y1 = max(row.y1 for row in rows) + GATE_REACH + clearance + width
     ring(cell, x0, y0, x1, y1, kind, width)
-    box(cell, THICKOX, x0 - 0.4, y0 - 0.4, x1 + 0.4, y1 + 0.4)
+    box(cell, THICKOX, x0 - OXIDE_PAST_RING, y0 - OXIDE_PAST_RING, x1 + OXIDE_PAST_RING, y1 + OXIDE_PAST_RING)
     if kind == "n":
-        box(cell, NWELL, x0 - 0.7, y0 - 0.7, x1 + 0.7, y1 + 0.7)
+        box(cell, NWELL, x0 - WELL_PAST_RING, y0 - WELL_PAST_RING, x1 + WELL_PAST_RING, y1 + WELL_PAST_RING)
+    return x0, y0, x1, y1
+
+
+def guard(cell, inner, width=RING_WIDTH):
+    """A substrate-tie ring in thin oxide around a rectangle, given its inner edges; returns its outer edges."""
+    x0, y0, x1, y1 = inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width
+    ring(cell, x0, y0, x1, y1, "p", width)
     return x0, y0, x1, y1
 
 
