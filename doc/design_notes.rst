@@ -370,3 +370,137 @@ common-mode response at 2f. At 500 kHz the two parts are -99.4 and -100.4 dBc in
 opposite phase, so the total stays at -107.0 dBc, and above 1 MHz the input pair takes over
 and HD3 rises by about 20 dB an octave. The rppd resistors give about -175 dBc each at 200 kHz,
 and the switches and the comparator less.
+
+First-stage loads as a common-centroid group
+--------------------------------------------
+
+The first-stage loads xota.xm3 (on trimp) and xota.xm4 (on trimn) are drawn as one array on
+the axis, below the input pair, with the CMFB diode xcmfb.xm3 in the same substrate-tie ring.
+The loads are single fingers of 4.25 um by 1 um in two rows, ABBAABBAAB over BAABBAABBA, where
+A is xm3 and B is xm4. Each row holds five fingers of each load and the lower row is the mirror
+image of the upper one, so the two centroids fall on the same point. Neighbouring fingers of
+the two loads share a source strip at vss, and two fingers of one load share a drain strip. A
+dummy at vss closes each row end beyond a break in the diffusion. The diode's two fingers form
+a row of their own under the loads, with the drain strip on the axis and a dummy at each end.
+This replaces the arrangement of the Layout of ota_core note above, where each load was a
+cluster beside the pair.
+
+The idle-side diode of the error pair, xcmfb.xm4, stays beside the error pair. Its current only
+sets the drain voltage of xcmfb.xm2, and it takes no part in the mirror from the diode into the
+loads, so matching it to them gains nothing.
+
+The input pair's n-well is now ringed by a substrate tie at vss, which is strapped across the
+pin channel to the load array's ring. The cmc and cmc_fb lines no longer cross the pair. cmc is
+labelled on the Metal2 strap over the loads' gates, and cmc_fb on its Metal3 riser between the
+array and the error pair. The block-to-block spacings in the layout script come from the kit's
+NW.b1, NW.f1, TGO.b and TGO.e values and the reach of each tie ring past its row, and the cell
+is now 210.4 um by 195.2 um (0.0411 mm2, from 0.0358 mm2).
+
+Load centroids
+~~~~~~~~~~~~~~
+
+The centroids are the mean finger centres of each load in the layout script's placement, in
+um from the axis (x) and from the bottom of the upper input row (y), printed by ``python3
+scripts/core_matching.py``. For revision 5ac37e5 the script was pointed (``--layout``) at that
+revision's layout scripts.
+
+=================  ===================  ==================
+Load               5ac37e5              40d6a81
+=================  ===================  ==================
+xota.xm3 (trimp)   (-21.94, -1.90)      (0.00, -48.07)
+xota.xm4 (trimn)   (21.94, -1.90)       (0.00, -48.07)
+Distance           43.88 um             0.00 um
+=================  ===================  ==================
+
+Drift and offsets
+~~~~~~~~~~~~~~~~~
+
+The drift bench (``signoff sim signoff/mace_driver.toml drift --corner typical --samples 20``,
+on the extracted ota_core with the schematic periphery) prints code_27c, step_mv and
+offset_27c_mv from the deck and drift_cold_uv_per_c, drift_hot_uv_per_c and drift_uv_per_c from
+its post-processing, each as a range over the samples. It does not print the offsets at -20 C
+and 85 C. Those below are read from the drift_offsets.txt that each sample leaves in its run
+folder (half the differential output at the code trimmed at 27 C, that is at the driver input).
+
+=========================================  =====================  =====================
+Figure, 20 samples at typical              5ac37e5                40d6a81
+=========================================  =====================  =====================
+Worst drift (drift_uv_per_c)               7.21 uV/C, sample 2    5.49 uV/C, sample 17
+Worst offset at -20 C                      0.388 mV, sample 2     0.306 mV, sample 17
+Worst offset at 85 C                       0.376 mV, sample 3     0.354 mV, sample 19
+Worst offset at 27 C (offset_27c_mv)       0.126 mV, sample 12    0.134 mV, sample 16
+=========================================  =====================  =====================
+
+The change is not the centroid's doing. The mismatch model draws a random offset for each
+device of the netlist, and the redrawn core has six more devices (the dummies) in another order,
+so each sample draws another set. The gradients that the common centroid cancels are not
+modelled. Without mismatch (``--samples 0``) the bench gives the same figures on both layouts:
+code 31, offset 0.1357 mV and a drift of 0.2995 uV/C.
+
+Paired nets
+~~~~~~~~~~~
+
+Each net's capacitance is the sum of every extracted capacitor on it, to ground and to other
+nets, from ``signoff extract signoff/ota_core.toml ota_core`` and ``python3
+scripts/core_matching.py``. The imbalance is the difference over the mean. The junctions of the
+devices are in their models, not in this sum.
+
+=================  ===================  ===================
+Nets               5ac37e5              40d6a81
+=================  ===================  ===================
+gate_p / gate_n    60.21 / 59.40 fF     59.79 / 58.82 fF
+Imbalance          1.34 %               1.63 %
+trimp / trimn      120.12 / 119.90 fF   126.23 / 125.98 fF
+Imbalance          0.18 %               0.19 %
+outp / outn        44.96 / 45.10 fF     47.73 / 47.87 fF
+Imbalance          0.32 %               0.30 %
+=================  ===================  ===================
+
+The gate imbalance comes from the input pair itself, whose gate_n buses lie between its two
+rows. gate_p couples 26.52 fF to the tail and 8.30 fF to vss, gate_n 25.95 fF and 8.10 fF. The
+cmc and cmc_fb lines that crossed the pair at 5ac37e5 coupled 0.90 fF to gate_n and 0.78 fF to
+gate_p, which hid part of it. trimp and trimn each gain about 6 fF from the trunks' run down to
+the load array.
+
+At 40d6a81 the driver bench (``--corner typical --samples 0``) gives a gain of 1.9971, an
+offset of 0.1357 mV, code 32 and 2.1515 mW, as before. The psrr bench at typical gives 86.2 dB
+at 1 MHz and 70.6 dB at 10 MHz, worst of 20 samples (83.3 and 68.5 dB on the layout of
+5ac37e5, with other draws as above). The loop and cmloop benches at fast give phase margins of
+73.3 and 62.6 degrees (73.3 and 62.4 before). The drawn core alone (``signoff run
+signoff/ota_core.toml -j 2``) has an open-loop unity-gain frequency of 43.2, 33.8, 47.5 and
+53.7 MHz at typical, slow, slow_cold and fast.
+
+No exact centroid with two-finger units
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loads were first laid out as units of two fingers that share a drain, as the input pair is.
+With five such units a load, no full rectangle puts both centroids on one point. In one row of
+ten the position sums are 22 and 23, and in two rows of five one load has three units in one
+row. The loads are now drawn finger by finger, which allows five fingers of each in every row.
+
+Dummies shorted on the first-stage outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Rows of single fingers end on drain strips, and the first cut closed them with dummies whose
+gate, drain and source were all on that strip. The extraction then gave one such dummy on each
+of trimp and trimn a source of 58.4 um2 with 452 um of perimeter, an n+ junction that is not
+drawn, where the NMOS drains on each node, the equaliser's included, add up to 10.0 um2. The dummies are now at vss past a 0.25 um
+break in the diffusion, and the NMOS drain area on trimp and trimn is 10.03 um2 again, as at
+5ac37e5.
+
+Guard strap missed the load ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The strap from the pair's guard to the load array's ring first assumed that the two rings'
+sides overlap. The dummies widened the array past the guard, and the script's check stopped the
+drawing. The straps now run from the side of the narrower ring, which lies over both.
+
+Wells of different nets too close
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 5ac37e5 the input pair's well (at its tail) ended 1.4 um from the tail array's well (at
+vdd), and the CMFB error pair's well likewise from its tail source's, where NW.b1 asks 1.8 um.
+The rings were spaced by sums such as 0.5 + 1.8 + 0.5 um, which left out that each well reaches
+0.7 um past its ring. The kit's deck as signoff runs it did not report this. The guard now lies
+between the pair's well and the tail's (1.84 um apart), and rings with wells of different nets
+are kept 3.2 um apart.

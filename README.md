@@ -154,7 +154,7 @@ A track run at typical takes 171 s of CPU (see Results).
 
 ![ota_core layout](doc/plots/ota_core_layout.png)
 
-ota_core, the OTA with its CMFB, is the one drawn cell. `make layout` runs layout/ota_core.py, which places the kit's PCells (pmosHV, nmosHV, rppd, cmim) with gdstk and writes build/gds/ota_core.gds. The input pair sits on the axis in two common-centroid rows with dummies, in an n-well of its own tied to its tail, and the CMFB's error pair sits below the core in its own well likewise. The Miller capacitors and nulling resistors are mirrored beside the second stages. The extracted netlist has 104 MOS devices. The CMFB output (cmc_fb) and the gates of the first-stage loads (cmc) are separate pins, which mace_driver joins, so that the cmloop bench breaks the common-mode loop outside the drawn cell.
+ota_core, the OTA with its CMFB, is the one drawn cell. `make layout` runs layout/ota_core.py, which places the kit's PCells (pmosHV, nmosHV, rppd, cmim) with gdstk and writes build/gds/ota_core.gds. The input pair sits on the axis in two common-centroid rows with dummies, in an n-well of its own tied to its tail and ringed by a substrate tie at vss, and no metal of another net crosses it. Below it the first-stage loads form one common-centroid array of single fingers in two mirrored rows (ABBAABBAAB over BAABBAABBA), with a dummy at vss at each row end, and the CMFB diode lies in a row of its own under them on the axis. The CMFB's error pair sits below that in its own well, tied to its tail. The Miller capacitors and nulling resistors are mirrored beside the second stages. The placement is derived from the kit's spacing rules and the device sizes, and the cell is 210.4 um by 195.2 um. The extracted netlist has 110 MOS devices. The CMFB output (cmc_fb) and the gates of the first-stage loads (cmc) are separate pins, which mace_driver joins, so that the cmloop bench breaks the common-mode loop outside the drawn cell.
 
 ## Set-up and use
 
