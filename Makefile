@@ -32,14 +32,17 @@ clean-logic:
 $(BUILD):
 	mkdir -p $@
 
-# Drawn OTA core
-# The script runs on python3 with gdstk and calls KLayout for the kit's PCells.
-LAYOUT_GDS := $(BUILD)/gds/ota_core.gds
+# Drawn OTA core and trim DAC
+# The scripts run on python3 with gdstk and call KLayout for the kit's PCells.
+LAYOUT_GDS := $(BUILD)/gds/ota_core.gds $(BUILD)/gds/trim_dac.gds
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/ota_core.py layout/pcells.py
+$(BUILD)/gds/ota_core.gds: layout/ota_core.py layout/pcells.py
 	python3 layout/ota_core.py --out $@
+
+$(BUILD)/gds/trim_dac.gds: layout/trim_dac.py layout/pcells.py
+	python3 layout/trim_dac.py --out $@
 
 # Analog design
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

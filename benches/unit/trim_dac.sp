@@ -131,6 +131,8 @@ dowhile index lt 64
 end
 let dnl_31_32_lsb = (idiff[32] - idiff[31]) / (step_ua * 1e-6) - 1
 let dnl_15_16_lsb = (idiff[16] - idiff[15]) / (step_ua * 1e-6) - 1
+* The major carry over two unit currents, the average step: 1.0 for a perfect DAC
+let carry_ratio = (idiff[32] - idiff[31]) / (step_ua * 1e-6)
 echo "idiff_c0_ua = $&idiff_c0_ua"
 echo "idiff_c63_ua = $&idiff_c63_ua"
 echo "step_ua = $&step_ua"
@@ -140,6 +142,7 @@ echo "isum_spread_na = $&isum_spread_na"
 echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "dnl_31_32_lsb = $&dnl_31_32_lsb"
 echo "dnl_15_16_lsb = $&dnl_15_16_lsb"
+echo "carry_ratio = $&carry_ratio"
 echo "inl_max_lsb = $&inl_max_lsb"
 echo "round_ua = $round_value"
 echo "track_n_ua = $track_n_value"
