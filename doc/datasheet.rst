@@ -914,8 +914,13 @@ derate on cells and nets. cal_sar has 265 cells after synthesis, 34 of them flip
 Layout
 ------
 
-ota_core is the one drawn cell, 210.4 um by 170.0 um, with DRC and LVS passed in
+ota_core is drawn, 210.4 um by 195.2 um, with DRC and LVS passed in
 ``signoff run signoff/ota_core.toml``. Its input pair is a common-centroid array with dummies
-in an n-well of its own. ``make layout`` writes build/gds/ota_core.gds from the kit's PCells.
-The other analog blocks are not drawn yet. The logic is placed and routed by the flow bench, whose
-layout is not joined to the analog cells.
+in an n-well of its own, ringed by a substrate tie, and its first-stage loads are one
+common-centroid array of single fingers across the axis, with the CMFB diode below them.
+The trim DAC is drawn too, 152.8 um by 93.9 um, with DRC, LVS and its major carry passed in
+``signoff run signoff/trim_dac.toml``. Its 65 units are single-finger devices in one
+common-centroid array inside a ring of dummy units, with the switches beside it.
+``make layout`` writes build/gds/ota_core.gds and build/gds/trim_dac.gds from the kit's PCells,
+and every bench simulates both as extracted. The other analog blocks are not drawn yet. The
+logic is placed and routed by the flow bench, whose layout is not joined to the analog cells.

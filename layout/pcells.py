@@ -4,6 +4,7 @@
 # variant through KLayout and read back into gdstk. Placement, matching and wiring stay in
 # each block's script.
 
+import fcntl
 import json
 import os
 import subprocess
@@ -12,6 +13,10 @@ import tempfile
 from pathlib import Path
 
 import gdstk
+
+# The kit's PCell library writes and removes fixed files in /tmp when it loads, so two KLayout
+# runs at once (the planted faults build their layouts side by side) break each other.
+PCELL_LOCK = Path(tempfile.gettempdir()) / "sg13g2_pcells.lock"
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 GRID = 0.005
@@ -134,8 +139,10 @@ class Devices:
         script.write_text(PCELL_SCRIPT)
         environment = dict(os.environ, KLAYOUT_PATH=str(KIT))
         print(f"generating {len(self.wanted)} PCell variants with KLayout", flush=True)
-        done = subprocess.run(["klayout", "-zz", "-rd", f"variants={variants}", "-rd", f"out={out}", "-r", str(script)],
-                              env=environment, capture_output=True, text=True)
+        with open(PCELL_LOCK, "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            done = subprocess.run(["klayout", "-zz", "-rd", f"variants={variants}", "-rd", f"out={out}", "-r", str(script)],
+                                  env=environment, capture_output=True, text=True)
         if done.returncode or not out.exists():
             sys.exit(f"KLayout failed on the PCells:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
         library = gdstk.read_gds(str(out))

@@ -1,12 +1,4 @@
 # trim_dac layout
-#
-# The 63 bit units, the rounding element's unit and its half unit are each one single-finger
-# device, in one common-centroid array inside a ring of dummy units. Each bit's units sit in pairs
-# that mirror each other through the array's centre, so every bit's centroid is the centre; bit 0
-# takes the centre slot and the rounding element's two sources the slots just below and above it.
-# Well ties run between the columns and around the array, where latch-up rule LU.a wants them.
-# The switches, the dump devices and the clamp sit in one line below the array, and a channel of
-# Metal2 tracks between them gathers each tail from the array's Metal3 trunks.
 
 import argparse
 import math

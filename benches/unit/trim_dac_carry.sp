@@ -2,13 +2,16 @@ Trim DAC major carry
 
 .param code=0 rn=0 rp=0 hn=0 hp=0
 
-* Supply and reference
+* Supply
 vsupply vdd_source 0 dc {vdd}
 rsupply vdd_source vdd 1
-iref vdd iref dc 10u
-rref_shunt vdd iref 10meg
 
-xbias iref vbp vbpc vbdac vdd 0 bias
+* Unit current servo
+* The DAC is judged alone, without the bias block, so vbdac is servoed until the 63 units
+* deliver 63 times the design's unit current of 0.137 uA into trimp and trimn together.
+.param iunit=0.137u
+htotal total 0 poly(2) vtrimp vtrimn 0 1e6 1e6
+bservo vbdac 0 v = v(vdd) - 1 + 10 * (v(total) - 63 * iunit * 1e6)
 xdac d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b rn rnb rp rpb hn hnb hp hpb trimp trimn vbdac vdd 0 trim_dac
 
 * OTA first-stage nodes held at 0.8 V

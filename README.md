@@ -154,13 +154,19 @@ A track run at typical takes 171 s of CPU (see Results).
 
 ![ota_core layout](doc/plots/ota_core_layout.png)
 
-ota_core, the OTA with its CMFB, is the one drawn cell. `make layout` runs layout/ota_core.py, which places the kit's PCells (pmosHV, nmosHV, rppd, cmim) with gdstk and writes build/gds/ota_core.gds. The input pair sits on the axis in two common-centroid rows with dummies, in an n-well of its own tied to its tail and ringed by a substrate tie at vss, and no metal of another net crosses it. Below it the first-stage loads form one common-centroid array of single fingers in two mirrored rows (ABBAABBAAB over BAABBAABBA), with a dummy at vss at each row end, and the CMFB diode lies in a row of its own under them on the axis. The CMFB's error pair sits below that in its own well, tied to its tail. The Miller capacitors and nulling resistors are mirrored beside the second stages. The placement is derived from the kit's spacing rules and the device sizes, and the cell is 210.4 um by 195.2 um. The extracted netlist has 110 MOS devices. The CMFB output (cmc_fb) and the gates of the first-stage loads (cmc) are separate pins, which mace_driver joins, so that the cmloop bench breaks the common-mode loop outside the drawn cell.
+ota_core, the OTA with its CMFB, is one of the two drawn cells. `make layout` runs layout/ota_core.py, which places the kit's PCells (pmosHV, nmosHV, rppd, cmim) with gdstk and writes build/gds/ota_core.gds. The input pair sits on the axis in two common-centroid rows with dummies, in an n-well of its own tied to its tail and ringed by a substrate tie at vss, and no metal of another net crosses it. Below it the first-stage loads form one common-centroid array of single fingers in two mirrored rows (ABBAABBAAB over BAABBAABBA), with a dummy at vss at each row end, and the CMFB diode lies in a row of its own under them on the axis. The CMFB's error pair sits below that in its own well, tied to its tail. The Miller capacitors and nulling resistors are mirrored beside the second stages. The placement is derived from the kit's spacing rules and the device sizes, and the cell is 210.4 um by 195.2 um. The extracted netlist has 110 MOS devices. The CMFB output (cmc_fb) and the gates of the first-stage loads (cmc) are separate pins, which mace_driver joins, so that the cmloop bench breaks the common-mode loop outside the drawn cell.
+
+## Layout of trim_dac
+
+![trim_dac layout](doc/plots/trim_dac_layout.png)
+
+The trim DAC is the other drawn cell. `make layout` also runs layout/trim_dac.py, which writes build/gds/trim_dac.gds (152.8 um by 93.9 um) from the kit's pmosHV PCell through layout/pcells.py. Every one of the 63 bit units, the rounding element's unit and its half unit is a single-finger device of its own, in one common-centroid array of 3 by 23 slots inside a ring of dummy units, with each bit's units in pairs mirrored through the centre and bit 0 in the centre slot. The switches, dump devices and clamp sit in one line below the array, in the same n-well, which a ring and a tie bar between every two columns tie to vdd. spice/trim_dac.spice lists every unit as its own device, with no m, and every bench of signoff/mace_driver.toml simulates the extracted DAC (154 MOS devices, 60 of them shorted dummies). signoff/trim_dac.toml signs the DAC off alone: DRC, LVS, and the major carry over 20 mismatch samples at each corner (bench trim_dac_carry, four operating points).
 
 ## Set-up and use
 
 The project needs the machine's ngspice 45 (with the XSPICE d_cosim model and ivlng), Icarus Verilog 13, KLayout, Magic and Netgen on PATH, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`. The Python packages, gdstk among them, are in requirements.txt. `signoff` is the project's sign-off: only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Run the driver bench at typical and print its figures. The target first installs the Python packages of requirements.txt and builds the logic and the layout of ota_core:
+Run the driver bench at typical and print its figures. The target first installs the Python packages of requirements.txt and builds the logic and the layouts of ota_core and trim_dac:
 
 ```
 make driver
@@ -176,7 +182,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws ota_core into build/gds/ota_core.gds (`python3 layout/ota_core.py --out build/gds/ota_core.gds --png doc/plots/ota_core_layout.png` also redraws the picture) |
+| `make layout` | draws ota_core and trim_dac into build/gds/ (`python3 layout/ota_core.py --out build/gds/ota_core.gds --png doc/plots/ota_core_layout.png` and `python3 layout/trim_dac.py --png` also redraw the pictures) |
 | `make crossings` | runs the block and sign-off benches once at the four crossings of the specification's ranges and writes doc/crossings.rst |
 | `make gmid` | sweeps the sg13_hv devices (benches/gmid.sp) and writes build/gmid/gmid_tt.csv and doc/plots/gmid.png |
 | `make logic` | runs the self-checking Icarus bench of cal_sar (the logic bench) |
@@ -187,21 +193,21 @@ Other targets:
 | `make review-r5` | the driver bench with vocm held at 0 V, and with vocm arriving at 30 us |
 | `make review-b5` | the track bench at typical with vocm at 0 V through the six windows |
 | `signoff sim signoff/mace_driver.toml BENCH --corner typical --samples 0` | one bench at one corner; the unit_* benches check single blocks, and --schematic uses the schematic of ota_core |
-| `signoff extract signoff/ota_core.toml ota_core` | the LVS match of the core in seconds, with its netlist in build/extracted/ota_core.spice |
+| `signoff extract signoff/ota_core.toml ota_core` | the LVS match of the core in seconds, with its netlist in build/extracted/ota_core.spice (`signoff extract signoff/trim_dac.toml trim_dac` for the DAC) |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file (ota, cmfb, ota_core, bias, trim_dac, comparator, level_up, level_down, cal_switches) and the analog top mace_driver |
-| layout/ | the gdstk script of ota_core |
+| layout/ | the gdstk scripts of ota_core and trim_dac, and pcells.py, the kit PCells and drawing primitives that they share |
 | rtl/ | cal_sar.sv |
 | tb/ | the d_cosim wrapper and the self-checking logic bench |
 | model/ | the Python model: flat netlist, device characterisation, Volterra distortion, noise and the calibration search |
 | flow/ | the OpenROAD configuration, SDC and flow script of cal_sar |
 | benches/ | ngspice decks, their post scripts, the command benches (model, model_offset, logic), the block benches in benches/unit/ and the datasheet's curves in benches/curves/ |
 | scripts/ | the gm/ID table, the review-case runner, the crossings, the datasheet's curves and the model's plots |
-| signoff/ | the configurations of the driver (kind models) and of the drawn core (kind analog), the copies of the locked limits and the pending list |
+| signoff/ | the configurations of the driver (kind models) and of the drawn core and trim DAC (kind analog), the copies of the locked limits and the pending list |
 | doc/ | datasheet, design review table, design notes, the crossings table and plots |
 | tests/ | pytest suite of the post scripts, the model, the logic and flow readers and the crossings table, its inputs in tests/cases/, and the planted faults in tests/faults/ |
 
@@ -213,7 +219,7 @@ Other targets:
 | CMFB | spice/cmfb.spice | outp outn vocm cmc_fb vbp vbpc vdd vss |
 | OTA core, drawn | spice/ota_core.spice, layout/ota_core.py | gate_p gate_n outp outn vocm trimp trimn cmc cmc_fb eq eqb vbp vbpc vdd vss |
 | Bias | spice/bias.spice | iref vbp vbpc vbdac vdd vss |
-| Trim DAC | spice/trim_dac.spice | d5 .. d0 d5b .. d0b round_n round_nb round_p round_pb half_n half_nb half_p half_pb trimp trimn vbdac vdd vss |
+| Trim DAC, drawn | spice/trim_dac.spice, layout/trim_dac.py | d5 .. d0 d5b .. d0b round_n round_nb round_p round_pb half_n half_nb half_p half_pb trimp trimn vbdac vdd vss |
 | Comparator | spice/comparator.spice | inp inn clk out vdd vss |
 | Level shifter up | spice/level_up.spice | in out outb vddl vdd vss |
 | Level shifter down | spice/level_down.spice | in out vddl vss |
