@@ -575,3 +575,35 @@ The rings were spaced by sums such as 0.5 + 1.8 + 0.5 um, which left out that ea
 0.7 um past its ring. The kit's deck as signoff runs it did not report this. The guard now lies
 between the pair's well and the tail's (1.84 um apart), and rings with wells of different nets
 are kept 3.2 um apart.
+
+Drawn trim DAC
+--------------
+
+Every unit of the trim DAC is now its own device, in the schematic and in the layout, so each
+unit draws its own mismatch. The DAC's own configuration judges its major carry, the change of
+differential current from code 31 to code 32 over two unit currents, which is 1.0 for a
+perfect DAC. Three things failed on the way.
+
+The first cut of signoff/trim_dac.toml took the carry from the DAC's unit bench, which also
+steps through all 64 codes and runs a 8.1 us transient at 0.1 ns steps for the glitch at the
+carry. On the extracted DAC one run took about 3 minutes, so the row's 84 runs would have cost
+about 4 CPU hours and doubled CI. The row now has a bench of its own (trim_dac_carry) with four
+operating points (codes 0, 31, 32 and 63), about 3 s a run. Fed from the bias block like the unit bench, it gave the same carry ratios
+as the unit bench on the two samples compared at typical (1.0697 on sample 13, 1.0463 on
+sample 1).
+
+The unit bench biases the DAC from the schematic bias block, and a configuration of kind analog
+judges a row only on drawn cells, so the row failed with "bias has no layout yet". The carry
+bench now drives vbdac from a servo instead, which holds the total current of the 63 units into
+trimp and trimn at 63 times the design's unit current (0.137 uA). Without mismatch it gives a
+step of 0.274 uA and a carry ratio of 0.9997 at typical, 0.9996 at slow, 0.9997 at slow_cold
+and 0.9998 at fast (``signoff sim signoff/trim_dac.toml trim_dac_carry --corner
+typical,slow,slow_cold,fast --samples 0`` at revision da2ec85, extracted DAC).
+
+In the first whole run with the drawn DAC, the planted fault dac_bit5_tail failed to build:
+KLayout stopped in the kit's PCell library with "No such file or directory:
+'/tmp/bondpad_code_pre.py'". The three faults that patch the DAC's layout rebuild it side by
+side, and the library writes and removes fixed files in /tmp while it loads, so one run removed
+another's file. layout/pcells.py now holds an exclusive lock on a file in /tmp while KLayout
+makes the PCells, so one run at a time loads the library, and the three faults built and were
+caught in the rerun.
