@@ -370,3 +370,240 @@ common-mode response at 2f. At 500 kHz the two parts are -99.4 and -100.4 dBc in
 opposite phase, so the total stays at -107.0 dBc, and above 1 MHz the input pair takes over
 and HD3 rises by about 20 dB an octave. The rppd resistors give about -175 dBc each at 200 kHz,
 and the switches and the comparator less.
+
+Junction capacitance of the input pair's well
+---------------------------------------------
+
+The input pair's n-well is 17.62 um by 67.60 um (1191.1 um2, 170.4 um of perimeter) and is
+tied to the tail, so its junction to the substrate is a capacitance from the tail to vss. The
+CMFB error pair's well (19.10 um by 15.60 um, 298.0 um2) is tied to the CMFB tail in the same
+way, and the five other wells (2868 um2 in all) are tied to vdd.
+
+The extraction cannot give any of these junctions. ``signoff extract signoff/ota_core.toml
+ota_core`` runs Magic with the kit's own tech file, whose extraction section gives poly and
+metal their capacitance to the substrate and to the n-well but gives the n-well itself no area
+or perimeter capacitance. That section notes the reverse-biased well capacitances as still to
+be given, with a diode as the proper model. Magic's output therefore gives every well node no
+capacitance to the substrate, and the extracted netlist has no capacitor from the tail or the
+CMFB tail to vss. Its 77 fF from vdd to vss is wiring over the substrate. The signoff settings
+offer no way to add it, because ``parasitics`` chooses only between "c" and "rc" from the same
+tech file. A netlist of your own under ``extracted`` is accepted only where it still matches
+the schematic, so an added well diode would have to be a device of the schematic too.
+
+The kit has no model of a plain n-well to substrate junction. The nearest data are those of
+the outer junction of the kit's isolation box (ddnwpsub in the kit's ngspice diode library),
+whose bottom is the buried n-layer and whose sidewall is the n-well's edge. At xd = 0 its
+model doutcaparea_mod gives cj = 70.13 aF/um2 (mj 0.3874, vj 0.3357 V) and cjsw = 471.3 aF/um
+(mjsw 0.2843, php 0.6372 V), and doutcapcorner_mod adds 389.8 aF/um over a fixed 14.4 um (mjsw
+0.3029, php 0.51 V). The buried layer lies deeper than the bottom of a plain n-well, so the
+area term is an estimate. The sidewall term carries more than half of the total. Area and
+perimeter were taken from the merged NWell shapes of the drawn GDS.
+
+================================  ============  ================  ===
+
+Well                              Reverse bias  Capacitance       Tied to
+================================  ============  ================  ==========
+Input pair (typical, 27 C)        1.868 V       98.2 fF           tail
+Input pair (slow, 85 C)           1.863 V       96.2 fF           tail
+Input pair, no bias               0 V           169.5 fF          tail
+CMFB error pair (typical)         2.009 V       35.1 fF           CMFB tail
+vdd wells                         3.0 to 3.6 V  247 to 234 fF     vdd
+================================  ============  ================  ==========
+
+At typical the input pair's 98.2 fF splits into 40.3 fF of area, 54.4 fF of sidewall and 3.5 fF
+of corners. The vdd wells sit across the supply, which the psrr bench drives through 1 Ohm, so
+they do not enter the figures below.
+
+The psrr bench was then run on the schematic of ota_core at revision 5ac37e5, with the
+junction added as the kit's diode cards (doutcaparea_mod, doutcapcorner_mod and the two
+leakage diodes of ddnwpsub at xd = 0, area 1191.11 um2, perimeter 170.44 um) from xota.tail to
+vss, so that its capacitance follows the bias. The runs used scratch copies under build/ of
+signoff/mace_driver.toml, of the OTA schematic and of the psrr deck, which adds an operating
+point that prints the tail voltage. The same copies without the diode gave the figures
+without it. Each figure comes from ``signoff sim CONFIG psrr --corner CORNER --schematic
+--samples N -j 1`` with the default seed, and the mismatch rows give the worst of the five
+samples (sample 5 in every case).
+
+=====================  ===================  ===================  ====================  ====================
+Run                    1 MHz, without       1 MHz, with          10 MHz, without       10 MHz, with
+=====================  ===================  ===================  ====================  ====================
+typical, no mismatch   106.40 dB            106.40 dB            80.23 dB              80.22 dB
+slow, no mismatch      104.61 dB            104.60 dB            79.27 dB              79.27 dB
+typical, 5 samples     85.97 dB             85.97 dB             72.02 dB              72.02 dB
+slow, 5 samples        84.40 dB             84.40 dB             72.44 dB              72.45 dB
+=====================  ===================  ===================  ====================  ====================
+
+No sample moved by more than 0.02 dB at either frequency. With the CMFB well's junction added
+as well, the worst slow sample gave 84.40 dB and 72.40 dB. A fixed 1 pF from the tail to vss,
+ten times the estimate, moved the slow figures by less than 0.1 dB (79.20 dB at 10 MHz without
+mismatch, 84.39 dB and 72.50 dB for the worst of five samples). At 10 MHz 98 fF is about
+160 kOhm, against some 330 Ohm into the two sources of the pair (gm1 near 1.5 mS each), so the
+well takes about 0.2% of the tail's ripple current. The missing junction therefore leaves the
+extracted PSRR of the sign-off run optimistic by far less than the spread of its samples, and
+the rows need no correction for it.
+=======
+First-stage loads as a common-centroid group
+--------------------------------------------
+
+The first-stage loads xota.xm3 (on trimp) and xota.xm4 (on trimn) are drawn as one array on
+the axis, below the input pair, with the CMFB diode xcmfb.xm3 in the same substrate-tie ring.
+The loads are single fingers of 4.25 um by 1 um in two rows, ABBAABBAAB over BAABBAABBA, where
+A is xm3 and B is xm4. Each row holds five fingers of each load and the lower row is the mirror
+image of the upper one, so the two centroids fall on the same point. Neighbouring fingers of
+the two loads share a source strip at vss, and two fingers of one load share a drain strip. A
+dummy at vss closes each row end beyond a break in the diffusion. The diode's two fingers form
+a row of their own under the loads, with the drain strip on the axis and a dummy at each end.
+This replaces the arrangement of the Layout of ota_core note above, where each load was a
+cluster beside the pair.
+
+The idle-side diode of the error pair, xcmfb.xm4, stays beside the error pair. Its current only
+sets the drain voltage of xcmfb.xm2, and it takes no part in the mirror from the diode into the
+loads, so matching it to them gains nothing.
+
+The input pair's n-well is now ringed by a substrate tie at vss, which is strapped across the
+pin channel to the load array's ring. The cmc and cmc_fb lines no longer cross the pair. cmc is
+labelled on the Metal2 strap over the loads' gates, and cmc_fb on its Metal3 riser between the
+array and the error pair. The block-to-block spacings in the layout script come from the kit's
+NW.b1, NW.f1, TGO.b and TGO.e values and the reach of each tie ring past its row, and the cell
+is now 210.4 um by 195.2 um (0.0411 mm2, from 0.0358 mm2).
+
+Load centroids
+~~~~~~~~~~~~~~
+
+The centroids are the mean finger centres of each load in the layout script's placement, in
+um from the axis (x) and from the bottom of the upper input row (y), printed by ``python3
+scripts/core_matching.py``. For revision 5ac37e5 the script was pointed (``--layout``) at that
+revision's layout scripts.
+
+=================  ===================  ==================
+Load               5ac37e5              40d6a81
+=================  ===================  ==================
+xota.xm3 (trimp)   (-21.94, -1.90)      (0.00, -48.07)
+xota.xm4 (trimn)   (21.94, -1.90)       (0.00, -48.07)
+Distance           43.88 um             0.00 um
+=================  ===================  ==================
+
+Drift and offsets
+~~~~~~~~~~~~~~~~~
+
+The drift bench (``signoff sim signoff/mace_driver.toml drift --corner typical --samples 20``,
+on the extracted ota_core with the schematic periphery) prints code_27c, step_mv and
+offset_27c_mv from the deck and drift_cold_uv_per_c, drift_hot_uv_per_c and drift_uv_per_c from
+its post-processing, each as a range over the samples. It does not print the offsets at -20 C
+and 85 C. Those below are read from the drift_offsets.txt that each sample leaves in its run
+folder (half the differential output at the code trimmed at 27 C, that is at the driver input).
+
+=========================================  =====================  =====================
+Figure, 20 samples at typical              5ac37e5                40d6a81
+=========================================  =====================  =====================
+Worst drift (drift_uv_per_c)               7.21 uV/C, sample 2    5.49 uV/C, sample 17
+Worst offset at -20 C                      0.388 mV, sample 2     0.306 mV, sample 17
+Worst offset at 85 C                       0.376 mV, sample 3     0.354 mV, sample 19
+Worst offset at 27 C (offset_27c_mv)       0.126 mV, sample 12    0.134 mV, sample 16
+=========================================  =====================  =====================
+
+The change is not the centroid's doing. The mismatch model draws a random offset for each
+device of the netlist, and the redrawn core has six more devices (the dummies) in another order,
+so each sample draws another set. The gradients that the common centroid cancels are not
+modelled. Without mismatch (``--samples 0``) the bench gives the same figures on both layouts:
+code 31, offset 0.1357 mV and a drift of 0.2995 uV/C.
+
+Paired nets
+~~~~~~~~~~~
+
+Each net's capacitance is the sum of every extracted capacitor on it, to ground and to other
+nets, from ``signoff extract signoff/ota_core.toml ota_core`` and ``python3
+scripts/core_matching.py``. The imbalance is the difference over the mean. The junctions of the
+devices are in their models, not in this sum.
+
+=================  ===================  ===================
+Nets               5ac37e5              40d6a81
+=================  ===================  ===================
+gate_p / gate_n    60.21 / 59.40 fF     59.79 / 58.82 fF
+Imbalance          1.34 %               1.63 %
+trimp / trimn      120.12 / 119.90 fF   126.23 / 125.98 fF
+Imbalance          0.18 %               0.19 %
+outp / outn        44.96 / 45.10 fF     47.73 / 47.87 fF
+Imbalance          0.32 %               0.30 %
+=================  ===================  ===================
+
+The gate imbalance comes from the input pair itself, whose gate_n buses lie between its two
+rows. gate_p couples 26.52 fF to the tail and 8.30 fF to vss, gate_n 25.95 fF and 8.10 fF. The
+cmc and cmc_fb lines that crossed the pair at 5ac37e5 coupled 0.90 fF to gate_n and 0.78 fF to
+gate_p, which hid part of it. trimp and trimn each gain about 6 fF from the trunks' run down to
+the load array.
+
+At 40d6a81 the driver bench (``--corner typical --samples 0``) gives a gain of 1.9971, an
+offset of 0.1357 mV, code 32 and 2.1515 mW, as before. The psrr bench at typical gives 86.2 dB
+at 1 MHz and 70.6 dB at 10 MHz, worst of 20 samples (83.3 and 68.5 dB on the layout of
+5ac37e5, with other draws as above). The loop and cmloop benches at fast give phase margins of
+73.3 and 62.6 degrees (73.3 and 62.4 before). The drawn core alone (``signoff run
+signoff/ota_core.toml -j 2``) has an open-loop unity-gain frequency of 43.2, 33.8, 47.5 and
+53.7 MHz at typical, slow, slow_cold and fast.
+
+No exact centroid with two-finger units
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loads were first laid out as units of two fingers that share a drain, as the input pair is.
+With five such units a load, no full rectangle puts both centroids on one point. In one row of
+ten the position sums are 22 and 23, and in two rows of five one load has three units in one
+row. The loads are now drawn finger by finger, which allows five fingers of each in every row.
+
+Dummies shorted on the first-stage outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Rows of single fingers end on drain strips, and the first cut closed them with dummies whose
+gate, drain and source were all on that strip. The extraction then gave one such dummy on each
+of trimp and trimn a source of 58.4 um2 with 452 um of perimeter, an n+ junction that is not
+drawn, where the NMOS drains on each node, the equaliser's included, add up to 10.0 um2. The dummies are now at vss past a 0.25 um
+break in the diffusion, and the NMOS drain area on trimp and trimn is 10.03 um2 again, as at
+5ac37e5.
+
+Guard strap missed the load ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The strap from the pair's guard to the load array's ring first assumed that the two rings'
+sides overlap. The dummies widened the array past the guard, and the script's check stopped the
+drawing. The straps now run from the side of the narrower ring, which lies over both.
+
+Wells of different nets too close
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 5ac37e5 the input pair's well (at its tail) ended 1.4 um from the tail array's well (at
+vdd), and the CMFB error pair's well likewise from its tail source's, where NW.b1 asks 1.8 um.
+The rings were spaced by sums such as 0.5 + 1.8 + 0.5 um, which left out that each well reaches
+0.7 um past its ring. The kit's deck as signoff runs it did not report this. The guard now lies
+between the pair's well and the tail's (1.84 um apart), and rings with wells of different nets
+are kept 3.2 um apart.
+
+Drawn trim DAC
+--------------
+
+Every unit of the trim DAC is now its own device, in the schematic and in the layout, so each
+unit draws its own mismatch. The DAC's own configuration judges its major carry, the change of
+differential current from code 31 to code 32 over two unit currents, which is 1.0 for a
+perfect DAC. Three things failed on the way.
+
+The first cut of signoff/trim_dac.toml took the carry from the DAC's unit bench, which also
+steps through all 64 codes and runs a 8.1 us transient at 0.1 ns steps for the glitch at the
+carry. On the extracted DAC one run took about 3 minutes, so the row's 84 runs would have cost
+about 4 CPU hours and doubled CI. The row now has a bench of its own (trim_dac_carry) with four
+operating points (codes 0, 31, 32 and 63), about 3 s a run. Fed from the bias block like the unit bench, it gave the same carry ratios
+as the unit bench on the two samples compared at typical (1.0697 on sample 13, 1.0463 on
+sample 1).
+
+The unit bench biases the DAC from the schematic bias block, and a configuration of kind analog
+judges a row only on drawn cells, so the row failed with "bias has no layout yet". The carry
+bench now drives vbdac from a servo instead, which holds the total current of the 63 units into
+trimp and trimn at 63 times the design's unit current (0.137 uA). Without mismatch it gives a
+step of 0.274 uA and a carry ratio of 0.9997 at typical, 0.9996 at slow, 0.9997 at slow_cold
+and 0.9998 at fast (``signoff sim signoff/trim_dac.toml trim_dac_carry --corner
+typical,slow,slow_cold,fast --samples 0`` at revision da2ec85, extracted DAC).
+
+In the first whole run with the drawn DAC, the planted fault dac_bit5_tail failed to build:
+KLayout stopped in the kit's PCell library with "No such file or directory:
+'/tmp/bondpad_code_pre.py'". The three faults that patch the DAC's layout rebuild it side by
+side, and the library writes and removes fixed files in /tmp while it loads, so one run removed
+another's file. layout/pcells.py now holds an exclusive lock on a file in /tmp while KLayout
+makes the PCells, so one run at a time loads the library, and the three faults built and were
+caught in the rerun.
