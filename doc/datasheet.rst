@@ -392,7 +392,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in this table comes from ``signoff run signoff/mace_driver.toml``, in which
-ota_core is the extracted layout (capacitance only) and every other block is its schematic,
+ota_core and trim_dac are extracted layouts (capacitance only) and every other block is its schematic,
 and is read from the values that the run writes for each corner and sample.
 Typical is the typical corner, or for a row with mismatch samples the worst of its 20 samples
 at typical. Worst is the worst over the corners and samples that the row covers, with the
@@ -425,38 +425,38 @@ signoff labels every row "on the schematic", because the periphery is.
      - driver
    * - Offset after calibration
      - Input-referred, 20 mismatch samples at each corner
-     - 0.135 mV
-     - 0.160 mV (slow, sample 6)
+     - 0.123 mV
+     - 0.171 mV (slow, sample 11)
      - 1 mV at most
      - driver
    * - Offset before trim
      - Input-referred, trim at 100000, 20 samples at each corner
-     - 2.57 mV
-     - 2.59 mV (fast, sample 6)
+     - 5.02 mV
+     - 5.05 mV (slow, sample 15)
      - reported
      - driver
    * - Settled output common mode against vocm
      - Mean over 1 us before reset is released, 20 samples at each corner
-     - 20.1 mV
-     - 21.3 mV (slow, sample 1)
+     - 13.7 mV
+     - 14.9 mV (slow, sample 8)
      - reported
      - driver
    * - Offset drift
      - From calibration at 27 C to -20 C and 85 C, typical process, 20 samples
-     - 7.2 uV/C
-     - 7.2 uV/C (typical, sample 2)
+     - 8.8 uV/C
+     - 8.8 uV/C (typical, sample 16)
      - reported
      - drift
    * - PSRR at 1 MHz
      - Differential, from vdd, input-referred, 20 samples at each corner
-     - 83.3 dB
-     - 82.1 dB (slow, sample 2)
+     - 75.5 dB
+     - 74.3 dB (slow, sample 11)
      - 40 dB at least
      - psrr
    * - PSRR at 10 MHz
      - As above
-     - 68.5 dB
-     - 67.9 dB (slow, sample 5)
+     - 57.8 dB
+     - 57.5 dB (slow, sample 11)
      - 20 dB at least (stretch)
      - psrr
    * - THD
@@ -473,14 +473,14 @@ signoff labels every row "on the schematic", because the periphery is.
      - openloop
    * - Phase margin, gain-2 loop
      - Full load, loop cut at both OTA gates
-     - 76.0 deg
-     - 73.3 deg (fast)
+     - 75.8 deg
+     - 73.1 deg (fast)
      - 55 deg at least
      - loop
    * - Phase margin, CMFB loop
      - Full load, loop cut between cmc_fb and cmc
-     - 65.5 deg
-     - 62.4 deg (fast)
+     - 65.7 deg
+     - 62.5 deg (fast)
      - 55 deg at least
      - cmloop
    * - Input-referred noise
@@ -504,7 +504,7 @@ signoff labels every row "on the schematic", because the periphery is.
    * - Trim step, 20 samples
      - As above, 20 mismatch samples at slow
      - slow only
-     - 0.340 mV (slow, sample 2)
+     - 0.336 mV (slow, sample 19)
      - 0.5 mV at most (project row)
      - step
    * - Tracking deadband
@@ -516,7 +516,7 @@ signoff labels every row "on the schematic", because the periphery is.
    * - Tracking deadband, 20 samples
      - As above, 20 mismatch samples at slow
      - slow only
-     - 1.42 and 1.63 (slow, samples 2 and 14)
+     - 1.45 and 1.62 (slow, samples 7 and 16)
      - 1.25 to 1.75 (project row)
      - step
    * - Tracked code
@@ -550,10 +550,10 @@ signoff labels every row "on the schematic", because the periphery is.
      - 0.5 mV at most (project row)
      - track
 
-The table is from CI's run at revision 12bdecd. The start-up row is judged without mismatch;
-with mismatch, sample 1 holds a settled common-mode error of about 20 mV at every corner and
-the other 76 runs at most 9.0 mV, so the common mode of a part may stay outside 10 mV of vocm,
-which the specification judges at nominal only. Power covers both supplies, the 10 uA reference, the level shifters, the
+The table is from CI's run at revision 078c290, with ota_core and trim_dac extracted. The
+start-up row is judged without mismatch. With mismatch, sample 8 holds a settled common-mode
+error of 12.8 to 14.9 mV at every corner, so the common mode of a part may stay outside 10 mV
+of vocm, which the specification judges at nominal only. Power covers both supplies, the 10 uA reference, the level shifters, the
 comparator and the standard-cell buffers behind the logic. The logic's own flip-flops run in
 Icarus through d_cosim and draw no current in the simulation. The noise is from .noise with
 the logic outputs held, as they are once the calibration has ended.
@@ -582,7 +582,7 @@ logic and flow rows run once, with no analog corner.
      - model
    * - Offset after calibration by the model, 20 samples at each corner
      - 1 mV at most
-     - 0.153 mV (slow, sample 19)
+     - 0.154 mV (slow, sample 16)
      - model_offset
    * - Offset after calibration by the model, without mismatch
      - 1 mV at most (project row)
@@ -590,11 +590,11 @@ logic and flow rows run once, with no analog corner.
      - model_offset
    * - Offset at 85 C after tracking from the 27 C code, 20 samples at slow
      - 1 mV at most (project row)
-     - 0.220 mV (slow, sample 5)
+     - 0.223 mV (slow, sample 1)
      - model_offset
    * - Offset at 85 C with the 27 C code alone, 20 samples at slow
      - reported
-     - 0.461 mV (slow, sample 6)
+     - 0.767 mV (slow, sample 15)
      - model_offset
    * - Code changes in windows 3 to 8 across the major carry, 20 samples at each corner
      - 0 (project row)

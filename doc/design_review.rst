@@ -261,5 +261,8 @@ another run.
      - Minor
      - The drawn DAC's figure is the change of differential current divided by two unit
        currents, held to 0.8 to 1.2 over 20 samples.
-     - Not yet covered: the DAC is not drawn yet, and its own configuration does not exist.
+     - Row carry_ratio of signoff/trim_dac.toml (bench trim_dac_carry on the extracted DAC,
+       vbdac servoed to the unit current): 0.946 to 1.092 over the 20 samples at every corner
+       (``signoff run signoff/trim_dac.toml`` at revision da2ec85). Met. Without mismatch the
+       bench gives 0.9996 to 0.9998 at the four corners (``signoff sim``, same revision).
 

@@ -21,38 +21,40 @@ The input resistors (7.45 kOhm, 7.5 kOhm with the 50 Ohm source) and feedback re
 
 ## Results
 
-Every figure below comes from `signoff run signoff/mace_driver.toml` in CI (.ci/run on a clean clone of revision 12bdecd, empty HOME, 8 cores), in which ota_core is the extracted layout and every other block is its schematic, at the corners typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, -20 C), with 20 fixed-seed mismatch samples where the row asks for them. Worst is the worst value over the corners and samples that the row covers. Note that signoff labels every row "on the schematic", because the periphery always is.
+Every figure below comes from `signoff run signoff/mace_driver.toml` in CI (.ci/run on a clean clone of revision 078c290, empty HOME, 8 cores), in which ota_core and trim_dac are extracted layouts and every other block is its schematic, at the corners typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, -20 C), with 20 fixed-seed mismatch samples where the row asks for them. Worst is the worst value over the corners and samples that the row covers. Note that signoff labels every row "on the schematic", because the periphery always is.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Gain after calibration, typical (driver) | 1.96 to 2.04 | 1.997 | typical |
 | Gain after calibration (driver) | 1.96 to 2.04 | 1.995 | fast |
 | Common-mode start-up (driver) | 5 us at most | 0.078 us | slow |
-| Offset after calibration, 20 samples (driver) | 1 mV at most | 0.160 mV | slow, sample 6 |
-| Offset before trim, 20 samples (driver, reported) | | 2.59 mV | fast, sample 6 |
-| Settled output common mode against vocm, 20 samples (driver, reported) | | 21.3 mV | slow, sample 1 |
-| Offset drift, 20 samples (drift, reported) | | 7.2 uV/C | typical, sample 2 |
-| PSRR at 1 MHz, 20 samples (psrr) | 40 dB at least | 82.1 dB | slow, sample 2 |
-| PSRR at 10 MHz, 20 samples (psrr, stretch) | 20 dB at least | 67.9 dB | slow, sample 5 |
+| Offset after calibration, 20 samples (driver) | 1 mV at most | 0.171 mV | slow, sample 11 |
+| Offset before trim, 20 samples (driver, reported) | | 5.05 mV | slow, sample 15 |
+| Settled output common mode against vocm, 20 samples (driver, reported) | | 14.9 mV | slow, sample 8 |
+| Offset drift, 20 samples (drift, reported) | | 8.8 uV/C | typical, sample 16 |
+| PSRR at 1 MHz, 20 samples (psrr) | 40 dB at least | 74.3 dB | slow, sample 11 |
+| PSRR at 10 MHz, 20 samples (psrr, stretch) | 20 dB at least | 57.5 dB | slow, sample 11 |
 | THD at 1.6 Vpp, 200 kHz (thd) | -66 dBc at most | -105.1 dBc | slow |
 | Open-loop unity-gain frequency (openloop) | 20 MHz at least | 33.8 MHz | slow |
-| Phase margin, gain-2 loop (loop) | 55 deg at least | 73.3 deg | fast |
-| Phase margin, CMFB loop (cmloop) | 55 deg at least | 62.4 deg | fast |
+| Phase margin, gain-2 loop (loop) | 55 deg at least | 73.1 deg | fast |
+| Phase margin, CMFB loop (cmloop) | 55 deg at least | 62.5 deg | fast |
 | Input-referred noise, 1 kHz to 1 MHz (noise) | 50 uVrms at most | 28.4 uVrms | slow |
 | Power, calibration idle (driver) | 3.3 mW at most | 2.15 mW | typical |
 | Trim step between codes 31 and 32 (step, project row) | 0.5 mV at most | 0.311 mV | slow |
-| Trim step, 20 samples at slow (step, project row) | 0.5 mV at most | 0.340 mV | slow, sample 2 |
+| Trim step, 20 samples at slow (step, project row) | 0.5 mV at most | 0.336 mV | slow, sample 19 |
 | Tracking deadband at code 31, in steps (step, project row) | 1.25 to 1.75 | 1.53 | slow_cold |
-| Tracking deadband, 20 samples at slow (step, project row) | 1.25 to 1.75 | 1.42 to 1.63 | samples 2 and 14 |
+| Tracking deadband, 20 samples at slow (step, project row) | 1.25 to 1.75 | 1.45 to 1.62 | samples 7 and 16 |
 | Tracked code from the corner's own code (track, project row) | 1 at most | 1 | every corner |
 | Offset after six windows (track, project row) | 1 mV at most | 0.156 mV | slow |
 | Last window that moved the code (track, project row) | 4 at most | 2 | every corner |
 | Code changes in windows 5 and 6 (track, project row) | 0 | 0 | every corner |
 | Output from its final value when busy falls (track, project row) | 0.5 mV at most | below 1 nV | every corner |
 
-The settled common-mode error is a reported figure: the start-up row is judged without mismatch, where the error is 3.5 mV at typical. Sample 1 holds about 20 mV at every corner and the other 76 runs at most 9.0 mV; the median is 4.3 mV.
+The settled common-mode error is a reported figure, because the start-up row is judged without mismatch, where the error is 3.5 mV at typical. Over the 80 samples the median is 4.3 mV, and sample 8 holds 12.8 to 14.9 mV at every corner.
 
-The drawn core alone, from `signoff run signoff/ota_core.toml` in the same CI run (DRC and LVS passed, 210.4 um by 170.0 um), has an open-loop unity-gain frequency of 33.8 MHz at slow, its worst corner, with 2 pF, the feedback network and the comparator's input on each output.
+With the DAC drawn and the loads redrawn, every unit of the DAC and every finger of the loads draws its own mismatch. The untrimmed offset now reaches 5.05 mV, its rms over the 84 runs is 2.1 mV, and the calibrated codes spread from 10 to 45, within the trim range. Sample 11, which ends on code 19, has the lowest PSRR. An unequal split of the DAC's supply-dependent current at a code far from mid-scale is the likely path, but no run has separated the DAC's share from the loads'. Before the DAC was drawn (CI at revision 12bdecd, with other draws) the worst figures were 2.59 mV before trim, 0.160 mV after calibration, 82.1 and 67.9 dB of PSRR and 7.2 uV/C of drift.
+
+The drawn core alone, from `signoff run signoff/ota_core.toml` in the same CI run (DRC and LVS passed, 210.4 um by 195.2 um), has an open-loop unity-gain frequency of 33.8 MHz at slow, its worst corner, with 2 pF, the feedback network and the comparator's input on each output.
 
 Power covers both supplies, the 10 uA reference, the level shifters, the comparator and the standard-cell buffers behind the logic. The logic's own flops run in Icarus through d_cosim and draw no current in the simulation.
 
@@ -62,10 +64,10 @@ The rows of the model, the logic and the flow come from the same run. The model'
 |---|---|---|---|
 | Model HD3 against its own transistor transient, 200 kHz, 1.6 Vpp (model) | 3 dB at most | 0.73 dB | slow |
 | Model HD3 at 2 MHz, 1.6 Vpp (model, stretch) | -55 dBc at most | -59.5 dBc | slow |
-| Offset after calibration by the model, 20 samples (model_offset) | 1 mV at most | 0.153 mV | slow, sample 19 |
+| Offset after calibration by the model, 20 samples (model_offset) | 1 mV at most | 0.154 mV | slow, sample 16 |
 | Offset after calibration by the model, no mismatch (model_offset, project row) | 1 mV at most | 0.156 mV | slow |
-| Offset at 85 C after tracking from the 27 C code, 20 samples at slow (model_offset, project row) | 1 mV at most | 0.220 mV | sample 5 |
-| Offset at 85 C with the 27 C code alone, 20 samples at slow (model_offset, reported) | | 0.461 mV | sample 6 |
+| Offset at 85 C after tracking from the 27 C code, 20 samples at slow (model_offset, project row) | 1 mV at most | 0.223 mV | sample 1 |
+| Offset at 85 C with the 27 C code alone, 20 samples at slow (model_offset, reported) | | 0.767 mV | sample 15 |
 | Code changes in windows 3 to 8 across the major carry, 20 samples (model_offset, project row) | 0 | 0 | every corner |
 | Failed checks of the logic testbench (logic) | 0 | 0 | Icarus |
 | Outputs unknown after reset (logic) | 0 | 0 | Icarus |
@@ -73,9 +75,9 @@ The rows of the model, the logic and the flow come from the same run. The model'
 | Worst hold slack, slow and fast, 5% derate (flow) | 0 ns at least | 0.133 ns | fast |
 | Routing violations (flow) | 0 | 0 | |
 
-The signoff/pending list is empty: every row of the specification is built and met, and every planted fault is caught (5 of 5 in `signoff run signoff/mace_driver.toml`, 1 of 1 in signoff/ota_core.toml).
+The signoff/pending list is empty: every row of the specification is built and met, and every planted fault is caught (5 of 5 in `signoff run signoff/mace_driver.toml`, 1 of 1 in signoff/ota_core.toml and 1 of 1 in signoff/trim_dac.toml). The drawn DAC alone (`signoff run signoff/trim_dac.toml`, same CI run, DRC and LVS passed) gives a major carry of 0.946 to 1.092 unit steps over 20 samples at each corner (project row carry_ratio, 0.8 to 1.2).
 
-The model_offset bench ends on the same code as the driver bench's real calibration on 82 of the 84 runs. On slow sample 6 and slow_cold sample 7 it ends one code lower, and the two calibrated offsets differ by 23 uV and 9 uV there and by 4.6 uV at most on the other runs.
+The model_offset bench ends on the same code as the driver bench's real calibration on 81 of the 84 runs. On fast sample 5, slow sample 11 and slow sample 16 it ends one code away, and the two calibrated offsets differ by 30 uV at most (slow sample 11) and by 4.6 uV at most on the other runs.
 
 At revision 4020401, before tracking was added, the driver, thd, openloop, loop, cmloop, noise, psrr, drift and step rows were also run with the schematic of ota_core in place of its layout. The extraction is capacitance only, so the operating point, the trim step, the power and the noise below 1 MHz did not move; the phase margins rose by 3 to 4 degrees (gain-2 loop) and about 1 degree (CMFB loop).
 
@@ -83,7 +85,18 @@ The rppd feedback network carries most of the noise. With rin and rf replaced by
 
 Every block bench and the driver, thd, loop, cmloop, openloop, noise and psrr benches were also run once at the four crossings of the supply, temperature and passive ranges (`make crossings`, on the extracted core). Every figure with a limit meets it there, and doc/crossings.rst holds the table with the revision of each run.
 
-One run of each bench at typical without mismatch, timed by /usr/bin/time on this machine at revision 12bdecd, takes this CPU time: driver (power-up, calibration and the gain step, 65 us) 75 s, track (the code search by operating points and six windows, 130 us) 171 s, model 56 s, drift 24 s, model_offset 13 s and step 11 s. The flow takes about 1 minute on 3 cores. The driver bench is the bulk of CI: 84 runs, at every corner and with 20 samples at each. In CI (.ci/run on a clean clone of 12bdecd, with empty HOME, on 8 cores) the whole `signoff run` of signoff/mace_driver.toml took 21.7 minutes (1226 s for the rows and 73 s for the planted faults), and CI as a whole took 22.2 minutes (1331 s), within the architecture's 30-minute aim but with about 8 minutes left for the steps that follow.
+The CPU time of one run of each long bench at typical without mismatch, timed by /usr/bin/time, is given below before and after the trim DAC was drawn. The first column was taken at revision 12bdecd on a quiet machine. The second was taken at revision 078c290, with the extracted DAC in every bench, while a CI run kept all 8 cores busy, so it reads high by the load as well as by the DAC. The flow takes about 1 minute on 3 cores.
+
+| Bench | Runs in `signoff run` | CPU a run, 12bdecd | CPU a run, 078c290, loaded machine |
+|---|---|---|---|
+| driver (power-up, calibration and the gain step, 65 us) | 84 | 75 s | 83 s |
+| track (code search by operating points and six windows, 130 us) | 4 | 171 s | 245 s |
+| model | 4 | 56 s | 80 s |
+| drift | 20 | 24 s | 33 s |
+| model_offset | 80 | 13 s | 19 s |
+| step | 24 | 11 s | 12 s |
+
+The driver bench is the bulk of CI, with 84 runs at every corner and with 20 samples at each. The whole `signoff run signoff/mace_driver.toml` at revision 73a5163, with the drawn DAC, used 213 CPU minutes. In CI (.ci/run on a clean clone of 078c290, with empty HOME, on 8 cores) the whole `signoff run` of signoff/mace_driver.toml took 42.0 minutes (2432 s for the rows and 76 s for the planted faults), and CI as a whole took 43.2 minutes (2594 s), above the architecture's 30-minute aim. Other runs shared the machine during that CI run (the DAC's full unit bench on two cores and the timing runs of the table above), so it is not a quiet-machine figure. The 213 CPU minutes of the mace_driver run alone would take about 27 minutes on 8 idle cores, which was not measured. Before the DAC was drawn, CI took 22.2 minutes (1331 s) on a clean clone of 12bdecd with the machine to itself.
 
 ## Distortion model
 
@@ -102,7 +115,7 @@ Below 500 kHz HD3 is held by the output-stage NMOS (xota.xm7, xota.xm8), mostly 
 
 ![HD3 shares](doc/plots/model_hd3_shares.png)
 
-The model_offset bench takes seven operating points of the closed-loop driver for each mismatch sample (code 0 and each single-bit code), forms the trim transfer as the sum of the bits' weights, and runs the logic's search with the rounding unit on it. At the hot corner it takes the same points at 27 C as well, finds the 27 C code, and runs the tracking windows at 85 C from that code with the logic's deadband and filter. It also counts the code changes of windows 3 to 8 with residuals swept across the major carry. It ends on the same code as the driver bench's real calibration on 82 of the 84 runs of the sign-off run at 12bdecd (see Results).
+The model_offset bench takes seven operating points of the closed-loop driver for each mismatch sample (code 0 and each single-bit code), forms the trim transfer as the sum of the bits' weights, and runs the logic's search with the rounding unit on it. At the hot corner it takes the same points at 27 C as well, finds the 27 C code, and runs the tracking windows at 85 C from that code with the logic's deadband and filter. It also counts the code changes of windows 3 to 8 with residuals swept across the major carry. It ends on the same code as the driver bench's real calibration on 81 of the 84 runs of the sign-off run at 078c290 (see Results).
 
 ## Calibration logic
 
@@ -148,7 +161,7 @@ Two windows ask for the same step before the code moves, so the code leaves 33 a
 
 In the same run, model_offset starts each of the 20 samples at slow from the code that it finds at 27 C, and tracks at 85 C: the tracked offset is at most 0.220 mV (sample 5), against at most 0.461 mV (sample 6) with the 27 C code alone. Over windows 3 to 8 with residuals across the major carry, no sample at any corner changes its code.
 
-A track run at typical takes 171 s of CPU (see Results).
+A track run at typical takes 171 s of CPU at 12bdecd (see Results). With the drawn DAC (CI at 078c290) every corner gives the same codes, and the offsets after six windows agree with the table within 3 nV.
 
 ## Layout of ota_core
 
