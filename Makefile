@@ -4,7 +4,7 @@ BUILD := build
 IVERILOG := iverilog
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: all deps rtl logic flow clean-logic layout gmid driver crossings curves model-plots test signoff pytest review-r3 review-r5 review-b5 clean
+.PHONY: all deps rtl logic flow clean-logic layout gmid driver crossings curves model-plots test signoff pytest review-r3 review-r5 review-b5 tolerance-compare clean
 
 all: rtl layout
 
@@ -36,13 +36,20 @@ $(BUILD):
 # The scripts run on python3 with gdstk and call KLayout for the kit's PCells.
 LAYOUT_GDS := $(BUILD)/gds/ota_core.gds $(BUILD)/gds/trim_dac.gds
 
-layout: $(LAYOUT_GDS)
+# The benches simulate the DAC's own extraction, without its ring of shorted dummies.
+SIM_NETLISTS := $(BUILD)/sim/trim_dac.spice
+
+layout: $(LAYOUT_GDS) $(SIM_NETLISTS)
 
 $(BUILD)/gds/ota_core.gds: layout/ota_core.py layout/pcells.py
 	python3 layout/ota_core.py --out $@
 
 $(BUILD)/gds/trim_dac.gds: layout/trim_dac.py layout/pcells.py
 	python3 layout/trim_dac.py --out $@
+
+$(BUILD)/sim/%.spice: $(BUILD)/gds/%.gds layout/sim_netlist.py spice/%.spice
+	mkdir -p $(dir $@)
+	python3 layout/sim_netlist.py $* --gds $< --out $@
 
 # Analog design
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -79,6 +86,12 @@ review-r5: rtl
 
 review-b5: rtl layout
 	python3 scripts/review_cases.py b5
+
+# Driver and track benches at their own tolerance against signoff's, over CI's runs
+# Rerun and record it whenever a netlist changes, because that redraws every sample's mismatch.
+tolerance-compare: rtl layout
+	python3 scripts/tolerance_compare.py --bench driver
+	python3 scripts/tolerance_compare.py --bench track --samples 0
 
 # Datasheet curves and the model's plots, at typical
 curves: rtl layout

@@ -13,31 +13,50 @@ xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq stro
 set num_threads=1
 option temp=27
 
+* logic level for the code sources
+op
+let vl = v(vddl)
+set logic_high = "$&vl"
+
 * search the code at 27 C, MSB first, keeping a bit while the output stays positive
-* Results are kept in shell variables, because every op starts a new plot.
+* Results are kept in shell variables, because every op starts a new plot. The code
+* sources are altered in place, because alterparam needs a reset, which parses the
+* whole netlist again and took most of a run's time.
 set found = 0
 foreach weight 32 16 8 4 2 1
   let trial = $found+$weight
-  alterparam code = $&trial
-  reset
+  set code = "$&trial"
+  foreach bit 0 1 2 3 4 5
+    let level = $logic_high*(floor($code/2^$bit)-2*floor($code/2^($bit+1)))
+    set level = "$&level"
+    alter vlogic$bit dc = $level
+  end
   op
   let vd = v(outp)-v(outn)
   if vd gt 0
-    set found = "$&trial"
+    set found = $code
   end
 end
 
 * round to the nearer of the two codes around the crossing
-alterparam code = $found
-reset
+set code = $found
+foreach bit 0 1 2 3 4 5
+  let level = $logic_high*(floor($code/2^$bit)-2*floor($code/2^($bit+1)))
+  set level = "$&level"
+  alter vlogic$bit dc = $level
+end
 op
 let vd = v(outp)-v(outn)
 set below = "$&vd"
 set above = "$&vd"
 if $found lt 63
   let next = $found+1
-  alterparam code = $&next
-  reset
+  set code = "$&next"
+  foreach bit 0 1 2 3 4 5
+    let level = $logic_high*(floor($code/2^$bit)-2*floor($code/2^($bit+1)))
+    set level = "$&level"
+    alter vlogic$bit dc = $level
+  end
   op
   let vd = v(outp)-v(outn)
   set above = "$&vd"
@@ -48,9 +67,13 @@ let nearer = $found+(abs($above) lt abs($below))
 set found = "$&nearer"
 
 * offset at the trimmed code over temperature
-* The temperature is changed without a reset, which would restore 27 C.
-alterparam code = $found
-reset
+* The temperature is changed without a reset, which would restore the corner's temperature.
+set code = $found
+foreach bit 0 1 2 3 4 5
+  let level = $logic_high*(floor($code/2^$bit)-2*floor($code/2^($bit+1)))
+  set level = "$&level"
+  alter vlogic$bit dc = $level
+end
 op
 let vd = v(outp)-v(outn)
 set offset_27 = "$&vd"

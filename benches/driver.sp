@@ -43,8 +43,14 @@ ioffset 0 xdut.xopen.trimp dc {offset_ua*1e-6}
 * A 1 TOhm shunt on every node carries the kit's PSP models through the supply ramp, where
 * fast mismatch sample 3 stopped at 0.26 us with a timestep too small and no node recorded.
 .options rshunt=1e12
+* A looser tolerance than signoff's reltol=1e-4, and the trtol of 7 that XSPICE's A devices would
+* otherwise force to 1, halve the run's time. make tolerance-compare reruns every sample at both
+* tolerances and holds each strobe voltage within 1 mV and the code the same. Run it after every
+* netlist change, because a netlist change redraws every sample's mismatch.
+.options reltol=5e-4
 .control
 set num_threads=1
+set xtrtol=7
 save outp outn vocm vdd vdd_src vddl vddl_src trim5 trim4 trim3 trim2 trim1 trim0 done saturated cal strobe
 tran 5n 62.05u 0 50n
 echo "progress: transient done"
@@ -69,23 +75,23 @@ meas tran strobe_at_4 when v(strobe)=$half rise=4
 meas tran strobe_at_5 when v(strobe)=$half rise=5
 meas tran strobe_at_6 when v(strobe)=$half rise=6
 set at = "$&strobe_at_1"
-meas tran strobe_1_mv find vd at=$at
+meas tran strobe_1_v find vd at=$at
 set at = "$&strobe_at_2"
-meas tran strobe_2_mv find vd at=$at
+meas tran strobe_2_v find vd at=$at
 set at = "$&strobe_at_3"
-meas tran strobe_3_mv find vd at=$at
+meas tran strobe_3_v find vd at=$at
 set at = "$&strobe_at_4"
-meas tran strobe_4_mv find vd at=$at
+meas tran strobe_4_v find vd at=$at
 set at = "$&strobe_at_5"
-meas tran strobe_5_mv find vd at=$at
+meas tran strobe_5_v find vd at=$at
 set at = "$&strobe_at_6"
-meas tran strobe_6_mv find vd at=$at
-let strobe_1_mv = strobe_1_mv*1e3
-let strobe_2_mv = strobe_2_mv*1e3
-let strobe_3_mv = strobe_3_mv*1e3
-let strobe_4_mv = strobe_4_mv*1e3
-let strobe_5_mv = strobe_5_mv*1e3
-let strobe_6_mv = strobe_6_mv*1e3
+meas tran strobe_6_v find vd at=$at
+let strobe_1_mv = strobe_1_v*1e3
+let strobe_2_mv = strobe_2_v*1e3
+let strobe_3_mv = strobe_3_v*1e3
+let strobe_4_mv = strobe_4_v*1e3
+let strobe_5_mv = strobe_5_v*1e3
+let strobe_6_mv = strobe_6_v*1e3
 
 * power from both supplies, calibration idle
 let pwr = v(vdd_src)*(v(vdd_src)-v(vdd))+v(vddl_src)*(v(vddl_src)-v(vddl))

@@ -11,11 +11,12 @@ from wrdata import in_run_folder, read_table
 
 
 def startup_time(time, error, ramp_end, release, band, settle_span):
-    """Start-up time and the settled common-mode error.
+    """Start-up time, the settled common-mode error and the record's time step at the entry.
 
     The settled error is the mean over settle_span before release, and start-up runs from
     ramp_end to the last entry into band around it. A waveform that still moves by more than
-    band over settle_span has not settled, and raises StartupError.
+    band over settle_span has not settled, and raises StartupError. The time step of the
+    record where the entry is interpolated bounds how far two runs may differ.
     """
     if not time[0] <= ramp_end < release - settle_span < release <= time[-1]:
         raise StartupError("the record does not span the ramp end, the settling span and the release")
@@ -36,12 +37,12 @@ def startup_time(time, error, ramp_end, release, band, settle_span):
     deviation = np.abs(error - settled)
     outside = np.nonzero(window & (deviation > band))[0]
     if len(outside) == 0:
-        return 0.0, settled
+        return 0.0, settled, 0.0
     k = outside[-1]
     t0, t1 = time[k], time[k + 1]
     e0, e1 = deviation[k], deviation[k + 1]
     entry = t0 + (e0 - band) / (e0 - e1) * (t1 - t0) if e0 != e1 else t1
-    return max(entry, ramp_end) - ramp_end, settled
+    return max(entry, ramp_end) - ramp_end, settled, t1 - t0
 
 
 def main(argv=None):
@@ -56,12 +57,13 @@ def main(argv=None):
     try:
         data = read_table(in_run_folder(args.file), 2, 2)
         time, error = data[:, 0], data[:, 1]
-        startup, settled = startup_time(time, error, args.ramp_end, args.release, args.band, args.settle_span)
+        startup, settled, step = startup_time(time, error, args.ramp_end, args.release, args.band, args.settle_span)
     except StartupError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
     print(f"startup_us = {startup * 1e6:.4f}")
     print(f"cm_error_mv = {abs(settled) * 1e3:.4f}")
+    print(f"startup_step_us = {step * 1e6:.4f}")
     return 0
 
 

@@ -33,6 +33,21 @@ def test_settling_exponential(tmp_path):
     assert values["startup_us"] == pytest.approx(0.4 * np.log(50), abs=0.005)
 
 
+def test_time_step_at_the_entry(tmp_path):
+    # 1 ns points except a 41 ns gap (2.549 to 2.590 us) around the entry at 1 us + 0.4 us * ln(50)
+    time = np.concatenate((np.arange(0, 2.55e-6, 1e-9), np.arange(2.59e-6, 8e-6, 1e-9)))
+    error = np.where(time < 1e-6, 0.5, 0.5 * np.exp(-(time - 1e-6) / 0.4e-6))
+    values = figures(run("startup.py", "--file", write_error(tmp_path / "cm.txt", time, error)).stdout)
+    assert values["startup_step_us"] == pytest.approx(0.041, abs=1e-4)
+    assert values["startup_us"] == pytest.approx(0.4 * np.log(50), abs=0.04)
+
+
+def test_time_step_is_zero_without_an_entry(tmp_path):
+    time = np.linspace(0, 8e-6, 8001)
+    values = figures(run("startup.py", "--file", write_error(tmp_path / "cm.txt", time, np.full_like(time, 0.002))).stdout)
+    assert values["startup_us"] == 0 and values["startup_step_us"] == 0
+
+
 def test_last_entry_counts(tmp_path):
     # inside at 2 us, out again from 3 to 3.5 us, so the entry is 3.5 us after the start
     time = np.linspace(0, 8e-6, 8001)

@@ -1,0 +1,4 @@
+.subckt cell
+X0 out in vss vss sg13_hv_nmos w=1u l=0.45u
+L1 out vss 1n
+.ends
