@@ -26,8 +26,9 @@ Block diagram
                                              trimp/trimn  bias  vocm   comparator (StrongARM)
                                                   │        │              │
  trim[5:0] ── level_up x6 ── trim_dac ────────────┘    iref 10 uA    level_down ── comp
- cal, eq, strobe ── level_up x3 ── switches, equalisers, rounding unit, comparator clock
- cal_sar (1.2 V): clk 1 MHz, rst_n, comp -> trim[5:0], cal, eq, strobe, done, saturated
+ cal, eq, strobe, round_n/p, half_n/p ── level_up x7 ── switches, equalisers, rounding element, comparator clock
+ cal_sar (1.2 V): clk 1 MHz, rst_n, comp, track, load, code_in[5:0] -> trim[5:0], cal, eq, strobe,
+                  round_n/p, half_n/p, done, saturated, busy
 
 The core (ota_core) is a two-stage OTA with a PMOS input pair and RC Miller compensation,
 together with a continuous-time CMFB that senses the output common mode through rppd
@@ -338,7 +339,8 @@ from the restored code.
 Tracking figures
 ~~~~~~~~~~~~~~~~
 
-The track bench finds the corner's own code from operating points with the loop open, releases
+The track bench finds the corner's own code from operating points of the closed-loop driver
+(cal held low), taking the code whose output offset is nearest zero. It then releases
 rst_n with load high and the own code plus two on code_in, and raises track 0.5 us after each
 fall of busy for six windows. These figures are from ``signoff run signoff/mace_driver.toml``
 in CI at revision 12bdecd, on the extracted core without mismatch.

@@ -441,7 +441,7 @@ mismatch, 84.39 dB and 72.50 dB for the worst of five samples). At 10 MHz 98 fF 
 well takes about 0.2% of the tail's ripple current. The missing junction therefore leaves the
 extracted PSRR of the sign-off run optimistic by far less than the spread of its samples, and
 the rows need no correction for it.
-=======
+
 First-stage loads as a common-centroid group
 --------------------------------------------
 

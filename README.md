@@ -148,7 +148,7 @@ The power-up search trims the offset at the temperature of the power-up, and the
 
 A window therefore keeps busy high for 18 cycles, and a window can open every 21 cycles when track follows busy. vdd, vddl and vocm must stay valid from the track edge until busy falls. With vocm missing, the CMFB pulls both outputs low, the comparator repeats its last decision, and the code walks without a flag (`make review-b5`). A reset ends a search or a window at once and clears the filter.
 
-The track bench (`benches/track.py`) finds the corner's own code from operating points of the driver with the loop open, releases reset with load high and that code plus two on code_in, and runs six windows, raising track 0.5 us after each fall of busy. In `signoff run signoff/mace_driver.toml` at revision 12bdecd, on the extracted core and without mismatch:
+The track bench (`benches/track.py`) finds the corner's own code from operating points of the driver with the loop closed (cal held low, as the drift bench does), taking the code whose output offset is nearest zero, releases reset with load high and that code plus two on code_in, and runs six windows, raising track 0.5 us after each fall of busy. In `signoff run signoff/mace_driver.toml` at revision 12bdecd, on the extracted core and without mismatch:
 
 | Corner | Own code | Codes after windows 1 to 6 | Offset after six windows | Settled by window | Output from its final value when busy falls |
 |---|---|---|---|---|---|
