@@ -4,7 +4,7 @@ BUILD := build
 IVERILOG := iverilog
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: all deps rtl logic flow clean-logic layout gmid driver crossings curves model-plots test signoff pytest review-r3 review-r5 review-b5 clean
+.PHONY: all deps rtl logic flow clean-logic layout gmid driver crossings curves model-plots test signoff pytest review-r3 review-r5 review-b5 review-c2 clean
 
 all: rtl layout
 
@@ -79,6 +79,9 @@ review-r5: rtl
 
 review-b5: rtl layout
 	python3 scripts/review_cases.py b5
+
+review-c2: rtl layout
+	python3 scripts/review_cases.py c2
 
 # Datasheet curves and the model's plots, at typical
 curves: rtl layout

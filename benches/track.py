@@ -4,6 +4,8 @@
 import argparse
 import os
 import pathlib
+import re
+import shutil
 import sys
 
 import numpy as np
@@ -23,7 +25,11 @@ WINDOW_PERIOD = 21e-6
 BUSY_CYCLES = 18
 FINAL_FROM = 1.0e-6
 FINAL_TO = 1.5e-6
+SETTLE_BAND = 0.5e-3
+RETURN_BAND = 10e-6
+VIN_RETURN_DELAY = 0.1e-6
 RAW_FILE = "track.raw"
+SIM_ARGS = re.compile(r'sim_args=\["([^"]*)"\]')
 BITS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
 
 SEARCH_DECK = """\
@@ -71,7 +77,7 @@ print own_code
 """
 
 TRACK_DECK = """\
-.param vocm_drop={vocm_drop}
+.param vocm_drop={vocm_drop} vin_hold={vin_hold}
 
 * supplies and reference ramp in 1 us
 vsup vdd_src 0 pwl(0 0 1u {vdd})
@@ -85,9 +91,11 @@ rref vdd iref 10meg
 vcm vcm_src 0 pwl(0 0 1u 1.2 {{vocm_drop}} 1.2 {{vocm_drop+10n}} 0)
 rcm vcm_src vocm 1k
 
-* input at vocm through 50 ohm
-rsp vcm_src inp 50
-rsn vcm_src inn 50
+* input at vocm through 50 ohm, vin_hold differential until {vin_return_us} us in the review case
+vsp inp_src vcm_src pwl(0 {{vin_hold/2}} {vin_return} {{vin_hold/2}} {vin_return_end} 0)
+vsn inn_src vcm_src pwl(0 {{-vin_hold/2}} {vin_return} {{-vin_hold/2}} {vin_return_end} 0)
+rsp inp_src inp 50
+rsn inn_src inn 50
 
 * 1 MHz clock, reset release off the clock edges, a stored code loaded at release
 vclk clk_src 0 pulse(0 {vddl} 0 2n 2n 498n 1u)
@@ -119,11 +127,11 @@ cadc_n outn 0 2p
 .options rshunt=1e12
 .control
 set num_threads=1
-save outp outn busy done trim5 trim4 trim3 trim2 trim1 trim0
+save outp outn busy done cal trim5 trim4 trim3 trim2 trim1 trim0
 tran 5n {stop} 0 50n
 echo "progress: transient done"
 set filetype=ascii
-write {raw} v(outp) v(outn) v(busy) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+write {raw} v(outp) v(outn) v(busy) v(done) v(cal) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 """
 
@@ -139,6 +147,14 @@ def corner_value(name):
         raise TrackError(f"SIGNOFF_{name} is not set to a number") from None
 
 
+def parameter(name, default):
+    text = os.environ.get(f"SIGNOFF_{name}", str(default))
+    try:
+        return float(text)
+    except ValueError:
+        raise TrackError(f"SIGNOFF_{name} is {text!r}, not a number") from None
+
+
 def trial_lines(vddl):
     """Control lines that set the fixture's logic sources from the vector trial."""
     lines = []
@@ -147,6 +163,35 @@ def trial_lines(vddl):
                   '  set level = "$&level"',
                   f"  alter vlogic{bit} dc = $level"]
     return "\n".join(lines)
+
+
+def logic_block(folder):
+    """The cal_logic subcircuit, with each d_cosim program copied into folder under a lower-case name.
+
+    ngspice lowercases the path in sim_args, and a program that it cannot find leaves the logic's
+    outputs low or hangs the run without an error, so the deck names a relative lower-case path.
+    """
+    folder = pathlib.Path(folder)
+    text = (ROOT / "benches" / "cal_logic.inc").read_text()
+    paths = set(SIM_ARGS.findall(text))
+    if not paths:
+        raise TrackError("benches/cal_logic.inc holds no d_cosim sim_args")
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in sorted(paths):
+        source = pathlib.Path(path.replace("$ROOT", str(ROOT)))
+        if not source.is_file():
+            raise TrackError(f"{source} does not exist; run make rtl first")
+        local = source.name.lower()
+        shutil.copyfile(source, folder / local)
+        text = text.replace(f'sim_args=["{path}"]', f'sim_args=["./{local}"]')
+    return text
+
+
+def check_loaded(log):
+    """Fail on the line that Icarus leaves in the log when d_cosim cannot open its program."""
+    for line in log.splitlines():
+        if "Unable to open input file" in line:
+            raise TrackError(f"d_cosim loaded no logic: {line.strip()}")
 
 
 def read_own_code(log):
@@ -183,6 +228,14 @@ def code_at(time, bits, threshold, at):
     return code
 
 
+def check_answered(logic, threshold, program):
+    """Fail when done or busy never rose, which is what a d_cosim program that never loaded leaves."""
+    silent = [name for name in ("done", "busy") if not np.any(logic[name] > threshold)]
+    if silent:
+        raise TrackError(f"{' and '.join(silent)} never rose, so the logic never answered; "
+                         f"check that d_cosim loaded {program}")
+
+
 def windows(time, busy, threshold, count=WINDOWS):
     """(start, end) of the first count busy pulses, each of which must end."""
     rising, falling = edges(time, busy, threshold)
@@ -197,15 +250,33 @@ def windows(time, busy, threshold, count=WINDOWS):
     return pairs[:count]
 
 
-def figures(time, vd, busy, bits, threshold, own_code):
+def settle_time(time, vd, close, final, band, until):
+    """Time from close until vd stays within band of final up to until, or None if it is outside at until."""
+    span = (time > close) & (time <= until)
+    at = np.concatenate([[close], time[span]])
+    excess = np.abs(np.concatenate([[np.interp(close, time, vd)], vd[span]]) - final) - band
+    if len(at) < 2:
+        raise TrackError(f"too few points from {close * 1e6:.3f} to {until * 1e6:.3f} us")
+    if excess[-1] > 0:
+        return None
+    outside = np.nonzero(excess > 0)[0]
+    if len(outside) == 0:
+        return 0.0
+    k = outside[-1]
+    return at[k] + excess[k] / (excess[k] - excess[k + 1]) * (at[k + 1] - at[k]) - close
+
+
+def figures(time, vd, logic, bits, threshold, own_code):
     """Tracking figures of one run: codes, settling, final offset."""
-    pairs = windows(time, busy, threshold)
-    rising, _ = edges(time, busy, threshold)
+    pairs = windows(time, logic["busy"], threshold)
+    rising, _ = edges(time, logic["busy"], threshold)
+    _, closing = edges(time, logic["cal"], threshold)
     start_code = code_at(time, bits, threshold, pairs[0][0] - 0.1e-6)
     codes = [start_code]
     settle = []
+    settle_times = []
     finals = []
-    for index, (_, end) in enumerate(pairs):
+    for index, (start, end) in enumerate(pairs):
         codes.append(code_at(time, bits, threshold, end))
 
         # final value before anything else starts
@@ -221,6 +292,17 @@ def figures(time, vd, busy, bits, threshold, own_code):
         finals.append(final)
         settle.append(abs(np.interp(end, time, vd) - final))
 
+        # settling from the loop closing
+        closes = closing[(closing > start) & (closing < end)]
+        if len(closes) == 0:
+            raise TrackError(f"cal never falls in window {index + 1}")
+        taken = settle_time(time, vd, closes[-1], final, SETTLE_BAND * GAIN, upto)
+        if taken is None:
+            raise TrackError(f"window {index + 1} never settles: the output is still more than "
+                             f"{SETTLE_BAND * 1e3:g} mV (input-referred) from its final value "
+                             f"{(upto - closes[-1]) * 1e6:.2f} us after cal falls")
+        settle_times.append(taken)
+
     changes = [k for k in range(1, WINDOWS + 1) if codes[k] != codes[k - 1]]
     return {
         "own_code": own_code,
@@ -231,8 +313,26 @@ def figures(time, vd, busy, bits, threshold, own_code):
         "settled_window": max(changes, default=0),
         "late_changes": sum(1 for k in changes if k > 4),
         "settle_mv": max(settle) / GAIN * 1e3,
+        "settle_time_us": max(settle_times) * 1e6,
         "codes": codes[1:],
+        "last_end": pairs[-1][1],
+        "last_final": finals[-1],
     }
+
+
+def check_return(time, vd, vin_return, last_end, final):
+    """Time from the held input's return until the output is within RETURN_BAND of the final offset.
+
+    The input must return after the last window and the output must settle before the final offset is read.
+    """
+    if not last_end < vin_return < last_end + FINAL_FROM:
+        raise TrackError(f"the held input returns at {vin_return * 1e6:.3f} us, outside "
+                         f"{last_end * 1e6:.3f} to {(last_end + FINAL_FROM) * 1e6:.3f} us")
+    taken = settle_time(time, vd, vin_return, final, RETURN_BAND * GAIN, last_end + FINAL_TO)
+    if taken is None or vin_return + taken > last_end + FINAL_FROM:
+        raise TrackError(f"the output is not within {RETURN_BAND * 1e6:g} uV (input-referred) of its final value "
+                         f"{(last_end + FINAL_FROM) * 1e6:.3f} us, when the final offset is read after the held input")
+    return taken
 
 
 def read_run(path):
@@ -240,21 +340,27 @@ def read_run(path):
     try:
         time = table["time"]
         vd = table["v(outp)"] - table["v(outn)"]
-        busy = table["v(busy)"]
+        logic = {name: table[f"v({name})"] for name in ("busy", "done", "cal")}
         bits = [table[f"v({name})"] for name in BITS]
     except KeyError as missing:
         raise TrackError(f"{path} has no vector {missing.args[0]}") from None
     if len(time) < 2 or np.any(np.diff(time) <= 0):
         raise TrackError(f"{path}: the time vector must rise")
-    return time, vd, busy, bits
+    return time, vd, logic, bits
 
 
-def simulate(vocm_drop):
+def last_window_end():
+    return FIRST_WINDOW + (WINDOWS - 1) * WINDOW_PERIOD + BUSY_CYCLES * 1e-6
+
+
+def simulate(vocm_drop, vin_hold):
     header, netlist, folder = ngspice.environment()
     vdd = corner_value("VDD")
     vddl = corner_value("VDDL")
+    folder.mkdir(parents=True, exist_ok=True)
+    logic = logic_block(folder)
 
-    # find the corner's own code by operating points
+    # find the corner's own code by operating points, with the input at vocm
     search = "\n".join([ngspice.deck_head("mace-driver own trim code", header, netlist),
                         SEARCH_DECK.format(set_trial=trial_lines(vddl))])
     own_code = read_own_code(ngspice.run(search, folder, "track_search"))
@@ -262,21 +368,25 @@ def simulate(vocm_drop):
     print(f"track: own code {own_code}, loading {start}", flush=True)
 
     # load the displaced code and run the windows
-    logic = (ROOT / "benches" / "cal_logic.inc").read_text().replace("$ROOT", str(ROOT))
     code_sources = "\n".join(f"vcode{bit} code{bit} 0 {vddl * ((start >> bit) & 1):g}" for bit in range(6))
     # The load takes three clock edges after release, and each track request two more to pass
     # the synchroniser, so windows open at 9 us and every 21 us after.
-    stop = FIRST_WINDOW + (WINDOWS - 1) * WINDOW_PERIOD + BUSY_CYCLES * 1e-6 + FINAL_TO + 1e-6
+    vin_return = last_window_end() + VIN_RETURN_DELAY
+    stop = last_window_end() + FINAL_TO + 1e-6
+    if vin_hold:
+        print(f"track: input held at {vin_hold:g} V differential until {vin_return * 1e6:g} us", flush=True)
     head = "\n".join(["mace-driver tracking windows", f".include {header}", f".include {netlist}",
                       f".include {ngspice.pdk_root() / ngspice.STANDARD_CELLS}", ngspice.analog_top(), logic])
-    deck = TRACK_DECK.format(vdd=vdd, vddl=vddl, vddl_half=vddl / 2, vocm_drop=vocm_drop,
+    deck = TRACK_DECK.format(vdd=vdd, vddl=vddl, vddl_half=vddl / 2, vocm_drop=vocm_drop, vin_hold=vin_hold,
+                             vin_return=f"{vin_return:.9g}", vin_return_end=f"{vin_return + 2e-9:.9g}",
+                             vin_return_us=f"{vin_return * 1e6:g}",
                              release=RELEASE, release_end=RELEASE + 2e-9, code_sources=code_sources,
                              track_delay=TRACK_DELAY, track_delay_us=f"{TRACK_DELAY * 1e6:g}",
                              stop=stop, raw=RAW_FILE)
-    folder.mkdir(parents=True, exist_ok=True)
     (folder / RAW_FILE).unlink(missing_ok=True)
-    ngspice.run(head + "\n" + deck, folder, "track")
-    return own_code, vddl, folder / RAW_FILE
+    check_loaded(ngspice.run(head + "\n" + deck, folder, "track"))
+    programs = ", ".join(str(folder / name) for name in SIM_ARGS.findall(logic))
+    return own_code, vddl, folder / RAW_FILE, programs, vin_return if vin_hold else None
 
 
 def main(argv=None):
@@ -287,15 +397,27 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        vin_return = None
         if args.raw:
             if args.own_code is None or args.vddl is None:
                 raise TrackError("--raw needs --own-code and --vddl")
             own_code, vddl, raw = args.own_code, args.vddl, args.raw
+            program = "the program named in the deck's d_cosim sim_args"
         else:
-            vocm_drop = float(os.environ.get("SIGNOFF_VOCM_DROP", "1"))
-            own_code, vddl, raw = simulate(vocm_drop)
-        time, vd, busy, bits = read_run(raw)
-        result = figures(time, vd, busy, bits, vddl / 2, own_code)
+            vocm_drop = parameter("VOCM_DROP", 1)
+            vin_hold = parameter("VIN_HOLD", 0)
+            own_code, vddl, raw, program, vin_return = simulate(vocm_drop, vin_hold)
+        time, vd, logic, bits = read_run(raw)
+        check_answered(logic, vddl / 2, program)
+        result = figures(time, vd, logic, bits, vddl / 2, own_code)
+
+        # check settling after the held input returns
+        last_end = result.pop("last_end")
+        last_final = result.pop("last_final")
+        if vin_return is not None:
+            taken = check_return(time, vd, vin_return, last_end, last_final)
+            print(f"track: output within {RETURN_BAND * 1e6:g} uV of its final value {taken * 1e6:.3f} us "
+                  f"after the held input returns", flush=True)
     except (TrackError, ngspice.SimulationError) as error:
         print(f"track: {error}", file=sys.stderr)
         return 1

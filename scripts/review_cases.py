@@ -2,6 +2,7 @@
 """Driver and track bench runs of the design review's cases."""
 
 import argparse
+import glob
 import os
 import re
 import subprocess
@@ -24,6 +25,23 @@ CASES = {
         # vocm falls to 0 V after the code is loaded and before the first window opens
         ("b5_vocm_absent_in_windows", "track", "typical", {"vocm_drop": "7.5e-6"}, "recorded"),
     ],
+    "c2": [
+        # 0.4 V differential, full scale at gain 2, held through the search or the windows, each
+        # run after its reference with the input at vocm
+        ("c2_driver_typical_vocm", "driver", "typical", {"vin_cal": "0"}, "reference"),
+        ("c2_driver_typical_held", "driver", "typical", {"vin_cal": "0.4"}, "code within 1, offset_mv under 1"),
+        ("c2_driver_slow_vocm", "driver", "slow", {"vin_cal": "0"}, "reference"),
+        ("c2_driver_slow_held", "driver", "slow", {"vin_cal": "0.4"}, "code within 1, offset_mv under 1"),
+        ("c2_track_typical_vocm", "track", "typical", {"vin_hold": "0"}, "reference"),
+        ("c2_track_typical_held", "track", "typical", {"vin_hold": "0.4"}, "final code within 1, offset_mv under 1"),
+    ],
+}
+
+# held runs and their references with the input at vocm
+REFERENCES = {
+    "c2_driver_typical_held": "c2_driver_typical_vocm",
+    "c2_driver_slow_held": "c2_driver_slow_vocm",
+    "c2_track_typical_held": "c2_track_typical_vocm",
 }
 
 
@@ -42,7 +60,23 @@ def run_bench(bench, name, corner, parameters):
     figures = dict(re.findall(r"(\w+)=(-?[0-9.eE+-]+)", first))
     if result.returncode != 0 and not figures:
         sys.exit(f"review: {name} failed to run, see {out}.log")
+    if bench == "track":
+        figures["codes"] = window_codes(os.path.join(ROOT, out), name)
     return figures, first
+
+
+def window_codes(out, name):
+    """The codes after each window that the track bench printed in its one run folder."""
+    paths = glob.glob(os.path.join(out, "spec", "track", "*", "command.log"))
+    if len(paths) != 1:
+        sys.exit(f"review: {name} left {len(paths)} track run logs in {out}, one expected")
+    path = paths[0]
+    with open(path) as handle:
+        lines = [line for line in handle if line.startswith("track: codes after each window ")]
+    codes = lines[-1].split()[5:] if lines else []
+    if len(codes) != 6 or not all(code.isdigit() for code in codes):
+        sys.exit(f"review: {name} printed no six window codes in {path}")
+    return " ".join(codes)
 
 
 def main():
@@ -59,12 +93,20 @@ def main():
         offset = 15.75 * 2 * unit
         print(f"review: slow_cold Iu = {unit:.4f} uA, offset current {offset:.3f} uA", flush=True)
 
+    found = {}
     for name, bench, corner, parameters, expected in CASES[args.case]:
         values = {key: value.format(offset=offset) for key, value in parameters.items()}
         figures, line = run_bench(bench, name, corner, values)
-        keep = ("code", "offset_mv", "saturated_flag", "done_flag", "startup_us", "gain",
+        found[name] = figures
+        keep = ("code", "codes", "offset_mv", "saturated_flag", "done_flag", "startup_us", "gain",
                 "own_code", "start_code", "final_code")
-        summary = ", ".join(f"{key} = {figures[key]}" for key in keep if key in figures)
+        reference = found.get(REFERENCES.get(name), {})
+        parts = []
+        for key in keep:
+            if key in figures:
+                against = f" against {reference[key]} at vocm" if key in reference else ""
+                parts.append(f"{key} = {figures[key]}{against}")
+        summary = ", ".join(parts)
         print(f"review: {name} at {corner} with {values}: {summary or line} (expected {expected})", flush=True)
 
 

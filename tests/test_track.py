@@ -1,6 +1,9 @@
 """Tests of the track bench's figures."""
 
+import importlib.util
 import os
+import pathlib
+import re
 import subprocess
 import sys
 
@@ -9,9 +12,18 @@ import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+CASES = pathlib.Path(HERE, "cases", "track")
 VDDL = 1.2
-NAMES = ["v(outp)", "v(outn)", "v(busy)", "v(done)", "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)",
-         "v(trim1)", "v(trim0)"]
+NAMES = ["v(outp)", "v(outn)", "v(busy)", "v(done)", "v(cal)", "v(trim5)", "v(trim4)", "v(trim3)",
+         "v(trim2)", "v(trim1)", "v(trim0)"]
+CLOSE_BEFORE_END = 2e-6
+
+sys.path.insert(0, ROOT)
+from model import ngspice  # noqa: E402
+
+SPEC = importlib.util.spec_from_file_location("track", os.path.join(ROOT, "benches", "track.py"))
+track_bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(track_bench)
 
 
 def run(*args):
@@ -25,28 +37,39 @@ def figures(text):
             if value}
 
 
-def waveforms(codes, start_code=33, windows=6, offsets=None, kicks=None, busy_len=18e-6, gap=3e-6):
+def waveforms(codes, start_code=33, windows=6, offsets=None, kicks=None, tails=None, busy_len=18e-6, gap=3e-6):
     """Six busy pulses from 10 us, the code after window k from codes[k], and the output.
 
-    The differential output holds offsets[k] (volts) after window k. It stands kicks[k] away
-    from that value from 0.5 us before busy k falls and returns linearly in 0.2 us after.
+    cal falls 2 us before busy k falls, and from then the differential output holds offsets[k]
+    (volts) plus tails[k](t) of the time since cal fell. It also stands kicks[k] away from that
+    value from 0.5 us before busy k falls and returns linearly in 0.2 us after.
     """
     offsets = offsets or [0.0] * windows
     kicks = kicks or [0.0] * windows
+    tails = tails or [None] * windows
     time = np.arange(0, 10e-6 + windows * (busy_len + gap) + 3e-6, 10e-9)
     busy = np.zeros_like(time)
+    cal = np.zeros_like(time)
     code = np.full(time.shape, start_code)
     vd = np.zeros_like(time)
     for k in range(windows):
         start = 10e-6 + k * (busy_len + gap)
         end = start + busy_len
+        close = end - CLOSE_BEFORE_END
         busy[(time >= start) & (time < end)] = VDDL
-        code[time >= end - 2e-6] = codes[k]
+        cal[(time >= start) & (time < close)] = VDDL
+        code[time >= close] = codes[k]
+        closed = time >= close
+        vd[closed] = offsets[k] + (tails[k](time[closed] - close) if tails[k] else 0)
         after = time >= end - 0.5e-6
         decay = np.clip(1 - (time[after] - end) / 0.2e-6, 0, 1)
-        vd[after] = offsets[k] + kicks[k] * decay
+        vd[after] += kicks[k] * decay
     bits = [VDDL * ((code >> bit) & 1) for bit in (5, 4, 3, 2, 1, 0)]
-    return time, [0.9 + vd / 2, 0.9 - vd / 2, busy, np.full_like(time, VDDL), *bits]
+    return time, [0.9 + vd / 2, 0.9 - vd / 2, busy, np.full_like(time, VDDL), cal, *bits]
+
+
+def exponential(amplitude, tau):
+    return lambda since: amplitude * np.exp(-since / tau)
 
 
 def write_raw(path, time, vectors, names=NAMES):
@@ -141,3 +164,134 @@ def test_missing_garbled_and_incomplete_inputs_fail(tmp_path):
     assert result.returncode != 0
     assert "v(trim0)" in result.stderr
     assert run("--raw", path).returncode != 0
+
+
+@pytest.mark.parametrize("amplitude", [20e-3, -20e-3])
+def test_settle_time_of_a_known_exponential(tmp_path, amplitude):
+    # 20 mV at the output decaying with 0.1 us enters the 1 mV band after 0.1 us * ln(20)
+    time, vectors = waveforms([33, 32, 32, 31, 31, 31], tails=[exponential(amplitude, 0.1e-6)] * 6)
+    result = track(write_raw(tmp_path / "track.raw", time, vectors))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["settle_time_us"] == pytest.approx(0.1 * np.log(20), rel=0.02)
+    assert values["settle_mv"] < 1e-3
+
+
+@pytest.mark.parametrize("first, last", [(0.1e-6, 0.3e-6), (0.3e-6, 0.1e-6)])
+def test_settle_time_takes_the_worst_window_in_either_order(tmp_path, first, last):
+    tails = [exponential(20e-3, first), None, None, None, None, exponential(-20e-3, last)]
+    time, vectors = waveforms([33, 32, 32, 31, 31, 31], offsets=[0, 0, 0, 0, 0, 0.3e-3], tails=tails)
+    result = track(write_raw(tmp_path / "track.raw", time, vectors))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["settle_time_us"] == pytest.approx(0.3 * np.log(20), rel=0.02)
+
+
+@pytest.mark.parametrize("tail", [
+    lambda since: 10e-3 * np.sin(2 * np.pi * since / 0.4e-6) * np.exp(-since / 5e-6),
+    lambda since: 20e3 * since,
+], ids=["ringing", "ramp"])
+def test_output_that_never_settles_fails(tmp_path, tail):
+    # the ringing passes through the band early and often, and the ramp never stops
+    time, vectors = waveforms([33, 32, 32, 31, 31, 31], tails=[None, None, tail, None, None, None])
+    result = track(write_raw(tmp_path / "track.raw", time, vectors))
+    assert result.returncode != 0
+    assert "window 3 never settles" in result.stderr
+    assert "settle_time_us" not in result.stdout
+
+
+def test_missing_cal_and_silent_logic_fail(tmp_path):
+    time, vectors = waveforms([33, 32, 32, 31, 31, 31])
+    names = [name for name in NAMES if name != "v(cal)"]
+    result = track(write_raw(tmp_path / "no_cal.raw", time, vectors[:4] + vectors[5:], names=names))
+    assert result.returncode != 0
+    assert "v(cal)" in result.stderr
+
+    held_low = vectors[:4] + [np.zeros_like(time)] + vectors[5:]
+    result = track(write_raw(tmp_path / "cal_low.raw", time, held_low))
+    assert result.returncode != 0
+    assert "cal never falls in window 1" in result.stderr
+
+    silent = vectors[:2] + [np.zeros_like(time)] * 3 + vectors[5:]
+    result = track(write_raw(tmp_path / "silent.raw", time, silent))
+    assert result.returncode != 0
+    assert "done and busy never rose" in result.stderr
+    assert "d_cosim" in result.stderr
+    assert "tracking windows" not in result.stderr
+
+
+def test_garbled_held_input_fails():
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment["SIGNOFF_VIN_HOLD"] = "0.4V"
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "track.py")],
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode != 0
+    assert "SIGNOFF_VIN_HOLD is '0.4V'" in result.stderr
+
+
+def test_deck_names_a_lowercase_copy_of_the_logic(tmp_path):
+    folder = tmp_path / "RunFolder"
+    text = track_bench.logic_block(folder)
+    programs = re.findall(r'sim_args=\["([^"]*)"\]', text)
+    assert programs == ["./cal_sar_cosim.vvp"]
+    for program in programs:
+        assert program == program.lower()
+        assert (folder / program).read_bytes() == pathlib.Path(ROOT, "build", "cal_sar_cosim.vvp").read_bytes()
+    assert not [line for line in text.splitlines() if "$ROOT" in line and not line.startswith("*")]
+
+
+def test_deck_writer_fails_without_the_logic(tmp_path, monkeypatch):
+    root = tmp_path / "Clone"
+    (root / "benches").mkdir(parents=True)
+    (root / "benches" / "cal_logic.inc").write_text(pathlib.Path(ROOT, "benches", "cal_logic.inc").read_text())
+    monkeypatch.setattr(track_bench, "ROOT", root)
+    with pytest.raises(track_bench.TrackError, match="make rtl"):
+        track_bench.logic_block(tmp_path / "RunFolder")
+
+
+def test_logic_answers_in_a_folder_with_a_capital_letter(tmp_path):
+    # ngspice would lowercase an absolute path here and load nothing
+    folder = tmp_path / "RunFolder"
+    pdk = ngspice.pdk_root()
+    deck = "\n".join(["track logic from a folder with a capital letter",
+                      f".lib {pdk / 'ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib'} mos_tt",
+                      f".include {pdk / ngspice.STANDARD_CELLS}",
+                      track_bench.logic_block(folder),
+                      (CASES / "logic_answer.sp").read_text()])
+    print("test: running the logic deck in", folder, flush=True)
+    track_bench.check_loaded(ngspice.run(deck, folder, "logic_answer"))
+    table = ngspice.read_raw(folder / "logic_answer.raw")
+    done, busy = table["v(done)"], table["v(busy)"]
+    assert done[-1] > 0.9 * VDDL
+    assert np.any(busy > 0.9 * VDDL)
+    code = sum(2 ** bit for bit in range(6) if table[f"v(trim{bit})"][-1] > VDDL / 2)
+    assert code == 37
+
+
+def test_unopened_logic_in_the_log_fails():
+    log = (CASES / "unopened_logic.log").read_text()
+    with pytest.raises(track_bench.TrackError, match="runs/runfolder/cal_sar_cosim.vvp: Unable to open input file"):
+        track_bench.check_loaded(log)
+
+
+@pytest.mark.parametrize("tau, settled", [(50e-9, True), (100e-9, False)])
+def test_output_after_the_held_input_returns(tau, settled):
+    # 0.8 V at the output reaches 20 uV after tau * ln(4e4), 0.53 us or 1.06 us, against the 0.9 us
+    # from the return to the final offset
+    end = 132e-6
+    back = end + 0.1e-6
+    time = np.arange(end - 1e-6, end + 1.6e-6, 5e-9)
+    vd = np.where(time < back, 0.8, 0.27e-3 + 0.8 * np.exp(-(time - back) / tau))
+    if settled:
+        taken = track_bench.check_return(time, vd, back, end, 0.27e-3)
+        assert taken == pytest.approx(tau * np.log(0.8 / 20e-6), rel=0.02)
+    else:
+        with pytest.raises(track_bench.TrackError, match="when the final offset is read"):
+            track_bench.check_return(time, vd, back, end, 0.27e-3)
+
+
+def test_held_input_that_returns_outside_its_slot_fails():
+    time = np.arange(130e-6, 134e-6, 5e-9)
+    vd = np.zeros_like(time)
+    for back in (131.9e-6, 133.1e-6):
+        with pytest.raises(track_bench.TrackError, match="returns at"):
+            track_bench.check_return(time, vd, back, 132e-6, 0.0)
