@@ -4,7 +4,7 @@ BUILD := build
 IVERILOG := iverilog
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: all deps rtl logic flow clean-logic layout gmid driver crossings curves model-plots test signoff pytest review-r3 review-r5 review-b5 tolerance-compare clean
+.PHONY: all deps rtl logic flow clean-logic layout gmid driver crossings curves model-plots test signoff pytest review-r3 review-r5 review-b5 review-c2 tolerance-compare clean
 
 all: rtl layout
 
@@ -86,6 +86,9 @@ review-r5: rtl
 
 review-b5: rtl layout
 	python3 scripts/review_cases.py b5
+
+review-c2: rtl layout
+	python3 scripts/review_cases.py c2
 
 # Driver and track benches at their own tolerance against signoff's, over CI's runs
 # Rerun and record it whenever a netlist changes, because that redraws every sample's mismatch.
