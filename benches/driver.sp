@@ -47,7 +47,7 @@ ioffset 0 xdut.xopen.trimp dc {offset_ua*1e-6}
 * otherwise force to 1, halve the run's time. make tolerance-compare reruns every sample at both
 * tolerances and holds each strobe voltage within 1 mV and the code the same. Run it after every
 * netlist change, because a netlist change redraws every sample's mismatch.
-.options reltol=5e-4
+.options reltol=3e-4
 .control
 set num_threads=1
 set xtrtol=7

@@ -29,6 +29,8 @@ SETTLE_BAND = 0.5e-3
 RETURN_BAND = 10e-6
 VIN_RETURN_DELAY = 0.1e-6
 RAW_FILE = "track.raw"
+RELTOL = 3e-4
+XTRTOL = 7
 SIM_ARGS = re.compile(r'sim_args=\["([^"]*)"\]')
 BITS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
 
@@ -125,8 +127,10 @@ cadc_n outn 0 2p
 .options method=gear maxord=2
 * the same shunt as the driver bench, for its supply ramp
 .options rshunt=1e12
+{tolerance_options}
 .control
 set num_threads=1
+{tolerance_control}
 save outp outn busy done cal trim5 trim4 trim3 trim2 trim1 trim0
 tran 5n {stop} 0 50n
 echo "progress: transient done"
@@ -353,7 +357,16 @@ def last_window_end():
     return FIRST_WINDOW + (WINDOWS - 1) * WINDOW_PERIOD + BUSY_CYCLES * 1e-6
 
 
-def simulate(vocm_drop, vin_hold):
+def tolerance_lines(tight):
+    """The deck's looser tolerance, the driver bench's, or nothing at signoff's own."""
+    if tight:
+        return {"tolerance_options": "", "tolerance_control": ""}
+    return {"tolerance_options": f"* the driver bench's tolerance, held to signoff's by make tolerance-compare\n"
+                                 f".options reltol={RELTOL:g}",
+            "tolerance_control": f"set xtrtol={XTRTOL}"}
+
+
+def simulate(vocm_drop, vin_hold, tight=False):
     header, netlist, folder = ngspice.environment()
     vdd = corner_value("VDD")
     vddl = corner_value("VDDL")
@@ -382,7 +395,7 @@ def simulate(vocm_drop, vin_hold):
                              vin_return_us=f"{vin_return * 1e6:g}",
                              release=RELEASE, release_end=RELEASE + 2e-9, code_sources=code_sources,
                              track_delay=TRACK_DELAY, track_delay_us=f"{TRACK_DELAY * 1e6:g}",
-                             stop=stop, raw=RAW_FILE)
+                             stop=stop, raw=RAW_FILE, **tolerance_lines(tight))
     (folder / RAW_FILE).unlink(missing_ok=True)
     check_loaded(ngspice.run(head + "\n" + deck, folder, "track"))
     programs = ", ".join(str(folder / name) for name in SIM_ARGS.findall(logic))
@@ -394,6 +407,7 @@ def main(argv=None):
     parser.add_argument("--raw", help="read an earlier run's raw file instead of simulating")
     parser.add_argument("--own-code", type=int, help="the corner's own code, with --raw")
     parser.add_argument("--vddl", type=float, help="the logic supply, with --raw")
+    parser.add_argument("--tight", action="store_true", help="run at signoff's tolerance alone")
     args = parser.parse_args(argv)
 
     try:
@@ -406,7 +420,7 @@ def main(argv=None):
         else:
             vocm_drop = parameter("VOCM_DROP", 1)
             vin_hold = parameter("VIN_HOLD", 0)
-            own_code, vddl, raw, program, vin_return = simulate(vocm_drop, vin_hold)
+            own_code, vddl, raw, program, vin_return = simulate(vocm_drop, vin_hold, args.tight)
         time, vd, logic, bits = read_run(raw)
         check_answered(logic, vddl / 2, program)
         result = figures(time, vd, logic, bits, vddl / 2, own_code)

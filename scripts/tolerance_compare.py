@@ -107,6 +107,17 @@ def compare(tight, loose, bounds):
     return rows
 
 
+def compare_run(tight_folder, loose_folder, bench):
+    """Rows of one run; a run that gave no figures on one side is a row of its own, never a pass."""
+    figures = {}
+    for side, folder in (("tight", tight_folder), ("loose", loose_folder)):
+        try:
+            figures[side] = figures_of(folder, bench)
+        except CompareError as error:
+            return [("run", "ran", f"{side} run failed ({error})", 1, 0, False)]
+    return compare(figures["tight"], figures["loose"], BOUNDS[bench])
+
+
 def run_folders(out, bench):
     """Run folders of one signoff sim, by their name (typical, typical_sample_3, ...)."""
     base = pathlib.Path(out) / "spec" / bench
@@ -164,7 +175,7 @@ def report_lines(bench, results, cpu):
     lines.append(f"{'figure':22} {'largest difference':>20} {'its bound':>12}  run")
     for name, (run, a, b, difference, bound, within) in worst.items():
         mark = "" if within else "  OUT OF BOUND"
-        if BOUNDS[bench][name][0] == "equal":
+        if name == "run" or BOUNDS[bench][name][0] == "equal":
             lines.append(f"{name:22} {'same' if within else f'{a} != {b}':>20} {'the same':>12}  {run}{mark}")
         else:
             lines.append(f"{name:22} {difference:20.6g} {bound:12.6g}  {run}{mark}")
@@ -184,6 +195,8 @@ def main(argv=None):
     parser.add_argument("--at", action="append", default=[], help="a deck parameter, name=value")
     parser.add_argument("-j", "--jobs", type=int, default=max(1, len(os.sched_getaffinity(0))))
     parser.add_argument("--out", default="build/compare")
+    parser.add_argument("--reuse-tight", action="store_true",
+                        help="keep the tight runs already in --out, after a change of the looser tolerance alone")
     args = parser.parse_args(argv)
 
     out = (ROOT / args.out).resolve()
@@ -196,15 +209,16 @@ def main(argv=None):
             folders = {}
             for side, side_config in (("tight", config), ("loose", CONFIG)):
                 side_out = out / args.bench / side / corner
-                cpu[side] += simulate(side_config, args.bench, corner, args.samples, args.seed, args.at,
-                                      args.jobs, side_out)
+                if side == "tight" and args.reuse_tight and (side_out / "spec" / args.bench).is_dir():
+                    print(f"compare: reusing {side_out}", flush=True)
+                else:
+                    cpu[side] += simulate(side_config, args.bench, corner, args.samples, args.seed, args.at,
+                                          args.jobs, side_out)
                 folders[side] = run_folders(side_out, args.bench)
             if set(folders["tight"]) != set(folders["loose"]):
                 raise CompareError(f"{corner}: the two sides ran different runs")
             for run in folders["tight"]:
-                tight = figures_of(folders["tight"][run], args.bench)
-                loose = figures_of(folders["loose"][run], args.bench)
-                results[run] = compare(tight, loose, BOUNDS[args.bench])
+                results[run] = compare_run(folders["tight"][run], folders["loose"][run], args.bench)
         lines, passed = report_lines(args.bench, results, cpu)
     except CompareError as error:
         print(f"compare: {error}", file=sys.stderr)

@@ -124,3 +124,13 @@ def test_a_deck_without_its_looser_lines_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(compare, "DRIVER_DECK", deck)
     with pytest.raises(compare.CompareError, match="exactly one of each"):
         compare.tight_config(tmp_path)
+
+
+def test_a_failed_run_is_listed_and_fails(tmp_path):
+    shutil.copytree(os.path.join(CASES, "driver_run"), tmp_path / "tight")
+    shutil.copytree(os.path.join(CASES, "driver_run"), tmp_path / "loose")
+    os.remove(tmp_path / "loose" / "post.log")
+    rows = compare.compare_run(tmp_path / "tight", tmp_path / "loose", "driver")
+    assert len(rows) == 1 and rows[0][0] == "run" and not rows[0][5] and "loose run failed" in rows[0][2]
+    lines, passed = compare.report_lines("driver", {"typical_sample_17": rows}, {"tight": 60, "loose": 30})
+    assert not passed and any("typical_sample_17" in line and "loose run failed" in line for line in lines)
