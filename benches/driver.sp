@@ -23,7 +23,8 @@ rsp inp_src inp 50
 rsn inn_src inn 50
 
 * 1 MHz clock and reset release off the clock edges
-vclk clk_src 0 pulse(0 {vddl} 0 2n 2n 498n 1u)
+* Edges of 20 ns start the time step after each corner of the pulse ten times larger than 2 ns would.
+vclk clk_src 0 pulse(0 {vddl} 0 20n 20n 480n 1u)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 6.25u 0 6.252u {vddl})
 rrst rst_src rst_n 100
@@ -43,16 +44,17 @@ ioffset 0 xdut.xopen.trimp dc {offset_ua*1e-6}
 * A 1 TOhm shunt on every node carries the kit's PSP models through the supply ramp, where
 * fast mismatch sample 3 stopped at 0.26 us with a timestep too small and no node recorded.
 .options rshunt=1e12
-* A looser tolerance than signoff's reltol=1e-4, and the trtol of 7 that XSPICE's A devices would
-* otherwise force to 1, halve the run's time. make tolerance-compare reruns every sample at both
-* tolerances and holds each strobe voltage within 1 mV and the code the same. Run it after every
-* netlist change, because a netlist change redraws every sample's mismatch.
-.options reltol=3e-4
 .control
 set num_threads=1
+
+* The trtol of 7, which XSPICE's A devices would otherwise force to 1, the 100 ns maximum step and
+* the clock's 20 ns edges cut the run's time points by a third. make tolerance-compare reruns every
+* sample with trtol 1, 50 ns and 2 ns and holds each strobe voltage within 1 mV and the code the
+* same. Run it after every netlist change, because a netlist change redraws every sample's mismatch.
+* A reltol looser than signoff's 1e-4 stopped in the supply ramp on some samples.
 set xtrtol=7
 save outp outn vocm vdd vdd_src vddl vddl_src trim5 trim4 trim3 trim2 trim1 trim0 done saturated cal strobe
-tran 5n 62.05u 0 50n
+tran 5n 62.05u 0 100n
 echo "progress: transient done"
 
 * output offset and gain at the driver input

@@ -29,7 +29,6 @@ SETTLE_BAND = 0.5e-3
 RETURN_BAND = 10e-6
 VIN_RETURN_DELAY = 0.1e-6
 RAW_FILE = "track.raw"
-RELTOL = 3e-4
 XTRTOL = 7
 SIM_ARGS = re.compile(r'sim_args=\["([^"]*)"\]')
 BITS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
@@ -100,7 +99,7 @@ rsp inp_src inp 50
 rsn inn_src inn 50
 
 * 1 MHz clock, reset release off the clock edges, a stored code loaded at release
-vclk clk_src 0 pulse(0 {vddl} 0 2n 2n 498n 1u)
+vclk clk_src 0 pulse(0 {vddl} 0 {clock_edge} {clock_edge} {clock_high} 1u)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 {release} 0 {release_end} {vddl})
 rrst rst_src rst_n 100
@@ -127,12 +126,11 @@ cadc_n outn 0 2p
 .options method=gear maxord=2
 * the same shunt as the driver bench, for its supply ramp
 .options rshunt=1e12
-{tolerance_options}
 .control
 set num_threads=1
-{tolerance_control}
+{trtol_line}
 save outp outn busy done cal trim5 trim4 trim3 trim2 trim1 trim0
-tran 5n {stop} 0 50n
+tran 5n {stop} 0 {max_step}
 echo "progress: transient done"
 set filetype=ascii
 write {raw} v(outp) v(outn) v(busy) v(done) v(cal) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
@@ -358,12 +356,10 @@ def last_window_end():
 
 
 def tolerance_lines(tight):
-    """The deck's looser tolerance, the driver bench's, or nothing at signoff's own."""
+    """The driver bench's trtol, maximum step and clock edges, or the tight forms of make tolerance-compare."""
     if tight:
-        return {"tolerance_options": "", "tolerance_control": ""}
-    return {"tolerance_options": f"* the driver bench's tolerance, held to signoff's by make tolerance-compare\n"
-                                 f".options reltol={RELTOL:g}",
-            "tolerance_control": f"set xtrtol={XTRTOL}"}
+        return {"trtol_line": "", "max_step": "50n", "clock_edge": "2n", "clock_high": "498n"}
+    return {"trtol_line": f"set xtrtol={XTRTOL}", "max_step": "100n", "clock_edge": "20n", "clock_high": "480n"}
 
 
 def simulate(vocm_drop, vin_hold, tight=False):

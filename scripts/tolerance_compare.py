@@ -16,9 +16,13 @@ CORNERS = ("typical", "slow", "slow_cold", "fast")
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 CODES = re.compile(r"^track: codes after each window((?: \d+)+)\s*$")
 
-# Looser tolerance lines of each bench, left out for the tight run
+# Looser lines of the driver deck and their tight form: trtol, maximum step and clock edges
 DRIVER_DECK = ROOT / "benches" / "driver.sp"
-LOOSE_LINES = (re.compile(r"^\.options reltol=\S+\s*$"), re.compile(r"^set xtrtol=\S+\s*$"))
+TIGHT_FORMS = (
+    (re.compile(r"^set xtrtol=\S+\s*$"), None),
+    (re.compile(r"^(tran 5n \S+ 0) 100n\s*$"), r"\1 50n"),
+    (re.compile(r"^(vclk clk_src 0 pulse\(0 \{vddl\} 0) 20n 20n 480n 1u\)\s*$"), r"\1 2n 2n 498n 1u)"),
+)
 TRACK_COMMAND = 'command = "python3 benches/track.py"'
 TRACK_TIGHT = 'command = "python3 benches/track.py --tight"'
 
@@ -129,11 +133,16 @@ def run_folders(out, bench):
 def tight_config(folder):
     """A copy of the configuration whose driver and track benches run at signoff's tolerance."""
     lines = DRIVER_DECK.read_text().splitlines()
-    kept = [line for line in lines if not any(pattern.match(line) for pattern in LOOSE_LINES)]
-    if len(lines) - len(kept) != len(LOOSE_LINES):
-        raise CompareError(f"{DRIVER_DECK} does not hold exactly one of each looser tolerance line")
+    for pattern, tight in TIGHT_FORMS:
+        found = [k for k, line in enumerate(lines) if pattern.match(line)]
+        if len(found) != 1:
+            raise CompareError(f"{DRIVER_DECK} does not hold exactly one line like '{pattern.pattern}'")
+        if tight is None:
+            del lines[found[0]]
+        else:
+            lines[found[0]] = pattern.sub(tight, lines[found[0]])
     deck = folder / "driver_tight.sp"
-    deck.write_text("\n".join(kept) + "\n")
+    deck.write_text("\n".join(lines) + "\n")
 
     text = CONFIG.read_text()
     driver_deck = 'deck = "benches/driver.sp"'

@@ -109,11 +109,13 @@ def test_a_figure_printed_twice_with_two_values_fails(tmp_path):
         compare.figures_of(tmp_path / "run", "driver")
 
 
-def test_the_tight_deck_leaves_out_the_looser_lines(tmp_path):
+def test_the_tight_deck_takes_the_tight_forms(tmp_path):
     config = compare.tight_config(tmp_path)
     deck = (tmp_path / "driver_tight.sp").read_text()
-    assert ".options reltol=" not in deck and "set xtrtol=" not in deck
-    assert deck.count("\n") == open(compare.DRIVER_DECK).read().count("\n") - 2
+    assert "set xtrtol=" not in deck
+    assert "\ntran 5n 62.05u 0 50n\n" in deck
+    assert "\nvclk clk_src 0 pulse(0 {vddl} 0 2n 2n 498n 1u)\n" in deck
+    assert deck.count("\n") == open(compare.DRIVER_DECK).read().count("\n") - 1
     text = config.read_text()
     assert "driver_tight.sp" in text and compare.TRACK_TIGHT in text
 
@@ -122,7 +124,7 @@ def test_a_deck_without_its_looser_lines_fails(tmp_path, monkeypatch):
     deck = tmp_path / "driver.sp"
     deck.write_text("".join(line for line in open(compare.DRIVER_DECK) if not line.startswith("set xtrtol")))
     monkeypatch.setattr(compare, "DRIVER_DECK", deck)
-    with pytest.raises(compare.CompareError, match="exactly one of each"):
+    with pytest.raises(compare.CompareError, match="exactly one line like"):
         compare.tight_config(tmp_path)
 
 

@@ -295,3 +295,19 @@ def test_held_input_that_returns_outside_its_slot_fails():
     for back in (131.9e-6, 133.1e-6):
         with pytest.raises(track_bench.TrackError, match="returns at"):
             track_bench.check_return(time, vd, back, 132e-6, 0.0)
+
+
+def test_tight_forms_of_the_track_deck():
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import track
+
+    loose, tight = track.tolerance_lines(False), track.tolerance_lines(True)
+    assert loose == {"trtol_line": "set xtrtol=7", "max_step": "100n", "clock_edge": "20n", "clock_high": "480n"}
+    assert tight == {"trtol_line": "", "max_step": "50n", "clock_edge": "2n", "clock_high": "498n"}
+    for forms in (loose, tight):
+        deck = track.TRACK_DECK.format(vdd=3.3, vddl=1.2, vddl_half=0.6, vocm_drop=1, vin_hold=0, vin_return=1e-4,
+                                       vin_return_end=1.0002e-4, vin_return_us=100, release=3.25e-6,
+                                       release_end=3.252e-6, code_sources="", track_delay=5e-7,
+                                       track_delay_us=0.5, stop=1e-4, raw="track.raw", **forms)
+        assert f"pulse(0 1.2 0 {forms['clock_edge']} {forms['clock_edge']} {forms['clock_high']} 1u)" in deck
+        assert f" 0 {forms['max_step']}\n" in deck

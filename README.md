@@ -173,7 +173,7 @@ ota_core, the OTA with its CMFB, is one of the two drawn cells. `make layout` ru
 
 ![trim_dac layout](doc/plots/trim_dac_layout.png)
 
-The trim DAC is the other drawn cell. `make layout` also runs layout/trim_dac.py, which writes build/gds/trim_dac.gds (152.8 um by 93.9 um) from the kit's pmosHV PCell through layout/pcells.py. Every one of the 63 bit units, the rounding element's unit and its half unit is a single-finger device of its own, in one common-centroid array of 3 by 23 slots inside a ring of dummy units, with each bit's units in pairs mirrored through the centre and bit 0 in the centre slot. The switches, dump devices and clamp sit in one line below the array, in the same n-well, which a ring and a tie bar between every two columns tie to vdd. spice/trim_dac.spice lists every unit as its own device, with no m, and every bench of signoff/mace_driver.toml simulates the extracted DAC (154 MOS devices, 60 of them shorted dummies). signoff/trim_dac.toml signs the DAC off alone: DRC, LVS, and the major carry over 20 mismatch samples at each corner (bench trim_dac_carry, four operating points).
+The trim DAC is the other drawn cell. `make layout` also runs layout/trim_dac.py, which writes build/gds/trim_dac.gds (152.8 um by 93.9 um) from the kit's pmosHV PCell through layout/pcells.py. Every one of the 63 bit units, the rounding element's unit and its half unit is a single-finger device of its own, in one common-centroid array of 3 by 23 slots inside a ring of dummy units, with each bit's units in pairs mirrored through the centre and bit 0 in the centre slot. The switches, dump devices and clamp sit in one line below the array, in the same n-well, which a ring and a tie bar between every two columns tie to vdd. spice/trim_dac.spice lists every unit as its own device, with no m. Magic extracts 154 MOS devices from the layout, 60 of them the ring's shorted dummies, whose four terminals share vdd. `make layout` also writes build/sim/trim_dac.spice (layout/sim_netlist.py), the same extraction without those 60 devices, and every bench of signoff/mace_driver.toml simulates it (`extracted` key). signoff checks that this netlist matches the schematic and keeps Magic's capacitance. A shorted dummy carries no current and its capacitances join vdd to itself, so leaving it out changes no figure without mismatch (step bench at typical: 0.27146 mV and 1.5226 steps either way), but it changes the order in which the kit draws mismatch. signoff/trim_dac.toml signs the DAC off alone: DRC, LVS, and the major carry over 20 mismatch samples at each corner (bench trim_dac_carry, four operating points).
 
 ## Set-up and use
 
@@ -205,6 +205,8 @@ Other targets:
 | `make review-r3` | the driver bench at slow_cold with an offset that rails the first decision and leaves a quarter step on the next |
 | `make review-r5` | the driver bench with vocm held at 0 V, and with vocm arriving at 30 us |
 | `make review-b5` | the track bench at typical with vocm at 0 V through the six windows |
+| `make review-c2` | the driver bench at typical and slow, and the track bench at typical, with 0.4 V differential held at the input through the search or the windows, against the same runs with the input at vocm |
+| `make tolerance-compare` | reruns the driver bench's 84 runs of CI and the track bench's four at signoff's tolerance and at the benches' own, and checks every figure against its bound (build/compare/driver_report.txt). Run it and record its result whenever a netlist changes, because a netlist change also redraws every sample's mismatch. |
 | `signoff sim signoff/mace_driver.toml BENCH --corner typical --samples 0` | one bench at one corner; the unit_* benches check single blocks, and --schematic uses the schematic of ota_core |
 | `signoff extract signoff/ota_core.toml ota_core` | the LVS match of the core in seconds, with its netlist in build/extracted/ota_core.spice (`signoff extract signoff/trim_dac.toml trim_dac` for the DAC) |
 
@@ -213,7 +215,7 @@ Other targets:
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file (ota, cmfb, ota_core, bias, trim_dac, comparator, level_up, level_down, cal_switches) and the analog top mace_driver |
-| layout/ | the gdstk scripts of ota_core and trim_dac, and pcells.py, the kit PCells and drawing primitives that they share |
+| layout/ | the gdstk scripts of ota_core and trim_dac, pcells.py, the kit PCells and drawing primitives that they share, and sim_netlist.py, which extracts the DAC with Magic for the benches and leaves out its shorted dummies |
 | rtl/ | cal_sar.sv |
 | tb/ | the d_cosim wrapper and the self-checking logic bench |
 | model/ | the Python model: flat netlist, device characterisation, Volterra distortion, noise and the calibration search |
