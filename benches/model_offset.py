@@ -33,28 +33,42 @@ set num_threads=1
 
 * output offset at code 0 and at each single-bit code
 {steps}
-{steps_27c}
 .endc
 """
 
-STEPS_27C = """
-* the same points at 27 C, for the code of the power-up search
-* The temperature is changed without a reset, which would restore the corner's temperature.
-option temp={temp:g}
-{steps}"""
 
-
-def code_steps(codes, vddl, points, name=offset.AT_CORNER):
-    """Control lines that set each code on the logic sources and print the output offset.
+def set_code(code, vddl):
+    """Control lines that put a code on the logic sources.
 
     The sources are altered in place, because an alterparam needs a reset, which
     parses the whole netlist again and took most of a run's time.
     """
+    return [f"alter vlogic{bit} dc = {vddl * ((code >> bit) & 1):g}" for bit in range(offset.BITS)]
+
+
+def print_point(name, code, value, points):
+    return [f"let {name}_code_{code} = {value}", f"print {name}_code_{code} >> {points}"]
+
+
+def code_steps(codes, vddl, points):
+    """Control lines that print the output offset at each code, at the corner's temperature."""
     lines = []
     for code in codes:
-        for bit in range(offset.BITS):
-            lines.append(f"alter vlogic{bit} dc = {vddl * ((code >> bit) & 1):g}")
-        lines += ["op", f"let {name}_code_{code} = v(outp)-v(outn)", f"print {name}_code_{code} >> {points}"]
+        lines += set_code(code, vddl) + ["op"] + print_point(offset.AT_CORNER, code, "v(outp)-v(outn)", points)
+    return "\n".join(lines)
+
+
+def paired_steps(codes, vddl, points, temperature):
+    """Control lines that print the output offset at each code, at the corner's temperature and at 27 C."""
+    # A sweep from the corner to 27 C starts its 27 C point from the corner's solution.
+    # An op at 27 C would start again from nothing, through gmin stepping, and cost as
+    # much as the corner's own point.
+    sweep = f"dc temp {temperature:g} {offset.SEARCH_TEMP:g} {offset.SEARCH_TEMP - temperature:g}"
+    lines = []
+    for code in codes:
+        lines += set_code(code, vddl) + [sweep, "let swept = v(outp)-v(outn)"]
+        lines += print_point(offset.AT_CORNER, code, "swept[0]", points)
+        lines += print_point(offset.AT_27C, code, "swept[1]", points)
     return "\n".join(lines)
 
 
@@ -69,7 +83,7 @@ def corner_temperature(given=None):
 
 def point_names(temperature):
     """The sets of points that a run at this temperature holds."""
-    if temperature > offset.SEARCH_TEMP:
+    if temperature != offset.SEARCH_TEMP:
         return (offset.AT_CORNER, offset.AT_27C)
     return (offset.AT_CORNER,)
 
@@ -83,17 +97,17 @@ def simulate():
         vddl = float(os.environ["SIGNOFF_VDDL"])
     except (KeyError, ValueError):
         raise ngspice.SimulationError("SIGNOFF_VDDL is not set to a number") from None
-    names = point_names(corner_temperature())
+    temperature = corner_temperature()
+    names = point_names(temperature)
 
-    # add the 27 C points at a hot corner
-    steps = code_steps(offset.POINT_CODES, vddl, POINTS_FILE)
-    steps_27c = ""
+    # add the 27 C points at a corner away from 27 C
     if offset.AT_27C in names:
-        steps_27c = STEPS_27C.format(temp=offset.SEARCH_TEMP,
-                                     steps=code_steps(offset.POINT_CODES, vddl, POINTS_FILE, offset.AT_27C))
+        steps = paired_steps(offset.POINT_CODES, vddl, POINTS_FILE, temperature)
+    else:
+        steps = code_steps(offset.POINT_CODES, vddl, POINTS_FILE)
     deck = "\n".join([
         ngspice.deck_head("mace-driver offset at the trim DAC's single-bit codes", header, netlist),
-        DECK.format(steps=steps, steps_27c=steps_27c),
+        DECK.format(steps=steps),
     ])
     ngspice.run(deck, folder, "model_offset")
     return offset.read_points(points, names)
@@ -127,7 +141,7 @@ def main(argv=None):
     # tracking windows across the major carry
     print(f"carry_changes = {offset.carry_changes(transfer)}")
 
-    # tracking at a hot corner from the 27 C code
+    # tracking at the corner from the 27 C code
     if offset.AT_27C in offsets:
         code_27c = offset.search(offset.Transfer.from_points(offsets[offset.AT_27C]))
         tracking = offset.settle(transfer, code_27c)
