@@ -1,5 +1,6 @@
 """Tests of the offset model and its bench."""
 
+import importlib.util
 import os
 import subprocess
 import sys
@@ -38,6 +39,16 @@ def moves(requests):
         move, kept = offset.filtered(asked, kept)
         made.append(move)
     return made
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_offset_bench", os.path.join(ROOT, "benches", "model_offset.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+BENCH = load_bench()
 
 
 def run_bench(*args):
@@ -264,19 +275,54 @@ def test_read_points_at_two_temperatures():
     assert points[offset.AT_27C][16] == pytest.approx(4.986519706643655e-03, rel=1e-12)
 
 
+def test_read_points_of_a_cold_sample():
+    # the sweep prints each code's corner and 27 C lines in turn
+    points = offset.read_points(os.path.join(CASES, "slow_cold_sample_20.txt"), (offset.AT_CORNER, offset.AT_27C))
+    assert points[offset.AT_CORNER][16] == pytest.approx(-3.60824310234875e-04, rel=1e-12)
+    assert points[offset.AT_27C][16] == pytest.approx(3.496411086842954e-04, rel=1e-12)
+    assert points[offset.AT_27C][32] == pytest.approx(-8.46958531988662e-03, rel=1e-12)
+
+
 @pytest.mark.parametrize("case", ["missing_code.txt", "nan.txt", "truncated.txt", "garbled.txt", "absent.txt",
-                                  "slow_sample_1.txt"])
+                                  "slow_sample_1.txt", "slow_cold_sample_20.txt"])
 def test_bad_points_fail(case):
-    # the 27 C lines of a slow sample are unreadable where only the corner's points are expected
+    # the 27 C lines of a sample away from 27 C are unreadable where only the corner's points are expected
     with pytest.raises(SimulationError):
         offset.read_points(os.path.join(CASES, case))
 
 
 @pytest.mark.parametrize("case", ["typical_sample_1.txt", "slow_missing_27c_code.txt", "slow_garbled_27c.txt",
-                                  "absent.txt"])
+                                  "slow_cold_missing_27c_code.txt", "slow_cold_garbled_27c.txt", "absent.txt"])
 def test_bad_points_at_two_temperatures_fail(case):
     with pytest.raises(SimulationError):
         offset.read_points(os.path.join(CASES, case), (offset.AT_CORNER, offset.AT_27C))
+
+
+# Points that a corner's run takes
+@pytest.mark.parametrize("temperature, names", [(27.0, (offset.AT_CORNER,)),
+                                                (85.0, (offset.AT_CORNER, offset.AT_27C)),
+                                                (-20.0, (offset.AT_CORNER, offset.AT_27C))])
+def test_point_names(temperature, names):
+    assert BENCH.point_names(temperature) == names
+
+
+@pytest.mark.parametrize("temperature, sweep", [(-20.0, "dc temp -20 27 47"), (85.0, "dc temp 85 27 -58")])
+def test_sweep_from_the_corner_to_27c(temperature, sweep):
+    lines = BENCH.paired_steps((0, 16), 1.08, "points.txt", temperature).splitlines()
+    assert lines.count(sweep) == 2
+    # the sweep's first point is at the corner and its second at 27 C
+    assert lines.index("let offset_code_16 = swept[0]") < lines.index("let offset_27c_code_16 = swept[1]")
+    code_16 = lines[lines.index("let offset_code_0 = swept[0]"):lines.index("let offset_code_16 = swept[0]")]
+    assert "alter vlogic4 dc = 1.08" in code_16
+    assert "alter vlogic0 dc = 0" in code_16
+    assert "print offset_27c_code_16 >> points.txt" in lines
+
+
+def test_corner_steps_at_27c_take_no_sweep():
+    lines = BENCH.code_steps((0, 1), 1.2, "points.txt").splitlines()
+    assert lines.count("op") == 2
+    assert not any(line.startswith("dc ") or "27c" in line for line in lines)
+    assert "alter vlogic0 dc = 1.2" in lines
 
 
 # Bench on stored points
@@ -316,6 +362,30 @@ def test_bench_on_a_hot_sample():
     assert values["offset_mv"] == pytest.approx(abs(at_26) / 2 * 1e3, abs=2e-6)
 
 
+def test_bench_on_a_cold_sample():
+    # At 27 C the search ends at 17 (16 and 1), which leaves -1.72 steps at -20 C, beyond the
+    # deadband. Tracking moves down to 16 by window 2, whose -0.72 steps lie inside it, and
+    # window 3 asks nothing. The search at -20 C itself ends at 15 (8, 4, 2 and 1), 0.25 steps up.
+    result = run_bench("--points", os.path.join(CASES, "slow_cold_sample_20.txt"), "--temp", "-20")
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    values = figures(result.stdout)
+    assert values["code"] == 15
+    assert values["code_27c"] == 17
+    assert values["tracked_code"] == 16
+    assert values["carry_changes"] == 0
+    zero, one, two, four, eight, sixteen = (7.629534540484428e-03, 7.127353025992988e-03, 6.628801028227826e-03,
+                                            5.636972673315199e-03, 3.622662606389326e-03, -3.60824310234875e-04)
+    at_15 = one + two + four + eight - 3 * zero
+    at_16 = sixteen
+    at_17 = sixteen + one - zero
+    assert values["untracked_offset_mv"] == pytest.approx(abs(at_17) / 2 * 1e3, abs=2e-6)
+    assert values["tracked_offset_mv"] == pytest.approx(abs(at_16) / 2 * 1e3, abs=2e-6)
+    assert values["offset_mv"] == pytest.approx(abs(at_15) / 2 * 1e3, abs=2e-6)
+    assert values["untracked_offset_mv"] == pytest.approx(0.431503, abs=2e-6)
+    assert values["tracked_offset_mv"] == pytest.approx(0.180412, abs=2e-6)
+
+
 def test_bench_leaves_tracking_unmeasured_when_it_never_settles():
     # Bit 4 weighs 88 steps, so code 47 leaves +20.3 steps and code 48 -52.7: the tracker
     # moves between them for ever and no tracked offset exists, while the power-up search
@@ -343,8 +413,17 @@ def test_bench_fails_without_the_27c_points_when_hot(case):
     assert "offset_mv" not in result.stdout
 
 
-def test_bench_fails_on_27c_points_at_27c():
-    result = run_bench("--points", os.path.join(CASES, "slow_sample_1.txt"), "--temp", "27")
+@pytest.mark.parametrize("case", ["typical_sample_1.txt", "slow_cold_missing_27c_code.txt",
+                                  "slow_cold_garbled_27c.txt"])
+def test_bench_fails_without_the_27c_points_when_cold(case):
+    result = run_bench("--points", os.path.join(CASES, case), "--temp", "-20")
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout
+
+
+@pytest.mark.parametrize("case", ["slow_sample_1.txt", "slow_cold_sample_20.txt"])
+def test_bench_fails_on_27c_points_at_27c(case):
+    result = run_bench("--points", os.path.join(CASES, case), "--temp", "27")
     assert result.returncode != 0
     assert "offset_mv" not in result.stdout
 
