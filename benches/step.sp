@@ -13,7 +13,8 @@ xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq stro
 * With both rounding sources in trimn or both in trimp, the dump nodes carry no current and sit
 * between off switches. Gmin stepping then converges down to gmin and fails on a singular matrix
 * in its last pass without it, and ngspice falls back to a transient op. One gmin (1 Tohm) to vss
-* holds each node, a nodeset does not, because it acts only in the first iterations.
+* holds each node, a nodeset does not, because it acts only in the first iterations. The names are
+* the DAC's net labels, which its extraction keeps, and a renamed net would leave a resistor floating.
 rdump xdut.xopen.xperiph.xdac.dump 0 1e12
 rdump_round xdut.xopen.xperiph.xdac.dump_round 0 1e12
 rdump_half xdut.xopen.xperiph.xdac.dump_half 0 1e12
