@@ -9,15 +9,14 @@ rsn vcm_src inn 50
 
 xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p comp vdd vddl 0 mace_driver
 
-* DC paths for the rounding element's dump nodes
+* DC path for the rounding element's dump nodes
 * With both rounding sources in trimn or both in trimp, the dump nodes carry no current and sit
 * between off switches. Gmin stepping then converges down to gmin and fails on a singular matrix
-* in its last pass without it, and ngspice falls back to a transient op. One gmin (1 Tohm) to vss
-* holds each node, a nodeset does not, because it acts only in the first iterations. The names are
-* the DAC's net labels, which its extraction keeps, and a renamed net would leave a resistor floating.
-rdump xdut.xopen.xperiph.xdac.dump 0 1e12
-rdump_round xdut.xopen.xperiph.xdac.dump_round 0 1e12
-rdump_half xdut.xopen.xperiph.xdac.dump_half 0 1e12
+* in its last pass without it, and ngspice falls back to a transient op. A 1 Tohm shunt on every
+* node (one gmin) holds them, where a nodeset does not, because it acts only in the first
+* iterations. The simulated DAC netlist names its inner nets by Magic, so the shunt reaches them
+* without naming them.
+.options rshunt=1e12
 
 .control
 set num_threads=1
