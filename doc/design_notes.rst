@@ -399,8 +399,7 @@ model doutcaparea_mod gives cj = 70.13 aF/um2 (mj 0.3874, vj 0.3357 V) and cjsw 
 area term is an estimate. The sidewall term carries more than half of the total. Area and
 perimeter were taken from the merged NWell shapes of the drawn GDS.
 
-================================  ============  ================  ===
-
+================================  ============  ================  ==========
 Well                              Reverse bias  Capacitance       Tied to
 ================================  ============  ================  ==========
 Input pair (typical, 27 C)        1.868 V       98.2 fF           tail
@@ -607,3 +606,185 @@ side, and the library writes and removes fixed files in /tmp while it loads, so 
 another's file. layout/pcells.py now holds an exclusive lock on a file in /tmp while KLayout
 makes the PCells, so one run at a time loads the library, and the three faults built and were
 caught in the rerun.
+
+CI's cost
+---------
+
+.ci/run on a clean clone of afe865b took 34.6 minutes on 8 idle cores and 127.5 minutes (253
+CPU minutes) confined to 2 cores, past CI's 120-minute limit. The driver bench's 84 transients
+were two thirds of it. One driver run at typical (``rusage all`` in a scratch copy of the deck at
+afe865b) took 8400 accepted and 2170 rejected time points and 31692 iterations, and 74 s of its
+89 s went to evaluating devices. Its points were not spread over the run. 4672 of them were
+steps under 0.1 ns, and 6575 fell within 25 ns after a clock edge, where the logic's outputs,
+the level shifters and the switches all move.
+
+XSPICE's trtol and the supply ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The run log of every deck with d_cosim says "Reducing trtol to 1 for xspice 'A' devices".
+ngspice sets trtol to 1 whenever a deck holds an A device, unless the control variable xtrtol
+is set, so the truncation error of every analog node was judged seven times more tightly than
+in a plain analog deck. ``set xtrtol=7`` restores ngspice's analog default.
+
+=====================================  ========  ========  ====  ====
+Driver deck at typical, no mismatch    Accepted  Rejected  CPU   Code
+=====================================  ========  ========  ====  ====
+afe865b, reltol 1e-4, trtol 1          8400      2170      89 s  32
+reltol 5e-4                            6035      1313      64 s  32
+trtol 7                                5690      1216      61 s  32
+reltol 5e-4 and trtol 7                4347      659       45 s  32
+=====================================  ========  ========  ====  ====
+
+These are scratch runs of the deck at afe865b with the named options, on a machine shared with
+up to four other runs. Three looser settings were ruled out. reltol 5e-4 with trtol 7 stopped
+with "timestep too small" at 72 ns, in the supply ramp, on typical sample 17. reltol 3e-4 with
+trtol 7 stopped at 0.20 and 0.38 us on the two runs at typical with 0.26 uA of offset current
+of either sign. reltol 1e-4 with trtol 7 finished all three, so the decks keep signoff's reltol,
+and itl4=100 did not help the runs that stopped. trtol 30 ended on code 31 instead of 32. At
+typical without mismatch the first decision sees 0.07 mV of differential output after 5 us of
+integration, because the offset at code 32 and the rounding unit's half step cancel, so the
+comparator decides on almost nothing there and any change of the time steps may flip it.
+
+Time step and clock edges
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In a quiet microsecond the driver deck took about 44 points, about 20 at its 50 ns maximum step
+and about 12 after each edge of the clock pulse, where ngspice restarts the step at a tenth of
+the 2 ns edge. With trtol 7, a 100 ns maximum step and 20 ns clock edges cut the points at
+typical from 5567 to 4759, with the same code and strobe voltages within 3 uV. Both are bench
+settings, so make tolerance-compare takes them together with trtol. Its tight deck has trtol 1,
+a 50 ns maximum step and 2 ns edges, and the track bench's --tight option does the same.
+
+The reset release stays at 6.25 us. The untrimmed offset is read in reset, and the DAC's bias
+line settles with a time constant of about 0.5 us, so with the release at 3.25 us and the offset
+read from 2.5 to 3.2 us it read 0.1229 mV instead of 0.1357 mV at typical. A quiet microsecond
+costs about 44 of a run's 8400 points, so the release was not moved. The gain is now read 1 us
+after the input step, and the run ends at 62.05 us instead of 65 us.
+
+Shorted dummies
+~~~~~~~~~~~~~~~
+
+The drawn DAC's ring holds 60 dummy units whose four terminals share vdd. They carry no current
+and their capacitances join vdd to itself, yet each cost a device evaluation at every
+iteration. layout/sim_netlist.py extracts the DAC with Magic, leaves those 60 out and writes
+build/sim/trim_dac.spice, which signoff/mace_driver.toml gives the DAC as its ``extracted``
+netlist. signoff checks it against the schematic and Magic's capacitance. Without mismatch the
+step bench gives 0.27146 mV and 1.5226 steps with either netlist. The 12 dummies of ota_core
+stay, because the model names the core's drawn units by the schematic's net names, which only
+signoff's own extraction gives.
+
+signoff refuses a netlist of the project's own that does not match the schematic, so the three
+DAC faults that patched only the layout would have failed their rows by that refusal and not by
+their figures. They now patch the DAC's schematic and layout alike, and each was seen to fail its
+row by its figure (``signoff sim`` at typical on a patched copy): dac_bit5_tail gave a step of
+4.07 mV, dac_bit4_weight an offset of 4.48 mV by the model, and track_round_one_unit a deadband
+of 1.00 step. The layout-only fault dac_layout_half_tail of signoff/trim_dac.toml still fails LVS.
+
+Drift bench
+~~~~~~~~~~~
+
+The drift bench set each trial code by alterparam and reset, and each reset parsed the whole
+netlist again: 26 s of a run's 30 s. It now alters the six code sources in place, as
+model_offset does, and the figures at typical are the same to the last digit (code 31, step
+0.27146 mV, offset 0.13573 mV, 0.2995 uV/C).
+
+The old deck's reset also restored the corner's own temperature after ``option temp=27``, so at
+any corner but typical its "27 C" search ran at the corner's temperature. The sign-off row runs
+at typical alone and was not affected. With the sources altered in place there is no reset, and
+the search runs at 27 C at every corner.
+
+Tolerance comparison
+~~~~~~~~~~~~~~~~~~~~
+
+``python3 scripts/tolerance_compare.py`` (``make tolerance-compare``) runs the driver bench's
+84 runs of CI (nominal and 20 samples at each corner) with signoff's tolerance (trtol 1, 50 ns,
+2 ns edges) and with the deck's own, and compares every figure with the bound set before the
+runs. It ran at revision 5087d04, whose driver deck and netlists are those of the sign-off run
+below, with CI's seeds and with seed 7 at slow_cold and fast, and for the track bench's four
+runs.
+
+=====================  ============  ==================  ==================  ================
+Figure                 Bound         CI's seeds, 84      Seed 7, 42 runs     Track, 4 runs
+=====================  ============  ==================  ==================  ================
+code, flags            the same      the same            the same            codes the same
+strobe 1               1 mV          0.067 mV            0.105 mV
+strobe 2               1 mV          0.102 mV            0.104 mV
+strobe 3               1 mV          0.034 mV            0.034 mV
+strobe 4               1 mV          0.015 mV            0.016 mV
+strobe 5               1 mV          0.008 mV            0.008 mV
+strobe 6               1 mV          0.004 mV            0.004 mV
+offset after trim      2 uV          5e-6 uV             5e-5 uV             0 uV
+offset before trim     2 uV          0.001 uV            0.001 uV
+gain                   1e-4          1e-10               3e-10
+power                  0.1 %         0                   0
+start-up               one step      0.15 us, below      0
+common-mode error      10 uV         0.3 uV              0.1 uV
+settling time          20 ns                                                 12.7 ns
+=====================  ============  ==================  ==================  ================
+
+The one figure beyond its bound is the start-up time of slow sample 13, 0.0816 us at signoff's
+tolerance and 0.2316 us at the deck's. Its output common mode stays 9.98 to 9.99 mV from its
+settled value from 1.15 to 1.6 us, 10 to 20 uV inside the 10 mV band, and the two runs differ
+there by 20 uV (9.986 against 10.007 mV at 1.2 us), so the last entry into the band moves by the
+length of the stretch it grazes. The start-up row is judged without mismatch, where the two
+settings gave 0.0455 and 0.0468 us at typical. The CPU of the comparison's runs, on a machine
+that other work shared, was 124.5 minutes at signoff's tolerance and 79.1 minutes at the deck's
+for CI's seeds (1.57 times), and 77.3 and 44.8 minutes for seed 7.
+
+With the offset current offset_ua at -0.26 and 0.26 uA at typical, the last bit's residual sits
+0.05 of a step from its threshold (last strobe voltage -8.79 and 8.87 mV, against about 172 mV a
+step). Both settings ended on the same codes (32 and 31) with the last strobe voltages equal
+within 0.2 uV (-8.789081 against -8.789251 mV, and 8.870397 against 8.870476 mV).
+
+d_cosim path in the project's own decks
+---------------------------------------
+
+ngspice lowercases the path in d_cosim's sim_args. The track bench wrote the project's absolute
+path there, so in a clone whose path held a capital letter Icarus could not open the program.
+The logic's outputs then stayed low and the bench ended with 0 tracking windows, or the run hung
+at 0 % CPU. The only trace is the log line "PATH: Unable to open input file.", which the run's
+error check does not match. The track bench now copies build/cal_sar_cosim.vvp into its run
+folder and names it ./cal_sar_cosim.vvp, as signoff does for the plain decks. It stops before the
+search when the program is missing, after the transient on that log line, and when done or busy
+never rose, naming the program that d_cosim was to load. A test writes the logic into a folder
+named RunFolder and runs it for 13 us.
+
+Transient fallback in the step bench
+------------------------------------
+
+At slow the step bench's two tracking operating points, with both rounding sources in trimn
+and then both in trimp, failed gmin and source stepping in all 21 runs and converged only
+through ngspice's transient op (revision 8cda5c5). With both sources steered, the dump network
+of the rounding element carries no current. In the first point dump_round and dump_half sit
+between the off n-side dump switches and the p-side ones, which nothing holds on, and in the
+second point dump sits between the two off p-side switches and the clamp, which carries no
+current. Gmin stepping converged down to gmin, and its last pass without the diagonal gmin found
+the matrix singular. The node that ngspice named (xcmfb_vcm) was not the cause. Either source
+steered alone converged, and so did every point with the element dumped.
+
+A nodeset on the dump nodes, or on every node of the DAC at its solved value, did not help,
+because a nodeset acts only in the first iterations. A 1 Tohm path to vss, one gmin, on the
+three dump nodes did. On slow sample 11 it agreed with the exact solution (from a nodeset on
+every node) within 5.4 nV at the output, while the transient op was 150 nV off, and 1 Gohm moved
+the deadband by 0.56 % through the leakage of an off dump switch. Over the 20 samples at slow
+the trim step did not move and the deadband moved by 0.024 % at most (sample 11), and the bench
+took 7.5 s of CPU a run instead of 22 s. The simulated DAC netlist names its inner nets by
+Magic, so the bench now gives every node the 1 Tohm shunt (``.options rshunt=1e12``) that the
+driver and track benches already have, instead of three named resistors. With it none of the 21
+runs at slow falls back (``signoff sim signoff/mace_driver.toml step --corner slow --samples 20``
+at revision 9285b68). The circuit is unchanged, because the dump nodes carry no current to trimp
+or trimn in those states, and a device added to the DAC would shift every sample's mismatch.
+No operating point of the drift, psrr, noise, loop, cmloop, openloop, thd and model_offset
+benches at slow and slow_cold falls back (with their samples, revisions 895c3dc and e756bb5).
+
+27 C points of the offset model
+-------------------------------
+
+model_offset took its 27 C points only at a corner hotter than 27 C, so it tracked from the
+27 C code only at slow, while the offset drifts as far at -20 C. It now takes them at every
+corner away from 27 C. Seven more operating points after option temp=27 cost 10.5 s of CPU a
+run, because every op starts again through gmin stepping. Each code now runs a temperature
+sweep from the corner to 27 C, whose 27 C point starts from the corner's solution, and agrees
+with the separate operating points within 0.34 uV at the output. A run at slow takes 19 s
+instead of 30 s, and at slow_cold and fast 2 to 4 s more than without the 27 C points. Over the
+21 runs at slow every printed figure was unchanged.
