@@ -218,6 +218,12 @@ done. If vocm arrives part-way through the search, the code is wrong and nothing
 ``make review-r5`` at typical on the extracted core, with vocm arriving at 30 us, ended on
 code 15 with 6.0 mV at the input.
 
+Hold inp and inn at zero differential, both at vocm, from the release of rst_n until done
+rises. The search opens the loop, but rin and rf still pass (vinp - vinn)/(rin + rf) into the
+outputs, which the open-loop OTA integrates like an offset of its own. With 0.4 V held
+(``make review-c2``, without mismatch) the search ended on code 31 instead of 32 at typical and
+at slow, a shift of about 0.6 of a step (0.16 to 0.18 mV at the input).
+
 While rst_n is low the logic holds trim at 100000 with cal, eq and strobe low, so the driver
 already amplifies with gain 2 and its untrimmed offset. Its output common mode settles within
 10 mV of vocm in well under a microsecond after the supplies (see the common-mode start-up
@@ -324,7 +330,9 @@ step of the DAC (the major carry), so the code never moves back and forth across
 A window keeps busy high for 18 cycles, so a window can open every 21 cycles when track is
 raised again each time busy falls. A track edge during a search or a window is ignored, and a
 reset ends either at once and clears the filter. vdd, vddl and vocm must stay valid from the
-track edge until busy falls. With vocm missing, the CMFB pulls both outputs low and the
+track edge until busy falls, and inp and inn must sit at zero differential then, as during the
+search (``make review-c2``: with 0.4 V held, tracking from 33 ended on 31 instead of 32 at
+typical). With vocm missing, the CMFB pulls both outputs low and the
 comparator no longer sees the offset, so the code walks without a flag (``make review-b5``,
 below).
 

@@ -115,7 +115,7 @@ Below 500 kHz HD3 is held by the output-stage NMOS (xota.xm7, xota.xm8), mostly 
 
 ![HD3 shares](doc/plots/model_hd3_shares.png)
 
-The model_offset bench takes seven operating points of the closed-loop driver for each mismatch sample (code 0 and each single-bit code), forms the trim transfer as the sum of the bits' weights, and runs the logic's search with the rounding unit on it. At the hot corner it takes the same points at 27 C as well, finds the 27 C code, and runs the tracking windows at 85 C from that code with the logic's deadband and filter. It also counts the code changes of windows 3 to 8 with residuals swept across the major carry. It ends on the same code as the driver bench's real calibration on 81 of the 84 runs of the sign-off run at 078c290 (see Results).
+The model_offset bench takes seven operating points of the closed-loop driver for each mismatch sample (code 0 and each single-bit code), forms the trim transfer as the sum of the bits' weights, and runs the logic's search with the rounding unit on it. At every corner away from 27 C (slow at 85 C, slow_cold and fast at -20 C) each point is a temperature sweep from the corner to 27 C, so the same points are also taken at 27 C. The bench finds the 27 C code and runs the tracking windows at the corner's temperature from that code, with the logic's deadband and filter. It also counts the code changes of windows 3 to 8 with residuals swept across the major carry. It ends on the same code as the driver bench's real calibration on 81 of the 84 runs of the sign-off run at 078c290 (see Results).
 
 ## Calibration logic
 
@@ -157,11 +157,13 @@ The track bench (`benches/track.py`) finds the corner's own code from operating 
 | slow_cold | 31 | 33 32 32 32 32 32 | 0.125 mV | 2 | below 1 nV |
 | fast | 31 | 33 32 32 32 32 32 | 0.121 mV | 2 | below 1 nV |
 
-Two windows ask for the same step before the code moves, so the code leaves 33 after window 2 and stops at 32, one from the own code, because the residual at 32 lies inside the deadband. The step bench gives the deadband as 1.52, 1.52, 1.53 and 1.53 steps of the major carry at typical, slow, slow_cold and fast, and 1.42 to 1.63 over the 20 samples at slow. The bench prints the output's distance from its final value as 0.000000 mV, below 1 nV, because busy stays high for 2 us after the loop closes, and the loop settles well within that.
+Two windows ask for the same step before the code moves, so the code leaves 33 after window 2 and stops at 32, one from the own code, because the residual at 32 lies inside the deadband. The step bench gives the deadband as 1.52, 1.52, 1.53 and 1.53 steps of the major carry at typical, slow, slow_cold and fast, and 1.42 to 1.63 over the 20 samples at slow. The bench prints the output's distance from its final value when busy falls as 0.000000 mV, below 1 nV, because busy stays high for 2 us after the loop closes. The margin shows in the settling time, from cal falling until the output stays within 0.5 mV (input-referred) of its final value (project row track_settle_time, 2 us at most). At typical the output stands at about -440 mV (windows 1 and 2) or -245 mV (windows 3 to 6) when cal falls, and it settles in 48 ns at worst (`signoff sim signoff/mace_driver.toml track --corner typical --samples 0` at revision 0b0ca25).
 
-In the same run, model_offset starts each of the 20 samples at slow from the code that it finds at 27 C, and tracks at 85 C: the tracked offset is at most 0.220 mV (sample 5), against at most 0.461 mV (sample 6) with the 27 C code alone. Over windows 3 to 8 with residuals across the major carry, no sample at any corner changes its code.
+model_offset starts each of the 20 samples at slow, slow_cold and fast from the code that it finds at 27 C, and tracks at the corner's temperature. Tracking moves the code on 8 samples at slow, 9 at slow_cold and 6 at fast, and the tracked offsets stay far below those with the 27 C code alone (see Results). Over windows 3 to 8 with residuals across the major carry, no sample at any corner changes its code.
 
-A track run at typical takes 171 s of CPU at 12bdecd (see Results). With the drawn DAC (CI at 078c290) every corner gives the same codes, and the offsets after six windows agree with the table within 3 nV.
+With the drawn DAC every corner gives the same codes, and the offsets after six windows agree with the table within 3 nV. The bench's own search takes the code whose offset is nearest zero, and without mismatch codes 31 and 32 lie equally far from zero (0.1357 mV), so it picks 31 where the driver's power-up search ends on 32.
+
+The inputs must sit at zero differential (both at vocm) from the track edge until busy falls, as during the power-up search. A window opens the loop, but rin and rf still pass (vinp - vinn)/(rin + rf) into the outputs, which the open-loop OTA integrates like an offset. With 0.4 V held (`make review-c2`, no mismatch, revision 0b0ca25) tracking from 33 ended on 31 instead of 32 at typical, and the power-up search ended on 31 instead of 32 at typical and at slow, a shift of 0.60 and 0.56 of a step (0.163 and 0.175 mV at the driver input).
 
 ## Layout of ota_core
 
@@ -257,4 +259,4 @@ mace_driver.spice also holds mace_driver_loops, the same driver with the switch 
 | comp | out | comparator decision at 1.2 V, high when outp is above outn, low from power-up until the first strobe |
 | vdd, vddl, vss | supply | 3.0 to 3.6 V analog, 1.08 to 1.32 V logic, ground |
 
-rst_n of the logic must rise only once vdd, vddl and vocm are valid. With vocm missing during the search, the code runs to a rail and saturated rises (make review-r5), but vocm arriving part-way through gives a wrong code that is not flagged.
+rst_n of the logic must rise only once vdd, vddl and vocm are valid, and inp and inn must sit at zero differential from the release of rst_n until done rises (see Background recalibration and code restore for the reason). With vocm missing during the search, the code runs to a rail and saturated rises (make review-r5), but vocm arriving part-way through gives a wrong code that is not flagged.
