@@ -160,7 +160,7 @@ Operating conditions
      - 2 pF
    * - clk
      - 1 MHz
-     - 1 MHz, 2 ns edges
+     - 1 MHz, 20 ns edges
 
 The input resistors are 7.45 kOhm and the feedback resistors 15 kOhm, so the gain is
 15 kOhm / (7.45 kOhm + Rs) for a source resistance Rs on each side. The gain of 2 assumes
