@@ -4,7 +4,7 @@ BUILD := build
 IVERILOG := iverilog
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: all deps rtl logic flow clean-logic layout gmid driver crossings curves model-plots test signoff pytest review-r3 review-r5 review-b5 clean
+.PHONY: all deps rtl logic flow clean-logic layout gmid driver crossings curves model-plots offset-budget test signoff pytest review-r3 review-r5 review-b5 clean
 
 all: rtl layout
 
@@ -86,6 +86,10 @@ curves: rtl layout
 
 model-plots: layout
 	python3 scripts/model_plots.py
+
+# Offset and common-mode budgets by source of mismatch, 20 samples at typical and slow
+offset-budget: rtl layout
+	python3 scripts/offset_budget.py run --standard
 
 # Crossings of the specification's ranges
 crossings: rtl layout

@@ -1,0 +1,10 @@
+* hv MOS corners, cut down for the mask tests
+.LIB mos_tt
+  .include sg13g2_moshv_mod.lib
+.ENDL mos_tt
+
+.LIB mos_tt_mismatch
+  .param sg13g2_hv_nmos_vfbo = 1.0
+  .include sg13g2_moshv_mismatch.lib
+  .include sg13g2_moshv_mod_mismatch.lib
+.ENDL mos_tt_mismatch
