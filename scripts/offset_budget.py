@@ -28,6 +28,7 @@ PCELL_LOCK = pathlib.Path(tempfile.gettempdir()) / "sg13g2_pcells.lock"
 
 # CMFB devices that scale together, so that the diode current and the loads' mirror ratio change in step
 CMFB_SCALED = ("xmt", "xmtc", "xm1", "xm2", "xm3", "xm4")
+CMFB_DIODES = ("xm3", "xm4")
 
 # Standard runs of make offset-budget: name, corner, seed
 STANDARD_RUNS = (("typical", "typical", None), ("slow", "slow", None))
@@ -88,8 +89,11 @@ def scratch_config(project_text, samples, layouts=None, schematics=None, totals=
     return "\n".join(lines) + "\n"
 
 
-def scaled_cmfb(text, scale):
-    """The CMFB schematic with the m of its tail, error pair and both diodes multiplied by scale."""
+def scaled_cmfb(text, scale, diode_width=None):
+    """The CMFB schematic with the m of its tail, error pair and both diodes multiplied by scale.
+
+    diode_width, in um, replaces the finger width of both diodes, which trims the loads' mirror ratio.
+    """
     lines = []
     seen = set()
     for line in text.splitlines():
@@ -99,6 +103,10 @@ def scaled_cmfb(text, scale):
             code, count = re.subn(r"\bm=(\d+)\b", lambda found: f"m={int(found.group(1)) * scale}", code)
             if count != 1:
                 raise BudgetError(f"{words[0]} of the CMFB has no single m to scale")
+            if diode_width is not None and words[0] in CMFB_DIODES:
+                code, count = re.subn(r"\bw=\S+", f"w={diode_width:g}u", code)
+                if count != 1:
+                    raise BudgetError(f"{words[0]} of the CMFB has no single w to replace")
             line = code + (";" + comment if comment else "")
             seen.add(words[0])
         lines.append(line)
@@ -108,13 +116,14 @@ def scaled_cmfb(text, scale):
     return "\n".join(lines) + "\n"
 
 
-def core_schematic(scale, folder):
+def core_schematic(scale, folder, diode_width=None):
     """A copy of the ota_core schematic with the CMFB scaled; the path of its top file."""
-    target = pathlib.Path(folder) / f"ota_core_cmfb_x{scale}"
+    name = f"ota_core_cmfb_x{scale}" + (f"_diode_{diode_width:g}u" if diode_width is not None else "")
+    target = pathlib.Path(folder) / name
     target.mkdir(parents=True, exist_ok=True)
-    for name in ("ota_core.spice", "ota.spice"):
-        (target / name).write_text((ROOT / "spice" / name).read_text())
-    (target / "cmfb.spice").write_text(scaled_cmfb((ROOT / "spice" / "cmfb.spice").read_text(), scale))
+    for file in ("ota_core.spice", "ota.spice"):
+        (target / file).write_text((ROOT / "spice" / file).read_text())
+    (target / "cmfb.spice").write_text(scaled_cmfb((ROOT / "spice" / "cmfb.spice").read_text(), scale, diode_width))
     return target / "ota_core.spice"
 
 
@@ -311,6 +320,8 @@ def main(argv=None):
     run_parser.add_argument("--core-schematic", action="store_true", help="simulate the ota_core schematic")
     run_parser.add_argument("--cmfb-scale", type=int, metavar="K",
                             help="simulate a copy of the ota_core schematic with the CMFB devices K times wider")
+    run_parser.add_argument("--cmfb-diode-width", type=float, metavar="UM",
+                            help="with --cmfb-scale, the finger width of both CMFB diodes in um")
     run_parser.add_argument("--standard", action="store_true", help="the runs of make offset-budget")
     table_parser = commands.add_parser("table", help="print the tables of an earlier run")
     table_parser.add_argument("values", help="spec/values.csv of a budget run")
@@ -340,7 +351,9 @@ def main(argv=None):
         if args.cmfb_scale is not None:
             if args.cmfb_scale < 1:
                 raise BudgetError("--cmfb-scale takes a whole number of 1 or more")
-            schematics["ota_core"] = core_schematic(args.cmfb_scale, SCRATCH)
+            schematics["ota_core"] = core_schematic(args.cmfb_scale, SCRATCH, args.cmfb_diode_width)
+        elif args.cmfb_diode_width is not None:
+            raise BudgetError("--cmfb-diode-width needs --cmfb-scale")
         elif args.core_schematic:
             schematics["ota_core"] = "spice/ota_core.spice"
         if args.standard:

@@ -346,6 +346,14 @@ def test_scaled_cmfb():
     assert "; diode, 20 uA" in devices["xm3"]
 
 
+def test_scaled_cmfb_diode_width():
+    scaled = budget.scaled_cmfb((ROOT / "spice" / "cmfb.spice").read_text(), 2, 4.07)
+    devices = {line.split()[0]: line.split() for line in scaled.splitlines() if line.startswith("x")}
+    assert devices["xm3"][6:9] == ["w=4.07u", "l=1u", "m=4"]
+    assert devices["xm4"][6:9] == ["w=4.07u", "l=1u", "m=4"]
+    assert devices["xm1"][6:9] == ["w=10u", "l=1u", "m=8"]
+
+
 def test_scaled_cmfb_without_a_device_fails():
     text = "\n".join(line for line in (ROOT / "spice" / "cmfb.spice").read_text().splitlines()
                      if not line.startswith("xm4"))
