@@ -788,3 +788,167 @@ sweep from the corner to 27 C, whose 27 C point starts from the corner's solutio
 with the separate operating points within 0.34 uV at the output. A run at slow takes 19 s
 instead of 30 s, and at slow_cold and fast 2 to 4 s more than without the 27 C points. Over the
 21 runs at slow every printed figure was unchanged.
+
+Untrimmed offset and common mode by source
+------------------------------------------
+
+The mismatch budget splits each mismatch sample by source. ``python3 scripts/offset_budget.py
+run`` writes a scratch copy of signoff/mace_driver.toml under build/offset_budget with the
+command bench benches/mismatch_budget.py and a reported row for each figure, and runs it with
+``signoff sim``. For each sample the bench takes the closed-loop operating point of the driver
+in the fixture at code 32 (the code during reset) with all mismatch, with none, and with the
+mismatch of one group of devices alone. A group's share of a sample is its operating point less
+the one with none. The offset is half of v(outp) - v(outn), at the driver input, and the
+common-mode error is the mean of the outputs less vocm.
+
+The kit draws mismatch in netlist order and draws nothing for a device with mm_ok=0, so switching
+a group off that way would move every later device's draw. The bench therefore runs on masked
+copies of the kit's hv MOS and rppd mismatch libraries, in which every draw is still taken and
+is scaled by an instance parameter mmx. With every mask on, the copies give the kit's own figures
+(typical sample 1: -2.476078 mV at the output, as in model_offset at code 32), and the worst
+samples are those of CI (slow sample 15 at 5.052 mV untrimmed, slow sample 8 at 14.892 mV of
+common-mode error, against 5.05 and 14.9 mV from the driver bench). The groups add up per sample
+to within 0.04 mV of offset and 0.1 mV of common mode. The lv MOS of the logic's buffers and the
+MIM capacitors keep the kit's draws. ``make offset-budget`` runs the budget at typical and slow.
+
+Untrimmed offset
+~~~~~~~~~~~~~~~~
+
+Runs: ``python3 scripts/offset_budget.py run --standard`` (typical and slow, default seed) and
+``run --corner typical --seed 2`` and ``--seed 3``, at revision 7ab8d6e (product as at 8cda5c5),
+20 samples each, extracted ota_core and trim_dac. Shares are of the mean square of the mismatch
+part. The groups are drawn independently, so with 20 samples their shares need not add to 100 %.
+
+================================  ===================  ================  ===================
+Source                            Typical, 20 samples  Slow, 20 samples  Typical, 60 samples
+================================  ===================  ================  ===================
+First-stage loads                 1.935 mV, 81.6 %     1.944 mV, 84.2 %  1.679 mV, 81.0 %
+Input pair                        0.607 mV, 8.0 %      0.548 mV, 6.7 %   0.754 mV, 16.3 %
+Second-stage NMOS                 0.037 mV             0.037 mV          below 0.1 %
+Trim DAC, all units and switches  0.003 mV             0.003 mV          below 0.1 %
+Bias, gain network, others        below 0.006 mV       below 0.006 mV    below 0.1 %
+CMFB (all of it)                  below 0.001 mV       below 0.001 mV    below 0.1 %
+Sum of the groups                 2.029 mV, 89.6 %     2.020 mV, 91.0 %  1.841 mV, 97.4 %
+Total, mismatch part              2.143 mV             2.118 mV          1.866 mV
+================================  ===================  ================  ===================
+
+The nominal offset is -0.136 mV at typical and -0.155 mV at slow, and the worst sample is 15
+(-5.018 and -5.052 mV). The first-stage loads set the untrimmed offset. Each load has 42.5 um2
+of NMOS against 180 um2 of PMOS for each side of the pair, and the kit's threshold coefficient is
+7 mV um for the hv NMOS against 4.5 mV um for the hv PMOS, so a load's threshold spreads about
+three times as far as the pair's. The loads' gm, about 0.6 of the pair's, refers it to the input.
+The trim DAC adds 3 uV at code 32, and the calibration switches, the CMFB and the comparator
+nothing that shows.
+
+The doubling of the spread seen in CI came with a new draw, not with the redrawn loads. In both
+layouts each load is extracted as ten single fingers of 4.25 um by 1 um, so the mismatch model
+sees the same devices, and it models no gradient that the common centroid cancels. The layout of
+ota_core drawn by the scripts of 5ac37e5, with today's drawn DAC (``run --corner typical
+--old-layout ota_core=5ac37e5``, 7ab8d6e, 20 samples), gives 1.616 mV rms (loads 1.515 mV,
+pair 0.840 mV) and a worst of 3.575 mV. Four draws of 20 give 1.48 to 2.14 mV rms over the two
+layouts. The calibrated codes of CI (10 to 45) stay inside the trim range. With the schematic of
+ota_core (``--core-schematic --totals``), where each load is one device with m=10 and draws one
+width and one length, the rms is 2.66 to 3.18 mV over the four corners.
+
+Common-mode error
+~~~~~~~~~~~~~~~~~
+
+Same runs as above.
+
+==============================  ===================  =================  ===================
+Source                          Typical, 20 samples  Slow, 20 samples   Typical, 60 samples
+==============================  ===================  =================  ===================
+CMFB diode                      4.617 mV, 96.9 %     4.605 mV, 96.7 %   4.864 mV, 96.7 %
+CMFB tail and its cascode       1.579 mV, 11.3 %     1.589 mV, 11.5 %   1.243 mV, 6.3 %
+CMFB error pair                 1.014 mV, 4.7 %      1.015 mV, 4.7 %    1.127 mV, 5.2 %
+First-stage loads               0.993 mV, 4.5 %      0.987 mV, 4.4 %    1.115 mV, 5.1 %
+OTA tail and its cascode        0.527 mV, 1.3 %      0.537 mV, 1.3 %    0.554 mV, 1.3 %
+Bias                            0.429 mV, 0.8 %      0.425 mV, 0.8 %    0.400 mV, 0.7 %
+Sense resistors, second stages  below 0.03 mV        below 0.03 mV      below 0.1 %
+Sum of the groups               5.127 mV, 119.5 %    5.119 mV, 119.5 %  5.309 mV, 115.2 %
+Total, mismatch part            4.689 mV             4.682 mV           4.947 mV
+==============================  ===================  =================  ===================
+
+The nominal error is 3.519 mV at typical and 4.570 mV at slow (2.969 mV at slow_cold and
+2.674 mV at fast), and sample 8 is the worst (13.749 and 14.892 mV). The CMFB diode xcmfb.xm3
+(two fingers of 4 um by 1 um) mirrors its current into the loads 1 to 5.31. A threshold error in
+it changes the current that the error pair must deliver to make the loads carry the pair and
+DAC currents, and the pair gives that current only with a difference at its gates, which is the
+output's common-mode error. The diode and the error pair carry the same 20 uA with a similar gm,
+so the diode's threshold error reaches the output nearly twice over. The tail, the error pair and
+the loads follow at about 1 mV each. The sense resistors carry no current while the outputs sit
+at one common mode, and the second stages only shift the first-stage nodes.
+
+The nominal part is a ratio error of the same mirror. Both diodes drawn 4.07 um wide instead of
+4 um bring it to between -0.182 and 0.588 mV at the four corners, so the drawn ratio of 5.31
+is about 1.7 % above what the pair and DAC currents ask for.
+
+The fix was tried on a scratch copy of the ota_core schematic (``run --cmfb-scale K
+--cmfb-diode-width 4.07 --totals --corner typical,slow,slow_cold,fast``, revision b17c296, 20
+samples), against the schematic as it is (``run --core-schematic --totals``, 7ab8d6e). Scaling
+multiplies the m of the CMFB tail and its cascode, of the error pair and of both diodes, so the
+diode current and the loads' mirror ratio change in step and the loads keep their current. The
+phase margin is from ``signoff sim CONFIG cmloop --corner typical,slow,slow_cold,fast
+--samples 0`` on the scratch configurations that the script writes.
+
+=============================  ===================================  =================  ============
+ota_core schematic             Worst error, typical/slow/cold/fast  CMFB margin, fast  CMFB current
+=============================  ===================================  =================  ============
+As drawn                       14.81/15.78/14.21/13.95 mV           61.5 deg           40 uA
+Diodes 4.07 um                 11.55/11.90/11.32/11.18 mV                              40 uA
+CMFB times 4                   10.79/11.79/10.20/9.92 mV                               160 uA
+CMFB times 2, diodes 4.07 um   9.18/9.54/8.97/8.81 mV               60.6 deg           80 uA
+Same, another draw (--seed 2)  6.09/6.32/6.18/6.35 mV
+CMFB times 4, diodes 4.07 um   7.50/7.88/7.29/7.13 mV               54.3 deg           160 uA
+=============================  ===================================  =================  ============
+
+Neither the width nor the scale alone is enough. The CMFB at twice its size with both diodes
+4.07 um wide (tail and cascode m=8, error pair m=8, diodes w=4.07u m=4) keeps every sample of
+both draws under 10 mV at every corner, with 0.46 mV to spare on the worst (slow sample 2 of
+the default draw). It adds 169 um2 of gate area (about 0.4 % of the cell before rings and
+spacing) and 40 uA from vdd: the driver bench at typical without mismatch (``signoff sim
+build/offset_budget/cm_cmfb_x2_diode_4.07u_typical.toml driver --corner typical --samples 0``)
+gives 2.287 mW against 2.152 mW, start-up in 0.054 us, a settled error of 0.17 mV and the same
+gain of 1.9971. Its CMFB loop crosses at 12.4 MHz at fast against 13.7 MHz. At four times the
+size the error pair's gate capacitance on the sense node takes the fast margin to 54.3 degrees,
+below the 55-degree row, so that step needs larger sense capacitors and new loop runs. These are
+schematic runs. The drawn core would need four diode fingers in the load array's row.
+
+PSRR of slow sample 11
+~~~~~~~~~~~~~~~~~~~~~~
+
+The psrr bench runs at the fixture's code 32. Runs: ``signoff sim signoff/mace_driver.toml psrr
+--corner slow --samples 20`` with and without ``--at code=19``, and ``--samples 0 --at
+code=...``, at revision 8cda5c5 (extracted ota_core and trim_dac unless named). The swaps use
+copies of signoff/mace_driver.toml under build/offset_budget without the [[cell]] entry of one
+drawn cell, whose schematic is then simulated.
+
+======================================  ================  ================
+Slow, PSRR at 1 MHz / 10 MHz            Code 32           Code 19
+======================================  ================  ================
+Sample 11                               74.30 / 57.48 dB  81.75 / 54.15 dB
+Worst of 20 samples                     74.30 / 57.48 dB  73.54 / 54.05 dB
+No mismatch, both drawn                 77.77 / 60.11 dB  77.08 / 55.24 dB
+No mismatch, DAC drawn, core schematic  78.32 / 60.60 dB  74.45 / 55.08 dB
+No mismatch, core drawn, DAC schematic  92.80 / 79.90 dB  73.05 / 58.98 dB
+No mismatch, both schematic             96.20 / 90.71 dB  71.34 / 59.01 dB
+======================================  ================  ================
+
+Two terms of the trim DAC set the PSRR, and neither is sample 11's own. Each unit couples the
+supply ripple into the node that its switch selects, more so with frequency (on the schematic at
+code 0, 88 dB at 1 kHz and 63.4 dB at 1 MHz, ``curve_psrr --schematic``), so the split of units
+between trimp and trimn sets a code-dependent term. On the schematic it cancels at code 32
+(96.2 dB) and gives 71.3 dB at code 19 and 63.4 dB at codes 0 and 63. The drawn DAC adds a term
+that does not depend on the code: its tail wires run over the DAC's n-well at vdd, and the
+extraction gives bit 5's tail 26.2 fF to vdd against 42.2 fF for the tails of bits 0 to 4
+together, which at code 32 puts 16 fF more on trimn. With it the nominal PSRR at code 32 is
+77.8 dB and falls at 20 dB a decade from about 5 kHz (123.4 dB at 1 kHz, 97.6 dB at 100 kHz).
+The two terms cancel near code 24 (84.4 dB nominal) and add toward the rails (71.2 dB at codes 0
+and 63, 72.4 dB at code 10, 77.4 dB at code 45).
+
+Sample 11's 74.3 dB at code 32 is the drawn DAC's fixed term with the sample's mismatch on top.
+At its calibrated code 19 the code-dependent term opposes both, and its PSRR at 1 MHz rises to
+81.7 dB, while at 10 MHz it falls to 54.2 dB. Over the 20 samples at code 19 the worst figures
+are 73.5 dB (sample 2) and 54.1 dB (sample 3), against 74.3 and 57.5 dB at code 32. All are far
+above the 40 and 20 dB rows, but the bench's figure at code 32 leaves the code-dependent term
+out. Balancing the tails' wiring over the well would remove the fixed term. That was not tried.

@@ -85,18 +85,39 @@ The rppd feedback network carries most of the noise. With rin and rf replaced by
 
 Every block bench and the driver, thd, loop, cmloop, openloop, noise and psrr benches were also run once at the four crossings of the supply, temperature and passive ranges (`make crossings`, on the extracted core). Every figure with a limit meets it there, and doc/crossings.rst holds the table with the revision of each run.
 
-The CPU time of one run of each long bench at typical without mismatch, timed by /usr/bin/time, is given below before and after the trim DAC was drawn. The first column was taken at revision 12bdecd on a quiet machine. The second was taken at revision 078c290, with the extracted DAC in every bench, while a CI run kept all 8 cores busy, so it reads high by the load as well as by the DAC. The flow takes about 1 minute on 3 cores.
+## CPU time
 
-| Bench | Runs in `signoff run` | CPU a run, 12bdecd | CPU a run, 078c290, loaded machine |
+CI's limit is 120 minutes, and the machine that runs it may have only 2 cores, so .ci/run is budgeted by its wall time on a clean clone confined to 2 cores (`taskset -c 0-1 .ci/run`), 75 minutes at most, and on 8 idle cores, 25 minutes at most. Both were run on a clean clone with an empty HOME.
+
+| .ci/run | Revision | 2 cores | 8 cores |
 |---|---|---|---|
-| driver (power-up, calibration and the gain step, 65 us) | 84 | 75 s | 83 s |
-| track (code search by operating points and six windows, 130 us) | 4 | 171 s | 245 s |
-| model | 4 | 56 s | 80 s |
-| drift | 20 | 24 s | 33 s |
-| model_offset | 80 | 13 s | 19 s |
-| step | 24 | 11 s | 12 s |
+| Before the cost cut (measured for the issue, not rerun here) | afe865b | 127.5 min, 253 CPU min | 34.6 min, CPU not measured |
+| After the cost cut | CI_REVISION | CI_TWO_CORES | CI_EIGHT_CORES |
 
-The driver bench is the bulk of CI, with 84 runs at every corner and with 20 samples at each. The whole `signoff run signoff/mace_driver.toml` at revision 73a5163, with the drawn DAC, used 213 CPU minutes. In CI (.ci/run on a clean clone of 078c290, with empty HOME, on 8 cores) the whole `signoff run` of signoff/mace_driver.toml took 42.0 minutes (2432 s for the rows and 76 s for the planted faults), and CI as a whole took 43.2 minutes (2594 s), above the architecture's 30-minute aim. Other runs shared the machine during that CI run (the DAC's full unit bench on two cores and the timing runs of the table above), so it is not a quiet-machine figure. The 213 CPU minutes of the mace_driver run alone would take about 27 minutes on 8 idle cores, which was not measured. Before the DAC was drawn, CI took 22.2 minutes (1331 s) on a clean clone of 12bdecd with the machine to itself.
+CPU minutes are user plus system time from /usr/bin/time. The 2-core run after the cut shared the machine's other 6 cores with other simulations, so it may read a little high.
+
+One run of each long bench at typical without mismatch, with `rusage all` added to a scratch copy of its decks (`signoff sim signoff/mace_driver.toml BENCH --corner typical --samples 0`), before the cut at afe865b and after it at revision 9285b68. Both sets ran one bench at a time while other simulations shared the machine (after the cut on a core of its own beside .ci/run's two), so the CPU column varies by about 20 % with the load, while the counts of points and iterations do not.
+
+| Bench | Runs in `signoff run` | Accepted points | Rejected points | Iterations | Load time | Factor time | CPU of the run (signoff sim) |
+|---|---|---|---|---|---|---|---|
+| driver, before | 84 | 8400 | 2170 | 31692 | 73.8 s | 8.9 s | 92.7 s |
+| driver, after | 84 | 4759 | 1228 | 19700 | 49.7 s | 6.4 s | 64.0 s |
+| track, before (search and windows) | 4 | 17746 | 4628 | 72371 | 170.2 s | 21.7 s | 213.2 s |
+| track, after | 4 | 10221 | 2598 | 47700 | 123.1 s | 15.7 s | 153.9 s |
+| model_offset, before | 84 | op | op | 4570 | 8.7 s | 1.3 s | 15.7 s |
+| model_offset, after | 84 | op | op | 4858 | 12.6 s | 2.1 s | 20.6 s |
+| drift, before | 20 | op | op | 2283 | 4.3 s | 0.8 s | 30.5 s |
+| drift, after | 20 | op | op | 7963 | 13.6 s | 2.2 s | 21.2 s |
+| step, before | 24 | op | op | 677 | 1.4 s | 0.2 s | 11.7 s |
+| step, after | 24 | op | op | 691 | 1.3 s | 0.2 s | 11.3 s |
+| model, before (THD transient) | 4 | 7508 | 0 | 15694 | 30.6 s | 4.0 s | 62.3 s |
+| model, after | 4 | 7508 | 0 | 15713 | 30.8 s | 4.1 s | 59.3 s |
+| thd, before | 4 | 7508 | 0 | 15694 | 31.2 s | 4.0 s | 42.1 s |
+| thd, after | 4 | 7508 | 0 | 15713 | 39.3 s | 5.2 s | 51.5 s |
+
+The driver and track benches lost 43 % of their time points and 38 % of their iterations. Their decks keep signoff's reltol of 1e-4, set trtol to 7 (XSPICE forces it to 1 otherwise), take a 100 ns maximum step and drive the logic's clock with 20 ns edges. `make tolerance-compare` holds every figure of CI's 84 driver runs and 4 track runs to its value at signoff's tolerance (design notes, CI's cost). The drift bench alters the code sources in place instead of parsing the netlist again for each trial code, so it takes more iterations but a third less time. model_offset now takes its 27 C points at slow_cold and fast too, by a temperature sweep from the corner's solution, which at slow costs less than the separate operating points did. Every bench simulates the DAC without its 60 shorted dummies, 94 instead of 154 devices. The thd and model benches keep their tolerance and timeline, because their harmonics need them, and their counts did not move.
+
+The rows of signoff/mace_driver.toml in the 2-core run took CI_ROWS_TWO_CORES, and its planted faults CI_FAULTS_TWO_CORES.
 
 ## Distortion model
 
