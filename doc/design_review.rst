@@ -329,9 +329,10 @@ drawn periphery.
        this step, 100 with every step in) and on 8 cores (25 minutes). Groups that need no
        per-unit draw are multi-finger devices, leaves keep only the dummies that matching
        needs, and the simulated DAC netlist leaves out its 60 shorted dummies.
-     - The README's CPU section: CI_TWO_CORES on 2 cores and CI_EIGHT_CORES on 8 cores at
-       revision CI_REVISION, against 127.5 and 34.6 minutes at afe865b. Covered for this step,
-       and timed again with each drawn leaf.
+     - The README's CPU section: 76.6 minutes and 152 CPU minutes on 2 cores at revision
+       9285b68, against 127.5 minutes and 253 CPU minutes at afe865b, 1.6 minutes over the
+       75-minute aim. Not yet covered: the 8-core run was not recorded, and the 2-core aim
+       is missed by 2 %.
    * - C4
      - The macro was never simulated, and its LVS netlist was not what the flow writes.
      - Serious
