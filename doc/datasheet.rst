@@ -404,8 +404,8 @@ Electrical characteristics
 Every figure in this table comes from ``signoff run signoff/mace_driver.toml``, in which
 ota_core and trim_dac are extracted layouts (capacitance only) and every other block is its schematic,
 and is read from the values that the run writes for each corner and sample.
-Typical is the typical corner, or for a row with mismatch samples the worst of its 20 samples
-at typical. Worst is the worst over the corners and samples that the row covers, with the
+Typical is the typical corner without mismatch, or for a row with mismatch samples the median
+of its 20 samples at typical. Worst is the worst over the corners and samples that the row covers, with the
 corner and sample where it fell. The AC, noise, PSRR and distortion benches hold the trim code
 at 32 through the kit's standard-cell buffers, with cal, eq and strobe low. Note that
 signoff labels every row "on the schematic", because the periphery is.
@@ -435,38 +435,38 @@ signoff labels every row "on the schematic", because the periphery is.
      - driver
    * - Offset after calibration
      - Input-referred, 20 mismatch samples at each corner
-     - 0.123 mV
-     - 0.171 mV (slow, sample 11)
+     - 0.057 mV
+     - 0.150 mV (slow, sample 12)
      - 1 mV at most
      - driver
    * - Offset before trim
      - Input-referred, trim at 100000, 20 samples at each corner
-     - 5.02 mV
-     - 5.05 mV (slow, sample 15)
+     - 1.21 mV
+     - 3.13 mV (fast, sample 7)
      - reported
      - driver
    * - Settled output common mode against vocm
      - Mean over 1 us before reset is released, 20 samples at each corner
-     - 13.7 mV
-     - 14.9 mV (slow, sample 8)
+     - 5.27 mV
+     - 14.2 mV (slow, sample 8)
      - reported
      - driver
    * - Offset drift
      - From calibration at 27 C to -20 C and 85 C, typical process, 20 samples
-     - 8.8 uV/C
-     - 8.8 uV/C (typical, sample 16)
+     - 2.55 uV/C
+     - 5.94 uV/C (typical, sample 6)
      - reported
      - drift
    * - PSRR at 1 MHz
      - Differential, from vdd, input-referred, 20 samples at each corner
-     - 75.5 dB
-     - 74.3 dB (slow, sample 11)
+     - 94.8 dB
+     - 79.0 dB (slow, sample 12)
      - 40 dB at least
      - psrr
    * - PSRR at 10 MHz
      - As above
-     - 57.8 dB
-     - 57.5 dB (slow, sample 11)
+     - 73.1 dB
+     - 62.5 dB (slow, sample 4)
      - 20 dB at least (stretch)
      - psrr
    * - THD
@@ -514,7 +514,7 @@ signoff labels every row "on the schematic", because the periphery is.
    * - Trim step, 20 samples
      - As above, 20 mismatch samples at slow
      - slow only
-     - 0.336 mV (slow, sample 19)
+     - 0.335 mV (slow, sample 2)
      - 0.5 mV at most (project row)
      - step
    * - Tracking deadband
@@ -526,7 +526,7 @@ signoff labels every row "on the schematic", because the periphery is.
    * - Tracking deadband, 20 samples
      - As above, 20 mismatch samples at slow
      - slow only
-     - 1.45 and 1.62 (slow, samples 7 and 16)
+     - 1.45 and 1.63 (slow, samples 1 to 20, worst 13)
      - 1.25 to 1.75 (project row)
      - step
    * - Tracked code
@@ -560,7 +560,10 @@ signoff labels every row "on the schematic", because the periphery is.
      - 0.5 mV at most (project row)
      - track
 
-The table is from CI's run at revision 078c290, with ota_core and trim_dac extracted. The
+The table is from .ci/run on a clean clone of revision 9285b68 (2 cores), with ota_core and
+trim_dac extracted. Figures without mismatch moved by less than their last digit from the run at
+078c290; every sample figure moved, because the DAC's simulated netlist no longer holds its 60
+shorted dummies and the kit draws mismatch in netlist order. The
 start-up row is judged without mismatch. With mismatch, sample 8 holds a settled common-mode
 error of 12.8 to 14.9 mV at every corner, so the common mode of a part may stay outside 10 mV
 of vocm, which the specification judges at nominal only. Power covers both supplies, the 10 uA reference, the level shifters, the
