@@ -526,7 +526,7 @@ signoff labels every row "on the schematic", because the periphery is.
    * - Tracking deadband, 20 samples
      - As above, 20 mismatch samples at slow
      - slow only
-     - 1.45 and 1.63 (slow, samples 1 to 20, worst 13)
+     - 1.45 to 1.63 (slow, highest at sample 13)
      - 1.25 to 1.75 (project row)
      - step
    * - Tracked code
