@@ -331,8 +331,8 @@ drawn periphery.
        needs, and the simulated DAC netlist leaves out its 60 shorted dummies.
      - The README's CPU section: 76.6 minutes and 152 CPU minutes on 2 cores at revision
        9285b68, against 127.5 minutes and 253 CPU minutes at afe865b, 1.6 minutes over the
-       75-minute aim. Not yet covered: the 8-core run was not recorded, and the 2-core aim
-       is missed by 2 %.
+       75-minute aim, and 23.2 minutes (158 CPU minutes) on 8 idle cores at e0a254b,
+       within 25 minutes. Not yet covered: the 2-core aim is missed by 2 %.
    * - C4
      - The macro was never simulated, and its LVS netlist was not what the flow writes.
      - Serious

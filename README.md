@@ -94,7 +94,7 @@ CI's limit is 120 minutes, and the machine that runs it may have only 2 cores, s
 | .ci/run | Revision | 2 cores | 8 cores |
 |---|---|---|---|
 | Before the cost cut (measured for the issue, not rerun here) | afe865b | 127.5 min, 253 CPU min | 34.6 min, CPU not measured |
-| After the cost cut | 9285b68 | 76.6 min (4599 s), 152 CPU min | not measured at the time of writing |
+| After the cost cut | 9285b68 (2 cores), e0a254b (8 cores) | 76.6 min (4599 s), 152 CPU min | 23.2 min (1392 s), 158 CPU min |
 
 CPU minutes are user plus system time from /usr/bin/time. The 2-core run after the cut shared the machine's other 6 cores with other simulations, so it may read a little high.
 
@@ -119,7 +119,7 @@ One run of each long bench at typical without mismatch, with `rusage all` added 
 
 The driver and track benches lost 43 % of their time points and 38 % of their iterations. Their decks keep signoff's reltol of 1e-4, set trtol to 7 (XSPICE forces it to 1 otherwise), take a 100 ns maximum step and drive the logic's clock with 20 ns edges. `make tolerance-compare` holds every figure of CI's 84 driver runs and 4 track runs to its value at signoff's tolerance (design notes, CI's cost). The drift bench alters the code sources in place instead of parsing the netlist again for each trial code, so it takes more iterations but a third less time. model_offset now takes its 27 C points at slow_cold and fast too, by a temperature sweep from the corner's solution, which at slow costs less than the separate operating points did. Every bench simulates the DAC without its 60 shorted dummies, 94 instead of 154 devices. The thd and model benches keep their tolerance and timeline, because their harmonics need them, and their counts did not move.
 
-The rows of signoff/mace_driver.toml in the 2-core run took 4286 s and its planted faults 87 s. The 2-core run is 1.6 minutes over the 75-minute aim and halves the CPU minutes (253 to 152). It gave SIGNOFF PASS for mace_driver (31 of 31 rows, 5 of 5 faults), ota_core and trim_dac, with signoff/pending empty and 402 pytest tests passed. Revision 9285b68 holds the circuits, benches and rows of every later revision, which add documents and the mismatch budget's script and tests.
+The rows of signoff/mace_driver.toml in the 2-core run took 4286 s and its planted faults 87 s. The 2-core run is 1.6 minutes over the 75-minute aim and halves the CPU minutes (253 to 152). It gave SIGNOFF PASS for mace_driver (31 of 31 rows, 5 of 5 faults), ota_core and trim_dac, with signoff/pending empty and 402 pytest tests passed. On 8 idle cores the rows took 1182 s and the faults 103 s, with the same verdicts and 443 tests passed. Revision 9285b68 holds the circuits, benches and rows of every later revision, which add documents and the mismatch budget's script and tests.
 
 ## Distortion model
 
