@@ -264,7 +264,34 @@ def extracted_core_group(nets, model):
     return None
 
 
-def dac_group(nets, model):
+def dac_msb_net(lines):
+    """The tail net of the DAC's bit 5: tail5 where the netlist names it, else the net of the most units.
+
+    The netlist that the benches simulate comes from Magic and names the tails by position, so
+    there bit 5's tail is the one that the most unit sources (gate on vbdac) feed.
+    """
+    units = {}
+    cell = None
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() in (".subckt", ".ends"):
+            cell = words[1].lower() if words[0].lower() == ".subckt" else None
+        terms = device_terms(line)
+        if cell != "trim_dac" or terms is None or terms[2] != "sg13_hv_pmos":
+            continue
+        drain, gate, source, bulk = terms[1]
+        if gate == "vbdac" and len({drain, gate, source, bulk}) > 1:
+            tail = drain if source == "vdd" else source
+            units[tail] = units.get(tail, 0) + 1
+    if not units or "tail5" in units:
+        return "tail5"
+    counts = sorted(units.values(), reverse=True)
+    if len(counts) > 1 and counts[0] == counts[1]:
+        raise BudgetError("no single tail net of the trim DAC feeds the most units")
+    return max(units, key=units.get)
+
+
+def dac_group(nets, model, msb_net="tail5"):
     """Group of a device of the trim DAC, drawn or schematic, from its nets."""
     if model != "sg13_hv_pmos":
         return None
@@ -272,18 +299,18 @@ def dac_group(nets, model):
     if len({drain, gate, source, bulk}) == 1:
         return "dummies"
     if gate == "vbdac":
-        return "dac_msb" if "tail5" in (drain, source) else "dac_lsb"
+        return "dac_msb" if msb_net in (drain, source) else "dac_lsb"
     return "dac_switches"
 
 
-def device_group(cell, name, nets, model):
+def device_group(cell, name, nets, model, msb_net="tail5"):
     """Group of one device line inside the subcircuit cell, or None where no rule covers it."""
     if cell == "ota_core":
         return extracted_core_group(nets, model)
     if cell in SCHEMATIC_DEVICES:
         return SCHEMATIC_DEVICES[cell].get(name.lower())
     if cell == "trim_dac":
-        return dac_group(nets, model)
+        return dac_group(nets, model, msb_net)
     return CELL_GROUPS.get(cell)
 
 
@@ -295,7 +322,9 @@ def masked_netlist(text):
     lines = []
     counts = {name: 0 for name in GROUP_NAMES}
     cell = None
-    for line in joined_lines(text):
+    source_lines = joined_lines(text)
+    msb_net = dac_msb_net(source_lines)
+    for line in source_lines:
         words = line.split()
         if words and words[0].lower() == ".subckt":
             cell = words[1].lower()
@@ -304,7 +333,7 @@ def masked_netlist(text):
         terms = device_terms(line)
         if terms is not None:
             name, nets, model = terms
-            group = device_group(cell, name, nets, model)
+            group = device_group(cell, name, nets, model, msb_net)
             if group is None:
                 raise BudgetError(f"no group for {name} ({model} on {' '.join(nets)}) in {cell or 'the top level'}")
             code, _, comment = line.partition(";")

@@ -62,20 +62,18 @@ def scratch_config(project_text, samples, layouts=None, schematics=None, totals=
     """The project's configuration with the budget bench, a reported row for each figure and cells swapped.
 
     layouts maps a cell to the GDS that replaces its layout, and schematics maps a cell to the
-    schematic that is simulated in place of its layout.
+    schematic that is simulated in place of its layout. A swapped cell loses its own simulation
+    netlist (the extracted key), which belongs to the layout that it replaces.
     """
     text = project_text
-    for cell, path in (layouts or {}).items():
+    swaps = [(cell, f'layout = "{path}"') for cell, path in (layouts or {}).items()]
+    swaps += [(cell, f'schematic = "{path}"') for cell, path in (schematics or {}).items()]
+    for cell, replacement in swaps:
         start, end = cell_block(text, cell)
-        block, count = re.subn(r'^layout = "[^"\n]*"', f'layout = "{path}"', text[start:end], flags=re.MULTILINE)
+        block, count = re.subn(r'^layout = "[^"\n]*"', replacement, text[start:end], flags=re.MULTILINE)
         if count != 1:
             raise BudgetError(f"the [[cell]] entry of {cell} has no layout to replace")
-        text = text[:start] + block + text[end:]
-    for cell, path in (schematics or {}).items():
-        start, end = cell_block(text, cell)
-        block, count = re.subn(r'^layout = "[^"\n]*"', f'schematic = "{path}"', text[start:end], flags=re.MULTILINE)
-        if count != 1:
-            raise BudgetError(f"the [[cell]] entry of {cell} has no layout to replace")
+        block = re.sub(r'^extracted = "[^"\n]*"\n', "", block, flags=re.MULTILINE)
         text = text[:start] + block + text[end:]
 
     names = figure_names(totals)

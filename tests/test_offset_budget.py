@@ -177,6 +177,24 @@ def test_dac_groups_from_nets():
     assert counts["dummies"] == 2
 
 
+def test_dac_msb_of_magic_names_from_the_unit_count():
+    text = "\n".join([".subckt trim_dac d5 d5b trimp trimn vbdac vdd vss",
+                      "X0 m1_10_h vbdac vdd vdd sg13_hv_pmos w=2u l=27u pre_layout=0",
+                      "X1 vdd vbdac m1_20_h vdd sg13_hv_pmos w=2u l=27u pre_layout=0",
+                      "X2 m1_20_h vbdac vdd vdd sg13_hv_pmos w=2u l=27u pre_layout=0",
+                      "X3 trimp d5b m1_20_h vdd sg13_hv_pmos w=1u l=0.4u pre_layout=0",
+                      ".ends"])
+    masked, counts = bench.masked_netlist(text)
+    lines = device_lines(masked)
+    assert lines["trim_dac.X1"].endswith("mmx={mm_dac_msb}") and lines["trim_dac.X2"].endswith("mmx={mm_dac_msb}")
+    assert lines["trim_dac.X0"].endswith("mmx={mm_dac_lsb}")
+    assert (counts["dac_msb"], counts["dac_lsb"], counts["dac_switches"]) == (2, 1, 1)
+
+    tie = "\n".join(line for line in text.splitlines() if not line.startswith("X2 "))
+    with pytest.raises(bench.BudgetError, match="no single tail net"):
+        bench.masked_netlist(tie)
+
+
 def test_schematic_devices_by_name():
     text = ".subckt cmfb outp outn vocm cmc_fb vbp vbpc vdd vss\nxm3 cmc_fb cmc_fb vss vss sg13_hv_nmos w=4u l=1u m=2\n.ends"
     masked, counts = bench.masked_netlist(text)
@@ -367,3 +385,15 @@ def test_totals_values_known_answer():
     assert result["nominal"] == pytest.approx(3.5)
     assert result["mismatch_rms"] == pytest.approx(math.sqrt(17))
     assert result["worst_sample"] == 1
+
+
+def test_a_swapped_trim_dac_loses_its_own_netlist():
+    project = (ROOT / "signoff" / "mace_driver.toml").read_text()
+    assert 'extracted = "build/sim/trim_dac.spice"' in project
+    for swap in ({"layouts": {"trim_dac": "build/offset_budget/trim_dac_old.gds"}},
+                 {"schematics": {"trim_dac": "spice/trim_dac.spice"}}):
+        text = budget.scratch_config(project, 20, **swap)
+        assert "build/sim/trim_dac.spice" not in text
+        assert text.count('layout = "build/gds/trim_dac.gds"') == 0
+    kept = budget.scratch_config(project, 20, {"ota_core": "build/offset_budget/ota_core_old.gds"})
+    assert 'extracted = "build/sim/trim_dac.spice"' in kept
