@@ -429,8 +429,8 @@ signoff labels every row "on the schematic", because the periphery is.
    * - Common-mode start-up
      - From the end of a 1 us supply ramp to the last entry into 10 mV of the settled
        output common mode
-     - 0.046 us
-     - 0.078 us (slow)
+     - 0.047 us
+     - 0.083 us (slow)
      - 5 us at most
      - driver
    * - Offset after calibration
@@ -478,7 +478,7 @@ signoff labels every row "on the schematic", because the periphery is.
    * - Open-loop unity-gain frequency
      - Full load, DC loop closed through an inductor
      - 43.1 MHz
-     - 33.8 MHz (slow)
+     - 33.7 MHz (slow)
      - 20 MHz at least
      - openloop
    * - Phase margin, gain-2 loop
@@ -562,7 +562,8 @@ signoff labels every row "on the schematic", because the periphery is.
 
 The table is from .ci/run on a clean clone of revision 9285b68 (2 cores), with ota_core and
 trim_dac extracted. Figures without mismatch moved by less than their last digit from the run at
-078c290; every sample figure moved, because the DAC's simulated netlist no longer holds its 60
+078c290, but for the start-up time, which follows the bench's time steps, and the slow
+unity-gain frequency. Every sample figure moved, because the DAC's simulated netlist no longer holds its 60
 shorted dummies and the kit draws mismatch in netlist order. The
 start-up row is judged without mismatch. With mismatch, sample 8 holds a settled common-mode
 error of 12.8 to 14.9 mV at every corner, so the common mode of a part may stay outside 10 mV

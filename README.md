@@ -21,7 +21,7 @@ The input resistors (7.45 kOhm, 7.5 kOhm with the 50 Ohm source) and feedback re
 
 ## Results
 
-.ci/run on a clean clone of revision 9285b68 (empty HOME, confined to 2 cores) gave SIGNOFF PASS for mace_driver, ota_core and trim_dac, with signoff/pending empty. Its worst figures of the rows that moved against the table below: offset after calibration 0.150 mV (slow, sample 12), offset before trim 3.13 mV (fast, sample 7), settled common-mode error 14.2 mV (slow, sample 8), drift 5.94 uV/C (typical, sample 6), PSRR at 1 MHz 79.0 dB (slow, sample 12) and at 10 MHz 62.5 dB (slow, sample 4), trim step over the slow samples 0.335 mV (sample 2), deadband 1.45 to 1.63 steps, start-up 0.083 us (slow), offset after tracking by the model 0.209 mV (slow, sample 3, rows now at slow, slow_cold and fast) against 0.432 mV with the 27 C code alone (slow, sample 8), and the new settling time after cal falls 0.062 us (slow, project row track_settle_time, 2 us at most). Every sample figure moved, because the DAC's simulated netlist no longer holds its 60 shorted dummies and the kit draws mismatch in netlist order. Figures without mismatch agree with the table below within its last digit. The table below is from the earlier CI run at 078c290.
+.ci/run on a clean clone of revision 9285b68 (empty HOME, confined to 2 cores) gave SIGNOFF PASS for mace_driver, ota_core and trim_dac, with signoff/pending empty. Its worst figures of the rows that moved against the table below: offset after calibration 0.150 mV (slow, sample 12), offset before trim 3.13 mV (fast, sample 7), settled common-mode error 14.2 mV (slow, sample 8), drift 5.94 uV/C (typical, sample 6), PSRR at 1 MHz 79.0 dB (slow, sample 12) and at 10 MHz 62.5 dB (slow, sample 4), trim step over the slow samples 0.335 mV (sample 2), deadband 1.45 to 1.63 steps, start-up 0.083 us (slow), offset after tracking by the model 0.209 mV (slow, sample 3, rows now at slow, slow_cold and fast) against 0.432 mV with the 27 C code alone (slow, sample 8), and the new settling time after cal falls 0.062 us (slow, project row track_settle_time, 2 us at most). Every sample figure moved, because the DAC's simulated netlist no longer holds its 60 shorted dummies and the kit draws mismatch in netlist order. Figures without mismatch agree with the table below within its last digit, except the start-up time at slow (0.083 us, against 0.078 us), which follows the bench's time steps, and the open-loop unity-gain frequency at slow (33.7 MHz). The table below is from the earlier CI run at 078c290.
 
 Every figure below comes from `signoff run signoff/mace_driver.toml` in CI (.ci/run on a clean clone of revision 078c290, empty HOME, 8 cores), in which ota_core and trim_dac are extracted layouts and every other block is its schematic, at the corners typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, -20 C), with 20 fixed-seed mismatch samples where the row asks for them. Worst is the worst value over the corners and samples that the row covers. Note that signoff labels every row "on the schematic", because the periphery always is.
 
