@@ -1,13 +1,13 @@
 mace-driver offset drift after a trim at 27 C
 .include spice/mace_driver.spice
 .include benches/fixture.inc
-.param ripple=0 code=32
+.param ripple=0 code=32 gain=2
 
 * input at vocm through 50 ohm
 rsp vcm_src inp 50
 rsn vcm_src inn 50
 
-xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p comp vdd vddl 0 mace_driver
+xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p rf_half rf_quarter comp vdd vddl 0 mace_driver
 
 .control
 set num_threads=1

@@ -60,7 +60,7 @@ RESISTOR_MODEL = "rppd"
 POINT_LINE = re.compile(r"^(\w+?)_(vd|cm)\s*=\s*(\S+)\s*$")
 
 DECK = """\
-.param ripple=0 code={code}
+.param ripple=0 code={code} gain=2
 {mask_parameters}
 
 * input at vocm through 50 ohm
@@ -73,7 +73,7 @@ xspare_done spare_done 0 vddl 0 sg13g2_buf_2
 xspare_saturated spare_saturated 0 vddl 0 sg13g2_buf_2
 xspare_busy spare_busy 0 vddl 0 sg13g2_buf_2
 
-xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p comp vdd vddl 0 mace_driver
+xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p rf_half rf_quarter comp vdd vddl 0 mace_driver
 
 .control
 set num_threads=1

@@ -31,12 +31,12 @@ DRIVER = "xdut.xopen."
 CORE = "xcore"
 SHOWN = 4
 SOURCES = """
-.param ripple=0 code=32 fsig={frequency} apk={amplitude}
+.param ripple=0 code=32 gain=2 fsig={frequency} apk={amplitude}
 vsp inp_src vcm_src dc 0 ac 1 sin(0 {{apk}} {{fsig}})
 vsn inn_src vcm_src dc 0 sin(0 {{-apk}} {{fsig}})
 rsp inp_src inp 50
 rsn inn_src inn 50
-xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p comp vdd vddl 0 mace_driver
+xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p rf_half rf_quarter comp vdd vddl 0 mace_driver
 """
 
 

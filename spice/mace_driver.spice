@@ -6,32 +6,30 @@
 .include level_up.spice
 .include level_down.spice
 .include cal_switches.spice
+.include gain_network.spice
 
-.subckt mace_driver inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p comp vdd vddl vss
-xopen inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p comp vdd vddl vss
+.subckt mace_driver inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p rf_half rf_quarter comp vdd vddl vss
+xopen inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p rf_half rf_quarter comp vdd vddl vss
 + gate_p gate_n gate_p gate_n cmc cmc mace_driver_loops
 .ends mace_driver
 
 * Driver with its loops brought out
 * The switch side of each OTA gate (switch_p, switch_n) and the CMFB output (cmc_fb) are
 * ports apart from the core's gates and load gates, so that the loop benches can cut there.
-.subckt mace_driver_loops inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p comp vdd vddl vss
+.subckt mace_driver_loops inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p rf_half rf_quarter comp vdd vddl vss
 + switch_p switch_n gate_p gate_n cmc_fb cmc
-xperiph inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p comp vdd vddl vss
+xperiph inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p rf_half rf_quarter comp vdd vddl vss
 + switch_p switch_n trimp trimn eq_h eqb_h vbp vbpc driver_periphery
 xcore gate_p gate_n outp outn vocm trimp trimn cmc cmc_fb eq_h eqb_h vbp vbpc vdd vss ota_core
 cw_cmc cmc vss 30f                                       ; CMFB output to the load gates, along the core
 .ends mace_driver_loops
 
 * Everything around the OTA core
-.subckt driver_periphery inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p comp vdd vddl vss
+.subckt driver_periphery inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p rf_half rf_quarter comp vdd vddl vss
 + gate_p gate_n trimp trimn eq_h eqb_h vbp vbpc
 
-* gain network, rf over rin = 2
-xrin_p inp sum_p vss rppd w=2u l=57u b=0                 ; 7.45 kOhm, with the 50 ohm source 7.5 kOhm
-xrin_n inn sum_n vss rppd w=2u l=57u b=0
-xrf_p sum_p outn vss rppd w=2u l=115.1u b=0              ; 15 kOhm, 2 um wide for matching and linearity
-xrf_n sum_n outp vss rppd w=2u l=115.1u b=0
+* gain network
+xgain inp inn outp outn sum_p sum_n cal_h calb_h rfh_h rfhb_h rfq_h rfqb_h vdd vss gain_network
 
 * calibration switches
 xsw sum_p sum_n gate_p gate_n vocm outp outn cal_h calb_h eq_h eqb_h vdd vss cal_switches
@@ -54,6 +52,8 @@ xlu1 trim1 d1 d1b vddl vdd vss level_up
 xlu0 trim0 d0 d0b vddl vdd vss level_up
 xluc cal cal_h calb_h vddl vdd vss level_up
 xlue eq eq_h eqb_h vddl vdd vss level_up
+xlurh rf_half rfh_h rfhb_h vddl vdd vss level_up
+xlurq rf_quarter rfq_h rfqb_h vddl vdd vss level_up
 xlus strobe strobe_h strobeb_h vddl vdd vss level_up   ; strobeb_h unused, the same cell as the others keeps the edges alike
 xlurn round_n rn_h rnb_h vddl vdd vss level_up
 xlurp round_p rp_h rpb_h vddl vdd vss level_up
@@ -96,4 +96,8 @@ cw_hn_h hn_h vss 15f
 cw_hnb_h hnb_h vss 15f
 cw_hp_h hp_h vss 15f
 cw_hpb_h hpb_h vss 15f
+cw_rfh_h rfh_h vss 15f
+cw_rfhb_h rfhb_h vss 15f
+cw_rfq_h rfq_h vss 15f
+cw_rfqb_h rfqb_h vss 15f
 .ends driver_periphery

@@ -30,7 +30,7 @@ rrst rst_src rst_n 100
 xlogic clk rst_n comp low low low low low low low low trim5 trim4 trim3 trim2 trim1 trim0 cal eq_l strobe done saturated busy
 + round_n round_p half_n half_p vddl 0 cal_logic
 vlow low 0 0
-xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq_l strobe round_n round_p half_n half_p comp vdd vddl 0 mace_driver
+xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq_l strobe round_n round_p half_n half_p rf_half rf_quarter comp vdd vddl 0 mace_driver
 cadc_p outp 0 2p
 cadc_n outn 0 2p
 

@@ -1,14 +1,14 @@
 mace-driver input-referred noise density
 .include spice/mace_driver.spice
 .include benches/fixture.inc
-.param ripple=0 code=32
+.param ripple=0 code=32 gain=2
 
 * differential source, 50 ohm each side
 vin ind vcm_src dc 0 ac 1
 rsp ind inp 50
 rsn vcm_src inn 50
 
-xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p comp vdd vddl 0 mace_driver
+xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p rf_half rf_quarter comp vdd vddl 0 mace_driver
 
 .control
 set num_threads=1

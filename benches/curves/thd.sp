@@ -1,7 +1,7 @@
 mace-driver THD against frequency and amplitude
 .include spice/mace_driver.spice
 .include benches/fixture.inc
-.param ripple=0 code=32 fsig=200k apk=0.2
+.param ripple=0 code=32 gain=2 fsig=200k apk=0.2
 
 * Time step
 * 2500 points a period as in the 200 kHz bench, but no coarser than 500 points a period
@@ -15,7 +15,7 @@ vsn inn_src vcm_src dc 0 sin(0 {-apk} {fsig})
 rsp inp_src inp 50
 rsn inn_src inn 50
 
-xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p comp vdd vddl 0 mace_driver
+xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p rf_half rf_quarter comp vdd vddl 0 mace_driver
 
 * 5 us to settle, then the two periods that the FFT keeps
 .tran {tstep} {5u+2*period} 0 {tstep}

@@ -1,0 +1,4 @@
+mace-driver differential PSRR at gain 1, input-referred
+.param gain=1
+.include benches/psrr.inc
+.end
