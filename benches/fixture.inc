@@ -36,8 +36,8 @@ xbe eq 0 vddl 0 sg13g2_buf_2
 xbs strobe 0 vddl 0 sg13g2_buf_2
 
 * gain select from the deck's parameter gain (1, 2 or 4), decoded as the logic does with cal low
-vlrf_half lrf_half 0 {vddl*(gain<3)}
-vlrf_quarter lrf_quarter 0 {vddl*(gain<2)}
+vlrf_half lrf_half 0 pwl(0 {vddl*(gain<3)})
+vlrf_quarter lrf_quarter 0 pwl(0 {vddl*(gain<2)})
 xbrh rf_half lrf_half vddl 0 sg13g2_buf_2
 xbrq rf_quarter lrf_quarter vddl 0 sg13g2_buf_2
 

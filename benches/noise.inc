@@ -12,6 +12,12 @@ xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq stro
 
 .control
 set num_threads=1
+
+* closed-loop gain at 1 kHz, from the source to the outputs
+ac lin 1 1k 1k
+let gain = mag(v(outp)-v(outn))
+print gain
+
 noise v(outp,outn) vin dec 40 1k 1meg
 setplot noise2
 let noise_uvrms = inoise_total*1e6
