@@ -22,16 +22,17 @@ from model.volterra import Distortion, LinearCircuit, ModelError, dbc, error_db 
 from thd_fft import WaveformError, distortion, harmonics              # noqa: E402
 from wrdata import DataError, read_table                               # noqa: E402
 
-AMPLITUDE = 0.2          # peak at each input, 1.6 Vpp differential at the output
+INPUT_PEAK = 0.4         # at gain 1, divided by the gain: 1.6 Vpp differential at the output at every gain
+GAINS = (1, 2, 4)
 SIGNAL = 200e3
 HIGH = 2e6
 SWEEP = np.logspace(4, np.log10(40e6), 27)      # 10 kHz to past the unity-gain frequency
-AMPLITUDES_VPP = np.round(np.arange(0.4, 2.01, 0.2), 1)     # differential output, 8 times the peak at an input
+AMPLITUDES_VPP = np.round(np.arange(0.4, 2.01, 0.2), 1)     # differential output, 4 times the gain times the peak at an input
 DRIVER = "xdut.xopen."
 CORE = "xcore"
 SHOWN = 4
 SOURCES = """
-.param ripple=0 code=32 gain=2 fsig={frequency} apk={amplitude}
+.param ripple=0 code=32 gain={gain} fsig={frequency} apk={amplitude}
 vsp inp_src vcm_src dc 0 ac 1 sin(0 {{apk}} {{fsig}})
 vsn inn_src vcm_src dc 0 sin(0 {{-apk}} {{fsig}})
 rsp inp_src inp 50
@@ -74,11 +75,11 @@ print spice_noise_uvrms
     raise BenchError("the operating-point run printed no .noise figure")
 
 
-def transistor_distortion(header, netlist, folder):
-    """HD3 of the sign-off THD deck, run here because benches share no results."""
-    text = ngspice.without_includes(ROOT / "benches" / "thd.sp").splitlines()
-    body = [line for line in text[1:] if not line.lower().startswith(".end") or line.lower().startswith(".endc")]
-    deck = ngspice.deck_head("mace-driver THD for the model", header, netlist) + "\n" + "\n".join(body)
+def transistor_distortion(header, netlist, folder, gain):
+    """THD, HD2 and HD3 of the sign-off THD testbench at one gain, run here because benches share no results."""
+    body = ngspice.without_includes(ROOT / "benches" / "thd.inc")
+    deck = (ngspice.deck_head(f"mace-driver THD at gain {gain} for the model", header, netlist)
+            + f"\n.param gain={gain}\n" + body)
     ngspice.run(deck, folder, "thd")
     data = read_table(folder / "thd_wave.txt", 2, 64)
     return distortion(harmonics(data[:, 0], data[:, 1], SIGNAL, 2))
@@ -140,17 +141,20 @@ def report_notes(notes, units, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gain", type=int, choices=GAINS, default=2, help="closed-loop gain of the network")
     parser.add_argument("--no-transient", action="store_true", help="skip the transistor THD transient")
     args = parser.parse_args(argv)
+    amplitude = INPUT_PEAK / args.gain
     started = time.process_time()
     try:
         header, netlist, folder = ngspice.environment()
         temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
-        sources = SOURCES.format(frequency=SIGNAL, amplitude=AMPLITUDE)
+        sources = SOURCES.format(gain=args.gain, frequency=SIGNAL, amplitude=amplitude)
         text = netlist.read_text()
         elements = flatten(circuit_text(netlist, sources))
         units = unit_names(text)
-        print(f"model: {len(elements)} elements, {len(units)} units of ota_core", flush=True)
+        print(f"model: gain {args.gain}, {amplitude:g} V peak at each input, {len(elements)} elements, "
+              f"{len(units)} units of ota_core", flush=True)
 
         # linearise at the operating point
         op, spice_noise = operating_point(header, netlist, sources, folder)
@@ -160,7 +164,7 @@ def main(argv=None):
         report_notes(devices.notes, units, folder / "fit_notes.csv")
         print(f"model: {devices.unresolved} second- and third-order terms within {RESOLUTION_FACTOR} times "
               f"their sweep's resolution are not injected", flush=True)
-        inputs = {"vsp": AMPLITUDE, "vsn": -AMPLITUDE}
+        inputs = {"vsp": amplitude, "vsn": -amplitude}
         circuit = LinearCircuit(devices.elements, devices.admittance, inputs)
         model = Distortion(circuit, devices.coefficients, ("outp", "outn"))
         grouped = lambda c: display_name(c.device, units)
@@ -179,7 +183,7 @@ def main(argv=None):
             writer = csv.writer(handle)
             writer.writerow(["output_vpp", "apk_v", "fundamental_vpp", "hd2_dbc", "hd3_dbc"])
             for vpp in AMPLITUDES_VPP:
-                peak = vpp / 8
+                peak = vpp / (4 * args.gain)
                 scaled = LinearCircuit(devices.elements, devices.admittance, {"vsp": peak, "vsn": -peak})
                 result = Distortion(scaled, devices.coefficients, ("outp", "outn")).analyse(SIGNAL)
                 writer.writerow([f"{vpp:g}", f"{peak:g}", f"{2 * abs(result.fundamental):.6g}",
@@ -203,13 +207,22 @@ def main(argv=None):
 
         # noise beside .noise
         density, parts = input_noise(model, devices.noise, devices.noise_frequency,
-                                     2 * AMPLITUDE, temperature)
+                                     2 * amplitude, temperature)
         noise_uvrms = integrated_uvrms(devices.noise_frequency, density)
         print(f"model: noise from 1 kHz to 1 MHz {noise_uvrms:.2f} uVrms, .noise {spice_noise:.2f} uVrms")
-        ranked = sorted(parts.items(), key=lambda item: -np.trapezoid(item[1], devices.noise_frequency))
-        for name, part in ranked[:SHOWN]:
-            share = np.trapezoid(part, devices.noise_frequency) / np.trapezoid(density, devices.noise_frequency)
-            print(f"model: noise share of {display_name(name, units)}: {share:.2f} of the power")
+        power = np.trapezoid(density, devices.noise_frequency)
+        grouped_noise = {}
+        for name, part in parts.items():
+            key = display_name(name, units)
+            grouped_noise[key] = grouped_noise.get(key, 0) + np.trapezoid(part, devices.noise_frequency) / power
+        shares = sorted(grouped_noise.items(), key=lambda item: -item[1])
+        with open(folder / "shares_noise.csv", "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["source", "fraction"])
+            for name, share in shares:
+                writer.writerow([name, f"{share:.4g}"])
+        for name, share in shares[:SHOWN]:
+            print(f"model: noise share of {name}: {share:.2f} of the power")
 
         # transistors
         print(f"model_hd3_dbc = {at_signal.hd3_dbc:.2f}")
@@ -218,9 +231,11 @@ def main(argv=None):
         print(f"noise_uvrms = {noise_uvrms:.3f}")
         print(f"spice_noise_uvrms = {spice_noise:.3f}")
         if not args.no_transient:
-            measured = transistor_distortion(header, netlist, folder)
+            measured = transistor_distortion(header, netlist, folder, args.gain)
             print(f"model: transistors at 200 kHz: fundamental {measured['fund_vpk']:.4f} V, "
-                  f"HD3 {measured['hd3_dbc']:.1f} dBc")
+                  f"HD2 {measured['hd2_dbc']:.1f} dBc, HD3 {measured['hd3_dbc']:.1f} dBc, "
+                  f"THD {measured['thd_dbc']:.1f} dBc")
+            print(f"thd_dbc = {measured['thd_dbc']:.2f}")
             print(f"transistor_hd3_dbc = {measured['hd3_dbc']:.2f}")
             print(f"hd3_error_db = {error_db(at_signal.hd3_dbc, measured['hd3_dbc']):.2f}")
     except (ngspice.SimulationError, NetlistError, ModelError, NoiseError, BenchError,
