@@ -22,12 +22,12 @@ from model.volterra import Distortion, LinearCircuit, ModelError, dbc, error_db 
 from thd_fft import WaveformError, distortion, harmonics              # noqa: E402
 from wrdata import DataError, read_table                               # noqa: E402
 
-INPUT_PEAK = 0.4         # at gain 1, divided by the gain: 1.6 Vpp differential at the output at every gain
+INPUT_PEAK = 0.4         # peak at each input times the gain, for 1.6 Vpp differential at the output
 GAINS = (1, 2, 4)
 SIGNAL = 200e3
 HIGH = 2e6
 SWEEP = np.logspace(4, np.log10(40e6), 27)      # 10 kHz to past the unity-gain frequency
-AMPLITUDES_VPP = np.round(np.arange(0.4, 2.01, 0.2), 1)     # differential output, 4 times the gain times the peak at an input
+AMPLITUDES_VPP = np.round(np.arange(0.4, 2.01, 0.2), 1)     # differential output
 DRIVER = "xdut.xopen."
 CORE = "xcore"
 SHOWN = 4
@@ -242,7 +242,9 @@ def main(argv=None):
             WaveformError, DataError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print(f"model: {time.process_time() - started:.0f} s of CPU in Python", flush=True)
+    simulator = os.times()
+    print(f"model: {time.process_time() - started:.0f} s of CPU in Python, "
+          f"{simulator.children_user + simulator.children_system:.0f} s in ngspice", flush=True)
     return 0
 
 

@@ -4,7 +4,8 @@ Each device's main current carries the thermal and flicker noise that ngspice
 gives it alone at its operating point, and each plain resistor 4kT/R. The
 output density is the sum of every source's density times the squared
 magnitude of its transimpedance to the output, found from one adjoint solve a
-frequency, and is referred to the input through the circuit's own gain.
+frequency, and is referred to the input through the circuit's own gain, solved
+from the same LU factors.
 """
 
 import numpy as np
@@ -32,8 +33,9 @@ def input_noise(distortion, device_noise, frequencies, input_amplitude, temperat
     total = np.zeros(len(frequencies))
     parts = {}
     for n, frequency in enumerate(frequencies):
-        adjoint = distortion.adjoint(circuit.matrix(frequency))
-        gain = abs(distortion.output_of(distortion.first_order(frequency))) / input_amplitude
+        factors = circuit.factor(frequency)
+        adjoint = distortion.adjoint(factors)
+        gain = abs(distortion.output_of(distortion.first_order(frequency, factors=factors))) / input_amplitude
         if gain == 0:
             raise NoiseError(f"no gain at {frequency:g} Hz")
         for element in sources:

@@ -12,9 +12,11 @@ injected currents see a linear network, so the output is the sum over them
 coefficient's share.
 """
 
+import warnings
 from dataclasses import dataclass
 
 import numpy as np
+import scipy.linalg
 
 from .devices import MAIN_TERMINAL, REFERENCE, controls, term_name
 from .netlist import KIT_DEVICES
@@ -93,6 +95,24 @@ class LinearCircuit:
                 y[row, row] -= 1j * omega * element.value
         return y
 
+    def factor(self, frequency):
+        """LU factors of the nodal matrix at one frequency, for solves of the system and of its transpose."""
+        matrix = self.matrix(frequency)
+        if not np.all(np.isfinite(matrix)):
+            raise ModelError(f"the nodal matrix at {frequency:g} Hz is not finite")
+
+        # Check the pivots here, because lu_factor only warns on a singular matrix.
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", scipy.linalg.LinAlgWarning)
+            factors = scipy.linalg.lu_factor(matrix, check_finite=False)
+        if np.any(np.diag(factors[0]) == 0):
+            raise ModelError(f"the nodal matrix at {frequency:g} Hz is singular")
+        return factors
+
+    def solve(self, factors, rhs, transposed=False):
+        """Solution of Y x = rhs, or of Y^T x = rhs for the adjoint, from the factors of Y."""
+        return scipy.linalg.lu_solve(factors, rhs, trans=1 if transposed else 0, check_finite=False)
+
     def excitation(self, inputs=None):
         inputs = self.inputs if inputs is None else inputs
         rhs = np.zeros(self.size, dtype=complex)
@@ -135,7 +155,7 @@ class Distortion:
         plus, minus = self.output
         return self.circuit.voltage(solution, plus) - self.circuit.voltage(solution, minus)
 
-    def adjoint(self, matrix):
+    def adjoint(self, factors):
         """Output sensitivity to a current injected at each node, from the transposed system."""
         selector = np.zeros(self.circuit.size, dtype=complex)
         plus, minus = (self.circuit.node(node) for node in self.output)
@@ -143,20 +163,20 @@ class Distortion:
             selector[plus] = 1
         if minus is not None:
             selector[minus] = -1
-        return np.linalg.solve(matrix.T, selector)
+        return self.circuit.solve(factors, selector, transposed=True)
 
-    def first_order(self, frequency, inputs=None):
+    def first_order(self, frequency, inputs=None, factors=None):
         circuit = self.circuit
-        excitation = circuit.excitation() if inputs is None else circuit.excitation(inputs)
-        return np.linalg.solve(circuit.matrix(frequency), excitation)
+        factors = circuit.factor(frequency) if factors is None else factors
+        return circuit.solve(factors, circuit.excitation(inputs))
 
     def second_order(self, frequency, products):
         """Response at one second-order frequency to every device's second-order current.
 
         products(device, powers) gives the phasor of the monomial at that frequency.
         """
-        matrix = self.circuit.matrix(frequency)
-        adjoint = self.adjoint(matrix)
+        factors = self.circuit.factor(frequency)
+        adjoint = self.adjoint(factors)
         rhs = np.zeros(self.circuit.size, dtype=complex)
         contributions = []
         for device in self.devices:
@@ -166,7 +186,7 @@ class Distortion:
                     rhs += injected
                     contributions.append(Contribution(device.name, term_name(device.kind, powers), 2, False,
                                                       adjoint @ injected))
-        return np.linalg.solve(matrix, rhs), contributions
+        return self.circuit.solve(factors, rhs), contributions
 
     def third_order(self, frequency, cubic, mixed):
         """Output at one third-order frequency, with each source's part.
@@ -175,7 +195,7 @@ class Distortion:
         mixed(device, powers) that of a second-order monomial whose factors
         come from the first- and second-order responses.
         """
-        adjoint = self.adjoint(self.circuit.matrix(frequency))
+        adjoint = self.adjoint(self.circuit.factor(frequency))
         contributions = []
         for device in self.devices:
             for powers, value in self.coefficients[device.name].items():

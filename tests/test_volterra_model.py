@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 import pytest
+import scipy.linalg
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -16,6 +17,7 @@ from model import devices  # noqa: E402
 from model.devices import Characterisation, fit_power_series  # noqa: E402
 from model.netlist import Element  # noqa: E402
 from model.ngspice import SimulationError, read_raw  # noqa: E402
+from model.noise import BOLTZMANN, NoiseError, input_noise, integrated_uvrms  # noqa: E402
 from model.volterra import Distortion, LinearCircuit, ModelError, error_db  # noqa: E402
 
 # Common-source stage near its output pole, 28.9 MHz
@@ -297,6 +299,170 @@ def test_degenerated_stage_two_tones():
     fundamental, third = degenerated_intermodulation(LOW, HIGH)
     assert result.fundamental == pytest.approx(fundamental, rel=TOLERANCE)
     assert result.third / result.fundamental == pytest.approx(third / fundamental, rel=TOLERANCE)
+
+
+# LU factors and the adjoint
+# A source through R1 and L into R2 parallel with C, solved by hand:
+#   Z = R2 / (1 + jw R2 C),  Vout = Vin Z / (R1 + jwL + Z)
+# The source's branch current flows into its plus terminal, -(Vin - Vout) / (R1 + jwL).
+R1, R2, INDUCTANCE, CAPACITANCE = 1e3, 3e3, 10e-6, 20e-12
+SOURCE = 0.7 - 0.2j
+
+
+def ladder():
+    elements = [Element("vin", "v", ("in", "0")),
+                Element("r1", "r", ("in", "mid"), R1),
+                Element("l1", "l", ("mid", "out"), INDUCTANCE),
+                Element("r2", "r", ("out", "0"), R2),
+                Element("c1", "c", ("out", "0"), CAPACITANCE)]
+    return LinearCircuit(elements, {}, {"vin": SOURCE})
+
+
+def ladder_output(frequency):
+    omega = 2 * math.pi * frequency
+    load = R2 / (1 + 1j * omega * R2 * CAPACITANCE)
+    series_impedance = R1 + 1j * omega * INDUCTANCE
+    output = SOURCE * load / (series_impedance + load)
+    return output, -(SOURCE - output) / series_impedance
+
+
+@pytest.mark.parametrize("frequency", [1e3, 2e6, 40e6])
+def test_factors_solve_the_ladder(frequency):
+    circuit = ladder()
+    solution = circuit.solve(circuit.factor(frequency), circuit.excitation())
+    output, current = ladder_output(frequency)
+    print(f"ladder at {frequency:g} Hz: output {abs(output):.4f} V")
+    assert circuit.voltage(solution, "out") == pytest.approx(output, rel=1e-12, abs=0)
+    assert solution[len(circuit.index)] == pytest.approx(current, rel=1e-12, abs=0)
+    assert Distortion(circuit, {}, ("out", "0")).first_order(frequency) == pytest.approx(solution, rel=1e-12, abs=0)
+
+
+def injections(circuit):
+    """A unit current into each node of the circuit in turn."""
+    for node, row in circuit.index.items():
+        rhs = np.zeros(circuit.size, dtype=complex)
+        rhs[row] = 1.0
+        yield node, rhs
+
+
+@pytest.mark.parametrize("build", [degenerated, stage], ids=["degenerated stage", "stage"])
+def test_adjoint_against_direct_solve(build):
+    model = build()
+    frequency = 3 * FREQUENCY
+    matrix = model.circuit.matrix(frequency)
+    factors = model.circuit.factor(frequency)
+
+    # The gm and the capacitors make the matrix neither symmetric nor Hermitian, so a plain
+    # solve or a conjugate transpose would give other sensitivities.
+    assert not np.allclose(matrix, matrix.T) and not np.allclose(matrix, matrix.conj().T)
+    adjoint = model.adjoint(factors)
+    for node, rhs in injections(model.circuit):
+        direct = model.output_of(np.linalg.solve(matrix, rhs))
+        assert adjoint @ rhs == pytest.approx(direct, rel=1e-10, abs=1e-12 * np.max(np.abs(adjoint))), node
+    device = model.devices[0]
+    direct = model.output_of(np.linalg.solve(matrix, model.injection(device, 1.0)))
+    assert adjoint @ model.injection(device, 1.0) == pytest.approx(direct, rel=1e-10, abs=0)
+
+
+@pytest.mark.parametrize("trans", [0, 2], ids=["not transposed", "conjugate transpose"])
+def test_wrong_adjoint_is_caught(trans):
+    model = degenerated()
+    frequency = 3 * FREQUENCY
+    matrix = model.circuit.matrix(frequency)
+    factors = model.circuit.factor(frequency)
+    selector = np.zeros(model.circuit.size, dtype=complex)
+    selector[model.circuit.node("out")] = 1
+    wrong = scipy.linalg.lu_solve(factors, selector, trans=trans)
+    rhs = model.injection(model.devices[0], 1.0)
+    direct = model.output_of(np.linalg.solve(matrix, rhs))
+    assert abs(wrong @ rhs - direct) > 1e-3 * abs(direct)
+
+
+def test_factors_serve_both_solves():
+    model = degenerated()
+    factors = model.circuit.factor(FREQUENCY)
+    direct = np.linalg.solve(model.circuit.matrix(FREQUENCY), model.circuit.excitation())
+    assert model.first_order(FREQUENCY, factors=factors) == pytest.approx(direct, rel=1e-12, abs=0)
+    selector = np.zeros(model.circuit.size, dtype=complex)
+    selector[model.circuit.node("out")] = 1
+    expected = np.linalg.solve(model.circuit.matrix(FREQUENCY).T, selector)
+    assert model.adjoint(factors) == pytest.approx(expected, rel=1e-10, abs=1e-14)
+
+
+def test_floating_node_fails():
+    elements = [Element("vin", "v", ("in", "0")),
+                Element("r1", "r", ("in", "0"), 1e3),
+                Element("rfloat", "r", ("a", "b"), 1e3)]
+    circuit = LinearCircuit(elements, {}, {"vin": 1.0})
+    with pytest.raises(ModelError, match="singular"):
+        circuit.factor(FREQUENCY)
+
+
+def test_admittance_not_a_number_fails():
+    conductance = np.zeros((4, 4))
+    conductance[0, 1] = np.nan
+    elements = [Element("vin", "v", ("in", "0")),
+                Element("xm1", "sg13_hv_nmos", ("out", "in", "0", "0")),
+                Element("rload", "r", ("out", "0"), LOAD_R)]
+    circuit = LinearCircuit(elements, {"xm1": (conductance, np.zeros((4, 4)))}, {"vin": 1.0})
+    with pytest.raises(ModelError, match="not finite"):
+        circuit.factor(FREQUENCY)
+
+
+# Noise
+# The stage's drain current noise S and its load's 4kT/R both see 1/Y(w) at the
+# output, and the gain is (g1 - jw Cgd) / Y(w), so at the input
+#   (S + 4kT/R) / |g1 - jw Cgd|^2
+NOISE_FREQUENCIES = np.logspace(3, 6, 31)
+DRAIN_NOISE = 3e-24 * (1 + 1e4 / NOISE_FREQUENCIES)
+TEMPERATURE = 27.0
+
+
+def stage_input_noise(frequencies=NOISE_FREQUENCIES):
+    kelvin = TEMPERATURE + 273.15
+    transconductance = G1 - 2j * math.pi * frequencies * CGD
+    return (DRAIN_NOISE + 4 * BOLTZMANN * kelvin / LOAD_R) / np.abs(transconductance) ** 2
+
+
+def test_stage_input_noise():
+    density, parts = input_noise(stage(), {"xm1": DRAIN_NOISE}, NOISE_FREQUENCIES, abs(AMPLITUDE), TEMPERATURE)
+    print(f"stage noise at 1 kHz: {math.sqrt(density[0]) * 1e9:.3f} nV/rtHz")
+    assert density == pytest.approx(stage_input_noise(), rel=1e-10, abs=0)
+    assert parts["xm1"] + parts["rload"] == pytest.approx(density, rel=1e-12, abs=0)
+    assert parts["xm1"] == pytest.approx(DRAIN_NOISE / np.abs(G1 - 2j * math.pi * NOISE_FREQUENCIES * CGD) ** 2,
+                                         rel=1e-10, abs=0)
+
+
+def test_noise_of_the_ladder_at_its_input():
+    # R1 and R2 in parallel at the output, and the gain R2 / (R1 + R2) below the RC pole
+    frequencies = np.array([1e3, 2e3])
+    density, _ = input_noise(Distortion(ladder(), {}, ("out", "0")), {}, frequencies, abs(SOURCE), TEMPERATURE)
+    parallel = R1 * R2 / (R1 + R2)
+    expected = 4 * BOLTZMANN * (TEMPERATURE + 273.15) * parallel * ((R1 + R2) / R2) ** 2
+    assert density == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+def test_missing_device_noise_fails():
+    with pytest.raises(NoiseError, match="xm1"):
+        input_noise(stage(), {}, NOISE_FREQUENCIES, abs(AMPLITUDE), TEMPERATURE)
+
+
+def test_integrated_noise():
+    flat = np.full(len(NOISE_FREQUENCIES), 1e-16)
+    assert integrated_uvrms(NOISE_FREQUENCIES, flat) == pytest.approx(math.sqrt(1e-16 * (1e6 - 1e3)) * 1e6,
+                                                                       rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("damage", ["falling", "nan"])
+def test_integrated_noise_of_a_broken_table_fails(damage):
+    frequencies = NOISE_FREQUENCIES.copy()
+    density = np.full(len(frequencies), 1e-16)
+    if damage == "falling":
+        frequencies = frequencies[::-1]
+    else:
+        density[4] = np.nan
+    with pytest.raises(NoiseError):
+        integrated_uvrms(frequencies, density)
 
 
 # Power series fit
