@@ -29,9 +29,14 @@ rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 6.25u 0 6.252u {vddl})
 rrst rst_src rst_n 100
 
+* gain select from the parameter gain (1, 2 or 4)
+.param gain=2
+vgain1 gain1 0 {vddl*(gain>3)}
+vgain0 gain0 0 {vddl*(gain<2)}
+
 * logic and driver
-xlogic clk rst_n comp low low low low low low low low trim5 trim4 trim3 trim2 trim1 trim0 cal eq_l strobe done saturated busy
-+ round_n round_p half_n half_p vddl 0 cal_logic
+xlogic clk rst_n comp low low gain1 gain0 low low low low low low trim5 trim4 trim3 trim2 trim1 trim0 cal eq_l strobe done
++ saturated busy round_n round_p half_n half_p rf_half rf_quarter vddl 0 cal_logic
 vlow low 0 0
 xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq_l strobe round_n round_p half_n half_p rf_half rf_quarter comp vdd vddl 0 mace_driver
 cadc_p outp 0 2p

@@ -32,16 +32,17 @@ RAW_FILE = "track.raw"
 XTRTOL = 7
 SIM_ARGS = re.compile(r'sim_args=\["([^"]*)"\]')
 BITS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
+GAINS = (1, 2, 4)
 
 SEARCH_DECK = """\
-.param ripple=0 code=32
+.param ripple=0 code=32 gain={gain}
 
 * input at vocm through 50 ohm
 rsp vcm_src inp 50
 rsn vcm_src inn 50
 
 xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq strobe round_n round_p half_n half_p
-+ comp vdd vddl 0 mace_driver
++ rf_half rf_quarter comp vdd vddl 0 mace_driver
 
 .control
 set num_threads=1
@@ -115,11 +116,16 @@ aout [dtrack] [%vd(track_src 0)] track_out
 .model track_out dac_bridge out_low=0 out_high={vddl} t_rise=2n t_fall=2n
 rtrack track_src track 100
 
+* gain select from the parameter gain (1, 2 or 4)
+.param gain={gain}
+vgain1 gain1 0 {{vddl*(gain>3)}}
+vgain0 gain0 0 {{vddl*(gain<2)}}
+
 * logic and driver
-xlogic clk rst_n comp track load code5 code4 code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0
-+ cal eq_l strobe done saturated busy round_n round_p half_n half_p vddl 0 cal_logic
+xlogic clk rst_n comp track load gain1 gain0 code5 code4 code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0
++ cal eq_l strobe done saturated busy round_n round_p half_n half_p rf_half rf_quarter vddl 0 cal_logic
 xdut inp inn outp outn vocm iref trim5 trim4 trim3 trim2 trim1 trim0 cal eq_l strobe round_n round_p half_n half_p
-+ comp vdd vddl 0 mace_driver
++ rf_half rf_quarter comp vdd vddl 0 mace_driver
 cadc_p outp 0 2p
 cadc_n outn 0 2p
 
@@ -155,6 +161,14 @@ def parameter(name, default):
         return float(text)
     except ValueError:
         raise TrackError(f"SIGNOFF_{name} is {text!r}, not a number") from None
+
+
+def gain_setting():
+    """The driver's gain from SIGNOFF_GAIN, 2 unless it is set."""
+    gain = parameter("GAIN", 2)
+    if gain not in GAINS:
+        raise TrackError(f"SIGNOFF_GAIN is {gain:g}, not one of {', '.join(map(str, GAINS))}")
+    return int(gain)
 
 
 def trial_lines(vddl):
@@ -362,7 +376,7 @@ def tolerance_lines(tight):
     return {"trtol_line": f"set xtrtol={XTRTOL}", "max_step": "100n", "clock_edge": "20n", "clock_high": "480n"}
 
 
-def simulate(vocm_drop, vin_hold, tight=False):
+def simulate(vocm_drop, vin_hold, gain, tight=False):
     header, netlist, folder = ngspice.environment()
     vdd = corner_value("VDD")
     vddl = corner_value("VDDL")
@@ -371,7 +385,7 @@ def simulate(vocm_drop, vin_hold, tight=False):
 
     # find the corner's own code by operating points, with the input at vocm
     search = "\n".join([ngspice.deck_head("mace-driver own trim code", header, netlist),
-                        SEARCH_DECK.format(set_trial=trial_lines(vddl))])
+                        SEARCH_DECK.format(gain=gain, set_trial=trial_lines(vddl))])
     own_code = read_own_code(ngspice.run(search, folder, "track_search"))
     start = min(own_code + START_DISPLACEMENT, 63)
     print(f"track: own code {own_code}, loading {start}", flush=True)
@@ -386,7 +400,7 @@ def simulate(vocm_drop, vin_hold, tight=False):
         print(f"track: input held at {vin_hold:g} V differential until {vin_return * 1e6:g} us", flush=True)
     head = "\n".join(["mace-driver tracking windows", f".include {header}", f".include {netlist}",
                       f".include {ngspice.pdk_root() / ngspice.STANDARD_CELLS}", ngspice.analog_top(), logic])
-    deck = TRACK_DECK.format(vdd=vdd, vddl=vddl, vddl_half=vddl / 2, vocm_drop=vocm_drop, vin_hold=vin_hold,
+    deck = TRACK_DECK.format(vdd=vdd, vddl=vddl, vddl_half=vddl / 2, vocm_drop=vocm_drop, vin_hold=vin_hold, gain=gain,
                              vin_return=f"{vin_return:.9g}", vin_return_end=f"{vin_return + 2e-9:.9g}",
                              vin_return_us=f"{vin_return * 1e6:g}",
                              release=RELEASE, release_end=RELEASE + 2e-9, code_sources=code_sources,
@@ -416,7 +430,9 @@ def main(argv=None):
         else:
             vocm_drop = parameter("VOCM_DROP", 1)
             vin_hold = parameter("VIN_HOLD", 0)
-            own_code, vddl, raw, program, vin_return = simulate(vocm_drop, vin_hold, args.tight)
+            gain = gain_setting()
+            print(f"track: gain {gain}", flush=True)
+            own_code, vddl, raw, program, vin_return = simulate(vocm_drop, vin_hold, gain, args.tight)
         time, vd, logic, bits = read_run(raw)
         check_answered(logic, vddl / 2, program)
         result = figures(time, vd, logic, bits, vddl / 2, own_code)

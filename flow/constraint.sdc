@@ -12,11 +12,12 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # Ports
 # comp is sampled on the falling edge, so its input delay leaves it 300 ns.
-# rst_n and track are asynchronous, and load and code_in are read once, when
-# reset is released. All are timed like comp, which is stricter than they need
-# and keeps their paths bounded.
+# rst_n and track are asynchronous, load and code_in are read once, when reset
+# is released, and gain is static and reaches rf_half and rf_quarter through
+# gates alone. All are timed like comp, which is stricter than they need and
+# keeps their paths bounded.
 set inputs [list [get_ports rst_n] [get_ports comp] [get_ports track] [get_ports load] \
-    [get_ports {code_in[*]}]]
+    [get_ports {gain[*]}] [get_ports {code_in[*]}]]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X $inputs
 set_input_delay -clock clk -max $port_delay $inputs
 set_input_delay -clock clk -min 0.0 $inputs

@@ -8,6 +8,7 @@ module cal_sar (
     input  logic       comp,
     input  logic       track,
     input  logic       load,
+    input  logic [1:0] gain,
     input  logic [5:0] code_in,
     output logic [5:0] trim,
     output logic       cal,
@@ -19,7 +20,9 @@ module cal_sar (
     output logic       round_n,
     output logic       round_p,
     output logic       half_n,
-    output logic       half_p
+    output logic       half_p,
+    output logic       rf_half,
+    output logic       rf_quarter
 );
 
     localparam logic [5:0] TRIM_RESET = 6'b100000;
@@ -28,6 +31,8 @@ module cal_sar (
     localparam logic [2:0] EQ_END = 3'd2;
     localparam logic [2:0] STROBE_CYCLE = 3'd7;
     localparam logic [1:0] SETTLE_CYCLES = 2'd2;
+    localparam logic [1:0] GAIN_1 = 2'b01;
+    localparam logic [1:0] GAIN_4 = 2'b10;
 
     logic [1:0] reset_sync;
     logic       reset_n;
@@ -192,5 +197,12 @@ module cal_sar (
     end
 
     assign strobe = strobe_rise && !strobe_fall;
+
+    // Decode the gain pins into branch enables
+    // Codes 00 and 11 both select gain 2. The enables are gated by the cal flop itself, so every
+    // branch opens in the same instant as cal rises and no input held through a search or a
+    // window reaches the open-loop outputs.
+    assign rf_half = !cal && (gain != GAIN_4);
+    assign rf_quarter = !cal && (gain == GAIN_1);
 
 endmodule

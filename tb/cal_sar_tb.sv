@@ -27,6 +27,7 @@ module cal_sar_tb;
     logic       comp;
     logic       track = 1'b0;
     logic       load = 1'b0;
+    logic [1:0] gain = 2'b00;
     logic [5:0] code_in = 6'd0;
     logic [5:0] trim;
     logic       cal;
@@ -39,6 +40,8 @@ module cal_sar_tb;
     logic       round_p;
     logic       half_n;
     logic       half_p;
+    logic       rf_half;
+    logic       rf_quarter;
 
     int  comparator = OFFSET_MODEL;
     int  target = 0;
@@ -77,6 +80,12 @@ module cal_sar_tb;
     int   line_checks = 0;
     int   busy_checks = 0;
     int   codes[];
+
+    bit   step_gain = 1'b0;
+    logic [1:0] branches_expected;
+    int   branch_checks = 0;
+    int   gain_runs = 0;
+    int   open_cycles[4] = '{0, 0, 0, 0};
 
     cal_sar dut (.*);
 
@@ -201,6 +210,28 @@ module cal_sar_tb;
                   (round_n & round_p) !== 1'b1 && (half_n & half_p) !== 1'b1);
     end
 
+    // Check the branch enables in every cycle
+    // Both must be low in every cycle with cal high, at every gain code.
+    always @(negedge clk) if (watching) begin
+        branches_expected = (cal === 1'b1) ? 2'b00 : branch_lines(gain);
+        if (cal === 1'b1) open_cycles[gain]++;
+        branch_checks++;
+        check($sformatf("rf_half, rf_quarter %b at %0t with cal %b and gain %b, expected %b",
+                        {rf_half, rf_quarter}, $time, cal, gain, branches_expected),
+              {rf_half, rf_quarter} === branches_expected);
+    end
+
+    // Follow cal and the gain pins within the same time step
+    // A change 1 ps later than cal or gain would already fail here, so the enables
+    // cannot lag cal by a cycle or by a flop.
+    always @(cal, gain, rf_half, rf_quarter) begin
+        #1ps;
+        if (watching)
+            check($sformatf("rf_half, rf_quarter %b at %0t, 1 ps after a change of cal (%b) or gain (%b)",
+                            {rf_half, rf_quarter}, $time, cal, gain),
+                  {rf_half, rf_quarter} === (cal === 1'b1 ? 2'b00 : branch_lines(gain)));
+    end
+
     // Keep the code still through a window
     always @(trim) begin
         trim_change = $time;
@@ -208,6 +239,12 @@ module cal_sar_tb;
         if (watching && rst_n)
             check($sformatf("trim moved to %0d at %0t during a window", trim, $time),
                   !(cal === 1'b1 && done === 1'b1));
+    end
+
+    // Step the gain code on request, between two clock edges
+    always @(posedge clk) begin
+        #(HALF_PERIOD / 2 + 100ns);
+        if (step_gain) gain = gain + 2'd1;
     end
 
     // Toggle track on request
@@ -223,15 +260,16 @@ module cal_sar_tb;
     // settle, so an output that never leaves x after reset is counted too. Icarus 13
     // gives $isunknown of a concatenation as 1, so the XOR reduction is compared
     // with x instead.
-    always @(clk, trim, cal, eq, strobe, done, saturated, busy, round_n, round_p, half_n, half_p) begin
+    always @(clk, trim, cal, eq, strobe, done, saturated, busy, round_n, round_p, half_n, half_p,
+             rf_half, rf_quarter) begin
         #1ps;
         if (watching && (^{trim, cal, eq, strobe, done, saturated, busy,
-                           round_n, round_p, half_n, half_p} === 1'bx)) begin
+                           round_n, round_p, half_n, half_p, rf_half, rf_quarter} === 1'bx)) begin
             unknown_outputs++;
             $display("  unknown output at %0t: trim=%b cal=%b eq=%b strobe=%b done=%b saturated=%b",
                      $time, trim, cal, eq, strobe, done, saturated);
-            $display("    busy=%b round_n=%b round_p=%b half_n=%b half_p=%b",
-                     busy, round_n, round_p, half_n, half_p);
+            $display("    busy=%b round_n=%b round_p=%b half_n=%b half_p=%b rf_half=%b rf_quarter=%b",
+                     busy, round_n, round_p, half_n, half_p, rf_half, rf_quarter);
         end
     end
 
@@ -252,6 +290,18 @@ module cal_sar_tb;
         return code == 0 || code == 63;
     endfunction
 
+    // Give rf_half and rf_quarter of a gain code with cal low
+    // 00 selects gain 2, 01 gain 1, 10 gain 4, and 11 falls back to gain 2.
+    function automatic logic [1:0] branch_lines(input logic [1:0] code);
+        case (code)
+            2'b00:   return 2'b10;
+            2'b01:   return 2'b11;
+            2'b10:   return 2'b00;
+            2'b11:   return 2'b10;
+            default: return 2'bxx;
+        endcase
+    endfunction
+
     task automatic expect_reset_values(input string when);
         check({when, ": trim"}, trim === 6'b100000);
         check({when, ": cal"}, cal === 1'b0);
@@ -261,6 +311,7 @@ module cal_sar_tb;
         check({when, ": saturated"}, saturated === 1'b0);
         check({when, ": busy"}, busy === 1'b0);
         check({when, ": rounding lines"}, {round_n, round_p, half_n, half_p} === 4'b0000);
+        check({when, ": branch enables"}, {rf_half, rf_quarter} === branch_lines(gain));
     endtask
 
     task automatic start_search();
@@ -364,6 +415,32 @@ module cal_sar_tb;
                  failures == failures_before ? "ok" : "FAILED");
     endtask
 
+    // Step through every gain code while idle after done
+    task automatic run_gains(input string name);
+        int failures_before;
+        int rises_before;
+        logic [5:0] held_code;
+        failures_before = failures;
+        rises_before = cal_rises;
+        held_code = trim;
+        check("idle before the gain changes", done === 1'b1 && busy === 1'b0 && cal === 1'b0);
+        for (int step = 0; step < 4; step++) begin
+            @(posedge clk);
+            #(HALF_PERIOD / 2) gain = gain + 2'd1;
+            #1ps check($sformatf("gain %b: rf_half, rf_quarter %b, expected %b", gain, {rf_half, rf_quarter},
+                                 branch_lines(gain)),
+                       {rf_half, rf_quarter} === branch_lines(gain));
+            repeat (4) @(posedge clk);
+            check($sformatf("gain %b: enables, code and flags held", gain),
+                  {rf_half, rf_quarter} === branch_lines(gain) && trim === held_code && done === 1'b1
+                  && cal === 1'b0 && busy === 1'b0 && eq === 1'b0 && strobe === 1'b0);
+            $display("%-24s gain = %b  rf_half = %b  rf_quarter = %b", name, gain, rf_half, rf_quarter);
+        end
+        check("no cal pulse from a gain change", cal_rises == rises_before);
+        gain_runs++;
+        $display("%-24s trim = %2d  %s", name, trim, failures == failures_before ? "ok" : "FAILED");
+    endtask
+
     // Predict one window with the reference model of the filter
     task automatic predict_window(output logic first, output logic second);
         int residual;
@@ -416,6 +493,7 @@ module cal_sar_tb;
         comparator = ROUNDED;
         residual = position_centi - 100 * model_code;
         check("idle before the window", done === 1'b1 && busy === 1'b0 && cal === 1'b0);
+        if (!step_gain) gain = 2'(windows);
         check($sformatf("trim %0d before the window, model %0d", trim, model_code),
               trim === 6'(model_code));
         start_code = trim;
@@ -508,6 +586,7 @@ module cal_sar_tb;
 
         // Run offsets just below and just above each half-step threshold
         for (int code = 0; code < 63; code++) begin
+            gain = 2'(code);
             position_centi = 100 * code + 49;
             run_search($sformatf("offset %0d.49 steps", code), ROUNDED, 0, code[5:0],
                        code == 0);
@@ -545,6 +624,12 @@ module cal_sar_tb;
         run_search("track toggled in search", OFFSET_MODEL, 20, 6'd20, 1'b0, TRACK_TOGGLED);
         run_search("track held in search", OFFSET_MODEL, 45, 6'd45, 1'b0, TRACK_HELD);
 
+        // Step the gain code in every cycle of a search, then every code while idle
+        step_gain = 1'b1;
+        run_search("gain stepped in search", OFFSET_MODEL, 20, 6'd20, 1'b0);
+        step_gain = 1'b0;
+        run_gains("gains after a search");
+
         // Load every code
         for (int code = 0; code < 64; code++)
             run_load($sformatf("load %0d", code), 6'(code));
@@ -552,6 +637,7 @@ module cal_sar_tb;
         run_load("load, track held", 6'd40);
         track = 1'b0;
         repeat (3) @(posedge clk);
+        run_gains("gains after a load");
 
         // Track inside the deadband
         position_centi = 3712;
@@ -608,6 +694,13 @@ module cal_sar_tb;
         run_window("track toggled in window", TRACK_TOGGLED);
         check("toggled track, one move", trim === 6'd40);
 
+        // Step the gain code in every cycle of a window, then every code while idle
+        step_gain = 1'b1;
+        run_window("gain stepped in window");
+        step_gain = 1'b0;
+        check("stepped gain, no move", trim === 6'd40);
+        run_gains("gains after a window");
+
         // Stop at both rails
         run_load("load 62", 6'd62);
         codes = '{62, 63, 63, 63, 63};
@@ -647,6 +740,10 @@ module cal_sar_tb;
 
         $display("searches = %0d, loads = %0d, windows = %0d", searches, loads, windows);
         $display("line checks = %0d, busy checks = %0d", line_checks, busy_checks);
+        $display("branch checks = %0d, gain runs = %0d, cycles with cal high at gain 00 01 10 11 = %0d %0d %0d %0d",
+                 branch_checks, gain_runs, open_cycles[0], open_cycles[1], open_cycles[2], open_cycles[3]);
+        check("cycles with cal high at every gain code",
+              open_cycles[0] > 0 && open_cycles[1] > 0 && open_cycles[2] > 0 && open_cycles[3] > 0);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;

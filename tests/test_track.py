@@ -266,6 +266,12 @@ def test_logic_answers_in_a_folder_with_a_capital_letter(tmp_path):
     code = sum(2 ** bit for bit in range(6) if table[f"v(trim{bit})"][-1] > VDDL / 2)
     assert code == 37
 
+    # gain 2 and gain 1 while idle, then every branch open in the window that opens at 11 us
+    time = table["time"]
+    for at, expected in ((7e-6, (1, 0)), (8e-6, (1, 1)), (10.5e-6, (1, 1)), (13e-6, (0, 0))):
+        lines = tuple(int(np.interp(at, time, table[f"v({name})"]) > VDDL / 2) for name in ("rf_half", "rf_quarter"))
+        assert lines == expected, f"rf_half, rf_quarter at {at * 1e6:g} us"
+
 
 def test_unopened_logic_in_the_log_fails():
     log = (CASES / "unopened_logic.log").read_text()
@@ -305,7 +311,7 @@ def test_tight_forms_of_the_track_deck():
     assert loose == {"trtol_line": "set xtrtol=7", "max_step": "100n", "clock_edge": "20n", "clock_high": "480n"}
     assert tight == {"trtol_line": "", "max_step": "50n", "clock_edge": "2n", "clock_high": "498n"}
     for forms in (loose, tight):
-        deck = track.TRACK_DECK.format(vdd=3.3, vddl=1.2, vddl_half=0.6, vocm_drop=1, vin_hold=0, vin_return=1e-4,
+        deck = track.TRACK_DECK.format(vdd=3.3, vddl=1.2, vddl_half=0.6, vocm_drop=1, vin_hold=0, gain=2, vin_return=1e-4,
                                        vin_return_end=1.0002e-4, vin_return_us=100, release=3.25e-6,
                                        release_end=3.252e-6, code_sources="", track_delay=5e-7,
                                        track_delay_us=0.5, stop=1e-4, raw="track.raw", **forms)

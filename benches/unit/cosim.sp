@@ -19,10 +19,15 @@ bcomp comp_source 0 v = vddl * u(37.5 - v(trim_code))
 rcomp comp_source comp 1k $ 1 ns edge with ccomp
 ccomp comp 0 1p
 
+* Gain select from the parameter gain (1, 2 or 4)
+.param gain=2
+vgain1 gain1 0 {vddl*(gain>3)}
+vgain0 gain0 0 {vddl*(gain<2)}
+
 * Logic under test
 * The eq output is wired to net eq_ctl, because ngspice reads eq as an operator.
-xlogic clk rst_n comp low low low low low low low low trim5 trim4 trim3 trim2 trim1 trim0 cal eq_ctl strobe done
-+ saturated busy round_n round_p half_n half_p vddl 0 cal_logic
+xlogic clk rst_n comp low low gain1 gain0 low low low low low low trim5 trim4 trim3 trim2 trim1 trim0 cal eq_ctl strobe
++ done saturated busy round_n round_p half_n half_p rf_half rf_quarter vddl 0 cal_logic
 vlow low 0 0
 
 * Load the outputs

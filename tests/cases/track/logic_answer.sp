@@ -17,13 +17,17 @@ vcode0 code0 0 1.2
 vtrack track 0 pwl(0 0 8.25u 0 8.252u 1.2)
 vcomp comp 0 0
 
-xlogic clk rst_n comp track load code5 code4 code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0
-+ cal eq_l strobe done saturated busy round_n round_p half_n half_p vddl 0 cal_logic
+* gain 2 (00) until 7.5 us, then gain 1 (01)
+vgain1 gain1 0 0
+vgain0 gain0 0 pwl(0 0 7.5u 0 7.502u 1.2)
+
+xlogic clk rst_n comp track load gain1 gain0 code5 code4 code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0
++ cal eq_l strobe done saturated busy round_n round_p half_n half_p rf_half rf_quarter vddl 0 cal_logic
 
 .control
 set num_threads=1
-save done busy trim5 trim4 trim3 trim2 trim1 trim0
+save done busy trim5 trim4 trim3 trim2 trim1 trim0 rf_half rf_quarter
 tran 5n 13u 0 50n
 set filetype=ascii
-write logic_answer.raw v(done) v(busy) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+write logic_answer.raw v(done) v(busy) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(rf_half) v(rf_quarter)
 .endc
