@@ -1,6 +1,7 @@
 """Tests of the flow script's reading of the flow's reports."""
 
 import os
+import re
 import subprocess
 import sys
 
@@ -47,3 +48,16 @@ def test_missing_work_folder_gives_no_figures():
     result = read_case("no_such_run")
     assert result.returncode != 0
     assert figures(result.stdout) == {}
+
+
+def test_every_input_but_the_clock_has_its_constraints():
+    with open(os.path.join(ROOT, "rtl", "cal_sar.sv")) as handle:
+        inputs = set(re.findall(r"^\s*input\s+logic\s*(?:\[[^]]*\]\s*)?(\w+)", handle.read(), re.MULTILINE))
+    with open(os.path.join(ROOT, "flow", "constraint.sdc")) as handle:
+        sdc = handle.read()
+    listed = re.search(r"^set inputs \[list (.*?)\]\n", sdc, re.MULTILINE | re.DOTALL)
+    assert listed, "constraint.sdc has no 'set inputs' list"
+    constrained = set(re.findall(r"get_ports \{?(\w+)", listed[1]))
+    assert {"clk", "gain", "code_in"} <= inputs
+    assert constrained == inputs - {"clk"}
+    assert "[get_ports clk]" in sdc

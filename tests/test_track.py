@@ -228,6 +228,16 @@ def test_garbled_held_input_fails():
     assert "SIGNOFF_VIN_HOLD is '0.4V'" in result.stderr
 
 
+@pytest.mark.parametrize("text, message", [("4x", "SIGNOFF_GAIN is '4x'"), ("3", "SIGNOFF_GAIN is 3, not one of 1, 2, 4")])
+def test_garbled_or_unknown_gain_fails(text, message):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment["SIGNOFF_GAIN"] = text
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "track.py")],
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
 def test_deck_names_a_lowercase_copy_of_the_logic(tmp_path):
     folder = tmp_path / "RunFolder"
     text = track_bench.logic_block(folder)
