@@ -228,6 +228,16 @@ def test_garbled_held_input_fails():
     assert "SIGNOFF_VIN_HOLD is '0.4V'" in result.stderr
 
 
+@pytest.mark.parametrize("text, message", [("4x", "SIGNOFF_GAIN is '4x'"), ("3", "SIGNOFF_GAIN is 3, not one of 1, 2, 4")])
+def test_garbled_or_unknown_gain_fails(text, message):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment["SIGNOFF_GAIN"] = text
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "track.py")],
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
 def test_deck_names_a_lowercase_copy_of_the_logic(tmp_path):
     folder = tmp_path / "RunFolder"
     text = track_bench.logic_block(folder)
@@ -265,6 +275,12 @@ def test_logic_answers_in_a_folder_with_a_capital_letter(tmp_path):
     assert np.any(busy > 0.9 * VDDL)
     code = sum(2 ** bit for bit in range(6) if table[f"v(trim{bit})"][-1] > VDDL / 2)
     assert code == 37
+
+    # gain 2 and gain 1 while idle, then every branch open in the window that opens at 11 us
+    time = table["time"]
+    for at, expected in ((7e-6, (1, 0)), (8e-6, (1, 1)), (10.5e-6, (1, 1)), (13e-6, (0, 0))):
+        lines = tuple(int(np.interp(at, time, table[f"v({name})"]) > VDDL / 2) for name in ("rf_half", "rf_quarter"))
+        assert lines == expected, f"rf_half, rf_quarter at {at * 1e6:g} us"
 
 
 def test_unopened_logic_in_the_log_fails():
@@ -305,7 +321,7 @@ def test_tight_forms_of_the_track_deck():
     assert loose == {"trtol_line": "set xtrtol=7", "max_step": "100n", "clock_edge": "20n", "clock_high": "480n"}
     assert tight == {"trtol_line": "", "max_step": "50n", "clock_edge": "2n", "clock_high": "498n"}
     for forms in (loose, tight):
-        deck = track.TRACK_DECK.format(vdd=3.3, vddl=1.2, vddl_half=0.6, vocm_drop=1, vin_hold=0, vin_return=1e-4,
+        deck = track.TRACK_DECK.format(vdd=3.3, vddl=1.2, vddl_half=0.6, vocm_drop=1, vin_hold=0, gain=2, vin_return=1e-4,
                                        vin_return_end=1.0002e-4, vin_return_us=100, release=3.25e-6,
                                        release_end=3.252e-6, code_sources="", track_delay=5e-7,
                                        track_delay_us=0.5, stop=1e-4, raw="track.raw", **forms)
