@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Background recalibration of mace-driver from a displaced code, on transistors."""
+"""Background recalibration and the power-up search of mace-driver, on transistors."""
 
 import argparse
 import os
@@ -17,8 +17,8 @@ from model import ngspice  # noqa: E402
 ROOT = ngspice.ROOT
 WINDOWS = 6
 START_DISPLACEMENT = 2
-GAIN = 2.0
 RELEASE = 3.25e-6
+SEARCH_RETURN = 56e-6
 TRACK_DELAY = 0.5e-6
 FIRST_WINDOW = 9e-6
 WINDOW_PERIOD = 21e-6
@@ -78,6 +78,22 @@ print own_code
 .endc
 """
 
+TRACK_REQUEST = """\
+* track request, raised {track_delay_us} us after busy falls while done is high
+abridge [%vd(busy 0) %vd(done 0)] [dbusy ddone] track_in
+.model track_in adc_bridge in_low={vddl_half} in_high={vddl_half}
+atrack [~dbusy ddone] dtrack track_gate
+.model track_gate d_and rise_delay={track_delay} fall_delay=10n
+aout [dtrack] [%vd(track_src 0)] track_out
+.model track_out dac_bridge out_low=0 out_high={vddl} t_rise=2n t_fall=2n
+rtrack track_src track 100
+"""
+
+NO_TRACK_REQUEST = """\
+* no track request, so the power-up search alone runs
+vtrack track 0 0
+"""
+
 TRACK_DECK = """\
 .param vocm_drop={vocm_drop} vin_hold={vin_hold}
 
@@ -99,22 +115,15 @@ vsn inn_src vcm_src pwl(0 {{-vin_hold/2}} {vin_return} {{-vin_hold/2}} {vin_retu
 rsp inp_src inp 50
 rsn inn_src inn 50
 
-* 1 MHz clock, reset release off the clock edges, a stored code loaded at release
+* 1 MHz clock, reset release off the clock edges, a stored code loaded at release unless searching
 vclk clk_src 0 pulse(0 {vddl} 0 {clock_edge} {clock_edge} {clock_high} 1u)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 {release} 0 {release_end} {vddl})
 rrst rst_src rst_n 100
-vload load 0 {vddl}
+vload load 0 {load_level}
 {code_sources}
 
-* track request, raised {track_delay_us} us after busy falls while done is high
-abridge [%vd(busy 0) %vd(done 0)] [dbusy ddone] track_in
-.model track_in adc_bridge in_low={vddl_half} in_high={vddl_half}
-atrack [~dbusy ddone] dtrack track_gate
-.model track_gate d_and rise_delay={track_delay} fall_delay=10n
-aout [dtrack] [%vd(track_src 0)] track_out
-.model track_out dac_bridge out_low=0 out_high={vddl} t_rise=2n t_fall=2n
-rtrack track_src track 100
+{track_source}
 
 * gain select from the parameter gain (1, 2 or 4)
 .param gain={gain}
@@ -282,7 +291,7 @@ def settle_time(time, vd, close, final, band, until):
     return at[k] + excess[k] / (excess[k] - excess[k + 1]) * (at[k + 1] - at[k]) - close
 
 
-def figures(time, vd, logic, bits, threshold, own_code):
+def figures(time, vd, logic, bits, threshold, own_code, gain):
     """Tracking figures of one run: codes, settling, final offset."""
     pairs = windows(time, logic["busy"], threshold)
     rising, _ = edges(time, logic["busy"], threshold)
@@ -312,7 +321,7 @@ def figures(time, vd, logic, bits, threshold, own_code):
         closes = closing[(closing > start) & (closing < end)]
         if len(closes) == 0:
             raise TrackError(f"cal never falls in window {index + 1}")
-        taken = settle_time(time, vd, closes[-1], final, SETTLE_BAND * GAIN, upto)
+        taken = settle_time(time, vd, closes[-1], final, SETTLE_BAND * gain, upto)
         if taken is None:
             raise TrackError(f"window {index + 1} never settles: the output is still more than "
                              f"{SETTLE_BAND * 1e3:g} mV (input-referred) from its final value "
@@ -325,10 +334,10 @@ def figures(time, vd, logic, bits, threshold, own_code):
         "start_code": start_code,
         "final_code": codes[-1],
         "code_distance": abs(codes[-1] - own_code),
-        "offset_mv": abs(finals[-1]) / GAIN * 1e3,
+        "offset_mv": abs(finals[-1]) / gain * 1e3,
         "settled_window": max(changes, default=0),
         "late_changes": sum(1 for k in changes if k > 4),
-        "settle_mv": max(settle) / GAIN * 1e3,
+        "settle_mv": max(settle) / gain * 1e3,
         "settle_time_us": max(settle_times) * 1e6,
         "codes": codes[1:],
         "last_end": pairs[-1][1],
@@ -336,7 +345,7 @@ def figures(time, vd, logic, bits, threshold, own_code):
     }
 
 
-def check_return(time, vd, vin_return, last_end, final):
+def check_return(time, vd, vin_return, last_end, final, gain):
     """Time from the held input's return until the output is within RETURN_BAND of the final offset.
 
     The input must return after the last window and the output must settle before the final offset is read.
@@ -344,11 +353,41 @@ def check_return(time, vd, vin_return, last_end, final):
     if not last_end < vin_return < last_end + FINAL_FROM:
         raise TrackError(f"the held input returns at {vin_return * 1e6:.3f} us, outside "
                          f"{last_end * 1e6:.3f} to {(last_end + FINAL_FROM) * 1e6:.3f} us")
-    taken = settle_time(time, vd, vin_return, final, RETURN_BAND * GAIN, last_end + FINAL_TO)
+    taken = settle_time(time, vd, vin_return, final, RETURN_BAND * gain, last_end + FINAL_TO)
     if taken is None or vin_return + taken > last_end + FINAL_FROM:
         raise TrackError(f"the output is not within {RETURN_BAND * 1e6:g} uV (input-referred) of its final value "
                          f"{(last_end + FINAL_FROM) * 1e6:.3f} us, when the final offset is read after the held input")
     return taken
+
+
+def search_figures(time, vd, logic, bits, threshold, own_code, gain):
+    """Figures of a power-up search: the code that it ends on and the offset after the input returns."""
+    rising, _ = edges(time, logic["done"], threshold)
+    if len(rising) == 0:
+        raise TrackError("done never rose, so the search never ended")
+    if rising[0] > SEARCH_RETURN - FINAL_FROM:
+        raise TrackError(f"done rose at {rising[0] * 1e6:.3f} us, less than {FINAL_FROM * 1e6:g} us before "
+                         f"the input returns at {SEARCH_RETURN * 1e6:g} us")
+    code = code_at(time, bits, threshold, SEARCH_RETURN)
+    upto = SEARCH_RETURN + FINAL_TO
+    if upto > time[-1]:
+        raise TrackError(f"the run ends {(upto - time[-1]) * 1e6:.2f} us before the offset is read")
+    span = (time >= SEARCH_RETURN + FINAL_FROM) & (time <= upto)
+    if np.count_nonzero(span) < 2:
+        raise TrackError("too few points after the input returns")
+    final = float(np.mean(vd[span]))
+    taken = settle_time(time, vd, SEARCH_RETURN, final, RETURN_BAND * gain, upto)
+    if taken is None or taken > FINAL_FROM:
+        raise TrackError(f"the output is not within {RETURN_BAND * 1e6:g} uV (input-referred) of its final value "
+                         f"{FINAL_FROM * 1e6:g} us after the input returns, when the offset is read")
+    return {
+        "own_code": own_code,
+        "code": code,
+        "code_distance": abs(code - own_code),
+        "offset_mv": abs(final) / gain * 1e3,
+        "done_us": rising[0] * 1e6,
+        "return_settle_us": taken * 1e6,
+    }
 
 
 def read_run(path):
@@ -376,7 +415,7 @@ def tolerance_lines(tight):
     return {"trtol_line": f"set xtrtol={XTRTOL}", "max_step": "100n", "clock_edge": "20n", "clock_high": "480n"}
 
 
-def simulate(vocm_drop, vin_hold, gain, tight=False):
+def simulate(vocm_drop, vin_hold, gain, tight=False, search=False):
     header, netlist, folder = ngspice.environment()
     vdd = corner_value("VDD")
     vddl = corner_value("VDDL")
@@ -387,24 +426,35 @@ def simulate(vocm_drop, vin_hold, gain, tight=False):
     search = "\n".join([ngspice.deck_head("mace-driver own trim code", header, netlist),
                         SEARCH_DECK.format(gain=gain, set_trial=trial_lines(vddl))])
     own_code = read_own_code(ngspice.run(search, folder, "track_search"))
-    start = min(own_code + START_DISPLACEMENT, 63)
-    print(f"track: own code {own_code}, loading {start}", flush=True)
 
-    # load the displaced code and run the windows
+    # run the power-up search, or load the displaced code and run the windows
+    if search:
+        print(f"track: own code {own_code}, power-up search", flush=True)
+        start = 0
+        title = "mace-driver power-up search"
+        track_source = NO_TRACK_REQUEST
+        vin_return = SEARCH_RETURN
+        stop = SEARCH_RETURN + FINAL_TO + 0.5e-6
+    else:
+        start = min(own_code + START_DISPLACEMENT, 63)
+        print(f"track: own code {own_code}, loading {start}", flush=True)
+        title = "mace-driver tracking windows"
+        track_source = TRACK_REQUEST.format(vddl=vddl, vddl_half=vddl / 2, track_delay=TRACK_DELAY,
+                                            track_delay_us=f"{TRACK_DELAY * 1e6:g}")
+        # The load takes three clock edges after release, and each track request two more to pass
+        # the synchroniser, so windows open at 9 us and every 21 us after.
+        vin_return = last_window_end() + VIN_RETURN_DELAY
+        stop = last_window_end() + FINAL_TO + 1e-6
     code_sources = "\n".join(f"vcode{bit} code{bit} 0 {vddl * ((start >> bit) & 1):g}" for bit in range(6))
-    # The load takes three clock edges after release, and each track request two more to pass
-    # the synchroniser, so windows open at 9 us and every 21 us after.
-    vin_return = last_window_end() + VIN_RETURN_DELAY
-    stop = last_window_end() + FINAL_TO + 1e-6
     if vin_hold:
         print(f"track: input held at {vin_hold:g} V differential until {vin_return * 1e6:g} us", flush=True)
-    head = "\n".join(["mace-driver tracking windows", f".include {header}", f".include {netlist}",
+    head = "\n".join([title, f".include {header}", f".include {netlist}",
                       f".include {ngspice.pdk_root() / ngspice.STANDARD_CELLS}", ngspice.analog_top(), logic])
-    deck = TRACK_DECK.format(vdd=vdd, vddl=vddl, vddl_half=vddl / 2, vocm_drop=vocm_drop, vin_hold=vin_hold, gain=gain,
+    deck = TRACK_DECK.format(vdd=vdd, vddl=vddl, vocm_drop=vocm_drop, vin_hold=vin_hold, gain=gain,
+                             load_level=0 if search else vddl, track_source=track_source,
                              vin_return=f"{vin_return:.9g}", vin_return_end=f"{vin_return + 2e-9:.9g}",
                              vin_return_us=f"{vin_return * 1e6:g}",
                              release=RELEASE, release_end=RELEASE + 2e-9, code_sources=code_sources,
-                             track_delay=TRACK_DELAY, track_delay_us=f"{TRACK_DELAY * 1e6:g}",
                              stop=stop, raw=RAW_FILE, **tolerance_lines(tight))
     (folder / RAW_FILE).unlink(missing_ok=True)
     check_loaded(ngspice.run(head + "\n" + deck, folder, "track"))
@@ -418,6 +468,10 @@ def main(argv=None):
     parser.add_argument("--own-code", type=int, help="the corner's own code, with --raw")
     parser.add_argument("--vddl", type=float, help="the logic supply, with --raw")
     parser.add_argument("--tight", action="store_true", help="run at signoff's tolerance alone")
+    parser.add_argument("--search", action="store_true", help="run the power-up search instead of the windows")
+    parser.add_argument("--gain", type=int, choices=GAINS, help="the driver's gain (default SIGNOFF_GAIN, or 2)")
+    parser.add_argument("--hold", type=float,
+                        help="differential input held through the search or the windows, in V (default SIGNOFF_VIN_HOLD, or 0)")
     args = parser.parse_args(argv)
 
     try:
@@ -426,22 +480,29 @@ def main(argv=None):
             if args.own_code is None or args.vddl is None:
                 raise TrackError("--raw needs --own-code and --vddl")
             own_code, vddl, raw = args.own_code, args.vddl, args.raw
+            gain = args.gain or 2
             program = "the program named in the deck's d_cosim sim_args"
         else:
             vocm_drop = parameter("VOCM_DROP", 1)
-            vin_hold = parameter("VIN_HOLD", 0)
-            gain = gain_setting()
+            vin_hold = args.hold if args.hold is not None else parameter("VIN_HOLD", 0)
+            gain = args.gain or gain_setting()
             print(f"track: gain {gain}", flush=True)
-            own_code, vddl, raw, program, vin_return = simulate(vocm_drop, vin_hold, gain, args.tight)
+            own_code, vddl, raw, program, vin_return = simulate(vocm_drop, vin_hold, gain, args.tight, args.search)
         time, vd, logic, bits = read_run(raw)
         check_answered(logic, vddl / 2, program)
-        result = figures(time, vd, logic, bits, vddl / 2, own_code)
+        if args.search:
+            result = search_figures(time, vd, logic, bits, vddl / 2, own_code, gain)
+            print(f"track: search ended on code {result['code']} at {result['done_us']:.3f} us", flush=True)
+            for name, value in result.items():
+                print(f"{name} = {value:.6f}" if isinstance(value, float) else f"{name} = {value}")
+            return 0
+        result = figures(time, vd, logic, bits, vddl / 2, own_code, gain)
 
         # check settling after the held input returns
         last_end = result.pop("last_end")
         last_final = result.pop("last_final")
         if vin_return is not None:
-            taken = check_return(time, vd, vin_return, last_end, last_final)
+            taken = check_return(time, vd, vin_return, last_end, last_final, gain)
             print(f"track: output within {RETURN_BAND * 1e6:g} uV of its final value {taken * 1e6:.3f} us "
                   f"after the held input returns", flush=True)
     except (TrackError, ngspice.SimulationError) as error:

@@ -298,11 +298,11 @@ def test_output_after_the_held_input_returns(tau, settled):
     time = np.arange(end - 1e-6, end + 1.6e-6, 5e-9)
     vd = np.where(time < back, 0.8, 0.27e-3 + 0.8 * np.exp(-(time - back) / tau))
     if settled:
-        taken = track_bench.check_return(time, vd, back, end, 0.27e-3)
+        taken = track_bench.check_return(time, vd, back, end, 0.27e-3, 2)
         assert taken == pytest.approx(tau * np.log(0.8 / 20e-6), rel=0.02)
     else:
         with pytest.raises(track_bench.TrackError, match="when the final offset is read"):
-            track_bench.check_return(time, vd, back, end, 0.27e-3)
+            track_bench.check_return(time, vd, back, end, 0.27e-3, 2)
 
 
 def test_held_input_that_returns_outside_its_slot_fails():
@@ -310,7 +310,7 @@ def test_held_input_that_returns_outside_its_slot_fails():
     vd = np.zeros_like(time)
     for back in (131.9e-6, 133.1e-6):
         with pytest.raises(track_bench.TrackError, match="returns at"):
-            track_bench.check_return(time, vd, back, 132e-6, 0.0)
+            track_bench.check_return(time, vd, back, 132e-6, 0.0, 2)
 
 
 def test_tight_forms_of_the_track_deck():
@@ -321,9 +321,9 @@ def test_tight_forms_of_the_track_deck():
     assert loose == {"trtol_line": "set xtrtol=7", "max_step": "100n", "clock_edge": "20n", "clock_high": "480n"}
     assert tight == {"trtol_line": "", "max_step": "50n", "clock_edge": "2n", "clock_high": "498n"}
     for forms in (loose, tight):
-        deck = track.TRACK_DECK.format(vdd=3.3, vddl=1.2, vddl_half=0.6, vocm_drop=1, vin_hold=0, gain=2, vin_return=1e-4,
+        deck = track.TRACK_DECK.format(vdd=3.3, vddl=1.2, vocm_drop=1, vin_hold=0, gain=2, vin_return=1e-4,
                                        vin_return_end=1.0002e-4, vin_return_us=100, release=3.25e-6,
-                                       release_end=3.252e-6, code_sources="", track_delay=5e-7,
-                                       track_delay_us=0.5, stop=1e-4, raw="track.raw", **forms)
+                                       release_end=3.252e-6, code_sources="", load_level=1.2,
+                                       track_source=track.NO_TRACK_REQUEST, stop=1e-4, raw="track.raw", **forms)
         assert f"pulse(0 1.2 0 {forms['clock_edge']} {forms['clock_edge']} {forms['clock_high']} 1u)" in deck
         assert f" 0 {forms['max_step']}\n" in deck
