@@ -32,12 +32,12 @@ clean-logic:
 $(BUILD):
 	mkdir -p $@
 
-# Drawn OTA core and trim DAC
+# Drawn OTA core, trim DAC and gain network
 # The scripts run on python3 with gdstk and call KLayout for the kit's PCells.
-LAYOUT_GDS := $(BUILD)/gds/ota_core.gds $(BUILD)/gds/trim_dac.gds
+LAYOUT_GDS := $(BUILD)/gds/ota_core.gds $(BUILD)/gds/trim_dac.gds $(BUILD)/gds/gain_network.gds
 
-# The benches simulate the DAC's own extraction, without its ring of shorted dummies.
-SIM_NETLISTS := $(BUILD)/sim/trim_dac.spice
+# The benches simulate the DAC's and the gain network's own extractions, without their shorted dummies.
+SIM_NETLISTS := $(BUILD)/sim/trim_dac.spice $(BUILD)/sim/gain_network.spice
 
 layout: $(LAYOUT_GDS) $(SIM_NETLISTS)
 
@@ -46,6 +46,9 @@ $(BUILD)/gds/ota_core.gds: layout/ota_core.py layout/pcells.py
 
 $(BUILD)/gds/trim_dac.gds: layout/trim_dac.py layout/pcells.py
 	python3 layout/trim_dac.py --out $@
+
+$(BUILD)/gds/gain_network.gds: layout/gain_network.py layout/pcells.py
+	python3 layout/gain_network.py --out $@
 
 $(BUILD)/sim/%.spice: $(BUILD)/gds/%.gds layout/sim_netlist.py spice/%.spice
 	mkdir -p $(dir $@)

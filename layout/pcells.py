@@ -39,6 +39,17 @@ GATE_REACH = 0.50
 STRIP_HALF = 0.13
 
 
+# rppd with b=0: contact head centre and implants (pSD, EXTBlock) past the body's ends, implants past its sides
+RPPD_HEAD = 0.28
+RPPD_IMPLANT_END = 0.61
+RPPD_IMPLANT_SIDE = 0.2
+
+
+def resistor_heads(y, length):
+    """Centres of the lower and upper contact heads of an unbent rppd whose body starts at y."""
+    return y - RPPD_HEAD, y + length + RPPD_HEAD
+
+
 def snap(value):
     return round(value / GRID) * GRID
 

@@ -10,6 +10,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
+RESISTORS = {"rppd", "rhigh", "rsil"}
 MAGIC_SCRIPT = """\
 crashbackups stop
 drc off
@@ -74,12 +75,13 @@ def extract(gds, cell, folder):
 def simulation_netlist(text, cell, ports):
     """The cell as a subcircuit with the schematic's ports and no shorted dummies.
 
-    A MOS device whose four terminals share one net carries no current and its
-    capacitances join that net to itself, so leaving it out changes nothing but
-    the time a simulation takes. Every other device and capacitor is kept.
-    Returns the netlist text and the number of devices kept and left out.
+    A MOS device whose four terminals share one net, or a resistor whose two ends
+    and body do, carries no current and its capacitances join that net to itself,
+    so leaving it out changes nothing but the time a simulation takes. Every other
+    device and capacitor is kept. Returns the netlist text and the number of
+    devices kept and left out.
     """
-    body, kept, dropped, opened = [], 0, 0, False
+    body, terminals, kept, dropped, opened = [], set(), 0, 0, False
     for line in text.splitlines():
         words = line.split("$")[0].split()
         if not words or words[0].startswith("*"):
@@ -96,14 +98,18 @@ def simulation_netlist(text, cell, ports):
             continue
         words = [word.replace("#", "_h") for word in words]
         if head.startswith("x"):
-            if len(words) < 6:
+            if len(words) >= 5 and words[4].lower() in RESISTORS:
+                nodes, model = words[1:4], words[4].lower()
+            elif len(words) >= 6:
+                nodes, model = words[1:5], words[5].lower()
+            else:
                 raise NetlistError(f"cannot read the device line '{line.strip()}'")
-            model = words[5].lower()
+            if model in MOS | RESISTORS and len(set(nodes)) == 1:
+                dropped += 1
+                continue
             if model in MOS:
-                if len(set(words[1:5])) == 1:
-                    dropped += 1
-                    continue
                 words.append("pre_layout=0")
+            terminals.update(nodes)
             kept += 1
         elif head.startswith("c"):
             if len(words) != 4:
@@ -122,9 +128,14 @@ def simulation_netlist(text, cell, ports):
     missing = [port for port in ports if port not in nets]
     if missing:
         raise NetlistError(f"no net of the layout is labelled {', '.join(missing)}")
+
+    # Magic gives each resistor's body a net of its own that only capacitors reach, which leaves the
+    # operating point's matrix singular, so each such net gets a 1e15 ohm shunt to ground as in signoff's own.
+    floating = sorted({node for line in body if line[0] in "Cc" for node in line.split()[1:3]} - terminals - set(ports))
+    shunts = [f"Rfloat{n} {node} 0 1e15" for n, node in enumerate(floating)]
     header = [f"* {cell}, extracted by Magic without shorted dummies (written by layout/sim_netlist.py)",
               f".subckt {cell} {' '.join(ports)}"]
-    return "\n".join(header + body + [f".ends {cell}", ""]), kept, dropped
+    return "\n".join(header + body + shunts + [f".ends {cell}", ""]), kept, dropped
 
 
 def main(argv=None):

@@ -32,6 +32,23 @@ def test_shorted_dummies_are_left_out():
     assert names == ["X0", "X2", "X4", "X5"]
 
 
+def test_shorted_resistor_dummies_are_left_out():
+    netlist, kept, dropped = sim_netlist.simulation_netlist(case("resistor_dummies.spice"), "cell", ["in", "out", "vss"])
+    assert (kept, dropped) == (4, 3)
+    assert [words[0] for words in devices(netlist)] == ["X0", "X2", "X3", "X5"]
+    resistors = [words for words in devices(netlist) if words[4] == "rppd"]
+    assert [words[1:4] for words in resistors] == [["out", "mid", "vss"], ["mid", "in", "vss"], ["out", "out", "vss"]]
+    assert all("pre_layout=0" not in words for words in resistors)
+
+
+def test_nets_of_capacitors_alone_get_a_shunt():
+    netlist, _, _ = sim_netlist.simulation_netlist(case("resistor_dummies.spice"), "cell", ["in", "out", "vss"])
+    shunts = [line.split() for line in netlist.splitlines() if line.startswith("Rfloat")]
+    assert shunts == [["Rfloat0", "body_a", "0", "1e15"], ["Rfloat1", "body_b", "0", "1e15"]]
+    netlist, _, _ = sim_netlist.simulation_netlist(case("extraction.spice"), "cell", PORTS)
+    assert "Rfloat" not in netlist
+
+
 def test_ports_follow_the_schematic():
     netlist, _, _ = sim_netlist.simulation_netlist(case("extraction.spice"), "cell", ["vss", "out", "in", "vdd"])
     assert ".subckt cell vss out in vdd" in netlist.splitlines()
@@ -62,6 +79,7 @@ def test_a_missing_port_fails():
 
 @pytest.mark.parametrize("name, message", [
     ("garbled_device.spice", "cannot read the device line"),
+    ("garbled_resistor.spice", "cannot read the device line"),
     ("unexpected_line.spice", "unexpected line"),
     ("only_dummies.spice", "holds no device"),
     ("other_cell.spice", "not cell"),
@@ -80,6 +98,12 @@ def test_schematic_ports_of_the_trim_dac():
     ports = sim_netlist.schematic_ports(os.path.join(ROOT, "spice", "trim_dac.spice"), "trim_dac")
     assert len(ports) == 25
     assert ports[:3] == ["d5", "d4", "d3"] and ports[-5:] == ["trimp", "trimn", "vbdac", "vdd", "vss"]
+
+
+def test_schematic_ports_of_the_gain_network():
+    ports = sim_netlist.schematic_ports(os.path.join(ROOT, "spice", "gain_network.spice"), "gain_network")
+    assert ports == ["inp", "inn", "outp", "outn", "sum_p", "sum_n", "cal", "calb", "rf_half", "rf_halfb",
+                     "rf_quarter", "rf_quarterb", "vdd", "vss"]
 
 
 def test_a_cell_missing_from_its_schematic_fails():
