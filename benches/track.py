@@ -423,9 +423,9 @@ def simulate(vocm_drop, vin_hold, gain, tight=False, search=False):
     logic = logic_block(folder)
 
     # find the corner's own code by operating points, with the input at vocm
-    search = "\n".join([ngspice.deck_head("mace-driver own trim code", header, netlist),
-                        SEARCH_DECK.format(gain=gain, set_trial=trial_lines(vddl))])
-    own_code = read_own_code(ngspice.run(search, folder, "track_search"))
+    own_search = "\n".join([ngspice.deck_head("mace-driver own trim code", header, netlist),
+                            SEARCH_DECK.format(gain=gain, set_trial=trial_lines(vddl))])
+    own_code = read_own_code(ngspice.run(own_search, folder, "track_search"))
 
     # run the power-up search, or load the displaced code and run the windows
     if search:

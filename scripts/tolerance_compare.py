@@ -17,7 +17,7 @@ FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 CODES = re.compile(r"^track: codes after each window((?: \d+)+)\s*$")
 
 # Looser lines of the driver deck and their tight form: trtol, maximum step and clock edges
-DRIVER_DECK = ROOT / "benches" / "driver.sp"
+DRIVER_DECK = ROOT / "benches" / "driver.inc"
 TIGHT_FORMS = (
     (re.compile(r"^set xtrtol=\S+\s*$"), None),
     (re.compile(r"^(tran 5n \S+ 0) 100n\s*$"), r"\1 50n"),
@@ -142,7 +142,8 @@ def tight_config(folder):
         else:
             lines[found[0]] = pattern.sub(tight, lines[found[0]])
     deck = folder / "driver_tight.sp"
-    deck.write_text("\n".join(lines) + "\n")
+    deck.write_text("\n".join(["mace-driver power-up, calibration and gain at signoff's tolerance", ".param gain=2",
+                               *lines, ".end"]) + "\n")
 
     text = CONFIG.read_text()
     driver_deck = 'deck = "benches/driver.sp"'
