@@ -54,7 +54,7 @@ SCHEMATIC_DEVICES = {
              "xm1": "cmfb_pair", "xm2": "cmfb_pair", "xm3": "cmfb_diode", "xm4": "cmfb_idle"},
 }
 CELL_GROUPS = {"bias": "bias", "cal_switches": "cal_switches", "comparator": "comparator",
-               "level_up": "level_shifters", "level_down": "level_shifters", "driver_periphery": "gain_network"}
+               "level_up": "level_shifters", "level_down": "level_shifters", "gain_network": "gain_network"}
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 RESISTOR_MODEL = "rppd"
 POINT_LINE = re.compile(r"^(\w+?)_(vd|cm)\s*=\s*(\S+)\s*$")

@@ -20,8 +20,8 @@ rsp vcm_src inp 50
 rsn vcm_src inn 50
 
 * spare buffers for the logic's done, saturated and busy outputs
-* The kit draws mismatch in netlist order. The fixture's thirteen buffers and these three stand
-* ahead of the driver as the logic's sixteen do in the driver bench, so each sample gets the same draws.
+* The kit draws mismatch in netlist order. The fixture's fifteen buffers and these three stand
+* ahead of the driver as the logic's eighteen do in the driver bench, so each sample gets the same draws.
 xspare_done spare_done 0 vddl 0 sg13g2_buf_2
 xspare_saturated spare_saturated 0 vddl 0 sg13g2_buf_2
 xspare_busy spare_busy 0 vddl 0 sg13g2_buf_2

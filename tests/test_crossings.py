@@ -209,7 +209,9 @@ def test_model_bench_runs_at_the_crossings():
 def test_left_out_benches_bear_on_a_corner():
     project, _ = project_limits()
     left_out = crossings.left_out_benches(project, crossings.bench_list(project))
-    assert left_out == ["step", "drift", "model_offset", "track"]
+    assert left_out == ["driver_g1", "loop_g1", "loop_g4", "cmloop_g1", "cmloop_g4", "noise_g1", "noise_g4",
+                        "psrr_g1", "psrr_g4", "step", "step_g1", "gain_change", "drift", "model_g1", "model_g4",
+                        "model_offset", "track", "driver_held_g1", "driver_held_g2", "track_held_g1", "track_held_g2"]
 
 
 def test_selected_benches_by_commas_and_repeats():

@@ -325,7 +325,8 @@ def test_scratch_config_swaps_a_layout():
     text = budget.scratch_config(project, 20, {"ota_core": "build/offset_budget/ota_core_old.gds"})
     config = tomllib.loads(text)
     layouts = {cell["name"]: cell["layout"] for cell in config["cell"]}
-    assert layouts == {"ota_core": "build/offset_budget/ota_core_old.gds", "trim_dac": "build/gds/trim_dac.gds"}
+    assert layouts == {"ota_core": "build/offset_budget/ota_core_old.gds", "trim_dac": "build/gds/trim_dac.gds",
+                       "gain_network": "build/gds/gain_network.gds"}
     rows = {row["name"]: row for row in config["spec"] if row["name"].startswith("budget_")}
     assert len(rows) == len(budget.figure_names())
     assert rows["budget_offset_loads_mv"]["figure"] == "mismatch_budget.offset_loads_mv"
