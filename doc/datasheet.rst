@@ -2,8 +2,8 @@ mace-driver datasheet
 =====================
 
 mace-driver is a fully differential ADC driver on IHP SG13G2. It drives 1.6 Vpp differential
-into the 2 pF sampling capacitor on each input of an ADC, with a closed-loop gain of 2, from a
-3.0 to 3.6 V supply over -20 to 85 C. At power-up it trims its own input offset. The analog
+into the 2 pF sampling capacitor on each input of an ADC, with a closed-loop gain of 2 (1 and 4
+can also be selected), from a 3.0 to 3.6 V supply over -20 to 85 C. At power-up it trims its own input offset. The analog
 part is built from sg13_hv devices and the kit's rppd resistors and cap_cmim capacitors. The
 calibration is a successive-approximation search in SystemVerilog (cal_sar), which runs from
 a 1.2 V supply on the sg13g2 standard cells.
@@ -17,7 +17,7 @@ Block diagram
 
 ::
 
-                 rf 15k                                   eq
+        rf 30k/15k/7.5k (gain 4/2/1)                      eq
        rin 7.45k  ┌──/\/\── outn               ┌──────┴──────┐
  inp ───/\/\──────┤ sum_p ──[series]── gate_p ┐│             │
                   │        [short] to vocm     ├┤  ota_core   ├── outp ──┬── 2 pF
@@ -26,9 +26,10 @@ Block diagram
                                              trimp/trimn  bias  vocm   comparator (StrongARM)
                                                   │        │              │
  trim[5:0] ── level_up x6 ── trim_dac ────────────┘    iref 10 uA    level_down ── comp
- cal, eq, strobe, round_n/p, half_n/p ── level_up x7 ── switches, equalisers, rounding element, comparator clock
- cal_sar (1.2 V): clk 1 MHz, rst_n, comp, track, load, code_in[5:0] -> trim[5:0], cal, eq, strobe,
-                  round_n/p, half_n/p, done, saturated, busy
+ cal, eq, strobe, round_n/p, half_n/p, rf_half, rf_quarter ── level_up x9 ── switches, equalisers,
+                                                   rounding element, comparator clock, feedback branches
+ cal_sar (1.2 V): clk 1 MHz, rst_n, comp, track, load, gain[1:0], code_in[5:0] -> trim[5:0], cal, eq, strobe,
+                  round_n/p, half_n/p, rf_half, rf_quarter, done, saturated, busy
 
 The core (ota_core) is a two-stage OTA with a PMOS input pair and RC Miller compensation,
 together with a continuous-time CMFB that senses the output common mode through rppd
@@ -52,7 +53,8 @@ These pins of the IP connect to the rest of the chip.
      - Differential input. Its common mode must be at vocm.
    * - outp, outn
      - out
-     - Differential output, outp - outn = 2 (inp - inn), with its common mode at vocm
+     - Differential output, outp - outn = G (inp - inn) with G = 1, 2 or 4, with its common
+       mode at vocm
    * - vocm
      - in
      - Output common mode from the ADC, 1.2 V
@@ -84,6 +86,10 @@ These pins of the IP connect to the rest of the chip.
    * - code_in[5:0]
      - in
      - Stored trim code, read only when load is high
+   * - gain[1:0]
+     - in
+     - Gain select at vddl levels: 00 for 2, 01 for 1, 10 for 4, 11 for 2. Tie both low for
+       the specified gain of 2.
    * - vdd
      - supply
      - Analog supply, 3.0 to 3.6 V
@@ -122,6 +128,12 @@ The logic and the analog top are joined by these nets, all at vddl levels.
    * - half_n, half_p
      - cal_sar
      - Steer the rounding element's half unit into trimn or trimp, dumped while both are low
+   * - rf_half
+     - cal_sar
+     - Closes feedback branch b (gains 2 and 1), low while cal is high
+   * - rf_quarter
+     - cal_sar
+     - Closes feedback branches c and d (gain 1), low while cal is high
    * - comp
      - mace_driver
      - Comparator decision, high when outp is above outn, low from power-up until the first
@@ -162,9 +174,10 @@ Operating conditions
      - 1 MHz
      - 1 MHz, 20 ns edges
 
-The input resistors are 7.45 kOhm and the feedback resistors 15 kOhm, so the gain is
-15 kOhm / (7.45 kOhm + Rs) for a source resistance Rs on each side. The gain of 2 assumes
-the 50 Ohm source. Every bench feeds its supplies through 1 Ohm and its signals through the
+The input resistors are 7.45 kOhm and each of the four feedback branches 30 kOhm, with
+switches whose resistance cancels from the ratio, so the gain is 30 kOhm / (k (7.45 kOhm + Rs))
+with k branches on, for a source resistance Rs on each side. The gains of 1, 2 and 4 assume the
+50 Ohm source. Every bench feeds its supplies through 1 Ohm and its signals through the
 source resistances above.
 
 The corners of the sign-off are these.
@@ -218,14 +231,12 @@ done. If vocm arrives part-way through the search, the code is wrong and nothing
 ``make review-r5`` at typical on the extracted core, with vocm arriving at 30 us, ended on
 code 15 with 6.0 mV at the input.
 
-Hold inp and inn at zero differential, both at vocm, from the release of rst_n until done
-rises. The search opens the loop, but rin and rf still pass (vinp - vinn)/(rin + rf) into the
-outputs, which the open-loop OTA integrates like an offset of its own. With 0.4 V held
-(``make review-c2``, without mismatch) the search ended on code 31 instead of 32 at typical and
-at slow, a shift of about 0.6 of a step (0.16 to 0.18 mV at the input).
+The inputs may carry any signal during the search. Every feedback branch of the gain network
+is open while cal is high, so no input current reaches the open-loop outputs (see Programmable
+gain for the runs that show it).
 
 While rst_n is low the logic holds trim at 100000 with cal, eq and strobe low, so the driver
-already amplifies with gain 2 and its untrimmed offset. Its output common mode settles within
+already amplifies with the selected gain and its untrimmed offset. Its output common mode settles within
 10 mV of vocm in well under a microsecond after the supplies (see the common-mode start-up
 below), and the driver bench releases rst_n 5.25 us after the end of a 1 us supply ramp.
 
@@ -330,9 +341,8 @@ step of the DAC (the major carry), so the code never moves back and forth across
 A window keeps busy high for 18 cycles, so a window can open every 21 cycles when track is
 raised again each time busy falls. A track edge during a search or a window is ignored, and a
 reset ends either at once and clears the filter. vdd, vddl and vocm must stay valid from the
-track edge until busy falls, and inp and inn must sit at zero differential then, as during the
-search (``make review-c2``: with 0.4 V held, tracking from 33 ended on 31 instead of 32 at
-typical). With vocm missing, the CMFB pulls both outputs low and the
+track edge until busy falls. The inputs may carry any signal during a window, as during the
+search. With vocm missing, the CMFB pulls both outputs low and the
 comparator no longer sees the offset, so the code walks without a flag (``make review-b5``,
 below).
 

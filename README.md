@@ -3,7 +3,7 @@
 mace-driver is a fully differential ADC driver on IHP SG13G2. It drives 1.6 Vpp differential into the 2 pF sampling capacitors of an ADC with a closed-loop gain of 2, from a 3.0 to 3.6 V supply over -20 to 85 C, and trims its own input offset at power-up. The analog part is hand-written SPICE on sg13_hv devices, sized from gm/ID tables swept in ngspice. The calibration is a successive-approximation search in SystemVerilog on the 1.2 V sg13g2 standard cells.
 
 ```
-                 rf 15k                                   eq
+        rf 30k/15k/7.5k (gain 4/2/1)                      eq
        rin 7.45k  ┌──/\/\── outn               ┌──────┴──────┐
  inp ───/\/\──────┤ sum_p ──[series]── gate_p ┐│             │
                   │        [short] to vocm     ├┤  ota_core   ├── outp ──┬── 2 pF
@@ -12,12 +12,13 @@ mace-driver is a fully differential ADC driver on IHP SG13G2. It drives 1.6 Vpp 
                                              trimp/trimn  bias  vocm   comparator (StrongARM)
                                                   │        │              │
  trim[5:0] ── level_up x6 ── trim_dac ────────────┘    iref 10 uA    level_down ── comp
- cal, eq, strobe, round_n/p, half_n/p ── level_up x7 ── switches, equalisers, rounding element, comparator clock
- cal_sar (1.2 V): clk 1 MHz, rst_n, comp, track, load, code_in[5:0] -> trim[5:0], cal, eq, strobe,
-                  round_n/p, half_n/p, done, saturated, busy
+ cal, eq, strobe, round_n/p, half_n/p, rf_half, rf_quarter ── level_up x9 ── switches, equalisers,
+                                                   rounding element, comparator clock, feedback branches
+ cal_sar (1.2 V): clk 1 MHz, rst_n, comp, track, load, gain[1:0], code_in[5:0] -> trim[5:0], cal, eq, strobe,
+                  round_n/p, half_n/p, rf_half, rf_quarter, done, saturated, busy
 ```
 
-The input resistors (7.45 kOhm, 7.5 kOhm with the 50 Ohm source) and feedback resistors (15 kOhm) are rppd, so outp - outn = 2 (inp - inn). The output common mode follows vocm, which the ADC supplies at 1.2 V. At power-up the logic opens the loop, ties both OTA gates to vocm and searches the 6-bit trim DAC code, MSB first, 8 cycles of the 1 MHz clock a bit. cal rises on the third rising clock edge after rst_n is released, and done rises on the 51st, with saturated raised too when the code ends at a rail. busy falls two cycles after done rises. The host must wait for done, and for busy to fall, before it uses the output, because the search takes its time in clock cycles and not from the supply ramp. After the search the logic can track the offset's drift in the ADC's idle windows, and it can restore a stored code instead of searching (see Background recalibration and code restore).
+The input resistors (7.5 kOhm with the 50 Ohm source) and feedback resistors (15 kOhm at the specified gain) are rppd, so outp - outn = 2 (inp - inn). Gains of 1 and 4 can also be selected (see Programmable gain). The output common mode follows vocm, which the ADC supplies at 1.2 V. At power-up the logic opens the loop, ties both OTA gates to vocm and searches the 6-bit trim DAC code, MSB first, 8 cycles of the 1 MHz clock a bit. cal rises on the third rising clock edge after rst_n is released, and done rises on the 51st, with saturated raised too when the code ends at a rail. busy falls two cycles after done rises. The host must wait for done, and for busy to fall, before it uses the output, because the search takes its time in clock cycles and not from the supply ramp. After the search the logic can track the offset's drift in the ADC's idle windows, and it can restore a stored code instead of searching (see Background recalibration and code restore).
 
 ## Results
 
@@ -142,7 +143,7 @@ The model_offset bench takes seven operating points of the closed-loop driver fo
 
 ## Calibration logic
 
-The logic bench (`benches/logic.py`) compiles rtl/cal_sar.sv with its self-checking testbench in Icarus. The testbench runs the search against a reference model for every offset code, for offsets just below and above each half step, for offsets beyond both rails, with the comparator stuck at either level, and with a reset asserted in the middle of a search. It runs tracking windows against a reference model of the window, its deadband and its filter (residuals inside the deadband and beyond it on either side, a contrary window between two agreeing ones, both rails, track edges during a search and during a window, a reset in the middle of a window), loads every one of the 64 codes, checks the rounding lines and busy on every cycle, and counts every unknown output after reset. The flow script (flow/run.py) runs the stock OpenROAD flow of $FLOW_HOME on cal_sar with the sg13g2 standard cells, at the slow and fast Liberty corners with a 5% derate and a 1 MHz clock, and reads the worst slacks and the router's violations. cal_sar has 265 cells after synthesis (34 flip-flops) on a 160 um by 160 um die, and the flow's GDS, DEF and ODB stay in build/flow.
+The logic bench (`benches/logic.py`) compiles rtl/cal_sar.sv with its self-checking testbench in Icarus. The testbench runs the search against a reference model for every offset code, for offsets just below and above each half step, for offsets beyond both rails, with the comparator stuck at either level, and with a reset asserted in the middle of a search. It runs tracking windows against a reference model of the window, its deadband and its filter (residuals inside the deadband and beyond it on either side, a contrary window between two agreeing ones, both rails, track edges during a search and during a window, a reset in the middle of a window), loads every one of the 64 codes, checks the rounding lines and busy on every cycle, and counts every unknown output after reset. It checks rf_half and rf_quarter on every cycle and 1 ps after every change of cal or gain[1:0], rotates the searches and windows through all four gain codes, steps through every gain code while idle, and steps the gain code on every cycle of one search and one window. The flow script (flow/run.py) runs the stock OpenROAD flow of $FLOW_HOME on cal_sar with the sg13g2 standard cells, at the slow and fast Liberty corners with a 5% derate and a 1 MHz clock, and reads the worst slacks and the router's violations. cal_sar has 296 cells after synthesis (34 flip-flops) on a 160 um by 160 um die, and the flow's GDS, DEF and ODB stay in build/flow.
 
 ## Background recalibration and code restore
 
@@ -186,7 +187,34 @@ model_offset starts each of the 20 samples at slow, slow_cold and fast from the 
 
 With the drawn DAC every corner gives the same codes, and the offsets after six windows agree with the table within 3 nV. The bench's own search takes the code whose offset is nearest zero, and without mismatch codes 31 and 32 lie equally far from zero (0.1357 mV), so it picks 31 where the driver's power-up search ends on 32.
 
-The inputs must sit at zero differential (both at vocm) from the track edge until busy falls, as during the power-up search. A window opens the loop, but rin and rf still pass (vinp - vinn)/(rin + rf) into the outputs, which the open-loop OTA integrates like an offset. With 0.4 V held (`make review-c2`, no mismatch, revision 0b0ca25) tracking from 33 ended on 31 instead of 32 at typical, and the power-up search ended on 31 instead of 32 at typical and at slow, a shift of 0.60 and 0.56 of a step (0.163 and 0.175 mV at the driver input).
+An input held during a search or a window reaches no output, because every feedback branch of the gain network is open while cal is high (see Programmable gain). Before the branches opened with cal, 0.4 V held (`make review-c2`, no mismatch, revision 0b0ca25) made tracking from 33 end on 31 instead of 32 at typical, and the power-up search end on 31 instead of 32 at typical and at slow, a shift of 0.60 and 0.56 of a step (0.163 and 0.175 mV at the driver input).
+
+## Programmable gain
+
+The gain is 1, 2 or 4, selected by gain[1:0] at the logic's supply. Tie both pins low for the specified gain of 2. The input resistor is fixed, so the source sees 7.5 kOhm at every gain. The feedback resistor of each side is four branches of 30 kOhm in parallel, each with a switch at the summing node. Branch a is on at every gain, branch b for gains 2 and 1, and branches c and d for gain 1. The input resistor is in series with an always-on replica of four branch switches in parallel, so that the switches' resistance cancels from rf/rin at every gain.
+
+| gain[1:0] | Gain | Branches on | rf |
+|---|---|---|---|
+| 00 | 2 | a, b | 15 kOhm |
+| 01 | 1 | a, b, c, d | 7.5 kOhm |
+| 10 | 4 | a | 30 kOhm |
+| 11 | 2 | a, b | 15 kOhm |
+
+| Pin | Direction | Function |
+|---|---|---|
+| gain[1:0] | in | Gain select, static, at the logic's levels |
+| rf_half | out | Enables branch b (gains 2 and 1), low while cal is high |
+| rf_quarter | out | Enables branches c and d (gain 1), low while cal is high |
+
+The logic gates both enables with its cal flop, and branch a's switch follows calb inside the gain network, so every branch opens in the same instant as cal rises and closes as it falls. A differential input held through the power-up search or a tracking window therefore reaches the open-loop outputs through no path. In reset cal is low, and the enables follow the pins. A change of gain[1:0] while the driver runs changes the gain at once and settles like an input step, which busy does not cover (see the datasheet for the settling time). A change during a search or a window takes effect when cal falls.
+
+The calibration runs with the loop open, so the trim code does not depend on the gain, but an OTA offset or a trim step reaches the input as (1 + G)/G of itself. The trim step is therefore largest at gain 1, 4/3 of its gain-2 value, and it has its own row there.
+
+## Layout of gain_network
+
+![gain_network layout](doc/plots/gain_network_layout.png)
+
+`make layout` also runs layout/gain_network.py, which writes build/gds/gain_network.gds (68.8 um by 149.7 um) from the kit's rppd, nmosHV and pmosHV PCells. The 20 rppd units of both sides lie in one row at a 3 um pitch, with a dummy at each end tied to the substrate ring. Each input resistor and each feedback branch is a pair of units mirrored through the centre of the row, so every group's centroid sits on the centre, and the p and n sides alternate. The 32 switches sit above the array in four blocks mirrored about the axis, every gate vertical. build/sim/gain_network.spice is the extraction without the two shorted dummies, and every bench simulates it. signoff/gain_network.toml signs the network off alone: DRC, LVS, and the gain at each setting around an ideal amplifier, within 2 % over 20 samples at each corner (bench gain_network, operating points).
 
 ## Layout of ota_core
 
@@ -204,7 +232,7 @@ The trim DAC is the other drawn cell. `make layout` also runs layout/trim_dac.py
 
 The project needs the machine's ngspice 45 (with the XSPICE d_cosim model and ivlng), Icarus Verilog 13, KLayout, Magic and Netgen on PATH, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`. The Python packages, gdstk among them, are in requirements.txt. `signoff` is the project's sign-off: only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Run the driver bench at typical and print its figures. The target first installs the Python packages of requirements.txt and builds the logic and the layouts of ota_core and trim_dac:
+Run the driver bench at typical and print its figures. The target first installs the Python packages of requirements.txt and builds the logic and the layouts of ota_core, trim_dac and gain_network:
 
 ```
 make driver
@@ -220,7 +248,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws ota_core and trim_dac into build/gds/ (`python3 layout/ota_core.py --out build/gds/ota_core.gds --png doc/plots/ota_core_layout.png` and `python3 layout/trim_dac.py --png` also redraw the pictures) |
+| `make layout` | draws ota_core, trim_dac and gain_network into build/gds/ and writes the simulation netlists of the DAC and the network into build/sim/ (`python3 layout/ota_core.py --out build/gds/ota_core.gds --png doc/plots/ota_core_layout.png`, and the same option of the other two scripts, also redraw the pictures) |
 | `make crossings` | runs the block and sign-off benches once at the four crossings of the specification's ranges and writes doc/crossings.rst |
 | `make gmid` | sweeps the sg13_hv devices (benches/gmid.sp) and writes build/gmid/gmid_tt.csv and doc/plots/gmid.png |
 | `make logic` | runs the self-checking Icarus bench of cal_sar (the logic bench) |
@@ -230,7 +258,7 @@ Other targets:
 | `make review-r3` | the driver bench at slow_cold with an offset that rails the first decision and leaves a quarter step on the next |
 | `make review-r5` | the driver bench with vocm held at 0 V, and with vocm arriving at 30 us |
 | `make review-b5` | the track bench at typical with vocm at 0 V through the six windows |
-| `make review-c2` | the driver bench at typical and slow, and the track bench at typical, with 0.4 V differential held at the input through the search or the windows, against the same runs with the input at vocm |
+| `make review-c2` | the driver bench at typical and slow, and the track bench at typical, with 0.4 V differential held at the input through the search or the windows, against the same runs with the input at vocm (gain 2) |
 | `make tolerance-compare` | reruns the driver bench's 84 runs of CI and the track bench's four at signoff's tolerance and at the benches' own, and checks every figure against its bound (build/compare/driver_report.txt). Run it and record its result whenever a netlist changes, because a netlist change also redraws every sample's mismatch. |
 | `signoff sim signoff/mace_driver.toml BENCH --corner typical --samples 0` | one bench at one corner; the unit_* benches check single blocks, and --schematic uses the schematic of ota_core |
 | `signoff extract signoff/ota_core.toml ota_core` | the LVS match of the core in seconds, with its netlist in build/extracted/ota_core.spice (`signoff extract signoff/trim_dac.toml trim_dac` for the DAC) |
@@ -239,15 +267,15 @@ Other targets:
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file (ota, cmfb, ota_core, bias, trim_dac, comparator, level_up, level_down, cal_switches) and the analog top mace_driver |
-| layout/ | the gdstk scripts of ota_core and trim_dac, pcells.py, the kit PCells and drawing primitives that they share, and sim_netlist.py, which extracts the DAC with Magic for the benches and leaves out its shorted dummies |
+| spice/ | one block a file (ota, cmfb, ota_core, bias, trim_dac, comparator, level_up, level_down, cal_switches, gain_network) and the analog top mace_driver |
+| layout/ | the gdstk scripts of ota_core, trim_dac and gain_network, pcells.py, the kit PCells and drawing primitives that they share, and sim_netlist.py, which extracts the DAC and the gain network with Magic for the benches and leaves out their shorted dummies |
 | rtl/ | cal_sar.sv |
 | tb/ | the d_cosim wrapper and the self-checking logic bench |
 | model/ | the Python model: flat netlist, device characterisation, Volterra distortion, noise and the calibration search |
 | flow/ | the OpenROAD configuration, SDC and flow script of cal_sar |
 | benches/ | ngspice decks, their post scripts, the command benches (model, model_offset, logic), the block benches in benches/unit/ and the datasheet's curves in benches/curves/ |
 | scripts/ | the gm/ID table, the review-case runner, the crossings, the datasheet's curves and the model's plots |
-| signoff/ | the configurations of the driver (kind models) and of the drawn core and trim DAC (kind analog), the copies of the locked limits and the pending list |
+| signoff/ | the configurations of the driver (kind models) and of the drawn core, trim DAC and gain network (kind analog), the copies of the locked limits and the pending list |
 | doc/ | datasheet, design review table, design notes, the crossings table and plots |
 | tests/ | pytest suite of the post scripts, the model, the logic and flow readers and the crossings table, its inputs in tests/cases/, and the planted faults in tests/faults/ |
 
@@ -264,8 +292,9 @@ Other targets:
 | Level shifter up | spice/level_up.spice | in out outb vddl vdd vss |
 | Level shifter down | spice/level_down.spice | in out vddl vss |
 | Calibration switches | spice/cal_switches.spice | sum_p sum_n gate_p gate_n vocm outp outn cal calb eq eqb vdd vss |
+| Gain network, drawn | spice/gain_network.spice, layout/gain_network.py | inp inn outp outn sum_p sum_n cal calb rf_half rf_halfb rf_quarter rf_quarterb vdd vss |
 | Analog top | spice/mace_driver.spice | the ports below |
-| Calibration logic | rtl/cal_sar.sv | clk rst_n comp track load code_in[5:0] trim[5:0] cal eq strobe done saturated busy round_n round_p half_n half_p |
+| Calibration logic | rtl/cal_sar.sv | clk rst_n comp track load gain[1:0] code_in[5:0] trim[5:0] cal eq strobe done saturated busy round_n round_p half_n half_p rf_half rf_quarter |
 
 mace_driver.spice also holds mace_driver_loops, the same driver with the switch side of each OTA gate and the CMFB output brought out as ports, which the loop, openloop and cmloop benches cut.
 
@@ -274,12 +303,13 @@ mace_driver.spice also holds mace_driver_loops, the same driver with the switch 
 | Port | Direction | Description |
 |---|---|---|
 | inp, inn | in | differential input, common mode at vocm |
-| outp, outn | out | differential output, 2 (inp - inn) |
+| outp, outn | out | differential output, G (inp - inn) with G = 1, 2 or 4 |
 | vocm | in | output common mode from the ADC, 1.2 V |
 | iref | in | 10 uA reference current, flowing into the pin |
 | trim5 .. trim0, cal, eq, strobe | in | logic outputs, 1.2 V levels |
 | round_n, round_p, half_n, half_p | in | rounding element of the trim DAC from the logic, 1.2 V levels |
+| rf_half, rf_quarter | in | feedback branch enables from the logic, 1.2 V levels (see Programmable gain) |
 | comp | out | comparator decision at 1.2 V, high when outp is above outn, low from power-up until the first strobe |
 | vdd, vddl, vss | supply | 3.0 to 3.6 V analog, 1.08 to 1.32 V logic, ground |
 
-rst_n of the logic must rise only once vdd, vddl and vocm are valid, and inp and inn must sit at zero differential from the release of rst_n until done rises (see Background recalibration and code restore for the reason). With vocm missing during the search, the code runs to a rail and saturated rises (make review-r5), but vocm arriving part-way through gives a wrong code that is not flagged.
+rst_n of the logic must rise only once vdd, vddl and vocm are valid. The inputs may carry any signal during the search and the windows, because every feedback branch is open while cal is high. With vocm missing during the search, the code runs to a rail and saturated rises (make review-r5), but vocm arriving part-way through gives a wrong code that is not flagged.
