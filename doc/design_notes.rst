@@ -952,3 +952,115 @@ At its calibrated code 19 the code-dependent term opposes both, and its PSRR at 
 are 73.5 dB (sample 2) and 54.1 dB (sample 3), against 74.3 and 57.5 dB at code 32. All are far
 above the 40 and 20 dB rows, but the bench's figure at code 32 leaves the code-dependent term
 out. Balancing the tails' wiring over the well would remove the fixed term. That was not tried.
+
+Programmable gain
+-----------------
+
+Branch switches
+~~~~~~~~~~~~~~~
+
+Each branch switch is an sg13_hv transmission gate (NMOS 4 um by 0.45 um, PMOS 4 um by 0.4 um)
+at the summing node, where it sees only the common mode. Its resistance, from an operating
+point with 10 uA through the gate at vocm = 1.2 V, is 567 ohm at typical, 982 ohm at slow, 638
+ohm at slow_cold and 373 ohm at fast, and 488 to 919 ohm at slow_cold over vocm from 0.9 to
+1.5 V. That is 1 to 3 % of a 30 kOhm branch, and the replica in series with rin cancels it from
+the ratio. The input units are 114.33 um long against the feedback units' 115.1 um, so that
+two in parallel with the 50 ohm source make a quarter of a branch (14.81 kOhm against
+14.91 kOhm at typical).
+
+The NMOS carries nearly all of the switches' current near vocm. With the replica's NMOS gates
+on vss (the planted fault gain_replica_off), its PMOS alone passes the input, and the gain at
+gain 4 falls to 0.25 at typical and 0.07 at slow_cold (``signoff sim`` of noise_g4 on a
+patched copy of revision 9380575), because the body effect lifts the PMOS threshold with its
+n-well at vdd and its source near 1.2 V.
+
+Held input during calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The held-input rows compare the code after a search or six windows with the code that the
+track bench finds from operating points with the input at vocm. Without mismatch that code is
+31 at typical, while the driver's own search ends on 32, because codes 31 and 32 lie equally
+far from zero. A fault that left branch a closed during cal would shift the residual by about
+0.7 of a step at gain 1 with 0.8 V held, which moves the search from 32 to 31 and stays within
+one of the reference, so the held-input rows cannot catch it. The network's planted fault
+therefore takes the replica, whose loss the gain rows catch at every corner.
+
+Track bench's search mode
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/track.py runs the power-up search with a held input for the held-input rows of the
+driver (``--search``). The first runs of its tracking mode with a held input ran the search
+instead, because the text of the own-code deck was kept in a local variable named search,
+which hid the mode's parameter. The deck text now has its own name.
+
+Model transient without its parameters
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench built its transistor transient from benches/thd.sp with the include lines
+removed. When the gain network came in, thd.sp became a title, the gain and an include of
+benches/thd.inc, so the model's deck lost the sources and the parameters code, fsig and apk,
+and ngspice stopped on "Undefined parameter [code]" at typical and slow (revision 81e7bec).
+The bench now reads thd.inc at the gain of its --gain option, so that its transient is the
+THD testbench of that gain. At gain 2 and typical it gives -106.63 dBc, as the thd bench does.
+
+Noise shares of drawn units
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model ranked its noise sources by flat element, while it grouped the HD3 shares by
+schematic device. Each drawn unit of the core's loads (xota.xm3, xota.xm4) then ranked below
+the input resistors, although each device carries 0.13 of the noise power at typical. The
+noise shares are now grouped as the HD3 shares are, and written to shares_noise.csv.
+
+Test tolerance of noise densities
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+pytest.approx adds an absolute tolerance of 1e-12, which passes any two densities in V^2/Hz
+or A^2/Hz. A test of the model's input noise still passed with 4kT halved. The model's tests
+of small quantities now set abs=0.
+
+Track bench without the gain pins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The analog top gained the branch enables rf_half and rf_quarter with the gain network, but both
+decks that benches/track.py writes still placed mace_driver with the old pin list, and its
+search deck set no parameter gain for the fixture's gain sources. The search deck now passes the
+fixture's rf_half and rf_quarter, the track deck passes the logic's, and both take the gain from
+SIGNOFF_GAIN or the --gain option, 2 unless set. Any value but 1, 2 or 4 fails.
+
+Layout of gain_network
+~~~~~~~~~~~~~~~~~~~~~~
+
+layout/gain_network.py draws the gain network from the kit's rppd, nmosHV and pmosHV PCells
+through layout/pcells.py (68.8 um by 149.7 um). The 20 rppd units of both sides lie in one row
+of vertical stripes at a 3 um pitch, with a dummy unit at each end whose heads are tied to the
+substrate guard ring at vss. Each input resistor and each feedback branch is a pair of units
+mirrored through the centre of the row, so every group's centroid sits on the centre. From the
+centre outwards the pairs are branches a and b, the input resistors and branches c and d, with
+the p and n sides taking turns (p n n p). The 32 switches sit above the array in four blocks
+mirrored about the axis, every gate vertical, the PMOS of each side nearer the axis in a well
+of their own at vdd. Metal2 channels below and above the array carry every net between the
+units and the switches, and a p-side net left of the axis shares its track with its n-side
+twin, so that the two sides' wires are mirror images. DRC passed on the first cut, and LVS
+matched 52 devices and 14 ports with the two shorted dummies left out.
+
+The first unit-bench run on the extracted network stopped with a singular matrix and then
+"timestep too small" in the transient operating point. Magic gives each rppd body a net of its
+own that only capacitors reach (about 30 fF to vss and 1.4 fF to each neighbouring body), which
+leaves the operating point undefined. These 22 nets hold 704 of the 937 fF, so their
+capacitors cannot be left out. layout/sim_netlist.py now shunts every net that only capacitors
+reach with 1e15 ohm to ground, as signoff's own extraction does, and it leaves out an rppd
+whose ends and body share one net.
+
+``signoff sim signoff/mace_driver.toml loop loop_g1 loop_g4 thd --corner typical --samples 0``
+at revision 7ee75f3, against a copy of the configuration without the network's layout:
+
+=========  ================  ================  =================  =================
+Bench      pm_deg extracted  pm_deg schematic  ugf_mhz extracted  ugf_mhz schematic
+=========  ================  ================  =================  =================
+loop       70.70             70.92             13.17              13.22
+loop_g1    65.82             66.91             19.11              19.21
+loop_g4    76.77             76.51             8.18               8.19
+=========  ================  ================  =================  =================
+
+THD was -106.63 dBc either way. The extracted network adds about 310 capacitors and 22 nets to
+every bench, and a thd run took 50 to 55 s of CPU against 46 to 49 s with the schematic.

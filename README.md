@@ -96,8 +96,9 @@ CI's limit is 120 minutes, and the machine that runs it may have only 2 cores, s
 |---|---|---|---|
 | Before the cost cut (measured for the issue, not rerun here) | afe865b | 127.5 min, 253 CPU min | 34.6 min, CPU not measured |
 | After the cost cut | 9285b68 (2 cores), e0a254b (8 cores) | 76.6 min (4599 s), 152 CPU min | 23.2 min (1392 s), 158 CPU min |
+| After the cost cut, second 2-core run | f42cdf7 | 75.5 min (4530 s), 150 CPU min | |
 
-CPU minutes are user plus system time from /usr/bin/time. The 2-core run after the cut shared the machine's other 6 cores with other simulations, so it may read a little high.
+CPU minutes are user plus system time from /usr/bin/time. The 2-core runs after the cut shared the machine's other 6 cores with other simulations (at f42cdf7 for most of the run), so they may read a little high. The second, at f42cdf7 with the same circuits and benches as 9285b68, gave SIGNOFF PASS for all three configurations with 445 tests passed, and missed the 75-minute aim by 0.5 minutes.
 
 One run of each long bench at typical without mismatch, with `rusage all` added to a scratch copy of its decks (`signoff sim signoff/mace_driver.toml BENCH --corner typical --samples 0`), before the cut at afe865b and after it at revision 9285b68. Both sets ran one bench at a time while other simulations shared the machine (after the cut on a core of its own beside .ci/run's two), so the CPU column varies by about 20 % with the load, while the counts of points and iterations do not.
 
