@@ -35,6 +35,9 @@ CORNER_TEXT = "typical (tt, 3.3 V, 27 C)"
 PARALLEL = 3
 
 FREQUENCIES = [20e3, 50e3, 100e3, 200e3, 500e3, 1e6, 2e6, 5e6]
+GAINS = [1, 2, 4]
+NOMINAL_GAIN = 2
+GAIN_TOLERANCE = 0.05
 AMPLITUDES_VPP = [0.4, 0.8, 1.2, 1.6, 2.0, 2.4]
 NOMINAL_VPP = 1.6
 AMPLITUDE_FREQUENCY = 200e3
@@ -51,6 +54,7 @@ CURVE_BENCHES = {
     "curve_calibration": "benches/curves/calibration.sp",
 }
 SIGNOFF_BENCHES = ["loop", "cmloop"]
+CURVES = ["thd-frequency", "thd-amplitude", "loop-gain", "noise", "psrr", "calibration"]
 
 CALIBRATION_COLUMNS = ["vdd", "vddl", "vocm", "rst_n", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0",
                        "cal", "eq", "strobe", "comp", "done", "saturated", "outp", "outn"]
@@ -119,16 +123,37 @@ def worst_sample(values):
 def curve_runs():
     """Every simulation, the longest first."""
     runs = [Run("calibration", "curve_calibration", []), Run("psrr", "curve_psrr", [], PSRR_SAMPLES)]
-    runs += [thd_run(frequency, NOMINAL_VPP) for frequency in sorted(FREQUENCIES, reverse=True)]
+    runs += [thd_run(frequency, NOMINAL_VPP, gain) for frequency in sorted(FREQUENCIES, reverse=True) for gain in GAINS]
     runs += [thd_run(AMPLITUDE_FREQUENCY, amplitude) for amplitude in AMPLITUDES_VPP if amplitude != NOMINAL_VPP]
     runs += [Run("loop", "loop", []), Run("cmloop", "cmloop", []), Run("noise", "curve_noise", []),
              Run("psrr_nominal", "curve_psrr", [])]
     return runs
 
 
-def thd_run(frequency, amplitude_vpp):
-    name = f"thd_{frequency / 1e3:g}k_{amplitude_vpp:g}vpp"
-    return Run(name, "curve_thd", ["--at", f"fsig={frequency:g}", "--at", f"apk={amplitude_vpp / 8:g}"])
+def thd_run(frequency, amplitude_vpp, gain=NOMINAL_GAIN):
+    # Each input swings apk about vocm in antiphase, so the differential output is 4 gain apk peak to peak.
+    name = f"thd_{frequency / 1e3:g}k_{amplitude_vpp:g}vpp_gain{gain}"
+    apk = amplitude_vpp / (4 * gain)
+    return Run(name, "curve_thd", ["--at", f"fsig={frequency:g}", "--at", f"gain={gain}", "--at", f"apk={apk:g}"])
+
+
+def curve_needs():
+    """The runs that each curve reads."""
+    return {
+        "thd-frequency": [thd_run(frequency, NOMINAL_VPP, gain).name for gain in GAINS for frequency in FREQUENCIES],
+        "thd-amplitude": [thd_run(AMPLITUDE_FREQUENCY, amplitude).name for amplitude in AMPLITUDES_VPP],
+        "loop-gain": ["loop", "cmloop"],
+        "noise": ["noise"],
+        "psrr": ["psrr", "psrr_nominal"],
+        "calibration": ["calibration"],
+    }
+
+
+def selected_runs(curves):
+    """The runs of the given curves, in the order of curve_runs."""
+    needs = curve_needs()
+    wanted = {name for curve in curves for name in needs[curve]}
+    return [run for run in curve_runs() if run.name in wanted]
 
 
 def model_amplitude_runs():
@@ -141,8 +166,34 @@ def command(config, run, out):
             *run.options, "-j", "1", "--out", os.path.join(out, run.name)]
 
 
-def simulate(config, run, out):
-    """One signoff sim, its output kept beside its run folder."""
+def source_revision():
+    """The commit that the runs simulate, marked dirty when a tracked file differs from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise SystemExit(f"curves: can't name the revision of {ROOT}: {error}")
+    if not commit:
+        raise SystemExit(f"curves: git named no commit for {ROOT}")
+    return f"{commit}-dirty" if changes else commit
+
+
+def read_revision(out, run):
+    path = os.path.join(ROOT, out, run.name + ".revision")
+    try:
+        with open(path) as handle:
+            words = handle.read().split()
+    except OSError:
+        raise DataError(f"{run.name}: no revision beside the run ({path}); run it again") from None
+    if len(words) != 1:
+        raise DataError(f"{path}: expected one revision, found {len(words)} words")
+    return words[0]
+
+
+def simulate(config, run, out, revision):
+    """One signoff sim, its output and revision kept beside its run folder."""
     started = time.monotonic()
     try:
         result = subprocess.run(command(config, run, out), cwd=ROOT, capture_output=True, text=True)
@@ -151,15 +202,17 @@ def simulate(config, run, out):
         text, code = f"{error}\n", 127
     with open(os.path.join(ROOT, out, run.name + ".log"), "w") as handle:
         handle.write(text)
+    with open(os.path.join(ROOT, out, run.name + ".revision"), "w") as handle:
+        handle.write(revision + "\n")
     return code, time.monotonic() - started
 
 
-def simulate_all(config, runs, out, parallel):
+def simulate_all(config, runs, out, parallel, revision):
     """Run every simulation and return the names of those that failed."""
     os.makedirs(os.path.join(ROOT, out), exist_ok=True)
     failed = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=parallel) as pool:
-        jobs = {pool.submit(simulate, config, run, out): run for run in runs}
+        jobs = {pool.submit(simulate, config, run, out, revision): run for run in runs}
         for count, job in enumerate(concurrent.futures.as_completed(jobs), 1):
             run = jobs[job]
             code, seconds = job.result()
@@ -196,6 +249,26 @@ def read_thd(out, run, frequency):
     figures = thd_fft.distortion(amplitudes)
     figures["vout_vpp"] = 2 * figures["fund_vpk"]
     return figures
+
+
+def thd_frequency_points(out):
+    """THD against frequency at each gain, and the one revision that every run simulated."""
+    points, revisions = {}, set()
+    for gain in GAINS:
+        points[gain] = []
+        for frequency in FREQUENCIES:
+            run = thd_run(frequency, NOMINAL_VPP, gain)
+            points[gain].append({"frequency": frequency, **read_thd(out, run, frequency)})
+            revisions.add(read_revision(out, run))
+
+        # Check the output amplitude at the lowest frequency to catch a gain that never reached the deck.
+        lowest = min(points[gain], key=lambda point: point["frequency"])
+        if abs(lowest["vout_vpp"] / NOMINAL_VPP - 1) > GAIN_TOLERANCE:
+            raise DataError(f"gain {gain}: {lowest['vout_vpp']:.3f} Vpp at {lowest['frequency'] / 1e3:g} kHz, "
+                            f"not {NOMINAL_VPP:g} Vpp")
+    if len(revisions) != 1:
+        raise DataError(f"the THD runs simulated revisions {', '.join(sorted(revisions))}; run them together")
+    return points, revisions.pop()
 
 
 def read_loop(out, run, probe):
@@ -296,16 +369,19 @@ def save(figure, path):
     print(f"curves: wrote {os.path.relpath(path, ROOT)} ({os.path.getsize(path) / 1e3:.0f} kB)", flush=True)
 
 
-def plot_thd_frequency(points, source, path):
+def plot_thd_frequency(points, source, revision, path):
     figure, (axis,) = new_figure()
-    frequency = [point["frequency"] for point in points]
-    axis.semilogx(frequency, [point["thd_dbc"] for point in points], "o-", markersize=9, markerfacecolor="none", label="THD")
-    axis.semilogx(frequency, [point["hd3_dbc"] for point in points], "s--", markersize=4, label="HD3")
-    axis.semilogx(frequency, [point["hd2_dbc"] for point in points], "^:", markersize=4, label="HD2")
+    for gain, color in zip(GAINS, ("tab:blue", "tab:orange", "tab:green")):
+        frequency = [point["frequency"] for point in points[gain]]
+        axis.semilogx(frequency, [point["thd_dbc"] for point in points[gain]], "o-", color=color, markersize=5,
+                      markerfacecolor="none", label=f"THD, gain {gain}")
+        axis.semilogx(frequency, [point["hd2_dbc"] for point in points[gain]], ":", color=color, linewidth=0.8,
+                      label=f"HD2, gain {gain}")
     axis.plot([AMPLITUDE_FREQUENCY], [-66], "kv", label="THD limit at 200 kHz")
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("dBc")
-    axis.set_title(f"Distortion at {NOMINAL_VPP:g} Vpp differential output, {CORNER_TEXT}, {source}")
+    axis.set_title(f"Distortion at {NOMINAL_VPP:g} Vpp differential output at each gain, {CORNER_TEXT},\n"
+                   f"{source}, revision {revision}")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(loc="upper left")
     save(figure, path)
@@ -444,17 +520,27 @@ def plot_calibration(waves, code, release, done, source, path):
 # Outputs
 
 def write_thd_points(points, path, run_text):
+    """One row for each frequency, gain 2 under the plain column names that scripts/model_plots.py reads."""
+    others = [gain for gain in GAINS if gain != NOMINAL_GAIN]
+    names = ["vout_vpp", "thd_dbc", "hd2_dbc", "hd3_dbc"]
     with open(path, "w") as handle:
         handle.write(f"# Generated by scripts/datasheet_curves.py from {run_text}\n")
-        handle.write("frequency_hz,vout_vpp,thd_dbc,hd2_dbc,hd3_dbc\n")
-        for point in points:
-            handle.write(f"{point['frequency']:.0f},{point['vout_vpp']:.4f},{point['thd_dbc']:.2f},"
-                         f"{point['hd2_dbc']:.2f},{point['hd3_dbc']:.2f}\n")
+        handle.write(f"# The columns without a suffix are at gain {NOMINAL_GAIN}.\n")
+        handle.write(",".join(["frequency_hz", *names, *(f"{name}_gain{gain}" for gain in others for name in names)]) + "\n")
+        for k, frequency in enumerate(FREQUENCIES):
+            row = [f"{frequency:.0f}"]
+            for gain in [NOMINAL_GAIN, *others]:
+                point = points[gain][k]
+                if point["frequency"] != frequency:
+                    raise DataError(f"gain {gain}: point {k} is at {point['frequency']:g} Hz, not {frequency:g} Hz")
+                row += [f"{point['vout_vpp']:.4f}", f"{point['thd_dbc']:.2f}", f"{point['hd2_dbc']:.2f}",
+                        f"{point['hd3_dbc']:.2f}"]
+            handle.write(",".join(row) + "\n")
     print(f"curves: wrote {os.path.relpath(path, ROOT)}", flush=True)
 
 
 def check_config(path):
-    """The netlist of ota_core that the configuration simulates, once every bench is there."""
+    """The netlists that the configuration simulates and the drawn cells' files, once every bench is there."""
     try:
         with open(os.path.join(ROOT, path), "rb") as handle:
             config = tomllib.load(handle)
@@ -469,8 +555,13 @@ def check_config(path):
     for name, deck in CURVE_BENCHES.items():
         if benches[name].get("deck") != deck:
             raise SystemExit(f"curves: bench {name} of {path} must run {deck}")
-    drawn = any(cell.get("name") == "ota_core" and "layout" in cell for cell in config.get("cell", []))
-    return "extracted ota_core" if drawn else "schematic"
+    drawn = [cell for cell in config.get("cell", []) if "layout" in cell]
+    if not drawn:
+        return "schematic", []
+    names = [cell.get("name", "?") for cell in drawn]
+    listed = names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+    files = [cell[key] for cell in drawn for key in ("layout", "extracted") if key in cell]
+    return f"extracted {listed}", files
 
 
 def check_model_bench(path):
@@ -490,15 +581,17 @@ def write_model_points(points, path, run_text):
     print(f"curves: wrote {os.path.relpath(path, ROOT)}", flush=True)
 
 
-def model_amplitude(args, source):
+def model_amplitude(args, source, layouts):
     """Compare the model's HD3 with the transistors' over the amplitudes of MODEL_AMPLITUDES_VPP."""
     check_model_bench(args.config)
     runs = model_amplitude_runs()
     failed = []
     if not args.replot:
-        check_build(source)
-        print(f"curves: {len(runs)} signoff sim runs of {args.config} at {CORNER}, {args.parallel} at once", flush=True)
-        failed = simulate_all(args.config, runs, args.out, args.parallel)
+        check_build(layouts)
+        revision = source_revision()
+        print(f"curves: {len(runs)} signoff sim runs of {args.config} at {CORNER} and revision {revision}, "
+              f"{args.parallel} at once", flush=True)
+        failed = simulate_all(args.config, runs, args.out, args.parallel, revision)
     if failed:
         print(f"curves: FAILED {', '.join(failed)}: signoff sim failed", file=sys.stderr)
         return 1
@@ -520,15 +613,16 @@ def model_amplitude(args, source):
     plots = os.path.join(ROOT, args.plots)
     os.makedirs(plots, exist_ok=True)
     run_text = (f"signoff sim {args.config} model --corner {CORNER} --samples 0 and curve_thd --corner {CORNER} "
-                f"--samples 0 --at fsig=200e3 --at apk=A, one run for each amplitude, {source}")
+                f"--samples 0 --at fsig=200e3 --at gain=2 --at apk=A, one run for each amplitude, {source}")
     write_model_points(points, os.path.join(plots, "model_amplitude.csv"), run_text)
     plot_model_amplitude(points, source, os.path.join(plots, "model_amplitude.png"))
     return 0
 
 
-def check_build(source):
-    if source == "extracted ota_core" and not os.path.isfile(os.path.join(ROOT, "build/gds/ota_core.gds")):
-        raise SystemExit("curves: build/gds/ota_core.gds is missing; run make layout first")
+def check_build(layouts):
+    for path in layouts:
+        if not os.path.isfile(os.path.join(ROOT, path)):
+            raise SystemExit(f"curves: {path} is missing; run make layout first")
     if not os.path.isfile(os.path.join(ROOT, "build/cal_sar_cosim.vvp")):
         raise SystemExit("curves: build/cal_sar_cosim.vvp is missing; run make rtl first")
 
@@ -541,20 +635,25 @@ def main(argv=None):
     parser.add_argument("-j", "--parallel", type=int, default=PARALLEL, choices=range(1, PARALLEL + 1),
                         help="simulations at once")
     parser.add_argument("--replot", action="store_true", help="plot the runs already in --out, simulating nothing")
+    parser.add_argument("--only", action="append", choices=CURVES, metavar="CURVE",
+                        help=f"run and draw this curve alone, one of {', '.join(CURVES)}; may be repeated")
     parser.add_argument("--model-amplitude", action="store_true",
                         help="only compare the model's HD3 with the transistors' from 0.4 to 2.0 Vpp at 200 kHz")
     args = parser.parse_args(argv)
 
-    source = check_config(args.config)
+    source, layouts = check_config(args.config)
     if args.model_amplitude:
-        return model_amplitude(args, source)
-    runs = {run.name: run for run in curve_runs()}
+        return model_amplitude(args, source, layouts)
+    drawn = [curve for curve in CURVES if curve in (args.only or CURVES)]
+    runs = {run.name: run for run in selected_runs(drawn)}
     started = time.monotonic()
     failed = []
     if not args.replot:
-        check_build(source)
-        print(f"curves: {len(runs)} signoff sim runs of {args.config} at {CORNER}, {args.parallel} at once", flush=True)
-        failed = simulate_all(args.config, list(runs.values()), args.out, args.parallel)
+        check_build(layouts)
+        revision = source_revision()
+        print(f"curves: {len(runs)} signoff sim runs of {args.config} at {CORNER} and revision {revision} "
+              f"for {', '.join(drawn)}, {args.parallel} at once", flush=True)
+        failed = simulate_all(args.config, list(runs.values()), args.out, args.parallel, revision)
     plots = os.path.join(ROOT, args.plots)
     os.makedirs(plots, exist_ok=True)
     errors = [f"{name}: signoff sim failed" for name in failed]
@@ -568,25 +667,27 @@ def main(argv=None):
         except DataError as error:
             errors.append(f"{name}: {error}")
 
-    def distortion():
-        frequency_points, amplitude_points = [], []
-        for frequency in FREQUENCIES:
-            run = thd_run(frequency, NOMINAL_VPP)
-            frequency_points.append({"frequency": frequency, **read_thd(args.out, run, frequency)})
+    def thd_frequency():
+        points, revision = thd_frequency_points(args.out)
+        for gain in GAINS:
+            for point in points[gain]:
+                print(f"curves: gain {gain}, {point['frequency'] / 1e3:g} kHz, {point['vout_vpp']:.3f} Vpp: "
+                      f"THD {point['thd_dbc']:.1f} dBc, HD2 {point['hd2_dbc']:.1f} dBc, HD3 {point['hd3_dbc']:.1f} dBc",
+                      flush=True)
+        run_text = (f"signoff sim {args.config} curve_thd --corner {CORNER} --samples 0 --at fsig=F --at gain=G "
+                    f"--at apk={NOMINAL_VPP:g}/(4 G), one run for each frequency and gain, {source}, revision {revision}")
+        write_thd_points(points, os.path.join(plots, "thd_points.csv"), run_text)
+        plot_thd_frequency(points, source, revision, os.path.join(plots, "thd_vs_frequency.png"))
+
+    def thd_amplitude():
+        points = []
         for amplitude in AMPLITUDES_VPP:
             run = thd_run(AMPLITUDE_FREQUENCY, amplitude)
-            amplitude_points.append({"frequency": AMPLITUDE_FREQUENCY, **read_thd(args.out, run, AMPLITUDE_FREQUENCY)})
-        for point in frequency_points:
-            print(f"curves: {point['frequency'] / 1e3:g} kHz, {point['vout_vpp']:.3f} Vpp: THD {point['thd_dbc']:.1f} dBc, "
-                  f"HD2 {point['hd2_dbc']:.1f} dBc, HD3 {point['hd3_dbc']:.1f} dBc", flush=True)
-        for point in amplitude_points:
+            points.append({"frequency": AMPLITUDE_FREQUENCY, **read_thd(args.out, run, AMPLITUDE_FREQUENCY)})
+        for point in points:
             print(f"curves: 200 kHz, {point['vout_vpp']:.3f} Vpp: THD {point['thd_dbc']:.1f} dBc, "
                   f"HD3 {point['hd3_dbc']:.1f} dBc", flush=True)
-        run_text = (f"signoff sim {args.config} curve_thd --corner {CORNER} --samples 0 --at fsig=F --at apk=0.2, "
-                    f"one run for each frequency, {source}")
-        write_thd_points(frequency_points, os.path.join(plots, "thd_points.csv"), run_text)
-        plot_thd_frequency(frequency_points, source, os.path.join(plots, "thd_vs_frequency.png"))
-        plot_thd_amplitude(amplitude_points, source, os.path.join(plots, "thd_vs_amplitude.png"))
+        plot_thd_amplitude(points, source, os.path.join(plots, "thd_vs_amplitude.png"))
 
     def loops():
         found = {"gain-2 loop": read_loop(args.out, runs["loop"], "loop_probe.txt"),
@@ -629,12 +730,11 @@ def main(argv=None):
               f"({(done - release) * 1e6:.2f} us after rst_n), final code {final}", flush=True)
         plot_calibration(waves, code, release, done, source, os.path.join(plots, "calibration.png"))
 
-    thd_names = [thd_run(f, NOMINAL_VPP).name for f in FREQUENCIES] + [thd_run(AMPLITUDE_FREQUENCY, a).name for a in AMPLITUDES_VPP]
-    curve("distortion", thd_names, distortion)
-    curve("loop gain", ["loop", "cmloop"], loops)
-    curve("noise", ["noise"], noise)
-    curve("psrr", ["psrr", "psrr_nominal"], psrr)
-    curve("calibration", ["calibration"], calibration)
+    makers = {"thd-frequency": thd_frequency, "thd-amplitude": thd_amplitude, "loop-gain": loops, "noise": noise,
+              "psrr": psrr, "calibration": calibration}
+    needs = curve_needs()
+    for name in drawn:
+        curve(name, needs[name], makers[name])
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"curves: {time.monotonic() - started:.0f} s wall, {(usage.ru_utime + usage.ru_stime) / 60:.1f} CPU minutes "
@@ -643,7 +743,7 @@ def main(argv=None):
         for error in errors:
             print(f"curves: FAILED {error}", file=sys.stderr)
         return 1
-    print("curves: every curve drawn", flush=True)
+    print(f"curves: drew {', '.join(drawn)}", flush=True)
     return 0
 
 
