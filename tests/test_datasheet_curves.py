@@ -1,8 +1,10 @@
 """Tests of the datasheet curve measurements."""
 
+import csv
 import importlib.util
 import math
 import os
+import re
 import shutil
 
 import numpy as np
@@ -169,12 +171,9 @@ def test_missing_config_fails(tmp_path):
 
 
 def test_replot_without_runs_fails(tmp_path):
-    config = tmp_path / "curves.toml"
-    lines = [f'[[bench]]\nname = "{name}"\ndeck = "{deck}"\n' for name, deck in curves.CURVE_BENCHES.items()]
-    lines += [f'[[bench]]\nname = "{name}"\ndeck = "benches/{name}.sp"\n' for name in curves.SIGNOFF_BENCHES]
-    config.write_text("\n".join(lines))
     plots = tmp_path / "plots"
-    code = curves.main(["--config", str(config), "--out", str(tmp_path / "runs"), "--plots", str(plots), "--replot"])
+    code = curves.main(["--config", str(curve_config(tmp_path)), "--out", str(tmp_path / "runs"), "--plots", str(plots),
+                        "--replot"])
     assert code == 1
     assert not any(name.endswith(".png") for name in os.listdir(plots))
 
@@ -260,3 +259,131 @@ def test_model_error_is_model_less_transistors():
     transistors = {vpp: {"hd3_dbc": -99.0, "vout_vpp": vpp} for vpp in curves.MODEL_AMPLITUDES_VPP}
     points = curves.model_comparison(model, transistors)
     assert all(point["error_db"] == pytest.approx(-1.0) for point in points)
+
+
+# Distortion against frequency at each gain
+
+HD3_BY_GAIN = {1: -100.0, 2: -90.0, 4: -80.0}
+
+
+def place_thd_frequency(out, revisions=None, gains=curves.GAINS, output_vpp=None):
+    """A 1.6 Vpp sine at every frequency and gain, with an HD3 and an HD2 of its own at each gain."""
+    for gain in gains:
+        for frequency in curves.FREQUENCIES:
+            run = curves.thd_run(frequency, 1.6, gain)
+            folder = os.path.join(out, run.name, "spec", run.bench, f"typical_gain_{gain}")
+            os.makedirs(folder)
+            time = np.linspace(0, 2 / frequency, 1025)
+            phase = 2 * np.pi * frequency * time
+            peak = (output_vpp or {}).get(gain, 1.6) / 2
+            hd3 = peak * 10 ** (HD3_BY_GAIN[gain] / 20)
+            wave = peak * np.sin(phase) + 0.1 * hd3 * np.sin(2 * phase) + hd3 * np.sin(3 * phase)
+            np.savetxt(os.path.join(folder, "thd_wave.txt"), np.column_stack((time, wave)))
+            with open(os.path.join(out, run.name + ".revision"), "w") as handle:
+                handle.write((revisions or {}).get((gain, frequency), "0123abc") + "\n")
+
+
+def test_thd_runs_hold_each_frequency_at_each_gain():
+    found = curves.selected_runs(["thd-frequency"])
+    assert {run.bench for run in found} == {"curve_thd"}
+    options = {tuple(run.options) for run in found}
+    expected_apk = {1: "0.4", 2: "0.2", 4: "0.1"}
+    assert options == {("--at", f"fsig={frequency:g}", "--at", f"gain={gain}", "--at", f"apk={expected_apk[gain]}")
+                       for frequency in curves.FREQUENCIES for gain in (1, 2, 4)}
+    assert len(found) == 24 == len({run.name for run in found})
+
+
+def test_amplitude_runs_stay_at_gain_two():
+    for run in curves.selected_runs(["thd-amplitude"]):
+        assert "gain=2" in run.options
+    assert "apk=0.3" in curves.thd_run(200e3, 2.4).options
+
+
+def test_thd_frequency_points_by_gain(tmp_path):
+    place_thd_frequency(str(tmp_path))
+    points, revision = curves.thd_frequency_points(str(tmp_path))
+    assert revision == "0123abc"
+    for gain in (1, 2, 4):
+        assert [point["frequency"] for point in points[gain]] == curves.FREQUENCIES
+        assert all(point["hd3_dbc"] == pytest.approx(HD3_BY_GAIN[gain], abs=0.1) for point in points[gain])
+        assert all(point["hd2_dbc"] == pytest.approx(HD3_BY_GAIN[gain] - 20, abs=0.1) for point in points[gain])
+        assert all(point["vout_vpp"] == pytest.approx(1.6, rel=1e-3) for point in points[gain])
+
+
+def test_missing_gain_fails(tmp_path):
+    place_thd_frequency(str(tmp_path), gains=[1, 2])
+    with pytest.raises(DataError, match="gain4"):
+        curves.thd_frequency_points(str(tmp_path))
+
+
+@pytest.mark.parametrize("gain, vpp", [(1, 0.8), (4, 3.2)])
+def test_gain_that_missed_the_deck_fails(tmp_path, gain, vpp):
+    place_thd_frequency(str(tmp_path), output_vpp={gain: vpp})
+    with pytest.raises(DataError, match=f"gain {gain}: {vpp:.3f} Vpp"):
+        curves.thd_frequency_points(str(tmp_path))
+
+
+def test_two_revisions_fail(tmp_path):
+    place_thd_frequency(str(tmp_path), revisions={(4, 1e6): "4567def"})
+    with pytest.raises(DataError, match="0123abc, 4567def"):
+        curves.thd_frequency_points(str(tmp_path))
+
+
+def test_missing_revision_fails(tmp_path):
+    place_thd_frequency(str(tmp_path))
+    os.remove(os.path.join(tmp_path, curves.thd_run(50e3, 1.6, 1).name + ".revision"))
+    with pytest.raises(DataError, match="no revision"):
+        curves.thd_frequency_points(str(tmp_path))
+
+
+def test_thd_points_keep_gain_two_in_the_plain_columns(tmp_path):
+    place_thd_frequency(str(tmp_path))
+    points, _ = curves.thd_frequency_points(str(tmp_path))
+    path = tmp_path / "thd_points.csv"
+    curves.write_thd_points(points, str(path), "a test")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    assert [float(row["frequency_hz"]) for row in rows] == curves.FREQUENCIES
+    for row in rows:
+        assert float(row["hd3_dbc"]) == pytest.approx(-90.0, abs=0.1)
+        assert float(row["thd_dbc_gain1"]) == pytest.approx(-100.0, abs=0.1)
+        assert float(row["hd3_dbc_gain4"]) == pytest.approx(-80.0, abs=0.1)
+        assert float(row["vout_vpp_gain4"]) == pytest.approx(1.6, rel=1e-3)
+
+
+def curve_config(tmp_path, cells=""):
+    config = tmp_path / "curves.toml"
+    lines = [f'[[bench]]\nname = "{name}"\ndeck = "{deck}"\n' for name, deck in curves.CURVE_BENCHES.items()]
+    lines += [f'[[bench]]\nname = "{name}"\ndeck = "benches/{name}.sp"\n' for name in curves.SIGNOFF_BENCHES]
+    config.write_text("\n".join(lines) + cells)
+    return config
+
+
+def test_only_thd_frequency_draws_that_plot_alone(tmp_path):
+    out = tmp_path / "runs"
+    place_thd_frequency(str(out))
+    plots = tmp_path / "plots"
+    code = curves.main(["--config", str(curve_config(tmp_path)), "--out", str(out), "--plots", str(plots),
+                        "--replot", "--only", "thd-frequency"])
+    assert code == 0
+    assert sorted(os.listdir(plots)) == ["thd_points.csv", "thd_vs_frequency.png"]
+    assert "revision 0123abc" in (plots / "thd_points.csv").read_text().splitlines()[0]
+
+
+def test_config_names_every_drawn_cell(tmp_path):
+    cells = "".join(f'\n[[cell]]\nname = "{name}"\nlayout = "build/gds/{name}.gds"\n'
+                    for name in ("ota_core", "trim_dac", "gain_network"))
+    source, layouts = curves.check_config(str(curve_config(tmp_path, cells)))
+    assert source == "extracted ota_core, trim_dac and gain_network"
+    assert layouts == [f"build/gds/{name}.gds" for name in ("ota_core", "trim_dac", "gain_network")]
+    assert curves.check_config(str(curve_config(tmp_path)))[0] == "schematic"
+
+
+def test_revision_names_the_commit():
+    assert re.fullmatch(r"[0-9a-f]{7,40}(-dirty)?", curves.source_revision())
+
+
+def test_revision_outside_a_repository_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(curves, "ROOT", str(tmp_path))
+    with pytest.raises(SystemExit, match="can't name the revision"):
+        curves.source_revision()
