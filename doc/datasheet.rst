@@ -652,8 +652,8 @@ The curves are made by ``python3 scripts/datasheet_curves.py``, which runs ``sig
 signoff/mace_driver.toml BENCH --corner typical --samples 0`` once for each point (the PSRR
 also with ``--samples 20``), one ngspice thread a run and three runs at once, and writes the
 plots into doc/plots. A whole run at revision 12bdecd took 3.6 minutes on three cores and 10.6 CPU minutes in simulations. Like
-the sign-off, the curves simulate the extracted ota_core with the schematics of the other
-blocks. They are at the typical corner alone, and signoff judges nothing in them. Where a
+the sign-off, the curves simulate the extracted ota_core, trim_dac and gain_network with the
+schematics of the other blocks. They are at the typical corner alone, and signoff judges nothing in them. Where a
 curve passes through a point that the sign-off also measures at typical (THD at 200 kHz, both
 phase margins, the noise from 1 kHz to 1 MHz, and PSRR of the same sample), it gives the same
 figure as the sign-off run.
@@ -663,13 +663,17 @@ Distortion against frequency
 
 .. figure:: plots/thd_vs_frequency.png
 
-   THD, HD2 and HD3 at typical with 0.8 Vpp differential at the input (bench curve_thd, one
-   run for each frequency), extracted ota_core.
+   THD and HD2 at typical with 1.6 Vpp differential at the output at gains 1, 2 and 4 (bench
+   curve_thd, one run for each frequency and gain, 1.6/(4 G) V peak at each input), extracted
+   ota_core, trim_dac and gain_network, revision 78f3f01.
 
 Each point is a transient of 5 us to settle and two periods, whose coherent FFT gives the
-harmonics up to the ninth. The input amplitude is fixed, so the output falls from 1.6 Vpp
-to 1.59 Vpp at 2 MHz and 1.53 Vpp at 5 MHz as the closed-loop gain rolls off. The points are
-in doc/plots/thd_points.csv.
+harmonics up to the ninth. Each point is held at 1.6 Vpp differential output by scaling the
+input with the gain, and the output stays at 1.596 to 1.597 Vpp up to 500 kHz. At 5 MHz it
+falls to 1.588, 1.555 and 1.438 Vpp at gains 1, 2 and 4 as the closed-loop gain rolls off. The
+points are in doc/plots/thd_points.csv, which names the revision of every point.
+
+THD in dBc:
 
 .. list-table::
    :header-rows: 1
@@ -683,27 +687,44 @@ in doc/plots/thd_points.csv.
      - 1 MHz
      - 2 MHz
      - 5 MHz
-   * - HD3, dBc
-     - -109.6
-     - -109.3
-     - -108.2
-     - -106.3
-     - -106.5
-     - -82.6
-     - -62.8
-     - -38.2
-   * - THD, dBc
-     - -109.6
-     - -109.3
-     - -108.2
-     - -106.2
-     - -106.4
-     - -82.6
-     - -62.8
-     - -38.1
+   * - Gain 1
+     - -100.8
+     - -100.4
+     - -99.3
+     - -96.7
+     - -91.8
+     - -84.2
+     - -64.2
+     - -35.4
+   * - Gain 2
+     - -110.6
+     - -110.1
+     - -108.9
+     - -106.6
+     - -105.9
+     - -82.4
+     - -62.5
+     - -37.0
+   * - Gain 4
+     - -112.5
+     - -112.0
+     - -110.7
+     - -109.1
+     - -102.6
+     - -78.7
+     - -60.1
+     - -39.4
 
-HD3 stays near -106 dBc up to 500 kHz and then rises by about 20 dB an octave as the loop gain
-falls. THD is below -66 dBc up to 1 MHz and reaches -62.8 dBc at 2 MHz at typical, so the
+Up to 500 kHz gain 1 shows the most distortion, about 10 dB more than gain 2 (-96.7 dBc at
+200 kHz against -106.6 dBc), and every gain stays more than 30 dB under the -66 dBc limit. The
+model, which agrees with the transistors within 0.6 dB there, puts gain 1's HD3 almost entirely
+on the output-stage NMOS (see Distortion model).
+From 1 MHz the falling loop gain dominates, and gain 4 has the most distortion at 1 and 2 MHz.
+At gain 2 the figures moved by up to 1.1 dB from the table of revision 12bdecd, with the gain
+network drawn.
+
+At gain 2, HD3 stays near -106 dBc up to 500 kHz and then rises by about 20 dB an octave as the loop gain
+falls. THD is below -66 dBc up to 1 MHz and reaches -62.5 dBc at 2 MHz at typical, so the
 specification's -66 dBc, which it sets at 200 kHz, does not extend to 2 MHz. Without mismatch
 the two halves are nearly equal and HD2 stays far below HD3. Two mismatch samples at 200 kHz
 (``signoff sim signoff/mace_driver.toml curve_thd --corner typical --samples 2 --at
