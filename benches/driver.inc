@@ -57,9 +57,11 @@ set num_threads=1
 * sample with trtol 1, 50 ns and 2 ns and holds each strobe voltage within 1 mV and the code the
 * same. Run it after every netlist change, because a netlist change redraws every sample's mismatch.
 * A reltol looser than signoff's 1e-4 stopped in the supply ramp on some samples.
+* The 1 ns print step starts the run with a finer first step, which carries typical sample 13
+* through the supply ramp, where 5 ns stopped at 0.19 us with a timestep too small.
 set xtrtol=7
 save outp outn vocm vdd vdd_src vddl vddl_src trim5 trim4 trim3 trim2 trim1 trim0 done saturated cal strobe
-tran 5n 62.05u 0 100n
+tran 1n 62.05u 0 100n
 echo "progress: transient done"
 
 * output offset and gain at the driver input

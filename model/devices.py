@@ -172,7 +172,9 @@ class Characterisation:
             raise ngspice.SimulationError(f"the operating point has no node {node}") from None
 
     def deck(self, title, header):
-        lines = [title, f".include {header}", ".options reltol=1e-6 abstol=1e-15 vntol=1e-9"]
+        # An abstol of 1e-15 A left the operating point of every device together unsolved at
+        # slow_cold and gain 4, while 1e-14 A solves it and is still far below any current fitted.
+        lines = [title, f".include {header}", ".options reltol=1e-6 abstol=1e-14 vntol=1e-9"]
         for terminal in range(4):
             lines.append(f"vp{terminal} p{terminal} 0 dc 0 ac 0")
         for k, device in enumerate(self.devices):

@@ -20,7 +20,7 @@ CODES = re.compile(r"^track: codes after each window((?: \d+)+)\s*$")
 DRIVER_DECK = ROOT / "benches" / "driver.inc"
 TIGHT_FORMS = (
     (re.compile(r"^set xtrtol=\S+\s*$"), None),
-    (re.compile(r"^(tran 5n \S+ 0) 100n\s*$"), r"\1 50n"),
+    (re.compile(r"^(tran 1n \S+ 0) 100n\s*$"), r"\1 50n"),
     (re.compile(r"^(vclk clk_src 0 pulse\(0 \{vddl\} 0) 20n 20n 480n 1u\)\s*$"), r"\1 2n 2n 498n 1u)"),
 )
 TRACK_COMMAND = 'command = "python3 benches/track.py"'

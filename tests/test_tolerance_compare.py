@@ -113,7 +113,7 @@ def test_the_tight_deck_takes_the_tight_forms(tmp_path):
     config = compare.tight_config(tmp_path)
     deck = (tmp_path / "driver_tight.sp").read_text()
     assert "set xtrtol=" not in deck
-    assert "\ntran 5n 62.05u 0 50n\n" in deck
+    assert "\ntran 1n 62.05u 0 50n\n" in deck
     assert "\nvclk clk_src 0 pulse(0 {vddl} 0 2n 2n 498n 1u)\n" in deck
     assert deck.count("\n") == open(compare.DRIVER_DECK).read().count("\n") + 2
     assert deck.startswith("mace-driver ") and "\n.param gain=2\n" in deck and deck.endswith("\n.end\n")
