@@ -408,6 +408,115 @@ slow process: after tracking the worst offset is 0.220 mV (sample 5), against 0.
 (sample 6) with the 27 C code alone. With residuals swept across the major carry, no sample at
 any corner changes its code in windows 3 to 8.
 
+Programmable gain
+-----------------
+
+gain[1:0] selects the gain at vddl levels, and the logic decodes it into the branch enables
+rf_half and rf_quarter. The input resistor is fixed, so the source sees 7.5 kOhm at every gain.
+The feedback resistor of each side is four 30 kOhm branches, each with a switch at the summing
+node, and an always-on replica of four branch switches in series with the input resistor keeps
+the ratio exact at every gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gain[1:0]
+     - Gain
+     - Branches on
+   * - 00
+     - 2
+     - a, b
+   * - 01
+     - 1
+     - a, b, c, d
+   * - 10
+     - 4
+     - a
+   * - 11
+     - 2
+     - a, b
+
+Every branch is open while cal is high, branch a included, so a differential input held through
+the power-up search or a tracking window reaches the open-loop outputs through no path. A change
+of gain[1:0] while the driver runs changes the gain at once and settles like an input step, which
+busy does not cover. With 0.2 V differential at the input, the output settles to within 0.5 mV
+input-referred 0.073 us after a change from gain 2 to gain 4 and 0.058 us after the change back
+(bench gain_change, typical, revision dc189d2). A change during a search or a window takes
+effect when cal falls.
+
+The rows at each gain come from ``signoff run signoff/mace_driver.toml -j 8`` at revision dc189d2
+(extracted ota_core, trim_dac and gain_network), worst over the four corners and the mismatch
+samples that each row has, except the figures marked 5247257, which come from ``signoff sim`` of
+the bench at that revision after the model's characterisation was fixed (see the README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 15 16 15
+
+   * - Row
+     - Limit
+     - Gain 1
+     - Gain 2
+     - Gain 4
+   * - Gain (driver at gain 2 and at gain 1 typical, noise bench at gains 1 and 4)
+     - within 2 %
+     - 0.9972 (fast)
+     - 1.9945 (fast)
+     - 3.9877 (fast)
+   * - Offset after calibration, whole driver
+     - 1 mV at most
+     - 0.181 mV (typical)
+     - 0.152 mV (typical, sample 14)
+     -
+   * - THD at 1.6 Vpp, 200 kHz
+     - -66 dBc at most
+     - -96.0 dBc (fast)
+     - -105.6 dBc (slow)
+     - -109.1 dBc (typical, slow, fast), -111.4 dBc (slow_cold, 5247257)
+   * - Model HD3 against the transistors
+     - 3 dB at most
+     - 0.71 dB (fast)
+     - 0.67 dB (slow)
+     - 0.90 dB (slow_cold, 5247257)
+   * - Phase margin, gain loop
+     - 55 deg at least
+     - 62.4 deg (fast)
+     - 67.8 deg (fast)
+     - 74.6 deg (fast)
+   * - Phase margin, CMFB loop
+     - 55 deg at least
+     - 62.3 deg (fast)
+     - 62.1 deg (fast)
+     - 62.0 deg (fast)
+   * - PSRR at 1 MHz, 20 samples at slow
+     - 40 dB at least
+     - 78.3 dB
+     - 72.1 dB (20 samples at each corner)
+     - 80.3 dB
+   * - Input-referred noise, 1 kHz to 1 MHz
+     - 50 uVrms at most
+     - 35.2 uVrms (slow)
+     - 28.7 uVrms (slow)
+     - 25.3 uVrms (slow)
+   * - Trim step at the input, 20 samples at slow
+     - 0.5 mV at most
+     - 0.435 mV
+     - 0.327 mV
+     -
+   * - Code after the search and after six windows with full scale held, from the code with the input at vocm
+     - 1 at most
+     - 1
+     - 1
+     -
+   * - Offset after the search or the windows with full scale held, input back at vocm
+     - 1 mV at most
+     - 0.181 mV
+     - 0.136 mV
+     -
+
+The trim step and the offset reach the input as (1 + G)/G of their value at the OTA, so both
+are largest at gain 1, where the trim step's worst sample leaves 0.065 mV of margin.
+
 Electrical characteristics
 --------------------------
 

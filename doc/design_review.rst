@@ -233,9 +233,10 @@ another run.
      - The DAC unit current is cut by a quarter, with the units lengthened from 20 um to
        27 um so that their current matching holds, and the step bench runs at gain 1 as a
        row.
-     - Not yet covered: gain 1 does not exist yet. At gain 2 the step is now
-       0.311 mV at slow and 0.340 mV at worst over the 20 samples at slow (CI at revision 12bdecd) (rows trim_step and trim_step_slow), so about 4/3 of that is expected at
-       gain 1.
+     - Rows trim_step_g1 and trim_step_g1_slow (step bench at gain 1, benches/step_g1.sp):
+       0.415 mV at slow without mismatch and 0.435 mV at worst over the 20 samples at slow
+       (sample 14), against 0.311 mV and 0.327 mV at gain 2 (``signoff run
+       signoff/mace_driver.toml -j 8`` at revision dc189d2). Met. Covered.
    * - B4
      - The CPU table left out the drawn DAC's cost in the short benches, which takes CI to
        about 30.6 minutes.
@@ -271,9 +272,9 @@ Fourth round: CI's cost, the gain network's calibration path, the periphery and 
 -----------------------------------------------------------------------------------------
 
 CI's budget in CPU time, the programmable gain's calibration path, the periphery's rows and the
-assembled macro were reviewed against the landed design at afe865b. C1 and C3 are covered by the
-cost cut, C2 is recorded now and covered with the gain network, C4 with the macro and C5 with the
-drawn periphery.
+assembled macro were reviewed against the landed design at afe865b. C1 is covered by the cost
+cut, C2 by the gain network, C4 will be covered with the macro and C5 with the drawn periphery.
+C3 is not yet covered.
 
 .. list-table::
    :header-rows: 1
@@ -315,12 +316,17 @@ drawn periphery.
      - Every rf branch switch open while cal is high, with the gain network. Until then the
        README and datasheet state that the inputs sit at zero differential during the search
        and the windows.
-     - Recorded, not yet covered: ``make review-c2`` at revision 0b0ca25 (no mismatch). With
-       0.4 V held the driver ended on code 31 instead of 32 at typical and at slow, and tracking
-       from 33 ended on 31 instead of 32. The strobe voltages put the held input at 0.60 of a
-       step at typical (0.163 mV at the driver input) and 0.56 at slow (0.175 mV). The offset
-       after the input returned was unchanged (0.136 and 0.156 mV), because without mismatch
-       codes 31 and 32 lie half a step either side of zero. Covered with the gain network.
+     - Before the fix, ``make review-c2`` at revision 0b0ca25 (no mismatch): with 0.4 V held
+       the driver ended on code 31 instead of 32 at typical and at slow, and tracking from 33
+       ended on 31 instead of 32, a shift of 0.60 of a step at typical (0.163 mV at the input)
+       and 0.56 at slow (0.175 mV). With every branch of the gain network open while cal is
+       high (rows driver_held_code_g1, driver_held_offset_g1, track_held_code_g1,
+       track_held_offset_g1 and the same at gain 2, at typical, ``signoff run
+       signoff/mace_driver.toml -j 8`` at revision dc189d2): with 0.8 V held at gain 1 and
+       0.4 V at gain 2 the search ended on 32 and tracking from 33 ended on 32, as with the
+       input at vocm, one from the reference code 31, and the offsets after the input returned
+       were 0.181 mV and 0.136 mV, the same as with the input at vocm to the last printed
+       digit. Covered.
    * - C3
      - The budget did not close with every leaf drawn: 237 run-minutes at afe865b, and CI past
        its 120-minute limit on 2 cores.

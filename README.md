@@ -24,6 +24,34 @@ The input resistors (7.5 kOhm with the 50 Ohm source) and feedback resistors (15
 
 .ci/run on a clean clone of revision 9285b68 (empty HOME, confined to 2 cores) gave SIGNOFF PASS for mace_driver, ota_core and trim_dac, with signoff/pending empty. Its worst figures of the rows that moved against the table below: offset after calibration 0.150 mV (slow, sample 12), offset before trim 3.13 mV (fast, sample 7), settled common-mode error 14.2 mV (slow, sample 8), drift 5.94 uV/C (typical, sample 6), PSRR at 1 MHz 79.0 dB (slow, sample 12) and at 10 MHz 62.5 dB (slow, sample 4), trim step over the slow samples 0.335 mV (sample 2), deadband 1.45 to 1.63 steps, start-up 0.083 us (slow), offset after tracking by the model 0.209 mV (slow, sample 3, rows now at slow, slow_cold and fast) against 0.432 mV with the 27 C code alone (slow, sample 8), and the new settling time after cal falls 0.062 us (slow, project row track_settle_time, 2 us at most). Every sample figure moved, because the DAC's simulated netlist no longer holds its 60 shorted dummies and the kit draws mismatch in netlist order. Figures without mismatch agree with the table below within its last digit, except the start-up time at slow (0.083 us, against 0.078 us), which follows the bench's time steps, and the open-loop unity-gain frequency at slow (33.7 MHz). The table below is from the earlier CI run at 078c290.
 
+### Rows at each gain
+
+The table gives every row at each gain, from `signoff run signoff/mace_driver.toml -j 8` at revision dc189d2 (not a CI run), in which ota_core, trim_dac and gain_network are extracted layouts and every other block is its schematic. Worst is the worst value over the four corners, and over the 20 mismatch samples where the row has them. At gain 2 the rows are the specification's. Three runs gave no value in that run: typical sample 13 of the driver bench stopped with a timestep too small in the supply ramp, and the model bench at gain 4 and slow_cold did not finish its device characterisation. Both are fixed at revision 5247257 (design notes, Programmable gain), where the driver's 20 samples at typical and the model at gain 4 and slow_cold were rerun with `signoff sim` and gave the values in brackets.
+
+| Row | Limit | Gain 1 | Gain 2 | Gain 4 |
+|---|---|---|---|---|
+| Gain (driver at gain 2 and at gain 1 typical, noise bench at gains 1 and 4) | within 2 % | 0.9972 (fast) | 1.9945 (fast) | 3.9877 (fast) |
+| Gain after calibration, whole driver, typical | within 2 % | 0.9979 | 1.9961 | |
+| Offset after calibration, whole driver | 1 mV at most | 0.181 mV (typical) | 0.152 mV (typical, sample 14, 20 samples at each corner) | |
+| THD at 1.6 Vpp, 200 kHz (thd, model_g1, model_g4) | -66 dBc at most | -96.0 dBc (fast) | -105.6 dBc (slow) | -109.1 dBc at typical, slow and fast (-111.4 dBc at slow_cold) |
+| Model HD3 against the transistors | 3 dB at most | 0.71 dB (fast) | 0.67 dB (slow) | (0.90 dB at slow_cold) |
+| Phase margin, gain loop | 55 deg at least | 62.4 deg (fast) | 67.8 deg (fast) | 74.6 deg (fast) |
+| Phase margin, CMFB loop | 55 deg at least | 62.3 deg (fast) | 62.1 deg (fast) | 62.0 deg (fast) |
+| PSRR at 1 MHz, each corner | 40 dB at least | 82.7 dB (slow) | 72.1 dB (slow, sample 4, 20 samples at each corner) | 85.5 dB (slow) |
+| PSRR at 1 MHz, 20 samples at slow | 40 dB at least | 78.3 dB (sample 4) | | 80.3 dB (sample 4) |
+| Input-referred noise, 1 kHz to 1 MHz | 50 uVrms at most | 35.2 uVrms (slow) | 28.7 uVrms (slow) | 25.3 uVrms (slow) |
+| Trim step at the input, each corner | 0.5 mV at most | 0.415 mV (slow) | 0.311 mV (slow) | |
+| Trim step, 20 samples at slow | 0.5 mV at most | 0.435 mV (sample 14) | 0.327 mV (sample 14) | |
+| Code after the search with full scale held (0.8 V at gain 1, 0.4 V at gain 2), from the code with the input at vocm | 1 at most | 1 | 1 | |
+| Offset after that search, input back at vocm | 1 mV at most | 0.181 mV | 0.136 mV | |
+| Code after six windows with full scale held | 1 at most | 1 | 1 | |
+| Offset after those windows, input back at vocm | 1 mV at most | 0.181 mV | 0.136 mV | |
+| Settling after a gain change, 0.5 mV input-referred (gain_change, typical, reported) | | | 2 to 4: 0.073 us, 4 to 2: 0.058 us | |
+
+The held-input rows run once at typical without mismatch. Their reference is the code that the track bench finds from operating points with the input at vocm (31), while the power-up search ends on 32 with or without the held input, because codes 31 and 32 lie equally far from zero. The held input moved neither the codes nor the offsets: the search with 0.8 V or 0.4 V held ended on 32 with the same offset to the last printed digit as with the input at vocm, and tracking from 33 ended on 32. Before the branches opened with cal, 0.4 V held moved both to 31 (`make review-c2` at revision 0b0ca25).
+
+The trim step at gain 1 is 4/3 of its gain-2 value, as the noise gain (1 + G)/G predicts, and its worst sample (0.435 mV at slow) is the thinnest margin of these rows. Every gain-2 figure with mismatch moved against the table below, because the gain network changes every netlist and the kit draws mismatch in netlist order.
+
 Every figure below comes from `signoff run signoff/mace_driver.toml` in CI (.ci/run on a clean clone of revision 078c290, empty HOME, 8 cores), in which ota_core and trim_dac are extracted layouts and every other block is its schematic, at the corners typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, -20 C), with 20 fixed-seed mismatch samples where the row asks for them. Worst is the worst value over the corners and samples that the row covers. Note that signoff labels every row "on the schematic", because the periphery always is.
 
 | Row | Limit | Worst | Where |
