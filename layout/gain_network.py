@@ -1,13 +1,11 @@
 # gain_network layout
 
-import argparse
-import tempfile
 from pathlib import Path
 
 import gdstk
 
 from pcells import (CUT, GATE_REACH, RING_CLEARANCE, RING_WIDTH, ROW_MARGIN, RPPD_IMPLANT_END, RPPD_IMPLANT_SIDE,
-                    STRIP_GAP, STRIP_OFFSET, WELL_PAST_RING, Devices, Row, box, enclose, guard, label, render,
+                    STRIP_GAP, STRIP_OFFSET, WELL_PAST_RING, Devices, Row, box, command_line, enclose, guard, label,
                     resistor_heads, stack, via1, wire, write)
 
 PNG = Path("doc/plots/gain_network_layout.png")
@@ -277,16 +275,7 @@ def draw(out, folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(
-        description="Draw the gain_network cell into a GDS file; with --png also generate doc/plots/gain_network_layout.png.")
-    parser.add_argument("--out", type=Path, default=Path("build/gds/gain_network.gds"))
-    parser.add_argument("--png", type=Path, nargs="?", const=PNG,
-                        help=f"also render the layout to this PNG (default {PNG}), which generates the committed picture")
-    args = parser.parse_args()
-    with tempfile.TemporaryDirectory(prefix="gain_network_pcells_") as folder:
-        draw(args.out, Path(folder))
-    if args.png:
-        render(args.out, args.png, 600, 1000)
+    command_line("gain_network", draw, PNG, (600, 1000))
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 # variant through KLayout and read back into gdstk. Placement, matching and wiring stay in
 # each block's script.
 
+import argparse
 import fcntl
 import json
 import os
@@ -339,3 +340,17 @@ def render(gds, png, width=1000, height=900):
         subprocess.run(["klayout", "-zz", *(word for key, value in arguments.items() for word in ("-rd", f"{key}={value}")),
                         "-r", str(script)], check=True)
     print(f"wrote {png} ({png.stat().st_size // 1024} kB)")
+
+
+def command_line(cell, draw, png, size):
+    """Draw a leaf into --out, and with --png also render the committed picture."""
+    parser = argparse.ArgumentParser(
+        description=f"Draw the {cell} cell into a GDS file; with --png also generate {png}.")
+    parser.add_argument("--out", type=Path, default=Path(f"build/gds/{cell}.gds"))
+    parser.add_argument("--png", type=Path, nargs="?", const=png,
+                        help=f"also render the layout to this PNG (default {png}), which generates the committed picture")
+    args = parser.parse_args()
+    with tempfile.TemporaryDirectory(prefix=f"{cell}_pcells_") as folder:
+        draw(args.out, Path(folder))
+    if args.png:
+        render(args.out, args.png, *size)

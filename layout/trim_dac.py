@@ -1,14 +1,12 @@
 # trim_dac layout
 
-import argparse
 import math
-import tempfile
 from pathlib import Path
 
 import gdstk
 
 from pcells import (ACTIV, CUT, GATE_REACH, METAL, NWELL, PSD, STRIP_GAP, STRIP_HALF, STRIP_OFFSET, THICKOX, Devices,
-                    Row, box, cuts, label, render, ring, stack, via1, wire, write)
+                    Row, box, command_line, cuts, label, ring, stack, via1, wire, write)
 
 PNG = Path("doc/plots/trim_dac_layout.png")
 
@@ -311,16 +309,7 @@ def draw(out, folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(
-        description="Draw the trim_dac cell into a GDS file; with --png also generate doc/plots/trim_dac_layout.png.")
-    parser.add_argument("--out", type=Path, default=Path("build/gds/trim_dac.gds"))
-    parser.add_argument("--png", type=Path, nargs="?", const=PNG,
-                        help=f"also render the layout to this PNG (default {PNG}), which generates the committed picture")
-    args = parser.parse_args()
-    with tempfile.TemporaryDirectory(prefix="trim_dac_pcells_") as folder:
-        draw(args.out, Path(folder))
-    if args.png:
-        render(args.out, args.png, 1000, 720)
+    command_line("trim_dac", draw, PNG, (1000, 720))
 
 
 if __name__ == "__main__":
