@@ -736,6 +736,16 @@ With the offset current offset_ua at -0.26 and 0.26 uA at typical, the last bit'
 step). Both settings ended on the same codes (32 and 31) with the last strobe voltages equal
 within 0.2 uV (-8.789081 against -8.789251 mV, and 8.870397 against 8.870476 mV).
 
+With the gain network (revision 5247257, whose netlists redraw every sample's mismatch, and
+whose driver deck starts with a 1 ns print step), ``python3 scripts/tolerance_compare.py --bench
+driver -j 6`` compared CI's 84 driver runs again. Every code and flag was the same, the largest
+strobe difference was 0.188 mV (strobe 1, slow_cold sample 12) and 0.177 mV (strobe 2, fast
+sample 9), offsets moved by at most 0.05 nV after trim and 0.001 uV before it, gain by 3e-10
+and power not at all. Two start-up times were beyond one step: slow_cold sample 11 (0.0286 us at
+signoff's tolerance, 0 at the deck's) and fast sample 11 (0 against 0.0229 us). The start-up row
+is judged without mismatch, and these two samples were not examined further. The runs took 155.5 CPU minutes at signoff's
+tolerance and 99.4 at the deck's, on six cores beside a 2-core CI run. TRACK_COMPARE
+
 d_cosim path in the project's own decks
 ---------------------------------------
 

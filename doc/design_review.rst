@@ -307,7 +307,10 @@ C3 is not yet covered.
        (``--seed 7``, 42 runs at slow_cold and fast) and the track bench's four runs stayed
        within every bound. With the last bit's residual 0.05 step from its threshold
        (offset_ua of -0.26 and 0.26 uA at typical) both settings gave the same codes (32 and
-       31) and last strobe voltages of -8.789 and 8.870 mV within 0.2 uV. Covered.
+       31) and last strobe voltages of -8.789 and 8.870 mV within 0.2 uV. With the gain network
+       (revision 5247257) the 84 runs were compared again: the same codes, strobes within
+       0.19 mV, and two sample start-up times beyond one step (design notes, Tolerance
+       comparison). Covered.
    * - C2
      - Calibration reads the driver's input through rin and rf, because the series switches
        isolate only the gates. A differential input held during the search or a window pushes
