@@ -151,6 +151,10 @@ The driver and track benches lost 43 % of their time points and 38 % of their it
 
 The rows of signoff/mace_driver.toml in the 2-core run took 4286 s and its planted faults 87 s. The 2-core run is 1.6 minutes over the 75-minute aim and halves the CPU minutes (253 to 152). It gave SIGNOFF PASS for mace_driver (31 of 31 rows, 5 of 5 faults), ota_core and trim_dac, with signoff/pending empty and 402 pytest tests passed. On 8 idle cores the rows took 1182 s and the faults 103 s, with the same verdicts and 443 tests passed. Revision 9285b68 holds the circuits, benches and rows of every later revision, which add documents and the mismatch budget's script and tests.
 
+### With the gain network
+
+The gain network adds gains 1 and 4, whose rows add 48 PSRR runs, 24 step runs, 8 model runs, 24 loop, CMFB-loop and noise runs, and seven whole-driver or track runs at typical, and every netlist holds the network's 32 switches, its 20 units and two more level shifters. A driver run at typical now solves 3538 equations against 3046 (rusage of one run, same time points and iterations). `signoff run signoff/mace_driver.toml -j 8` at revision dc189d2 took 216.6 CPU minutes, of which about 30 were a model run at gain 4 and slow_cold that timed out (fixed at 5247257), so about 187 CPU minutes for the rows and faults, against about 140 before the network. That is close to the 100-minute 2-core budget of this step. A 2-core .ci/run of 5247257 was started on a clean clone with an empty HOME, and the 8-core run was not made in this step, so neither wall time is recorded here yet.
+
 ## Distortion model
 
 ![Model harmonics](doc/plots/model_harmonics.png)
