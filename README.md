@@ -153,7 +153,7 @@ The rows of signoff/mace_driver.toml in the 2-core run took 4286 s and its plant
 
 ### With the gain network
 
-The gain network adds gains 1 and 4, whose rows add 48 PSRR runs, 24 step runs, 8 model runs, 24 loop, CMFB-loop and noise runs, and seven whole-driver or track runs at typical, and every netlist holds the network's 32 switches, its 20 units and two more level shifters. A driver run at typical now solves 3538 equations against 3046 (rusage of one run, same time points and iterations). `signoff run signoff/mace_driver.toml -j 8` at revision dc189d2 took 216.6 CPU minutes, of which about 30 were a model run at gain 4 and slow_cold that timed out (fixed at 5247257), so about 187 CPU minutes for the rows and faults, against about 140 before the network. That is close to the 100-minute 2-core budget of this step. A 2-core .ci/run of 5247257 was started on a clean clone with an empty HOME, and the 8-core run was not made in this step, so neither wall time is recorded here yet.
+The gain network adds gains 1 and 4, whose rows add 48 PSRR runs, 24 step runs, 8 model runs, 24 loop, CMFB-loop and noise runs, and seven whole-driver or track runs at typical, and every netlist holds the network's 32 switches, its 20 units and two more level shifters. A driver run at typical now solves 3538 equations against 3046 (rusage of one run, same time points and iterations). `signoff run signoff/mace_driver.toml -j 8` at revision dc189d2 took 216.6 CPU minutes, of which about 30 were a model run at gain 4 and slow_cold that timed out (fixed at 5247257), so about 187 CPU minutes for the rows and faults of mace_driver alone, where the whole .ci/run of f42cdf7 took 150. That is close to the 100-minute 2-core budget of this step. A 2-core .ci/run of 5247257 was started on a clean clone with an empty HOME, and the 8-core run was not made in this step, so neither wall time is recorded here yet.
 
 ## Distortion model
 
