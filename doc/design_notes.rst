@@ -744,7 +744,9 @@ sample 9), offsets moved by at most 0.05 nV after trim and 0.001 uV before it, g
 and power not at all. Two start-up times were beyond one step: slow_cold sample 11 (0.0286 us at
 signoff's tolerance, 0 at the deck's) and fast sample 11 (0 against 0.0229 us). The start-up row
 is judged without mismatch, and these two samples were not examined further. The runs took 155.5 CPU minutes at signoff's
-tolerance and 99.4 at the deck's, on six cores beside a 2-core CI run. TRACK_COMPARE
+tolerance and 99.4 at the deck's, on six cores beside a 2-core CI run. The track bench's four runs (``--bench track --samples 0``) gave
+the same codes, the same offsets and settling times within 18.8 ns (fast), every figure within
+its bound.
 
 d_cosim path in the project's own decks
 ---------------------------------------
