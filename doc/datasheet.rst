@@ -136,8 +136,8 @@ The logic and the analog top are joined by these nets, all at vddl levels.
      - Closes feedback branches c and d (gain 1), low while cal is high
    * - comp
      - mace_driver
-     - Comparator decision, high when outp is above outn, low from power-up until the first
-       strobe
+     - Comparator decision, high when outp is above outn, undefined from power-up until the
+       first strobe, because the comparator's latch has no reset
 
 Operating conditions
 --------------------
@@ -488,7 +488,7 @@ the bench at that revision after the model's characterisation was fixed (see the
      - 62.3 deg (fast)
      - 62.1 deg (fast)
      - 62.0 deg (fast)
-   * - PSRR at 1 MHz, 20 samples at slow
+   * - PSRR at 1 MHz, trim code held at 32, 20 samples at slow
      - 40 dB at least
      - 78.3 dB
      - 72.1 dB (20 samples at each corner)
@@ -577,7 +577,7 @@ signoff labels every row "on the schematic", because the periphery is.
      - reported
      - drift
    * - PSRR at 1 MHz
-     - Differential, from vdd, input-referred, 20 samples at each corner
+     - Differential, from vdd, input-referred, trim code held at 32, 20 samples at each corner
      - 94.8 dB
      - 79.0 dB (slow, sample 12)
      - 40 dB at least
@@ -678,6 +678,9 @@ signoff labels every row "on the schematic", because the periphery is.
      - below 1 nV (every corner)
      - 0.5 mV at most (project row)
      - track
+
+At the code that a part's calibration finds, PSRR can be lower than at code 32, most at 10 MHz,
+and these rows do not cover it.
 
 The table is from .ci/run on a clean clone of revision 9285b68 (2 cores), with ota_core and
 trim_dac extracted. Figures without mismatch moved by less than their last digit from the run at
@@ -881,9 +884,9 @@ PSRR
 
 .. figure:: plots/psrr.png
 
-   Differential PSRR from vdd, input-referred, at typical for the 20 mismatch samples of the
-   sign-off's draw (bench curve_psrr, ``--samples 20``) and without mismatch, extracted
-   ota_core. Sample 2, the lowest at 1 MHz, is drawn in colour.
+   Differential PSRR from vdd, input-referred, trim code held at 32, at typical for the 20
+   mismatch samples of the sign-off's draw (bench curve_psrr, ``--samples 20``) and without
+   mismatch, extracted ota_core. Sample 2, the lowest at 1 MHz, is drawn in colour.
 
 Without mismatch (dashed, ``--samples 0``) only the small asymmetries of the extracted
 layout and of the periphery turn the ripple into a differential output, which gives 103.3 dB

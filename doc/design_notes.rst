@@ -71,8 +71,11 @@ The trim DAC's rounding dump path runs through a PMOS diode to vss, which keeps 
 below 3.2 V. Nothing else is stacked yet. Every vdd-domain device of level_up, the comparator,
 the level_down input gates and the calibration switch gates sees up to 3.6 V on VGS or VDS,
 and the DAC's off switches see up to 3.3 V gate to drain when a first-stage node swings to
-0.3 V during calibration. Stacking would need an intermediate supply or a vddl-gated cascode,
-which the corners work will weigh against the area.
+0.3 V during calibration. The PMOS branch switches of the gain network see up to the whole
+supply gate to drain or source while the branches are open during calibration, because their
+gates sit at vdd while the switch node of an open branch follows a railed output through its
+30 kOhm. Stacking would need an intermediate supply or a vddl-gated cascode, which the corners
+work will weigh against the area.
 
 Timestep failure in the supply ramp
 -----------------------------------
@@ -89,11 +92,13 @@ steps, with vdd at 0.99 V). Nothing floats there. The latch has no reset and the
 StrongARM holds both of its inputs low, so at power-up its state is set by mismatch alone,
 and a sample that is nearly balanced regenerates sharply as vdd passes 1 V.
 
-The qb pull-up pair of the latch is now twice as wide as the q side, so qb follows vdd and
-comp starts low. With that change the same sample runs through the ramp without the shunt
-(qb settles high by 0.42 us), the comparator's unit bench gives the same decisions and
-offset at typical, slow_cold and fast, and the driver bench no longer sets rshunt. The 20
-slow_cold samples of the current netlist also ran without the shunt before the change.
+The qb pull-up pair of the latch is now twice as wide as the q side, so without mismatch qb
+follows vdd and comp starts low. With that change the same sample runs through the ramp
+without the shunt (qb settles high by 0.42 us), the comparator's unit bench gives the same
+decisions and offset at typical, slow_cold and fast, and the driver bench no longer sets
+rshunt. The 20 slow_cold samples of the current netlist also ran without the shunt before the
+change. With mismatch the power-up state of comp stays undefined, which does not matter to
+cal_sar, because it reads comp only on a strobe.
 
 With the tracking rounding element, its four level shifters and the new mismatch draws that
 they bring, fast sample 3 stopped the same way at 0.2587 us, with vdd at 0.93 V and vddl at

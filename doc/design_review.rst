@@ -356,3 +356,9 @@ C3 is not yet covered.
      - Rows that wiring can move, one for each drawn leaf.
      - Not yet covered: the comparator, bias, level shifters and calibration switches are not
        drawn yet.
+   * - C6
+     - The documents called comp low before the first strobe, left the gain network out of the
+       devices above 3.3 V, and gave PSRR without its trim code of 32.
+     - Minor
+     - Documents corrected.
+     - Documents only, no run.

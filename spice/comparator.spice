@@ -29,7 +29,7 @@ xmb_pn onb on vdd vdd sg13_hv_pmos w=0.5u l=0.4u    ; same as op
 * A balanced latch resolved by mismatch near 1 V of vdd and stalled the transient solver.
 xmqb_n1 qb opb vss vss sg13_hv_nmos w=0.5u l=0.45u  ; minimum logic device
 xmqb_n2 qb q vss vss sg13_hv_nmos w=0.5u l=0.45u    ; same
-xmqb_p1 qb opb sa vdd sg13_hv_pmos w=2u l=0.4u      ; twice the q side, so qb powers up high and comp starts low
+xmqb_p1 qb opb sa vdd sg13_hv_pmos w=2u l=0.4u      ; twice the q side, so qb powers up high without mismatch
 xmqb_p2 sa q vdd vdd sg13_hv_pmos w=2u l=0.4u       ; same as xmqb_p1
 xmq_n1 q onb vss vss sg13_hv_nmos w=0.5u l=0.45u    ; mirror of the qb gate
 xmq_n2 q qb vss vss sg13_hv_nmos w=0.5u l=0.45u     ; same

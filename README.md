@@ -22,7 +22,7 @@ The input resistors (7.5 kOhm with the 50 Ohm source) and feedback resistors (15
 
 ## Results
 
-.ci/run on a clean clone of revision 9285b68 (empty HOME, confined to 2 cores) gave SIGNOFF PASS for mace_driver, ota_core and trim_dac, with signoff/pending empty. Its worst figures of the rows that moved against the table below: offset after calibration 0.150 mV (slow, sample 12), offset before trim 3.13 mV (fast, sample 7), settled common-mode error 14.2 mV (slow, sample 8), drift 5.94 uV/C (typical, sample 6), PSRR at 1 MHz 79.0 dB (slow, sample 12) and at 10 MHz 62.5 dB (slow, sample 4), trim step over the slow samples 0.335 mV (sample 2), deadband 1.45 to 1.63 steps, start-up 0.083 us (slow), offset after tracking by the model 0.209 mV (slow, sample 3, rows now at slow, slow_cold and fast) against 0.432 mV with the 27 C code alone (slow, sample 8), and the new settling time after cal falls 0.062 us (slow, project row track_settle_time, 2 us at most). Every sample figure moved, because the DAC's simulated netlist no longer holds its 60 shorted dummies and the kit draws mismatch in netlist order. Figures without mismatch agree with the table below within its last digit, except the start-up time at slow (0.083 us, against 0.078 us), which follows the bench's time steps, and the open-loop unity-gain frequency at slow (33.7 MHz). The table below is from the earlier CI run at 078c290.
+.ci/run on a clean clone of revision 9285b68 (empty HOME, confined to 2 cores) gave SIGNOFF PASS for mace_driver, ota_core and trim_dac, with signoff/pending empty. Its worst figures of the rows that moved against the table below: offset after calibration 0.150 mV (slow, sample 12), offset before trim 3.13 mV (fast, sample 7), settled common-mode error 14.2 mV (slow, sample 8), drift 5.94 uV/C (typical, sample 6), PSRR with the trim code held at 32 at 1 MHz 79.0 dB (slow, sample 12) and at 10 MHz 62.5 dB (slow, sample 4), trim step over the slow samples 0.335 mV (sample 2), deadband 1.45 to 1.63 steps, start-up 0.083 us (slow), offset after tracking by the model 0.209 mV (slow, sample 3, rows now at slow, slow_cold and fast) against 0.432 mV with the 27 C code alone (slow, sample 8), and the new settling time after cal falls 0.062 us (slow, project row track_settle_time, 2 us at most). Every sample figure moved, because the DAC's simulated netlist no longer holds its 60 shorted dummies and the kit draws mismatch in netlist order. Figures without mismatch agree with the table below within its last digit, except the start-up time at slow (0.083 us, against 0.078 us), which follows the bench's time steps, and the open-loop unity-gain frequency at slow (33.7 MHz). The table below is from the earlier CI run at 078c290.
 
 ### Rows at each gain
 
@@ -37,8 +37,8 @@ The table gives every row at each gain, from `signoff run signoff/mace_driver.to
 | Model HD3 against the transistors | 3 dB at most | 0.71 dB (fast) | 0.67 dB (slow) | (0.90 dB at slow_cold) |
 | Phase margin, gain loop | 55 deg at least | 62.4 deg (fast) | 67.8 deg (fast) | 74.6 deg (fast) |
 | Phase margin, CMFB loop | 55 deg at least | 62.3 deg (fast) | 62.1 deg (fast) | 62.0 deg (fast) |
-| PSRR at 1 MHz, each corner | 40 dB at least | 82.7 dB (slow) | 72.1 dB (slow, sample 4, 20 samples at each corner) | 85.5 dB (slow) |
-| PSRR at 1 MHz, 20 samples at slow | 40 dB at least | 78.3 dB (sample 4) | | 80.3 dB (sample 4) |
+| PSRR at 1 MHz, trim code held at 32, each corner | 40 dB at least | 82.7 dB (slow) | 72.1 dB (slow, sample 4, 20 samples at each corner) | 85.5 dB (slow) |
+| PSRR at 1 MHz, trim code held at 32, 20 samples at slow | 40 dB at least | 78.3 dB (sample 4) | | 80.3 dB (sample 4) |
 | Input-referred noise, 1 kHz to 1 MHz | 50 uVrms at most | 35.2 uVrms (slow) | 28.7 uVrms (slow) | 25.3 uVrms (slow) |
 | Trim step at the input, each corner | 0.5 mV at most | 0.415 mV (slow) | 0.311 mV (slow) | |
 | Trim step, 20 samples at slow | 0.5 mV at most | 0.435 mV (sample 14) | 0.327 mV (sample 14) | |
@@ -63,8 +63,8 @@ Every figure below comes from `signoff run signoff/mace_driver.toml` in CI (.ci/
 | Offset before trim, 20 samples (driver, reported) | | 5.05 mV | slow, sample 15 |
 | Settled output common mode against vocm, 20 samples (driver, reported) | | 14.9 mV | slow, sample 8 |
 | Offset drift, 20 samples (drift, reported) | | 8.8 uV/C | typical, sample 16 |
-| PSRR at 1 MHz, 20 samples (psrr) | 40 dB at least | 74.3 dB | slow, sample 11 |
-| PSRR at 10 MHz, 20 samples (psrr, stretch) | 20 dB at least | 57.5 dB | slow, sample 11 |
+| PSRR at 1 MHz, trim code held at 32, 20 samples (psrr) | 40 dB at least | 74.3 dB | slow, sample 11 |
+| PSRR at 10 MHz, trim code held at 32, 20 samples (psrr, stretch) | 20 dB at least | 57.5 dB | slow, sample 11 |
 | THD at 1.6 Vpp, 200 kHz (thd) | -66 dBc at most | -105.1 dBc | slow |
 | Open-loop unity-gain frequency (openloop) | 20 MHz at least | 33.8 MHz | slow |
 | Phase margin, gain-2 loop (loop) | 55 deg at least | 73.1 deg | fast |
@@ -83,7 +83,7 @@ Every figure below comes from `signoff run signoff/mace_driver.toml` in CI (.ci/
 
 The settled common-mode error is a reported figure, because the start-up row is judged without mismatch, where the error is 3.5 mV at typical. Over the 80 samples the median is 4.3 mV, and sample 8 holds 12.8 to 14.9 mV at every corner.
 
-With the DAC drawn and the loads redrawn, every unit of the DAC and every finger of the loads draws its own mismatch. The untrimmed offset now reaches 5.05 mV, its rms over the 84 runs is 2.1 mV, and the calibrated codes spread from 10 to 45, within the trim range. Sample 11, which ends on code 19, has the lowest PSRR. An unequal split of the DAC's supply-dependent current at a code far from mid-scale is the likely path, but no run has separated the DAC's share from the loads'. Before the DAC was drawn (CI at revision 12bdecd, with other draws) the worst figures were 2.59 mV before trim, 0.160 mV after calibration, 82.1 and 67.9 dB of PSRR and 7.2 uV/C of drift.
+With the DAC drawn and the loads redrawn, every unit of the DAC and every finger of the loads draws its own mismatch. The untrimmed offset now reaches 5.05 mV, its rms over the 84 runs is 2.1 mV, and the calibrated codes spread from 10 to 45, within the trim range. Sample 11 has the lowest PSRR at code 32, where the psrr bench holds every sample, although its calibration ends on code 19. Before the DAC was drawn (CI at revision 12bdecd, with other draws) the worst figures were 2.59 mV before trim, 0.160 mV after calibration, 82.1 and 67.9 dB of PSRR and 7.2 uV/C of drift.
 
 The drawn core alone, from `signoff run signoff/ota_core.toml` in the same CI run (DRC and LVS passed, 210.4 um by 195.2 um), has an open-loop unity-gain frequency of 33.8 MHz at slow, its worst corner, with 2 pF, the feedback network and the comparator's input on each output.
 
@@ -342,7 +342,7 @@ mace_driver.spice also holds mace_driver_loops, the same driver with the switch 
 | trim5 .. trim0, cal, eq, strobe | in | logic outputs, 1.2 V levels |
 | round_n, round_p, half_n, half_p | in | rounding element of the trim DAC from the logic, 1.2 V levels |
 | rf_half, rf_quarter | in | feedback branch enables from the logic, 1.2 V levels (see Programmable gain) |
-| comp | out | comparator decision at 1.2 V, high when outp is above outn, low from power-up until the first strobe |
+| comp | out | comparator decision at 1.2 V, high when outp is above outn, undefined from power-up until the first strobe, because the comparator's latch has no reset |
 | vdd, vddl, vss | supply | 3.0 to 3.6 V analog, 1.08 to 1.32 V logic, ground |
 
 rst_n of the logic must rise only once vdd, vddl and vocm are valid. The inputs may carry any signal during the search and the windows, because every feedback branch is open while cal is high. With vocm missing during the search, the code runs to a rail and saturated rises (make review-r5), but vocm arriving part-way through gives a wrong code that is not flagged.
